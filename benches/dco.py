@@ -1,0 +1,621 @@
+#!/usr/bin/env python3
+"""DCO bench (specification, The check: rows coarse_inner_low .. coil_budget).
+
+The DCO in transistors (coil_pi, dco_core, dco_coarse, dco_fine) with its real loads (bias, dco_buf with
+its dummy, cml_buf into 200 fF a side) and the cells' wire loads, from $SIGNOFF_NETLIST, with the models
+of $SIGNOFF_HEADER, in $SIGNOFF_DIR. Every figure comes from an ngspice run made here:
+
+  run "bands" (transient, trap, one fixed step of 1/50 of the fastest cycle): every coarse band at fine
+      code 0 and at fine code 255, the code lines stepping every few ns (PWL) in one long run; the
+      frequency of each segment is fitted over a fixed window after its switch. The same run gives
+      device_v_max: every terminal pair, bulk included, of every MOS device of dco_core, dco_coarse and
+      dco_fine, over each window, at the highest current code.
+  run "fine" (transient, the same method): all 256 fine codes in the highest, middle and lowest band
+      (bands sorted by frequency), the fine lines driven through the logic's fine_dec: a testbench
+      (benches/dco/fine_dec_table.sv) clocks every code through rtl/fine_dec.sv in Icarus Verilog and
+      the table it prints is what drives ft/fb here.
+  run "gm" (.op and .ac): gm of one pair device at the lowest current code, and the loaded tank's
+      differential loss conductance from an .ac of coil, banks and loads (the pair left out, the centre
+      tap held at its operating-point voltage) at every band's frequency, fine 0 and 255; the margin
+      is taken at the band of largest loss.
+  run "coil" (.ac): the coil model alone, differential Q at 3.2 GHz.
+
+The frequency sweeps run at the highest current code (ib = 7), the code at which device_voltage is
+judged. A figure is printed only if its runs succeeded; any ngspice error, missing vector, window
+without oscillation or unparsed line exits non-zero with the reason on stderr.
+Prints (one `name = number` line each): inner_fmin_ghz inner_fmax_ghz overlap_min_pct
+fine_step_max_khz fine_step_min_khz gm_margin device_v_max coil_q fine_step_mid_khz
+kdco_khz_per_code band_3g2. Writes bands.csv and fine_{high,mid,low}.csv to $SIGNOFF_DIR.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+BENCH = "dco"
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+FINE_DEC_SV = os.path.join(ROOT, "rtl", "fine_dec.sv")
+FINE_TABLE_SV = os.path.join(HERE, "dco", "fine_dec_table.sv")
+
+IB_SWEEP = 7          # current code of the frequency sweeps and of device_voltage (the highest)
+IB_START = 0          # current code of startup_margin (the lowest)
+T_START = 250e-9      # first segment of the fine run: start-up and the fine bank's inner-node settling
+T_START_BANDS = 150e-9  # first segment of each half of the band run (start-up; fine 0 -> 255)
+T_BAND = 6e-9         # a coarse segment: 2 ns settling, 4 ns window
+W_BAND = 4e-9
+T_FINE = 5e-9         # a fine-code segment: 1 ns settling, 4 ns window
+W_FINE = 4e-9
+T_REBAND = 60e-9      # settling after a coarse change inside the fine run
+T_EDGE = 20e-12       # code-line edge
+T_GUARD = 50e-12      # a window ends this long before the next switch (the simulator's step shortens
+                      # to land on the switch's breakpoint)
+STEPS_PER_CYCLE = 50
+
+
+def die(msg):
+    print(f"{BENCH}: FAILED: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def log(msg):
+    print(f"{BENCH}: {msg}", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- environment, netlist, fine table
+def environment():
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    miss = [k for k in need if not os.environ.get(k)]
+    if miss:
+        die("environment lacks " + ", ".join(miss))
+    env = {k: os.environ[k] for k in need}
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[k]):
+            die(f"{k} names no file: {env[k]}")
+    if not os.path.isdir(env["SIGNOFF_DIR"]):
+        die(f"SIGNOFF_DIR is no folder: {env['SIGNOFF_DIR']}")
+    env["corner"] = os.environ.get("SIGNOFF_CORNER", "")
+    hdr = open(env["SIGNOFF_HEADER"]).read()
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", hdr, re.M | re.I)
+    if not m:
+        die("the header sets no .param vdd")
+    env["vdd"] = float(m.group(1))
+    if not re.search(r"^\s*\.param\s+coil_r\s*=", hdr, re.M | re.I):
+        die("the header sets no .param coil_r")
+    return env
+
+
+def subckts(netlist_path):
+    """Parse the netlist's subcircuits: name -> (ports, list of (instance, nets, model))."""
+    text = open(netlist_path).read()
+    lines = []
+    for raw in text.splitlines():
+        s = raw.split("$")[0].rstrip()
+        if s.lstrip().startswith("+") and lines:
+            lines[-1] += " " + s.lstrip()[1:]
+        else:
+            lines.append(s)
+    cells, cur = {}, None
+    for s in lines:
+        t = s.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = t[1].lower()
+            ports = [p.lower() for p in t[2:] if "=" not in p]
+            cells[cur] = (ports, [])
+        elif k == ".ends":
+            cur = None
+        elif cur and k.startswith("x"):
+            toks = [x for x in t[1:] if "=" not in x]
+            cells[cur][1].append((k, [x.lower() for x in toks[:-1]], toks[-1].lower()))
+    return cells
+
+
+def fine_table(run_dir):
+    """Every fine code through the RTL's fine_dec (Icarus Verilog): code -> (ft[0..14], fb[0..3])."""
+    for f in (FINE_DEC_SV, FINE_TABLE_SV):
+        if not os.path.isfile(f):
+            die(f"missing {f}")
+    vvp = os.path.join(run_dir, "fine_dec_table.vvp")
+    try:
+        r = subprocess.run(["iverilog", "-g2012", "-o", vvp, FINE_TABLE_SV, FINE_DEC_SV],
+                           capture_output=True, text=True)
+    except FileNotFoundError:
+        die("iverilog is not on PATH")
+    if r.returncode != 0:
+        die("iverilog failed: " + r.stderr.strip())
+    try:
+        r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=run_dir)
+    except FileNotFoundError:
+        die("vvp is not on PATH")
+    if r.returncode != 0:
+        die("vvp failed: " + r.stderr.strip())
+    table, ended = {}, False
+    for line in r.stdout.splitlines():
+        t = line.split()
+        if not t or t[0] in ("VCD",) or "$finish" in line:
+            continue
+        if t[0] == "END":
+            ended = True
+            continue
+        if t[0] != "FINE" or len(t) != 4 or not re.fullmatch(r"[01]{15}", t[2]) \
+                or not re.fullmatch(r"[01]{4}", t[3]):
+            die(f"fine_dec table: unparsed line {line!r}")
+        n = int(t[1])
+        table[n] = ([int(c) for c in reversed(t[2])], [int(c) for c in reversed(t[3])])
+    if not ended or sorted(table) != list(range(256)):
+        die("fine_dec table: not every code 0..255 was printed")
+    return table
+
+
+# ---------------------------------------------------------------- decks
+FT = [f"ft{k}" for k in range(15)]
+FB = [f"fb{k}" for k in range(4)]
+CC = [f"c{k}" for k in range(6)]
+IB = [f"ib{k}" for k in range(3)]
+
+
+def top(env, with_pair=True):
+    """The DCO and its loads, joined as in pll_top (vdda = vdd, vss = 0)."""
+    core = ("Xcore tp tn ct en ib0 ib1 ib2 ibias vdd 0 dco_core" if with_pair else
+            "Vct ct 0 dc {vct}")
+    return f"""\
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+Vdd vdd 0 dc {{vdd}}
+Ven en 0 dc {{vdd}}
+Vfd fd 0 dc 0
+Xbias en ibias ibias_cml vbf vdd 0 bias
+Xcoil tp tn ct 0 coil_pi
+{core}
+Xcoarse tp tn c0 c1 c2 c3 c4 c5 0 dco_coarse
+Xfine tp tn {' '.join(FT)} {' '.join(FB)} fd vbf 0 dco_fine
+Xbuf tp tn ck vdd 0 dco_buf
+Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
+Coutp outp 0 200f
+Coutn outn 0 200f
+"""
+
+
+def pwl_sources(schedule, vdd, names, value_of):
+    """schedule: list of (t_start, state); one PWL source a line, edges of T_EDGE at each change."""
+    out = []
+    for name in names:
+        pts, last = [], None
+        for t0, st in schedule:
+            v = vdd * value_of(name, st)
+            if last is None:
+                pts.append((0.0, v))
+            elif v != last:
+                pts.append((t0, last))
+                pts.append((t0 + T_EDGE, v))
+            last = v
+        if len(pts) == 1:
+            out.append(f"V{name} {name} 0 dc {pts[0][1]:.4g}")
+        else:
+            body = " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+            out.append(f"V{name} {name} 0 pwl({body})")
+    return "\n".join(out)
+
+
+def run_ngspice(deck, name, run_dir):
+    path = os.path.join(run_dir, f"dco_{name}.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    t0 = time.time()
+    r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=run_dir)
+    with open(os.path.join(run_dir, f"dco_{name}.log"), "w") as f:
+        f.write(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    bad = [l for l in (r.stdout + r.stderr).splitlines()
+           if re.search(r"\berror\b|no such vector|singular matrix|timestep too small|"
+                        r"doAnalyses|aborted|not found|unknown", l, re.I)
+           and not re.search(r"gmin stepping|source stepping", l, re.I)]
+    if r.returncode != 0 or bad:
+        die(f"ngspice run {name} failed (rc {r.returncode}): " + "; ".join(bad[:5]) +
+            f" (see {path} and its .log)")
+    log(f"run {name}: {time.time() - t0:.0f} s")
+    return r.stdout
+
+
+def read_raw(path):
+    """ngspice binary raw file (real data): dict name -> array."""
+    if not os.path.isfile(path):
+        die(f"ngspice wrote no {path}")
+    with open(path, "rb") as f:
+        data = f.read()
+    pos = data.find(b"Binary:\n")
+    if pos < 0:
+        die(f"{path}: not a binary raw file")
+    head = data[:pos].decode("latin-1").splitlines()
+    nvar = npts = None
+    names = []
+    for i, l in enumerate(head):
+        if l.startswith("No. Variables:"):
+            nvar = int(l.split(":")[1])
+        elif l.startswith("No. Points:"):
+            npts = int(l.split(":")[1])
+        elif l.startswith("Flags:") and "complex" in l:
+            die(f"{path}: complex data where real was expected")
+        elif l.startswith("Variables:"):
+            for v in head[i + 1:i + 1 + nvar]:
+                names.append(v.split()[1].lower())
+    if nvar is None or npts is None or len(names) != nvar:
+        die(f"{path}: unparsed header")
+    arr = np.frombuffer(data[pos + 8:pos + 8 + 8 * nvar * npts], dtype="<f8")
+    if arr.size != nvar * npts:
+        die(f"{path}: truncated data")
+    arr = arr.reshape(npts, nvar)
+    return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+# ---------------------------------------------------------------- frequency measurement
+def crossings(t, v):
+    """Zero crossings of v (both directions), cubic-interpolated on the four points about each."""
+    s = np.signbit(v)
+    idx = np.nonzero(s[:-1] != s[1:])[0]
+    idx = idx[(idx >= 1) & (idx + 2 < len(v))]
+    out = np.empty(len(idx))
+    for j, i in enumerate(idx):
+        tt, vv = t[i - 1:i + 3], v[i - 1:i + 3]
+        x0 = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        c = np.polyfit(tt - x0, vv, 3)
+        r = np.roots(c)
+        r = r[np.isreal(r)].real + x0
+        r = r[(r >= t[i]) & (r <= t[i + 1])]
+        out[j] = r[0] if len(r) else x0
+    return out
+
+
+def window_freq(tc, t0, t1, what):
+    """Frequency over [t0, t1) from a straight-line fit of half-period crossing times against count."""
+    c = tc[(tc >= t0) & (tc < t1)]
+    if len(c) < 16:
+        die(f"{what}: only {len(c)} crossings in its window: no steady oscillation")
+    k = np.arange(len(c))
+    slope = np.polyfit(k, c, 1)[0]
+    hp = np.diff(c)
+    if hp.max() > 1.5 * hp.min():
+        # alternate half periods differ by duty; the fit of both directions averages them, but a
+        # missed or extra crossing is an error
+        pair = hp[:-1] + hp[1:]
+        if pair.max() > 1.05 * pair.min():
+            die(f"{what}: irregular crossings in its window")
+    return 1.0 / (2.0 * slope)
+
+
+def check_step(t, t0, t1, dt, what):
+    """Inside a window the simulator must have taken the fixed step."""
+    m = (t >= t0) & (t <= t1)
+    d = np.diff(t[m])
+    if len(d) == 0 or np.max(np.abs(d - dt)) > 1e-3 * dt:
+        die(f"{what}: time step not fixed at {dt:.3e} s in its window "
+            f"(from {d.min():.3e} to {d.max():.3e})")
+
+
+# ---------------------------------------------------------------- runs
+def tran_deck(env, title, schedule, tstop, dt, save, fine_lines):
+    """A transient of the DCO with its code lines following schedule (t0, (coarse, fine))."""
+    vdd = env["vdd"]
+
+    def value(name, st):
+        coarse, fine = st
+        if name.startswith("c"):
+            return (coarse >> int(name[1:])) & 1
+        ft, fb = fine_lines[fine]
+        if name.startswith("ft"):
+            return ft[int(name[2:])]
+        return fb[int(name[2:])]
+
+    src = pwl_sources(schedule, vdd, FT + FB + CC, value)
+    ibs = "\n".join(f"V{n} {n} 0 dc {vdd if (IB_SWEEP >> k) & 1 else 0}" for k, n in enumerate(IB))
+    return f"""* DCO bench: {title}
+{top(env)}
+{ibs}
+{src}
+* start-up kick: a 1 mA, 100 ps current pulse across the tank
+Ikick tn tp pulse(0 1m 0.1n 10p 10p 100p 1)
+.option method=trap itl4=50
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(save)}
+tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}
+write dco_{title}.raw {' '.join(save)}
+.endc
+.end
+"""
+
+
+def device_nodes(cells):
+    """Every MOS device of the DCO's own cells: (label, [hierarchical net of d, g, s, b])."""
+    inst = {"dco_core": ("xcore", {"tp": "tp", "tn": "tn", "ct": "ct", "en": "en", "ib0": "ib0",
+                                   "ib1": "ib1", "ib2": "ib2", "ibias": "ibias", "vdd": "vdd",
+                                   "vss": "0"}),
+            "dco_coarse": ("xcoarse", dict(zip(["tp", "tn"] + CC + ["vss"], ["tp", "tn"] + CC + ["0"]))),
+            "dco_fine": ("xfine", dict(zip(["tp", "tn"] + FT + FB + ["fd", "vbf", "vss"],
+                                           ["tp", "tn"] + FT + FB + ["fd", "vbf", "0"])))}
+    out = []
+    for cell, (xname, portmap) in inst.items():
+        if cell not in cells:
+            die(f"the netlist has no subckt {cell}")
+        ports, devs = cells[cell]
+        for name, nets, model in devs:
+            if "fet" not in model:
+                continue
+            if len(nets) != 4:
+                die(f"{cell}.{name}: expected 4 terminals")
+            hier = []
+            for n in nets:
+                if n in ports:
+                    hier.append(portmap[n])
+                else:
+                    hier.append(f"{xname}.{n}")
+            out.append((f"{xname}.{name}", hier))
+    return out
+
+
+def vec(raw, node, what):
+    if node == "0":
+        return 0.0
+    key = f"v({node})"
+    if key not in raw:
+        die(f"{what}: vector {key} missing from the raw file")
+    return raw[key]
+
+
+def run_bands(env, fine_lines, devs):
+    dt = 5e-12  # 1/50 of a 4 GHz cycle: covers the fastest band at every corner
+    sched, windows = [], []
+    t = 0.0
+    for fine in (0, 255):
+        first = True
+        for band in range(64):
+            seg = T_START_BANDS if first else T_BAND
+            sched.append((t, (band, fine)))
+            windows.append((band, fine, t + seg - W_BAND - T_GUARD, t + seg - T_GUARD))
+            t += seg
+            first = False
+    nodes = sorted({n for _, h in devs for n in h if n != "0"} | {"tp", "tn"})
+    deck = tran_deck(env, "bands", sched, t, dt, [f"v({n})" for n in nodes], fine_lines)
+    run_ngspice(deck, "bands", env["SIGNOFF_DIR"])
+    raw = read_raw(os.path.join(env["SIGNOFF_DIR"], "dco_bands.raw"))
+    tt = raw.get("time")
+    if tt is None:
+        die("bands: no time vector")
+    vd = vec(raw, "tp", "bands") - vec(raw, "tn", "bands")
+    tc = crossings(tt, vd)
+    freq = {}
+    vmax, vwhere = 0.0, ""
+    for band, fine, t0, t1 in windows:
+        check_step(tt, t0, t1, dt, f"bands: band {band} fine {fine}")
+        freq[(band, fine)] = window_freq(tc, t0, t1, f"bands: band {band} fine {fine}")
+        m = (tt >= t0) & (tt < t1)
+        for label, hier in devs:
+            v = [vec(raw, n, "bands") for n in hier]
+            v = [x[m] if isinstance(x, np.ndarray) else np.zeros(m.sum()) for x in v]
+            for i in range(4):
+                for j in range(i + 1, 4):
+                    d = np.max(np.abs(v[i] - v[j]))
+                    if d > vmax:
+                        vmax = d
+                        vwhere = f"{label} terminals {'dgsb'[i]}{'dgsb'[j]}, band {band} fine {fine}"
+    log(f"device_v_max at {vwhere}")
+    return freq, vmax
+
+
+def run_fine(env, fine_lines, bands_order):
+    """bands_order: [(label, band, ascending)] in run order; one transient for the three sweeps."""
+    sched, windows = [], []
+    t = 0.0
+    for i, (label, band, up) in enumerate(bands_order):
+        codes = list(range(256)) if up else list(range(255, -1, -1))
+        for j, n in enumerate(codes):
+            seg = (T_START if i == 0 else T_REBAND) if j == 0 else T_FINE
+            sched.append((t, (band, n)))
+            windows.append((label, n, t + seg - W_FINE - T_GUARD, t + seg - T_GUARD))
+            t += seg
+    return sched, windows, t
+
+
+def measure_fine(env, fine_lines, plan, fmax):
+    dt = np.floor(1.0 / (STEPS_PER_CYCLE * fmax * 1.02) / 1e-14) * 1e-14
+    dt = min(dt, 6.25e-12)
+    sched, windows, tstop = run_fine(env, fine_lines, plan)
+    deck = tran_deck(env, "fine", sched, tstop, dt, ["v(tp)", "v(tn)"], fine_lines)
+    run_ngspice(deck, "fine", env["SIGNOFF_DIR"])
+    raw = read_raw(os.path.join(env["SIGNOFF_DIR"], "dco_fine.raw"))
+    tt = raw.get("time")
+    if tt is None:
+        die("fine: no time vector")
+    tc = crossings(tt, vec(raw, "tp", "fine") - vec(raw, "tn", "fine"))
+    res = {}
+    for label, n, t0, t1 in windows:
+        check_step(tt, t0, t1, dt, f"fine: {label} band code {n}")
+        res.setdefault(label, {})[n] = window_freq(tc, t0, t1, f"fine: {label} band code {n}")
+    return res, dt
+
+
+def run_gm(env, cells, freq):
+    """gm of one pair device at the lowest current code; the loaded tank's loss at every band."""
+    ports, devs = cells["dco_core"]
+    pair = [(n, m) for n, nets, m in devs if "fet" in m and
+            ((nets[0], nets[1]) in (("tp", "tn"), ("tn", "tp")))]
+    if len(pair) != 2:
+        die("dco_core: did not find the cross-coupled pair (drain on one tank node, gate on the other)")
+    pname, pmodel = pair[0]
+    vdd = env["vdd"]
+    ibs = "\n".join(f"V{n} {n} 0 dc {vdd if (IB_START >> k) & 1 else 0}" for k, n in enumerate(IB))
+    codes = "\n".join(f"V{n} {n} 0 dc 0" for n in FT + FB + CC)
+    gmvec = f"@m.xcore.{pname}.m{pmodel}[gm]"
+    deck_op = f"""* DCO bench: gm of the pair at the lowest current code
+{top(env)}
+{ibs}
+{codes}
+.control
+set num_threads=1
+op
+print {gmvec} v(ct) @m.xcore.{pname}.m{pmodel}[id]
+.endc
+.end
+"""
+    out = run_ngspice(deck_op, "gm_op", env["SIGNOFF_DIR"])
+    gm = vct = idd = None
+    for l in out.splitlines():
+        m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", l)
+        if not m:
+            continue
+        k = m.group(1).lower()
+        if k == gmvec.lower():
+            gm = float(m.group(2))
+        elif k == "v(ct)":
+            vct = float(m.group(2))
+        elif k.endswith("[id]"):
+            idd = float(m.group(2))
+    if gm is None or vct is None or idd is None:
+        die("gm_op: gm, id or v(ct) not printed")
+    # .ac of coil, banks and loads, the pair left out: one line a band and fine code
+    lines = []
+    for (band, fine), f in sorted(freq.items()):
+        alters = []
+        for k in range(6):
+            alters.append(f"alter vc{k} dc = {vdd if (band >> k) & 1 else 0}")
+        for k in range(15):
+            alters.append(f"alter vft{k} dc = {vdd if fine == 255 else 0}")
+        for k in range(4):
+            alters.append(f"alter vfb{k} dc = {vdd if fine == 255 else 0}")
+        lines.append("\n".join(alters) + f"\nac lin 1 {f:.6e} {f:.6e}\n"
+                     f"let gd = real(1/(v(tp)-v(tn)))\necho G {band} {fine} $&gd")
+    deck_ac = f"""* DCO bench: loaded tank's differential loss conductance at each band (pair left out)
+.param vct={vct:.6g}
+{top(env, with_pair=False)}
+{codes}
+Iac tn tp dc 0 ac 1
+.control
+set num_threads=1
+{chr(10).join(lines)}
+.endc
+.end
+"""
+    out = run_ngspice(deck_ac, "gm_ac", env["SIGNOFF_DIR"])
+    g = {}
+    for l in out.splitlines():
+        t = l.split()
+        if len(t) >= 4 and t[0] == "G":
+            try:
+                g[(int(t[1]), int(t[2]))] = float(t[3].rstrip(","))
+            except ValueError:
+                die(f"gm_ac: unparsed line {l!r}")
+    if set(g) != set(freq):
+        die(f"gm_ac: {len(g)} of {len(freq)} conductances printed")
+    worst = max(g, key=lambda k: g[k])
+    log(f"gm {gm * 1e3:.2f} mS at id {idd * 1e3:.3f} mA, v(ct) {vct:.3f} V (ib code {IB_START}); "
+        f"largest loss {g[worst] * 1e3:.3f} mS at band {worst[0]} fine {worst[1]}")
+    return (gm / 2.0) / g[worst]
+
+
+def run_coil(env):
+    deck = f"""* DCO bench: the coil model's differential Q at 3.2 GHz
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+Vp ta 0 dc 0 ac 0.5
+Vn tb 0 dc 0 ac -0.5
+Xcoil ta tb ct 0 coil_pi
+.control
+set num_threads=1
+ac lin 1 3.2e9 3.2e9
+let zd = 1/(-i(vp))
+let qd = imag(zd)/real(zd)
+echo COILQ $&qd
+.endc
+.end
+"""
+    out = run_ngspice(deck, "coil", env["SIGNOFF_DIR"])
+    for l in out.splitlines():
+        t = l.split()
+        if len(t) == 2 and t[0] == "COILQ":
+            return float(t[1])
+    die("coil: Q not printed")
+
+
+# ---------------------------------------------------------------- main
+def main():
+    t_all = time.time()
+    env = environment()
+    run_dir = env["SIGNOFF_DIR"]
+    cells = subckts(env["SIGNOFF_NETLIST"])
+    for c in ("coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco_buf", "cml_buf", "bias"):
+        if c not in cells:
+            die(f"the netlist has no subckt {c}")
+    fine_lines = fine_table(run_dir)
+    devs = device_nodes(cells)
+
+    coil_q = run_coil(env)
+    freq, vmax = run_bands(env, fine_lines, devs)
+
+    # band table, sorted by frequency (mid of each band's range)
+    bands = []
+    for b in range(64):
+        f0, f255 = freq[(b, 0)], freq[(b, 255)]
+        bands.append((b, f0, f255))
+    with open(os.path.join(run_dir, "bands.csv"), "w") as f:
+        f.write("band,f_fine0_hz,f_fine255_hz\n")
+        for b, f0, f255 in bands:
+            f.write(f"{b},{f0:.6f},{f255:.6f}\n")
+    for b, f0, f255 in bands:
+        if not f255 < f0:
+            die(f"band {b}: fine code 255 ({f255:.6e} Hz) is not below fine code 0 ({f0:.6e} Hz)")
+    srt = sorted(bands, key=lambda x: -(x[1] + x[2]) / 2)  # highest first
+    inner = srt[1:-1]
+    inner_fmax = max(x[1] for x in inner)
+    inner_fmin = min(x[2] for x in inner)
+    ovl = []
+    for a, b in zip(srt[:-1], srt[1:]):
+        shared = min(a[1], b[1]) - max(a[2], b[2])
+        narrow = min(a[1] - a[2], b[1] - b[2])
+        ovl.append(100.0 * shared / narrow)
+    b32 = min(bands, key=lambda x: abs((x[1] + x[2]) / 2 - 3.2e9))
+    kdco = (b32[1] - b32[2]) / 255.0
+
+    # fine sweeps: highest, middle and lowest band by frequency
+    high, mid, low = srt[0][0], srt[len(srt) // 2][0], srt[-1][0]
+    plan = [("high", high, True), ("mid", mid, False), ("low", low, True)]
+    fmax = max(x[1] for x in bands)
+    fine, dt = measure_fine(env, fine_lines, plan, fmax)
+    steps_all, mean_mid = [], None
+    for label, band, _ in plan:
+        f = fine[label]
+        st = np.array([f[n] - f[n + 1] for n in range(255)])
+        steps_all.append(st)
+        if label == "mid":
+            mean_mid = (f[0] - f[255]) / 255.0
+        with open(os.path.join(run_dir, f"fine_{label}.csv"), "w") as fh:
+            fh.write(f"# band {band}, fixed step {dt:.4e} s\ncode,f_hz,step_hz\n")
+            for n in range(256):
+                fh.write(f"{n},{f[n]:.3f},{(f[n] - f[n + 1]) if n < 255 else float('nan'):.3f}\n")
+        log(f"fine {label} band {band}: {f[0] / 1e9:.6f} .. {f[255] / 1e9:.6f} GHz, steps "
+            f"{st.min() / 1e3:.1f} .. {st.max() / 1e3:.1f} kHz")
+    steps = np.concatenate(steps_all)
+
+    gm_margin = run_gm(env, cells, freq)
+
+    print(f"inner_fmin_ghz = {inner_fmin / 1e9:.5f}")
+    print(f"inner_fmax_ghz = {inner_fmax / 1e9:.5f}")
+    print(f"overlap_min_pct = {min(ovl):.2f}")
+    print(f"fine_step_max_khz = {steps.max() / 1e3:.2f}")
+    print(f"fine_step_min_khz = {steps.min() / 1e3:.2f}")
+    print(f"gm_margin = {gm_margin:.3f}")
+    print(f"device_v_max = {vmax:.4f}")
+    print(f"coil_q = {coil_q:.4f}")
+    print(f"fine_step_mid_khz = {mean_mid / 1e3:.2f}")
+    print(f"kdco_khz_per_code = {kdco / 1e3:.2f}")
+    print(f"band_3g2 = {b32[0]}")
+    log(f"done in {time.time() - t_all:.0f} s (corner {env['corner'] or 'unnamed'})")
+
+
+if __name__ == "__main__":
+    main()

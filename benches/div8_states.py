@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""div8_states: div8 from every power-up state (design review, R1), transistors, one corner.
+
+Seventeen ngspice transients, one copy of div8 each, run one after another on an ideal 800 MHz clock (60 ps
+edges, first rising edge at 1 ns; 24 rising edges):
+  - copies 0..15 start in Johnson state s = 0..15 (s3 s2 s1 s0), set by .ic on each flop's four storage
+    nodes (master m, mb; slave sn, si) with rst held low; the reset synchroniser starts released (r = 0,
+    rb = 1) and the ck200 flop at 0. The state is read from the ports s0..s3 just before every rising edge.
+    edges_to_ring: the number of rising edges until the state is one of the 8 ring states (0 if it starts
+    there); then the next 16 edges must each step to the ring's next state (0000 0001 0011 0111 1111 1110
+    1100 1000). A copy fails if its first reading is not the state it was set to, if it is not in the ring
+    within the run, if it leaves or skips along the ring in those 16 edges, or if div_p != ~s3 or
+    div_n != s3 at any reading.
+  - copy 16 starts in the unused state 0101; its clock stands high from edge 1 (2.25 ns) to 5.375 ns (edges
+    2 and 3 left out) and rst is high from 2.3 ns to 5.4 ns.
+    reset_async_ok: 1 if s = 0000, div_p = 1 and div_n = 0 at 3.3 ns, 1 ns after rst rose, with no clock
+    edge since before rst rose (assertion without a clock, with the slaves open).
+    reset_release_edges: rising edges from the first clock edge after rst falls (edge 0, the synchroniser's
+    release) to the edge that makes div_p rise. 8 expected: div_p falls on the 4th edge after release and
+    first rises on the 8th, one reference period.
+Figures (stdout, `name = number`): states, max_edges_to_ring (<= 4 required), states_failed (0 required),
+reset_release_edges (8 expected), reset_async_ok.
+Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD (else the header's `.param vdd=`), works in SIGNOFF_DIR.
+Exits non-zero when ngspice errors or the waveform does not cover the run.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+RING = [0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000]
+T = 1.25e-9          # 800 MHz
+T_FIRST = 1.0e-9     # first rising clock edge
+N_EDGES = 24         # rising edges simulated
+RST_ON, RST_OFF = 2.3e-9, 5.4e-9
+
+
+def fail(msg):
+    print("div8_states: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+def supply(hdr):
+    v = os.environ.get("SIGNOFF_VDD")
+    if v:
+        return float(v)
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", open(hdr).read(), re.M | re.I)
+    if not m:
+        fail("no SIGNOFF_VDD and no `.param vdd=` in the header")
+    return float(m.group(1))
+
+
+def main():
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(k):
+            fail("env %s is not set" % k)
+    hdr, net, wdir = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    vdd = supply(hdr)
+    tstop = T_FIRST + (N_EDGES + 0.5) * T
+    tstep = 25e-12                        # at most 1/50 of the 800 MHz cycle (trap)
+    tr = 60e-12
+    # the common clock: low at t = 0, rising edges at T_FIRST + k T
+    ck_all = "pulse(0 %.4f %.4e %.4e %.4e %.4e %.4e)" % (vdd, T_FIRST - tr / 2, tr, tr, T / 2 - tr, T)
+    # the reset copy's clock: the same, but held high from edge 1 to the fall after edge 3 (edges 2 and 3
+    # missing), so that rst rises while the clock stands still with the slaves open
+    pts = [(0.0, 0.0)]
+    for k in range(N_EDGES):
+        e = T_FIRST + k * T
+        if k not in (2, 3):
+            pts += [(e - tr / 2, 0.0), (e + tr / 2, vdd)]
+        if k not in (1, 2):
+            pts += [(e + T / 2 - tr / 2, vdd), (e + T / 2 + tr / 2, 0.0)]
+    ck_rst = "pwl(" + " ".join("%.4e %.4f" % p for p in pts) + ")"
+    vecs = ["v(ck)", "v(rst)", "v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(dp)", "v(dn)"]
+    waves = []
+    for c in range(17):
+        s = c if c < 16 else 0b0101
+        deck = os.path.join(wdir, "div8_states_%02d.sp" % c)
+        wave = os.path.join(wdir, "div8_states_%02d.txt" % c)
+        log = os.path.join(wdir, "div8_states_%02d.log" % c)
+        rst = ("pwl(0 0 %.4e 0 %.4e %.4f %.4e %.4f %.4e 0)" %
+               (RST_ON, RST_ON + 50e-12, vdd, RST_OFF, vdd, RST_OFF + 50e-12)) if c == 16 else "0"
+        lines = ["* div8_states copy %d: start %s%s" % (c, format(s, "04b"), ", reset check" if c == 16 else ""),
+                 ".include " + hdr, ".include " + net,
+                 "Vdd vdd 0 %.4f" % vdd,
+                 "Vck ck 0 " + (ck_rst if c == 16 else ck_all),
+                 "Vrst rst 0 " + rst,
+                 "X1 ck rst dp dn s0 s1 s2 s3 ck200 vdd 0 div8"]
+        ics = []
+        for k in range(4):
+            b = (s >> k) & 1
+            hi, lo = (vdd, 0.0) if b else (0.0, vdd)
+            ics += ["v(x1.xf%d.m)=%.4f" % (k, hi), "v(x1.xf%d.mb)=%.4f" % (k, lo),
+                    "v(x1.xf%d.sn)=%.4f" % (k, lo), "v(x1.xf%d.si)=%.4f" % (k, hi)]
+        ics += ["v(x1.xsync.m)=0", "v(x1.xsync.mb)=%.4f" % vdd, "v(x1.xsync.sn)=%.4f" % vdd, "v(x1.r)=0",
+                "v(x1.rb)=%.4f" % vdd, "v(x1.xf4.m)=0", "v(x1.xf4.mb)=%.4f" % vdd, "v(x1.xf4.sn)=%.4f" % vdd,
+                "v(x1.xf4.si)=0"]
+        for i in range(0, len(ics), 6):
+            lines.append(".ic " + " ".join(ics[i:i + 6]))
+        lines += [".options method=trap",
+                  ".control", "set num_threads=1",
+                  "tran %.4e %.4e 0 %.4e" % (tstep, tstop, tstep),
+                  "set wr_singlescale", "wrdata %s %s" % (wave, " ".join(vecs)),
+                  ".endc", ".end"]
+        with open(deck, "w") as fh:
+            fh.write("\n".join(lines) + "\n")
+        with open(log, "w") as lf:
+            r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=wdir)
+        text = open(log).read()
+        if r.returncode != 0:
+            fail("ngspice exited %d (see %s)" % (r.returncode, log))
+        for bad in ("Error", "error:", "failed", "Timestep too small", "singular", "non-existent node"):
+            if bad in text:
+                fail("ngspice reported '%s' (see %s)" % (bad, log))
+        try:
+            d = np.loadtxt(wave)
+        except Exception as e:  # noqa: BLE001
+            fail("cannot read %s: %s" % (wave, e))
+        if d.ndim != 2 or d.shape[1] != 1 + len(vecs) or d[-1, 0] < tstop * 0.999:
+            fail("waveform %s does not cover the run" % wave)
+        waves.append(d)
+    half = vdd / 2
+
+    def at(c, name, tt):
+        d = waves[c]
+        return float(np.interp(tt, d[:, 0], d[:, 1 + vecs.index(name)]))
+
+    edges = [T_FIRST + k * T for k in range(N_EDGES)]
+    # reading j: the state after j edges, taken 0.25 T before edge j (edge 0 = the first)
+    reads = [e - 0.25 * T for e in edges]
+
+    def state(c, tt):
+        return sum((at(c, "v(s%d)" % k, tt) > half) << k for k in range(4))
+
+    worst = 0
+    failed = 0
+    for c in range(16):
+        seq = [state(c, tt) for tt in reads]
+        bad = []
+        if seq[0] != c:
+            bad.append("first reading %s, set %s" % (format(seq[0], "04b"), format(c, "04b")))
+        n = next((j for j, s in enumerate(seq) if s in RING), None)
+        if n is None:
+            bad.append("never in the ring")
+            n_used = N_EDGES
+        else:
+            n_used = n
+            if n + 16 >= len(seq):
+                bad.append("too few edges after joining the ring")
+            else:
+                for j in range(n, n + 16):
+                    if seq[j + 1] != RING[(RING.index(seq[j]) + 1) % 8]:
+                        bad.append("edge %d: %s -> %s" % (j + 1, format(seq[j], "04b"), format(seq[j + 1], "04b")))
+                        break
+        for tt in reads:
+            s3 = at(c, "v(s3)", tt) > half
+            if (at(c, "v(dp)", tt) > half) == s3 or (at(c, "v(dn)", tt) > half) != s3:
+                bad.append("div_p/div_n disagree with s3 at %.2f ns" % (tt * 1e9))
+                break
+        worst = max(worst, n_used)
+        failed += 1 if bad else 0
+        print("div8_states: start %s: in ring after %s edges, path %s%s" %
+              (format(c, "04b"), n, " ".join(format(s, "04b") for s in seq[:n_used + 3]),
+               ("; FAIL: " + "; ".join(bad)) if bad else ""), file=sys.stderr)
+    # reset copy: rst rises at RST_ON with its clock held high since edge 1 (no clock until edge 4)
+    c = 16
+    t_chk = RST_ON + 1.0e-9
+    async_ok = 1 if (state(c, t_chk) == 0 and at(c, "v(dp)", t_chk) > half and at(c, "v(dn)", t_chk) < half) else 0
+    print("div8_states: reset check: state %s, div_p %.2f V, div_n %.2f V at %.2f ns, 1 ns after rst rose with "
+          "the clock standing high" % (format(state(c, t_chk), "04b"), at(c, "v(dp)", t_chk),
+                                       at(c, "v(dn)", t_chk), t_chk * 1e9), file=sys.stderr)
+    k0 = next(k for k, e in enumerate(edges) if e > RST_OFF + 50e-12)
+    d = waves[c]
+    t = d[:, 0]
+    dp = d[:, 1 + vecs.index("v(dp)")]
+    idx = np.where((dp[:-1] < half) & (dp[1:] >= half) & (t[:-1] > edges[k0]))[0]
+    if len(idx) == 0:
+        rel = -1
+        print("div8_states: reset check: div_p never rises after release", file=sys.stderr)
+    else:
+        trise = t[idx[0]]
+        k1 = max(k for k, e in enumerate(edges) if e < trise)
+        rel = k1 - k0
+        print("div8_states: reset check: release edge at %.3f ns, div_p rises at %.3f ns after edge at %.3f ns"
+              % (edges[k0] * 1e9, trise * 1e9, edges[k1] * 1e9), file=sys.stderr)
+    print("states = 16")
+    print("max_edges_to_ring = %d" % worst)
+    print("states_failed = %d" % failed)
+    print("reset_release_edges = %d" % rel)
+    print("reset_async_ok = %d" % async_ok)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

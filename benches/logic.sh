@@ -1,0 +1,108 @@
+#!/usr/bin/env bash
+# logic: builds the Verilator bench of the loop's logic (tb/tb_logic.sv over rtl/) with line and
+# branch coverage, runs it with a fixed seed, and prints two figures:
+#   failures = N          failing checks in the bench (its listed misses included)
+#   coverage_pct = X      the lower of line and branch coverage of rtl/, in percent
+# Coverage is Verilator's --coverage-line: a point for each statement block ("line") and one for
+# each arm of every if and case ("branch"); a point counts as covered when it was reached at least
+# once. Conditional operators (?:) are not branch points here.
+# Works only in $SIGNOFF_DIR (a new temporary folder when unset); the bench's own log goes to stderr.
+# Exits non-zero when a tool is missing, the build fails, the bench stops (watchdog) or its figure
+# line is missing.
+set -euo pipefail
+
+here="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+dir="${SIGNOFF_DIR:-}"
+if [ -z "$dir" ]; then
+    dir="$(mktemp -d)"
+fi
+mkdir -p "$dir"
+cd "$dir"
+
+for tool in verilator verilator_coverage python3; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "logic: $tool not found" >&2
+        exit 2
+    fi
+done
+
+rtl=(baoret_logic pi_filter lock_detect dsm fine_dec)
+srcs=("$here/tb/tb_logic.sv")
+for m in "${rtl[@]}"; do
+    if [ ! -f "$here/rtl/$m.sv" ]; then
+        echo "logic: rtl/$m.sv missing" >&2
+        exit 2
+    fi
+    srcs+=("$here/rtl/$m.sv")
+done
+
+rm -rf logic_obj logic_coverage.dat logic_coverage.info
+if ! verilator --binary --coverage-line --top-module tb_logic -Mdir logic_obj -o tb_logic \
+        "${srcs[@]}" > logic_build.log 2>&1; then
+    cat logic_build.log >&2
+    echo "logic: bench build failed" >&2
+    exit 3
+fi
+
+set +e
+./logic_obj/tb_logic +verilator+seed+1 +verilator+coverage+file+logic_coverage.dat \
+    > logic_run.log 2>&1
+rc=$?
+set -e
+cat logic_run.log >&2
+if [ "$rc" -ne 0 ]; then
+    echo "logic: bench stopped with exit $rc" >&2
+    exit 4
+fi
+
+fail_line="$(grep -E '^failures = [0-9]+$' logic_run.log || true)"
+if [ "$(printf '%s\n' "$fail_line" | grep -c .)" -ne 1 ]; then
+    echo "logic: no single 'failures' line from the bench" >&2
+    exit 5
+fi
+
+if [ ! -s logic_coverage.dat ]; then
+    echo "logic: no coverage data" >&2
+    exit 6
+fi
+verilator_coverage --write-info logic_coverage.info logic_coverage.dat >&2
+
+cov="$(python3 - "$here/rtl" logic_coverage.info <<'EOF'
+import os, sys
+rtl = os.path.realpath(sys.argv[1]) + os.sep
+lines, branches = {}, {}
+src = None
+with open(sys.argv[2]) as f:
+    for raw in f:
+        rec = raw.strip()
+        if rec.startswith("SF:"):
+            path = os.path.realpath(rec[3:])
+            src = path if path.startswith(rtl) else None
+        elif src is None:
+            continue
+        elif rec.startswith("DA:"):
+            ln, cnt = rec[3:].split(",")[:2]
+            key = (src, ln)
+            lines[key] = max(lines.get(key, 0), int(cnt))
+        elif rec.startswith("BRDA:"):
+            ln, blk, br, cnt = rec[5:].split(",")
+            key = (src, ln, blk, br)
+            branches[key] = branches.get(key, 0) + (0 if cnt == "-" else int(cnt))
+if not lines or not branches:
+    sys.exit("no line or branch points for rtl/ in the coverage data")
+lp = 100.0 * sum(1 for c in lines.values() if c > 0) / len(lines)
+bp = 100.0 * sum(1 for c in branches.values() if c > 0) / len(branches)
+for key, c in sorted(lines.items()):
+    if c == 0:
+        print("uncovered line %s:%s" % key, file=sys.stderr)
+for key, c in sorted(branches.items()):
+    if c == 0:
+        print("uncovered branch %s:%s block %s arm %s" % key, file=sys.stderr)
+print("lines %.2f %% of %d, branches %.2f %% of %d" % (lp, len(lines), bp, len(branches)),
+      file=sys.stderr)
+print("%.2f" % min(lp, bp))
+EOF
+)" || { echo "logic: coverage could not be read" >&2; exit 7; }
+
+echo "$fail_line"
+echo "coverage_pct = $cov"

@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+"""loop_tran: the corner's whole transistor loop, with the logic in co-simulation.
+
+What it runs, in order, all in $SIGNOFF_DIR and all at the corner of $SIGNOFF_HEADER:
+ 1. builds the logic (rtl/ behind benches/cosim/baoret_cosim.sv) with Verilator through `ngspice vlnggen`;
+ 2. measures the preset: the transistor DCO with its dividers, codes held by sources, the coarse code
+    stepped through a few bands at fine mid-code (128); the band nearest 3.2 GHz is the preset coarse code
+    and the fine preset is 128, which is where the band search of the architecture leaves the loop;
+ 3. sets the phase error: short runs of the whole deck to the first comparison after the presets are in
+    the bank, moving the reference's phase until the divider edge there is 1 ns early (at most 3 runs);
+ 4. runs the whole deck (pll_top: every block in transistors, the spine replaced by its input load, the
+    logic in d_cosim) until lock plus two lock windows, and measures lock, lock time and power.
+
+It prints `locked` (1 when the lock flag is up at the end and the phase error over the last lock window is
+within LOCK_WINDOW_PS), `lock_time_us` (rst_n release to the lock flag), `power_mw` (vdda + vddd over the
+last lock window, in lock; spine excluded), and, for the record, `phase_error0_ns`, `preset_coarse`,
+`preset_fine`, `f_preset_ghz`, `lock_window_decisions` and `final_phase_error_ps`. The lock window is
+shortened from 128 decisions to 32 to keep the run
+within 25 minutes on one core (thresholds 12 and 24, see GEARS). `lock_time_error_pct` needs the model, which is not built yet: not printed.
+
+Options (for debugging, never used by the sign-off): --behavioural cell,cell,... replaces those cells by
+benches/behavioural/<cell>.spice; --stop-us N ends the main run at N us.
+"""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicelib import ROOT, die, edges, read_raw, run_ngspice, signoff_env, subckts  # noqa: E402
+
+BENCH = "loop_tran"
+STEP = 6.25e-12            # trap, 50 steps a 3.2 GHz cycle
+F_REF = 100e6
+T_REF = 1.0 / F_REF
+T_DIVREL = 15e-9           # div8 released: the DCO has started; ck200 runs from here
+T_RSTN = 25e-9             # logic out of reset: presets loaded (the loop holds, see cosim_deck)
+T_ALIGN = 65e-9            # div8 reset again (the architecture's ALIGN), the codes now at the presets
+T_ALIGN_REL = 75e-9        # and released; its first edge comes about 10 ns later
+K0 = 10                    # the phase error is set at the 10th reference edge after T_RSTN; the loop
+                           # acts on the detector from there
+T_RAMP0, T_RAMP1 = 70e-9, 115e-9   # the reference's phase moves to its preset here (the loop holds)
+STOP_CYCLES = 320          # reference cycles after the loop starts; lock is expected by ~280
+PHASE_ERR0 = 1e-9          # the divider edge 1 ns before the reference edge there
+LOCK_WINDOW = 32           # decisions (shortened from 128; the cosim wrapper's default)
+LOCK_WINDOW_PS = 50.0      # |phase error| over the last lock window must stay inside this
+FINE_MIN_PRESET, FINE_MAX_PRESET = 16, 239   # a preset stays away from the rails
+IB_CODE = 4                # DCO current code while the register block is not built
+SPINE_CIN = 20e-15         # the spine's input load on ck800, in place of the spine (see README)
+# The gears for this run (the cosim wrapper's parameters; Kp = 2^KP / 4 LSB, Ki = 2^KI / 256 LSB):
+# gear 0, Kp 32 and Ki 1/64 for 80 decisions, pulls the 1 ns error in at 14 ps a decision without
+# winding the integral up; gear 1, Kp 2 and Ki 1/16 for 60, settles the integral to a fraction of an
+# LSB; gear 2, Kp 1/4 and Ki 1/64, is the last gear. Chosen with a per-cycle sketch of the loop (two
+# cycles of latency, presets within 1 LSB), not yet with the model of the architecture. The lock window
+# is shortened from 128 decisions to 32. In lock the decisions are noise-like, so |sum e| over a window
+# grows as its square root: the thresholds scale from 24 and 48 (2.1 and 4.2 sigma of 128 random
+# decisions) to 12 and 24 (the same sigmas of 32).
+GEARS = {"KP0": 7, "KI0": 2, "GEAR0_CYCLES": 80, "KP1": 3, "KI1": 4, "GEAR1_CYCLES": 60,
+         "KP2": 0, "KI2": 2, "LOCK_WINDOW": 32, "LOCK_THR": 12, "LOL_THR": 24}
+RTL = ["pi_filter.sv", "fine_dec.sv", "dsm.sv", "lock_detect.sv", "baoret_logic.sv"]
+
+# d_cosim vectors, bit 0 first, as benches/cosim/baoret_cosim.sv documents them
+DIN = (["ref_clk", "ck200", "rst_n", "bb"] + [f"pc{k}" for k in range(6)] + [f"pf{k}" for k in range(8)])
+DOUT = ([f"c{k}" for k in range(6)] + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)]
+        + ["fd", "lock", "lol", "cal_fail", "gear0", "gear1"] + [f"fi{k}" for k in range(8)])
+CODE_LINES = ([f"c{k}" for k in range(6)] + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)]
+              + ["fd"])
+
+
+def build_logic(rundir):
+    """Verilator through ngspice's vlnggen: a shared library that d_cosim loads."""
+    for tool in ("ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            die(BENCH, f"{tool} is not on PATH")
+    d = os.path.join(rundir, "cosim")
+    os.makedirs(d, exist_ok=True)
+    # vlnggen names the library after the first file ending in .v: give it the wrapper under that name
+    top = os.path.join(d, "baoret_cosim.v")
+    shutil.copy(os.path.join(ROOT, "benches", "cosim", "baoret_cosim.sv"), top)
+    srcs = [os.path.join(ROOT, "rtl", f) for f in RTL]
+    for s in srcs:
+        if not os.path.isfile(s):
+            die(BENCH, f"missing {s}")
+    log = os.path.join(d, "vlnggen.log")
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "vlnggen", "--", "-sv", "-Wno-fatal", "--top-module", "baoret_cosim"]
+                            + [f"-G{k}={val}" for k, val in GEARS.items()] + [top] + srcs, cwd=d, stdout=fh, stderr=subprocess.STDOUT).returncode
+    so = os.path.join(d, "baoret_cosim.so")
+    if rc != 0 or not os.path.isfile(so):
+        die(BENCH, f"vlnggen did not build {so} (see {log})")
+    return so
+
+
+def cells_text(env, behavioural):
+    """The cells as the sign-off gives them, with any cells swapped for their behavioural stand-ins."""
+    text = open(env["netlist"]).read()
+    if not behavioural:
+        return text
+    blocks = subckts(text)
+    out = [b for n, b in blocks.items() if n not in behavioural]
+    for cell in behavioural:
+        path = os.path.join(ROOT, "benches", "behavioural", cell + ".spice")
+        if not os.path.isfile(path):
+            die(BENCH, f"no behavioural stand-in {path}")
+        out.append(open(path).read())
+    return "\n".join(out)
+
+
+def deck_head(env, cells_path, title):
+    v = env["vdd"]
+    return f"""* {title}
+.include {env['header']}
+.include {cells_path}
+.include {os.path.join(ROOT, 'cells', 'pll_top.spice')}
+.option method=trap
+Vdda vdda 0 {v}
+Vddd vddd 0 {v}
+Ven en 0 {v}
+Vib0 ib0 0 {v if IB_CODE & 1 else 0}
+Vib1 ib1 0 {v if IB_CODE & 2 else 0}
+Vib2 ib2 0 {v if IB_CODE & 4 else 0}
+Vdivrst div_rst 0 pwl(0 {v} {T_DIVREL} {v} {T_DIVREL + 20e-12} 0 {T_ALIGN} 0 {T_ALIGN + 20e-12} {v}
++ {T_ALIGN_REL} {v} {T_ALIGN_REL + 20e-12} 0)
+* the 3.2 GHz load (200 fF a side) and the spine's input load on the 800 MHz node
+Cop out_p 0 200f
+Con out_n 0 200f
+Cspine ck800 0 {SPINE_CIN}
+* a 50 ps kick starts the tank at once
+Ikick 0 xt.tp pulse(0 0.5m 0 10p 10p 50p 1)
+Xt vdda vddd 0 ref_in out_p out_n ck800 en div_rst bb ref_clk ck200 s0 s1 s2 s3
++ {' '.join(CODE_LINES)} ib0 ib1 ib2 pll_top
+"""
+
+
+def ref_source(phase_shift):
+    """The reference: 100 MHz sine, 0.8 V peak-to-peak, from 50 Ohm, with 2 pF at the pin.
+    Its phase is moved by phase_shift seconds (later) during [T_RAMP0, T_RAMP1] along a smooth step, so
+    everything before T_RAMP0 is the same whatever the shift; the loop holds through the ramp."""
+    u = f"((time - {T_RAMP0}) / {T_RAMP1 - T_RAMP0})"
+    step = f"(time < {T_RAMP0} ? 0 : (time > {T_RAMP1} ? 1 : 3 * {u} * {u} - 2 * {u} * {u} * {u}))"
+    return (f"Bref ref_src 0 V = 0.4 * sin(2 * pi * {F_REF} * (time - {phase_shift} * {step}))\n"
+            "Rs ref_src ref_in 50\nCpin ref_in 0 2p\n")
+
+
+def measure_preset(env, cells_path, rundir):
+    """Step the coarse code through bands at fine 128 in one transient; pick the band nearest 3.2 GHz."""
+    v = env["vdd"]
+
+    def sweep(codes, name):
+        """codes: (coarse, fine) pairs, one window each; the fine code through fine_dec's mapping."""
+        win, t0 = 8e-9, 20e-9          # the first code from 0 to t0 (start-up), then one window a code
+        starts = [0.0] + [t0 + i * win for i in range(len(codes) - 1)]
+        ends = [t0] + [t0 + (i + 1) * win for i in range(len(codes) - 1)]
+        lines = [deck_head(env, cells_path, f"loop_tran preset sweep {name}"), ref_source(0.0)]
+        levels = {}
+        for c, f in codes:
+            bits = {f"c{b}": (c >> b) & 1 for b in range(6)}
+            bits.update({f"ft{k}": int(k < f >> 4) for k in range(15)})
+            bits.update({f"fb{k}": (f >> k) & 1 for k in range(4)})
+            bits["fd"] = 0
+            for n, b in bits.items():
+                levels.setdefault(n, []).append(v if b else 0)
+        for n in CODE_LINES:
+            lvl = levels[n]
+            pts = [f"0 {lvl[0]}"] + [f"{starts[i] - 20e-12:.5e} {lvl[i - 1]} {starts[i]:.5e} {lvl[i]}"
+                                     for i in range(1, len(codes))]
+            lines.append(f"V{n} {n} 0 pwl({' '.join(pts)})")
+        raw = os.path.join(rundir, f"preset_{name}.raw")
+        lines.append(f""".control
+set num_threads=1
+set filetype=binary
+tran {STEP} {ends[-1]}
+write {raw} v(xt.tp) v(xt.tn)
+.endc
+.end
+""")
+        deck = os.path.join(rundir, f"preset_{name}.sp")
+        open(deck, "w").write("\n".join(lines))
+        run_ngspice(BENCH, deck, deck.replace(".sp", ".log"))
+        d = read_raw(BENCH, raw)
+        zc = edges(d["time"], d["v(xt.tp)"] - d["v(xt.tn)"], 0.0, rising=True)
+        freqs = []
+        for i, c in enumerate(codes):
+            # skip the first 3 ns of a window (settling) and its last 0.5 ns (the next switch)
+            z = zc[(zc > max(starts[i], ends[i] - win) + 3e-9) & (zc < ends[i] - 0.5e-9)]
+            if len(z) < 5:
+                die(BENCH, f"no oscillation at coarse {c} in the preset sweep (see {deck})")
+            freqs.append((len(z) - 1) / (z[-1] - z[0]))
+        return np.array(freqs)
+
+    first = [0, 16, 32, 48, 63]
+    f1 = sweep([(c, 128) for c in first], "a")
+    print(f"loop_tran: preset sweep a: {dict(zip(first, np.round(f1 / 1e9, 4)))}", file=sys.stderr)
+    order = np.argsort(f1)
+    c_est = int(round(np.interp(3.2e9, f1[order], np.array(first)[order])))
+    second = sorted({min(63, max(0, c_est + d)) for d in (-2, -1, 0, 1, 2)})
+    f2 = sweep([(c, 128) for c in second], "b")
+    print(f"loop_tran: preset sweep b: {dict(zip(second, np.round(f2 / 1e9, 4)))}", file=sys.stderr)
+    pc = second[int(np.argmin(abs(f2 - 3.2e9)))]
+    # the fine gain in that band, then the fine code that puts the DCO on 3.2 GHz
+    f3 = sweep([(pc, 96), (pc, 128), (pc, 160)], "c")
+    kdco = (f3[0] - f3[2]) / 64.0
+    if not kdco > 0:
+        die(BENCH, f"the fine bank does not lower the frequency in band {pc}: {f3}")
+    pf = int(round(128 + (f3[1] - 3.2e9) / kdco))
+    pf = min(FINE_MAX_PRESET, max(FINE_MIN_PRESET, pf))
+    f_pre = float(f3[1] - (pf - 128) * kdco)
+    print(f"loop_tran: band {pc}: fine 96/128/160 -> {np.round(f3 / 1e9, 5)} GHz, {kdco / 1e3:.1f} kHz a code",
+          file=sys.stderr)
+    return pc, pf, f_pre, kdco
+
+
+def cosim_deck(env, cells_path, so, rundir, name, preset, phase_shift, stop, save_all):
+    v = env["vdd"]
+    pc, pf = preset
+    half = v / 2
+    lines = [deck_head(env, cells_path, f"loop_tran {name}"), ref_source(phase_shift)]
+    lines.append(f"Vrstn rst_n 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 20e-12} {v})")
+    for k in range(6):
+        lines.append(f"Vpc{k} pc{k} 0 {v if (pc >> k) & 1 else 0}")
+    for k in range(8):
+        lines.append(f"Vpf{k} pf{k} 0 {v if (pf >> k) & 1 else 0}")
+    # Until the K0-th reference edge the logic sees an alternating decision, not the detector's: the
+    # loop holds its codes (the proportional step dithers, the integral nets zero) while the phase error
+    # is set, so that the short alignment runs and this run agree up to that edge.
+    # The alternation is a divide-by-two of ref_clk's falling edges, so it follows the reference's phase.
+    t_k0 = T_RSTN + K0 * T_REF + phase_shift
+    lines.append("Aalt [ref_clk] [d_rck] bin")
+    lines.append("Ainv d_rck d_rckb inv1")
+    lines.append("Atog d_altb d_rckb d_zero d_zero d_alt d_altb tff")
+    lines.append("Azero d_zero zero")
+    lines.append("Aaltout [d_alt] [alt] bout")
+    lines.append(".model inv1 d_inverter(rise_delay = 1p fall_delay = 1p)")
+    lines.append(".model tff d_dff(clk_delay = 10p set_delay = 10p reset_delay = 10p rise_delay = 1p fall_delay = 1p ic = 0)")
+    lines.append(".model zero d_pulldown(load = 0)")
+    lines.append(f"Bbbl bbl 0 V = time < {t_k0 - T_REF / 2} ? v(alt) : v(bb)")
+    din_analog = ["ref_clk", "ck200", "rst_n", "bbl"] + [f"pc{k}" for k in range(6)] + [f"pf{k}" for k in range(8)]
+    # d_cosim takes its vectors most significant bit first
+    lines.append(f"Ain [{' '.join(reversed(din_analog))}] [{' '.join('d_' + n for n in reversed(DIN))}] bin")
+    lines.append(f"Alogic [{' '.join('d_' + n for n in reversed(DIN))}] "
+                 f"[{' '.join('q_' + n for n in reversed(DOUT))}] logic")
+    lines.append(f"Aout [{' '.join('q_' + n for n in DOUT)}] [{' '.join(DOUT)}] bout")
+    lines.append(f".model bin adc_bridge(in_low = {half} in_high = {half} rise_delay = 1p fall_delay = 1p)")
+    lines.append(f".model bout dac_bridge(out_low = 0 out_high = {v} t_rise = 30p t_fall = 30p)")
+    lines.append(f'.model logic d_cosim simulation = "{so}" delay = 50p')
+    # the logic's status outputs go nowhere in pll_top: give them a load so they are nodes
+    for n in ["lock", "lol", "cal_fail", "gear0", "gear1"] + [f"fi{k}" for k in range(8)]:
+        lines.append(f"Rld_{n} {n} 0 1meg")
+    raw = os.path.join(rundir, f"{name}.raw")
+    vecs = "v(ref_clk) v(xt.div_p) v(lock) v(lol) v(gear0) v(gear1) v(bb) i(vdda) i(vddd) " + \
+        " ".join(f"v(fi{k})" for k in range(8)) + " " + " ".join(f"v(c{k})" for k in range(6))
+    if not save_all:
+        vecs = "v(ref_clk) v(xt.div_p)"
+    lines.append(f""".control
+set num_threads=1
+set filetype=binary
+tran {STEP} {stop}
+write {raw} {vecs}
+.endc
+.end
+""")
+    deck = os.path.join(rundir, f"{name}.sp")
+    open(deck, "w").write("\n".join(lines))
+    run_ngspice(BENCH, deck, deck.replace(".sp", ".log"))
+    return read_raw(BENCH, raw)
+
+
+def phase_errors(d, v):
+    """Divider edge minus reference edge at each reference rising edge (negative: divider early)."""
+    t = d["time"]
+    tr = edges(t, d["v(ref_clk)"], v / 2)
+    td = edges(t, d["v(xt.div_p)"], v / 2)
+    if len(tr) == 0 or len(td) == 0:
+        return tr, np.array([])
+    err = np.array([td[np.argmin(abs(td - x))] - x for x in tr])
+    return tr, err
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--behavioural", default="")
+    ap.add_argument("--stop-us", type=float, default=None)
+    args = ap.parse_args()
+    env = signoff_env(BENCH)
+    rundir = env["dir"]
+    behavioural = [c for c in args.behavioural.split(",") if c]
+    v = env["vdd"]
+
+    cells_path = os.path.join(rundir, "cells.spice")
+    open(cells_path, "w").write(cells_text(env, behavioural))
+    so = build_logic(rundir)
+
+    pc, pf, f_preset, kdco = measure_preset(env, cells_path, rundir)
+    print(f"loop_tran: preset coarse {pc} fine {pf} at {f_preset / 1e9:.5f} GHz", file=sys.stderr)
+
+    # set the phase error at the K0-th reference edge after reset release
+    t_k0_nominal = T_RSTN + K0 * T_REF
+    shift = 0.0
+    err0 = None
+    for attempt in range(3):
+        d = cosim_deck(env, cells_path, so, rundir, f"align{attempt}", (pc, pf), shift,
+                       t_k0_nominal + 3e-9, save_all=False)
+        tr, err = phase_errors(d, v)
+        k = np.nonzero(tr > t_k0_nominal + shift - T_REF / 2)[0]
+        if len(k) == 0 or len(err) == 0:
+            die(BENCH, f"no reference or divider edge near {t_k0_nominal * 1e9:.1f} ns in align{attempt}")
+        err0 = err[k[0]]
+        print(f"loop_tran: align{attempt}: shift {shift * 1e12:.1f} ps, error {err0 * 1e12:.1f} ps",
+              file=sys.stderr)
+        if abs(err0 + PHASE_ERR0) < 5e-12:
+            break
+        # a later reference makes the divider edge earlier against it
+        shift += err0 + PHASE_ERR0
+        shift = (shift + T_REF / 2) % T_REF - T_REF / 2
+        # the K0-th edge must stay after the ramp
+        if T_RSTN + K0 * T_REF + shift < T_RAMP1 + T_REF / 4:
+            shift += T_REF
+    phase_error0 = -err0  # divider early by this much
+
+    stop = args.stop_us * 1e-6 if args.stop_us else T_RSTN + (K0 + STOP_CYCLES) * T_REF
+    d = cosim_deck(env, cells_path, so, rundir, "main", (pc, pf), shift, stop, save_all=True)
+    t = d["time"]
+    lock = d["v(lock)"] > v / 2
+    lol = d["v(lol)"] > v / 2
+    up = np.nonzero(lock)[0]
+    print(f"loop_tran: lol at the end {int(lol[-1])}", file=sys.stderr)
+    tr, err = phase_errors(d, v)
+    # what the loop did, for the log and the plots: one row a reference edge
+    fine = sum((d[f"v(fi{k})"] > v / 2).astype(int) << k for k in range(8))
+    coarse = sum((d[f"v(c{k})"] > v / 2).astype(int) << k for k in range(6))
+    with open(os.path.join(rundir, "trace.csv"), "w") as fh:
+        fh.write("t_ns,phase_error_ps,fine_int,coarse,lock\n")
+        for x, e in zip(tr, err):
+            i = min(np.searchsorted(t, x), len(t) - 1)
+            fh.write(f"{x * 1e9:.3f},{e * 1e12:.2f},{fine[i]},{coarse[i]},{int(lock[i])}\n")
+    if len(up) == 0:
+        locked, lock_time = 0, float("nan")
+        last = tr > t[-1] - LOCK_WINDOW * T_REF
+        final_err = float(np.max(abs(err[last]))) * 1e12 if np.any(last) else float("nan")
+        p = float("nan")
+    else:
+        t_lock = t[up[0]]
+        lock_time = (t_lock - (T_RSTN + K0 * T_REF + shift)) * 1e6
+        last = tr > t[-1] - LOCK_WINDOW * T_REF
+        final_err = float(np.max(abs(err[last]))) * 1e12
+        locked = int(lock[-1] and final_err <= LOCK_WINDOW_PS)
+        # power in lock: the supplies over the last lock window (currents out of the sources are negative)
+        w = t > t[-1] - LOCK_WINDOW * T_REF
+        i_tot = -(d["i(vdda)"] + d["i(vddd)"])
+        tw, iw = t[w], i_tot[w]
+        p = float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]) * v * 1e3)
+    print(f"locked = {locked}")
+    print(f"lock_time_us = {lock_time:.4f}")
+    print(f"power_mw = {p:.3f}")
+    print(f"phase_error0_ns = {phase_error0 * 1e9:.4f}")
+    print(f"final_phase_error_ps = {final_err:.2f}")
+    print(f"preset_coarse = {pc}")
+    print(f"preset_fine = {pf}")
+    print(f"f_preset_ghz = {f_preset / 1e9:.5f}")
+    print(f"lock_window_decisions = {LOCK_WINDOW}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+* dco_coarse: the DCO's 6-bit binary coarse bank (architecture, Blocks: dco_coarse; design review R5, R7).
+* Bit k is 2^k copies (m) of one unit across the tank: cap_mim_m3_1 - nfet switch - cap_mim_m3_1.
+* Switch on (c_k = vdd): the two MIMs in series load the tank, Cm/2 differential. Off: the floating
+* plates hang on the switch's junction and overlap capacitance, which the MIMs see in series, and are
+* pulled to vss through poly resistors so they keep a dc level (switch on: both plates at vss, the
+* switch at full VGS = vdd).
+* The switch is wide for two reasons: the on-state Q (Ron against Cm/2) and, off, a plate capacitance
+* comparable to Cm so that a plate swings at most ~0.4 of the tank amplitude about vss: wider plate
+* swing forward-biases the switch's junctions and turns its channel on at the negative peaks (a
+* 8 um unit lost 2.5x the conductance of a 32 um one in a 0.6 V-amplitude test at tt).
+* Code line at 1 adds capacitance: band 0 (all lines 0) is the highest frequency.
+.subckt dco_coarse tp tn c0 c1 c2 c3 c4 c5 vss
+* bit 0 (1 unit): MIM 3.65 x 3.65 um (29 fF), switch 28/0.15 in 7 fingers, plates to vss by
+* res_high_po 0.35 x 100 um (~100 kOhm; a linear model: the kit's res_xhigh_po model is a voltage-dependent
+* expression that doubled the DCO bench's run time). Bits 0-2 take one resistor a plate, bits 3-5 two,
+* four and eight: a plate settles in 6 ns (bit 0) to 24 ns (bits 2-5) after a code change, while the
+* resistors' loss (~k^2/R a plate, k ~ 0.6 the plate's share of the swing) and their poly capacitance
+* stay a quarter of what one resistor a unit would cost.
+XCA0 tp a0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=1 m=1
+XSW0 a0 c0 b0 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=1 m=1 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XCB0 b0 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=1 m=1
+XRA0 a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XRB0 b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+* bit 1 (2 units)
+XCA1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=2 m=2
+XSW1 a1 c1 b1 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=2 m=2 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XCB1 b1 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=2 m=2
+XRA1 a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XRB1 b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+* bit 2 (4 units)
+XCA2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=4 m=4
+XSW2 a2 c2 b2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=4 m=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XCB2 b2 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=4 m=4
+XRA2 a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XRB2 b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+* bit 3 (8 units)
+XCA3 tp a3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=8 m=8
+XSW3 a3 c3 b3 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=8 m=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XCB3 b3 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=8 m=8
+XRA3 a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=2 m=2
+XRB3 b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=2 m=2
+* bit 4 (16 units)
+XCA4 tp a4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=16 m=16
+XSW4 a4 c4 b4 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=16 m=16 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XCB4 b4 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=16 m=16
+XRA4 a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=4 m=4
+XRB4 b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=4 m=4
+* bit 5 (32 units)
+XCA5 tp a5 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=32 m=32
+XSW5 a5 c5 b5 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=32 m=32 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XCB5 b5 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=32 m=32
+XRA5 a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=8 m=8
+XRB5 b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=8 m=8
+* fixed part of the tank: a differential MIM (9.3 x 9.3 um, ~180 fF) that brings band 0 to ~3.52 GHz at tt
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=9.30 l=9.30 mult=1 m=1
+* estimated wire loads of the code lines until the block is drawn (5 fF each)
+Cw_c0 c0 vss 5f
+Cw_c1 c1 vss 5f
+Cw_c2 c2 vss 5f
+Cw_c3 c3 vss 5f
+Cw_c4 c4 vss 5f
+Cw_c5 c5 vss 5f
+.ends dco_coarse

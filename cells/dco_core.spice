@@ -1,0 +1,52 @@
+* dco_core: NMOS cross-coupled pair, sources on vss, fed from the top (architecture, Blocks: dco_core;
+* design review R5, R6). A PMOS 3-bit current DAC from vdd drives the coil's centre tap ct; the coil
+* (coil_pi, outside this cell) carries the dc current to the drains tp/tn.
+* DAC: 25 uA units of pfet 4/0.5 mirrored from the diode on ibias (the bias cell sinks 50 uA there,
+* two units): base 104 units (2.6 mA) always on with en, steps of 5, 10, 20 units (0.125, 0.25,
+* 0.5 mA) on ib0..ib2: 2.6 mA at code 0 .. 3.475 mA at code 7 with a 50 uA reference (budget 3.5 mA).
+* The base alone gives the pair its start-up transconductance (review R6: gm >= 16.7 mS at ss).
+* en = 0 opens every branch (base included): no current, no oscillation.
+* Voltages: the tank sits at the pair's VGS (~0.65 V) with the swing about it; the pair's
+* gate-drain reaches twice the swing amplitude, the DAC's source-drain vdd - ct.
+.subckt dco_core tp tn ct en ib0 ib1 ib2 ibias vdd vss
+* -- cross-coupled pair: LVT 300/0.15 a side (30 x 10 um, 2 fingers): at 1.3 mA a device (base
+*    current) it sits near weak inversion, gm ~ 19 mS at ss, 125 C; its capacitance is part of the
+*    tank's fixed capacitance
+XM1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=30 m=30 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=30 m=30 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* -- DAC reference: diode-connected pfet, two 4/0.5 units (50 uA at ~0.3 V overdrive; L = 0.5 for
+*    output resistance and matching)
+XMD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror-gate filter: pfet gate capacitor (10/10, ~0.8 pF) to vdd, with the diode's 1/gm (~2.5 kOhm)
+* a ~80 MHz pole on the reference's noise
+XMCF vdd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 mult=1 m=1
+* -- current sources (same 4/0.5 unit as the diode)
+XMS0 s0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=104 m=104 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1 s1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 s2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 s3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* -- branch switches into ct, pfet, on when their gate is low; sized for <= ~0.1 V drop at
+*    their current (base 2.6 mA: 80 um; the steps scale with their current, 4 um minimum)
+XMW0 ct g0 s0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 mult=8 m=8 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMW1 ct g1 s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW2 ct g2 s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW3 ct g3 s3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 mult=1 m=1 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* -- switch drivers (minimum static CMOS): g0 = not en; gk = not (en and ib(k-1))
+XIP0 g0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XIN0 g0 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 m=1
+XAP1 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XBP1 g1 ib0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XAN1 g1 en x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XBN1 x1 ib0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XAP2 g2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XBP2 g2 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XAN2 g2 en x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XBN2 x2 ib1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XAP3 g3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XBP3 g3 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XAN3 g3 en x3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+XBN3 x3 ib2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
+* -- estimated wire loads of the tank nodes until the block is drawn (60 fF each)
+Cw_tp tp vss 60f
+Cw_tn tn vss 60f
+.ends dco_core
