@@ -53,13 +53,14 @@ SPINE_CIN = 20e-15         # the spine's input load on ck800, in place of the sp
 # The gears for this run (the cosim wrapper's parameters; Kp = 2^KP / 4 LSB, Ki = 2^KI / 256 LSB):
 # gear 0, Kp 32 and Ki 1/64 for 80 decisions, pulls the 1 ns error in at 14 ps a decision without
 # winding the integral up; gear 1, Kp 2 and Ki 1/16 for 60, settles the integral to a fraction of an
-# LSB; gear 2, Kp 1/4 and Ki 1/64, is the last gear. Chosen with a per-cycle sketch of the loop (two
+# LSB; gear 2, Kp 1/4 and Ki 1/32, is the last gear (Ki 1/32 is the least that tracks the 12 MHz
+# drift of design review R10 in the logic bench). Chosen with a per-cycle sketch of the loop (two
 # cycles of latency, presets within 1 LSB), not yet with the model of the architecture. The lock window
 # is shortened from 128 decisions to 32. In lock the decisions are noise-like, so |sum e| over a window
 # grows as its square root: the thresholds scale from 24 and 48 (2.1 and 4.2 sigma of 128 random
 # decisions) to 12 and 24 (the same sigmas of 32).
 GEARS = {"KP0": 7, "KI0": 2, "GEAR0_CYCLES": 80, "KP1": 3, "KI1": 4, "GEAR1_CYCLES": 60,
-         "KP2": 0, "KI2": 2, "LOCK_WINDOW": 32, "LOCK_THR": 12, "LOL_THR": 24}
+         "KP2": 0, "KI2": 3, "LOCK_WINDOW": 32, "LOCK_THR": 12, "LOL_THR": 24}
 RTL = ["pi_filter.sv", "fine_dec.sv", "dsm.sv", "lock_detect.sv", "baoret_logic.sv"]
 
 # d_cosim vectors, bit 0 first, as benches/cosim/baoret_cosim.sv documents them

@@ -65,7 +65,7 @@ def run_ngspice(bench, deck_path, log_path):
                             stdout=log, stderr=subprocess.STDOUT).returncode
     text = open(log_path, errors="replace").read()
     bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b|simulation interrupted|failed!|timestep too small", ln, re.I)
+           if re.search(r"\berror\b|simulation interrupted|failed!|timestep too small|failed to load|cannot open", ln, re.I)
            and "no error" not in ln.lower()]
     if rc != 0 or bad:
         die(bench, f"ngspice on {deck_path} (exit {rc}): " + " | ".join(bad[:5]) + f" (log {log_path})")

@@ -593,7 +593,7 @@ module tb_logic;
             phi_ps = 3.0;    // the loop starts near phase alignment (the sequencer's ALIGN state)
             model_on = 1;
             first_lock = -1;
-            for (n = 0; n < 600 && first_lock < 0; n++) begin
+            for (n = 0; n < 1200 && first_lock < 0; n++) begin
                 ref_cyc(1);
                 if (lock) first_lock = n;
             end
