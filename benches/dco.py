@@ -50,9 +50,8 @@ W_BAND = 4e-9
 T_FINE = 5e-9         # a fine-code segment: 1 ns settling, 4 ns window
 W_FINE = 4e-9
 T_REBAND = 60e-9      # settling after a coarse change inside the fine run
-T_EDGE = 20e-12       # code-line edge
-T_GUARD = 50e-12      # a window ends this long before the next switch (the simulator's step shortens
-                      # to land on the switch's breakpoint)
+T_EDGE = 50e-12       # code-line edge
+T_GUARD = 50e-12      # a window ends this long before the next switch
 STEPS_PER_CYCLE = 50
 
 
@@ -183,12 +182,15 @@ Coutn outn 0 200f
 
 
 def pwl_sources(schedule, vdd, names, value_of):
-    """schedule: list of (t_start, state); one PWL source a line, edges of T_EDGE at each change."""
+    """schedule: list of (t_start, state). One behavioural source a line, V = pwl(time, ...), edges of
+    T_EDGE at each change. A B-source's pwl sets no breakpoints: with a 5-6 ps step, a breakpoint
+    microseconds into a run lands within one rounding unit of the simulator's clock, below its
+    minimum step (1e-11 of the step), and the run stops with 'timestep too small'."""
     out = []
     for name in names:
         pts, last = [], None
         for t0, st in schedule:
-            v = vdd * value_of(name, st)
+            v = value_of(name, st)
             if last is None:
                 pts.append((0.0, v))
             elif v != last:
@@ -196,10 +198,12 @@ def pwl_sources(schedule, vdd, names, value_of):
                 pts.append((t0 + T_EDGE, v))
             last = v
         if len(pts) == 1:
-            out.append(f"V{name} {name} 0 dc {pts[0][1]:.4g}")
+            out.append(f"V{name} {name} 0 dc {vdd * pts[0][1]:.4g}")
         else:
-            body = " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
-            out.append(f"V{name} {name} 0 pwl({body})")
+            items = [f"{t:.9e}, {v}" for t, v in pts]
+            rows = [", ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+            body = ",\n+ ".join(rows)
+            out.append(f"B{name} {name} 0 V = {vdd:.4g}*pwl(time,\n+ {body})")
     return "\n".join(out)
 
 

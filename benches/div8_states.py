@@ -37,6 +37,12 @@ N_EDGES = 24         # rising edges simulated
 RST_ON, RST_OFF = 2.3e-9, 5.4e-9
 
 
+# ngspice messages that mean the run is not to be trusted ("gmin stepping failed" followed by another
+# method that completes is not among them; an operating point that fails outright is)
+BAD = ("Error", "error:", "Timestep too small", "singular", "aborted", "iteration limit", "op failed",
+       "non-existent node", "interrupted")
+
+
 def fail(msg):
     print("div8_states: " + msg, file=sys.stderr)
     sys.exit(1)
@@ -111,7 +117,7 @@ def main():
         text = open(log).read()
         if r.returncode != 0:
             fail("ngspice exited %d (see %s)" % (r.returncode, log))
-        for bad in ("Error", "error:", "failed", "Timestep too small", "singular", "non-existent node"):
+        for bad in BAD:
             if bad in text:
                 fail("ngspice reported '%s' (see %s)" % (bad, log))
         try:

@@ -14,6 +14,7 @@ Figures (stdout, `name = number`):
   i_div8_ma       div8 (input f/4)
   duty_div_p_pct  high time of div_p over its period, at vdd/2
   duty_ck200_pct  high time of ck200 over its period, at vdd/2
+  ck_swing_pct    dco_buf's output ck, (max - min) over vdd in the window: 100 is rail to rail
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, works in SIGNOFF_DIR. Exits non-zero when ngspice errors, a measure
 fails, or the waveform cannot be read.
 """
@@ -22,6 +23,12 @@ import subprocess
 import sys
 
 import numpy as np
+
+
+# ngspice messages that mean the run is not to be trusted ("gmin stepping failed" followed by another
+# method that completes is not among them; an operating point that fails outright is)
+BAD = ("Error", "error:", "Timestep too small", "singular", "aborted", "iteration limit", "op failed",
+       "non-existent node", "interrupted")
 
 
 def fail(msg):
@@ -95,7 +102,7 @@ wrdata {wave} v(ck) v(c16) v(c8) v(dp) v(dn) v(c200) v(vd8)
     text = open(log).read()
     if r.returncode != 0:
         fail("ngspice exited %d (see %s)" % (r.returncode, log))
-    for bad in ("Error", "error:", "failed", "Timestep too small", "singular"):
+    for bad in BAD:
         if bad in text:
             fail("ngspice reported '%s' (see %s)" % (bad, log))
     meas = {}
@@ -162,6 +169,8 @@ wrdata {wave} v(ck) v(c16) v(c8) v(dp) v(dn) v(c200) v(vd8)
         fail("div_p or ck200 has no whole period in the window: duty not measured")
     print("duty_div_p_pct = %.2f" % duty_dp)
     print("duty_ck200_pct = %.2f" % duty_c2)
+    m = (t >= t0) & (t <= t1)
+    print("ck_swing_pct = %.1f" % (100.0 * (d[m, 1].max() - d[m, 1].min()) / vdd))
     return 0
 
 

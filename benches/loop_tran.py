@@ -43,7 +43,8 @@ T_ALIGN_REL = 75e-9        # and released; its first edge comes about 10 ns late
 K0 = 10                    # the phase error is set at the 10th reference edge after T_RSTN; the loop
                            # acts on the detector from there
 T_RAMP0, T_RAMP1 = 70e-9, 115e-9   # the reference's phase moves to its preset here (the loop holds)
-STOP_CYCLES = 320          # reference cycles after the loop starts; lock is expected by ~280
+STOP_CYCLES = 360          # at most this many reference cycles after the loop starts; the run ends
+                           # one lock window after the lock flag rises
 PHASE_ERR0 = 1e-9          # the divider edge 1 ns before the reference edge there
 LOCK_WINDOW = 32           # decisions (shortened from 128; the cosim wrapper's default)
 LOCK_WINDOW_PS = 50.0      # |phase error| over the last lock window must stay inside this
@@ -173,7 +174,8 @@ def measure_preset(env, cells_path, rundir):
         lines.append(f""".control
 set num_threads=1
 set filetype=binary
-tran {STEP} {ends[-1]}
+save v(xt.tp) v(xt.tn)
+tran {STEP} {ends[-1]} 0 {STEP}
 write {raw} v(xt.tp) v(xt.tn)
 .endc
 .end
@@ -219,6 +221,7 @@ def cosim_deck(env, cells_path, so, rundir, name, preset, phase_shift, stop, sav
     pc, pf = preset
     half = v / 2
     lines = [deck_head(env, cells_path, f"loop_tran {name}"), ref_source(phase_shift)]
+    lines.append(".option klu")
     lines.append(f"Vrstn rst_n 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 20e-12} {v})")
     for k in range(6):
         lines.append(f"Vpc{k} pc{k} 0 {v if (pc >> k) & 1 else 0}")
@@ -255,17 +258,31 @@ def cosim_deck(env, cells_path, so, rundir, name, preset, phase_shift, stop, sav
         " ".join(f"v(fi{k})" for k in range(8)) + " " + " ".join(f"v(c{k})" for k in range(6))
     if not save_all:
         vecs = "v(ref_clk) v(xt.div_p)"
+    if save_all:
+        # stop one lock window after the lock flag rises (or at `stop` if it never does)
+        run = f"""stop when v(lock) > {half}
+tran {STEP} {stop} 0 {STEP}
+let tl = time[length(time) - 1]
+if tl < {stop - 1e-9}
+  delete all
+  let tend = tl + {(LOCK_WINDOW + 1) * T_REF}
+  stop when time > $&tend
+  resume
+end"""
+    else:
+        run = f"tran {STEP} {stop} 0 {STEP}"
     lines.append(f""".control
 set num_threads=1
 set filetype=binary
-tran {STEP} {stop}
+save {vecs}
+{run}
 write {raw} {vecs}
 .endc
 .end
 """)
     deck = os.path.join(rundir, f"{name}.sp")
     open(deck, "w").write("\n".join(lines))
-    run_ngspice(BENCH, deck, deck.replace(".sp", ".log"))
+    run_ngspice(BENCH, deck, deck.replace(".sp", ".log"), stops=2 if save_all else 0)
     return read_raw(BENCH, raw)
 
 

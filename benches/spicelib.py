@@ -58,8 +58,10 @@ def subckts(text):
     return out
 
 
-def run_ngspice(bench, deck_path, log_path):
-    """Run one ngspice batch job; any error line or a non-zero exit fails the bench."""
+def run_ngspice(bench, deck_path, log_path, stops=0):
+    """Run one ngspice batch job; any error line or a non-zero exit fails the bench. A deck that sets
+    `stop when` breakpoints says how many it set: each met breakpoint interrupts the run once, and
+    only those interruptions are allowed."""
     with open(log_path, "w") as log:
         rc = subprocess.run(["ngspice", "-b", deck_path], cwd=os.path.dirname(deck_path),
                             stdout=log, stderr=subprocess.STDOUT).returncode
@@ -67,6 +69,11 @@ def run_ngspice(bench, deck_path, log_path):
     bad = [ln for ln in text.splitlines()
            if re.search(r"\berror\b|simulation interrupted|failed!|timestep too small|failed to load|cannot open", ln, re.I)
            and "no error" not in ln.lower()]
+    met = text.count("condition met: stop")
+    if met and met <= stops:
+        interrupted = [ln for ln in bad if ln.strip().endswith("simulation interrupted")]
+        if len(interrupted) == met:
+            bad = [ln for ln in bad if ln not in interrupted]
     if rc != 0 or bad:
         die(bench, f"ngspice on {deck_path} (exit {rc}): " + " | ".join(bad[:5]) + f" (log {log_path})")
     return text

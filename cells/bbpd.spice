@@ -6,10 +6,10 @@
 * input front end: one inverter a side, crossed (ib = not inn drives the inp-side device, ia = not inp the inn side);
 * it isolates div_p/div_n from the latch's kickback, sets the static offset and delays the inputs by about the
 * latch's own aperture delay, so the decision flips where the divider edge meets the ck edge
-Xa1n ia inp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.42 nf=1 mult=1          $ W L = 0.84 um2: trip-point sigma ~3 mV; L also sets the delay that centres the decision
-Xa1p ia inp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.42 nf=1 mult=1          $ 2x the NMOS: trip near vdd/2
-Xb1n ib inn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.42 nf=1 mult=1          $ matched to Xa1n
-Xb1p ib inn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.42 nf=1 mult=1          $ matched to Xa1p
+Xa1n ia inp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 mult=1          $ W L = 0.84 um2: trip-point sigma ~3 mV; L also sets the delay that centres the decision
+Xa1p ia inp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 mult=1          $ 2x the NMOS: trip near vdd/2
+Xb1n ib inn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 mult=1          $ matched to Xa1n
+Xb1p ib inn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 mult=1          $ matched to Xa1p
 * StrongARM latch: ck low resets (outp, outn, x1, x2 at vdd); ck high evaluates
 Xmt tail ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1             $ tail switch: wide enough to start the integration within a few ps of the ck edge
 Xm1 x1 ib tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1              $ input pair: small and fast; its offset is divided by the front inverter gain
@@ -22,6 +22,7 @@ Xm7 outn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1           $
 Xm8 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1           $ reset of outp
 Xm9 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1             $ reset of x1: removes memory of the last decision
 Xm10 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1            $ reset of x2
+Xsh x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1            $ shorting device: the decided side keeps a path to the tail after its input turns off
 Ccw_outp outp vss 2f                                                            $ estimated wire load
 Ccw_outn outn vss 2f                                                            $ estimated wire load
 * SR latch of two NAND2: outn falls (inp > inn) sets q = 1; both high (reset phase) holds

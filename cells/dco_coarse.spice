@@ -51,8 +51,8 @@ XSW5 a5 c5 b5 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=32 m=32 ad=4.64 
 XCB5 b5 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=32 m=32
 XRA5 a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=8 m=8
 XRB5 b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=8 m=8
-* fixed part of the tank: a differential MIM (9.3 x 9.3 um, ~180 fF) that brings band 0 to ~3.52 GHz at tt
-XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=9.30 l=9.30 mult=1 m=1
+* fixed part of the tank: a differential MIM (8.48 x 8.48 um, ~149 fF) that brings band 0 to ~3.52 GHz at tt
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48 mult=1 m=1
 * estimated wire loads of the code lines until the block is drawn (5 fF each)
 Cw_c0 c0 vss 5f
 Cw_c1 c1 vss 5f

@@ -10,10 +10,13 @@
 * logic and this flop has a full 1.25 ns cycle to settle before any Johnson flop sees r; a second flop would add
 * one edge. From that release edge, div_p (= ~s3) falls on the 4th edge and first rises on the 8th edge: one
 * reference period.
-* Outputs: s0..s3 are inverters from the flops' complement storage nodes; div_p and div_n come from flop 3's
-* complement storage node n3 through a phase splitter (no logic between the flop and the detector).
+* Outputs: s0..s3 are inverters from the flops' complement outputs; div_p and div_n come from flop 3's
+* complement output n3 through a phase splitter (no logic between the flop and the detector).
+* Clock to div_p/div_n is about 0.48 ns at tt (0.64 ss, 0.36 ff); div_p and div_n cross within 21 ps of each
+* other at every corner (own runs of a single div8 on an ideal 800 MHz clock, not a bench of the project).
 * ck200 = s0 XOR s2 (200 MHz) from its own flop (glitch-free: a flop output), see below.
-* Wire loads: every net between gates carries cw_* = 2 fF (architecture, Blocks, ports and budgets).
+* Wire loads: every net between gates carries cw_* = 2 fF (architecture, Blocks, ports and budgets); the two
+* slave nodes inside each flop carry 1 fF. Diffusion: ad = as = 0.29 um x w, pd = ps = 2 w + 0.58 um.
 
 * Positive-edge master-slave flop: transmission gates, clocked-inverter keepers, mb = NAND(m, rb) in the
 * master, si = NOR(sn, r) in the slave, and two output inverters q = ~sn, qn = ~si, so that no outside load
@@ -80,9 +83,9 @@ Cw_rb rstb vss 2f
 
 .subckt div8 ck rst div_p div_n s0 s1 s2 s3 ck200 vdd vss
 * local clock: cn = ~ck, cp = ~cn, shared by the six flops (24 minimum gates on each of cn and cp)
-XC1p cn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ first clock inverter: drives cn (12 minimum gates + XC2, ~12 fF); ck sees ~4 fF
+XC1p cn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ first clock inverter: drives cn (24 minimum gates + XC2, ~20 fF); ck sees ~4 fF of gate
 XC1n cn ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first clock inverter NMOS
-XC2p cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second clock inverter: drives cp (12 minimum gates, ~10 fF) with ~50 ps edges
+XC2p cp cn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second clock inverter: drives cp (23 minimum gates, ~17 fF)
 XC2n cp cn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second clock inverter NMOS
 * reset synchroniser
 Xsync rst cp cn r vdd vss div8_sync
@@ -105,7 +108,7 @@ XG8 d0 n0 g3  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as
 XG9 g4 q1 g3  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack, q1 & q2 branch
 XGa d0 q2 g4  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up stack, q1 & q2 branch
 * outputs
-XO0p s0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ s0 buffer: keeps the storage node off the logic's wiring
+XO0p s0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ s0 port buffer: keeps the logic's wiring off the flop
 XO0n s0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ s0 buffer
 XO1p s1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ s1 buffer
 XO1n s1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ s1 buffer
@@ -113,7 +116,7 @@ XO2p s2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 a
 XO2n s2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ s2 buffer
 XO3p s3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ s3 buffer
 XO3n s3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ s3 buffer
-* div_p/div_n: a phase splitter on n3 (= ~s3), so both come from the same storage node with equal delay:
+* div_p/div_n: a phase splitter on n3 (= ~s3), so both come from the same node with equal delay:
 * div_p = n3 through two inverters, div_n = n3 through an always-on transmission gate and one inverter.
 XDap pa n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ splitter, div_p side first inverter: its delay matches the gate XDt
 XDan pa n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ splitter first inverter NMOS

@@ -1,11 +1,16 @@
-* Behavioural stand-in for bbpd (debugging only): an ideal sampler of div_p on the reference's rising
-* edge, retimed on its falling edge; bb = 1 when div_p was already high (divider early).
+* Behavioural stand-in for bbpd (debugging only): a continuous track-and-hold of div_p that closes on
+* the reference's rising edge (a conductance of 1 mS into 10 fF while ck is low, shut smoothly as ck
+* crosses mid-supply), so the decision has no time-step quantisation; the held level against
+* mid-supply is the decision, retimed on the reference's falling edge. bb = 1 when div_p was already
+* high (divider early). 1.8 V supply assumed.
 .subckt bbpd ck inp inn bb vdd vss
-Ain [ck inp] [dck dinp] bin
+Btrk vss h I = (v(inp, vss) - v(h, vss)) * 1m * 0.5 * (1 - tanh(50 * (v(ck, vss) - 0.9)))
+Ch h vss 10f
+Bdec dec vss V = v(h, vss) > 0.9 ? 1.8 : 0
+Ain [ck dec] [dck ddec] bin
 Ainv dck dckb inv
 .model inv d_inverter(rise_delay = 1p fall_delay = 1p)
-Asamp dinp dck dzero dzero dq dqb dff
-Aret dq dckb dzero dzero dbb dbbb dff
+Aret ddec dckb dzero dzero dbb dbbb dff
 Aout [dbb] [bb] bout
 Azero dzero zero
 .model zero d_pulldown(load = 0)

@@ -1,0 +1,699 @@
+#!/usr/bin/env python3
+"""Block bench for the bias, the reference receiver and the bang-bang detector at one corner.
+
+Reads the corner's models from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST (bias, ref_rx and bbpd
+must be in it), works only in $SIGNOFF_DIR, and prints its figures as `name = number` lines on stdout.
+Every ngspice run is checked: a non-zero exit, an error line, or a missing or short waveform stops the
+bench with a non-zero exit and a message on stderr. Loops are bounded by counts.
+
+Figures (stdout):
+  bias_i_dco_ua, bias_i_cml_ua   the two 50 uA outputs into the DCO's PFET diode and the CML's NFET diode (op)
+  bias_vbf_v                     vbf (op)
+  bias_i_ma                      the bias cell's vdd current (op)
+  bias_i_off_ua                  the cell's vdd current plus both output currents with en = 0 (op)
+  bias_starts                    1 if, from 0 V everywhere, vdd ramping and then en rising, both outputs and
+                                 vbf come within 5 % of their op values by 1.5 us after en
+  rx_duty_pct                    ck duty over 50 reference cycles, 0.8 Vpp 100 MHz sine from 50 Ohm and 2 pF
+  rx_i_ma                        the receiver's vdd current over the same cycles
+  rx_slope_v_per_ns              slope of the slicer input at its trip level (mean of rising and falling)
+  rx_jitter_ps                   estimate: rms noise at the slicer output from .noise at its trip point,
+                                 10 kHz to 10 GHz, over its output slope (gain x input slope), and the
+                                 second inverter's the same way over the slicer output's slope (from the
+                                 transient), added in quadrature
+  rx_edges_no_ref                ck edges in 2 us with the source at 0 V AC: after the running reference
+                                 stops, with 1 mV rms seeded noise added at the source, plus after a
+                                 power-up with no reference; 0 required
+  bbpd_i_ma                      the detector's vdd current at 100 MHz, decisions alternating
+  bbpd_correct                   1 if bb is right for divider edges 50 ps and 5 ps early and late (edge
+                                 times measured at vdd/2 on the waveforms, ck from an inverter like ref_rx's)
+  bbpd_threshold_ps              divider-edge time (relative to the ck edge, at vdd/2) where bb flips
+  bbpd_tau_ps                    regeneration time constant: minus the slope of the latch's decision delay
+                                 (ck edge to |outp - outn| = vdd/2) against ln|divider edge - threshold|,
+                                 over the threshold search's runs 0.3 to 12 ps from the threshold
+  bbpd_clk_to_bb_ns              ck falling (vdd/2) to bb (vdd/2)
+  bbpd_offset_mv                 static input difference at which the decision flips (bisection, 14 steps,
+                                 inputs at the front inverters' trip level +- half of it)
+
+Mismatch: the header sets MC_MM_SWITCH = 0. With env BLOCKS_MM_SEED = n (an integer) the bench writes a copy
+of the header into $SIGNOFF_DIR with `.param MC_MM_SWITCH=1` and `.option seed=n` (the first `.option seed`
+of an ngspice deck wins, so it is replaced, not appended) and includes that copy instead: each device then
+draws the kit's mismatch with that seed. A header that already switches mismatch on needs no env.
+Without either, the figures are the corner's nominal ones.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HDR = os.environ.get("SIGNOFF_HEADER")
+NET = os.environ.get("SIGNOFF_NETLIST")
+DIR = os.environ.get("SIGNOFF_DIR")
+CORNER = os.environ.get("SIGNOFF_CORNER", "")
+MM_SEED = os.environ.get("BLOCKS_MM_SEED")
+MAX_RUNS = 200  # bound on ngspice runs in one bench
+_runs = 0
+
+
+def die(msg):
+    sys.stderr.write("blocks.py: FAIL: " + msg + "\n")
+    sys.exit(2)
+
+
+def log(msg):
+    sys.stderr.write("blocks.py: " + msg + "\n")
+
+
+for name, val in (("SIGNOFF_HEADER", HDR), ("SIGNOFF_NETLIST", NET), ("SIGNOFF_DIR", DIR)):
+    if not val:
+        die("env %s is not set" % name)
+for p in (HDR, NET):
+    if not os.path.isfile(p):
+        die("missing file %s" % p)
+if not os.path.isdir(DIR):
+    die("missing folder %s" % DIR)
+if MM_SEED is not None and not re.fullmatch(r"[0-9]+", MM_SEED):
+    die("BLOCKS_MM_SEED must be an integer")
+
+_net_text = open(NET).read()
+for cell in ("bias", "ref_rx", "bbpd"):
+    if not re.search(r"^\s*\.subckt\s+%s\s" % cell, _net_text, re.M | re.I):
+        die("cell %s not in %s" % (cell, NET))
+
+
+_HDR_USED = [HDR]
+
+
+def header():
+    return ".include %s\n.include %s\n" % (_HDR_USED[0], NET)
+
+
+def mm_header():
+    """With BLOCKS_MM_SEED: a copy of the header in DIR with MC_MM_SWITCH = 1 and the seed replaced (in
+    ngspice the first `.option seed` of a deck wins, so a later one would be ignored)."""
+    if MM_SEED is None:
+        return
+    txt = open(HDR).read()
+    txt, n1 = re.subn(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1", txt, flags=re.M | re.I)
+    txt, n2 = re.subn(r"^\s*\.option\s+seed\s*=\s*\S+", ".option seed=%s" % MM_SEED, txt, flags=re.M | re.I)
+    if n1 != 1:
+        die("header has %d MC_MM_SWITCH lines, expected 1" % n1)
+    if n2 == 0:
+        txt = ".option seed=%s\n" % MM_SEED + txt
+    p = os.path.join(DIR, "blk_header_mm.sp")
+    with open(p, "w") as f:
+        f.write(txt)
+    _HDR_USED[0] = p
+
+
+ERR_PAT = re.compile(r"(error|fatal|singular|timestep too small|aborted|not found|unknown)", re.I)
+
+
+def ngspice(tag, deck, files):
+    """Run one deck in DIR; return {file: ndarray} for the wrdata files it must write."""
+    global _runs
+    _runs += 1
+    if _runs > MAX_RUNS:
+        die("more than %d ngspice runs" % MAX_RUNS)
+    path = os.path.join(DIR, "blk_%s.sp" % tag)
+    with open(path, "w") as f:
+        f.write(deck)
+    for fn in files:
+        fp = os.path.join(DIR, fn)
+        if os.path.exists(fp):
+            os.remove(fp)
+    r = subprocess.run(["ngspice", "-b", path], cwd=DIR, capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    with open(os.path.join(DIR, "blk_%s.log" % tag), "w") as f:
+        f.write(out)
+    if r.returncode != 0:
+        die("ngspice %s exited %d (log blk_%s.log)" % (tag, r.returncode, tag))
+    bad = [l for l in out.splitlines() if ERR_PAT.search(l) and "Warning" not in l]
+    if bad:
+        die("ngspice %s: %s (log blk_%s.log)" % (tag, bad[0].strip(), tag))
+    res = {"_values": {}}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.()#]*)\s*=\s*([-+0-9.eE]+)\s*$", r.stdout, re.M):
+        res["_values"][m.group(1).lower()] = float(m.group(2))
+    for fn in files:
+        fp = os.path.join(DIR, fn)
+        if not os.path.isfile(fp):
+            die("ngspice %s wrote no %s" % (tag, fn))
+        a = np.loadtxt(fp, ndmin=2)
+        if a.size == 0:
+            die("ngspice %s: empty %s" % (tag, fn))
+        res[fn] = a
+    return res
+
+
+def ctl(body):
+    return ".control\nset num_threads=1\nset wr_singlescale\noption noinit\n" + body + "\n.endc\n.end\n"
+
+
+def load(a, ncols, tag):
+    if a.shape[1] < ncols:
+        die("%s: expected %d columns, got %d" % (tag, ncols, a.shape[1]))
+    return a
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level (linear interpolation)."""
+    s = v - level
+    if rising:
+        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def vdd_of_header():
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", open(HDR).read(), re.M)
+    if not m:
+        die("no .param vdd in %s" % HDR)
+    return float(m.group(1))
+
+
+VDD = vdd_of_header()
+fig = {}
+
+# ---------------------------------------------------------------- bias
+# loads as in the blocks that use the outputs: the DCO's PFET diode (4/0.5, 2 units) and the CML's NFET diode
+BIAS_LOADS = """
+Xld d d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=2 mult=2
+Xlc c c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=1 mult=1
+Vmd d dd 0
+Vmc c cc 0
+"""
+
+
+def bias_op():
+    deck = "* bias op\n" + header() + BIAS_LOADS + """
+Vdd vdd 0 {vdd}
+Vb vddb 0 {vdd}
+Ven en 0 {vdd}
+Xb en dd cc vbf vddb 0 bias
+""" + ctl("""
+op
+let on_idd = -i(Vb)
+let on_idco = i(Vmd)
+let on_icml = -i(Vmc)
+let on_vbf = v(vbf)
+print on_idd on_idco on_icml on_vbf
+alter Ven dc=0
+op
+let off_idd = -i(Vb)
+let off_idco = i(Vmd)
+let off_icml = -i(Vmc)
+print off_idd off_idco off_icml
+""")
+    r = ngspice("bias_op", deck, [])
+    v = r["_values"]
+    for k in ("on_idd", "on_idco", "on_icml", "on_vbf", "off_idd", "off_idco", "off_icml"):
+        if k not in v:
+            die("bias op: %s not printed" % k)
+    on = [v["on_idd"], v["on_idco"], v["on_icml"], v["on_vbf"]]
+    fig["bias_i_dco_ua"] = on[1] * 1e6
+    fig["bias_i_cml_ua"] = on[2] * 1e6
+    fig["bias_vbf_v"] = on[3]
+    fig["bias_i_ma"] = on[0] * 1e3
+    fig["bias_i_off_ua"] = (abs(v["off_idd"]) + abs(v["off_idco"]) + abs(v["off_icml"])) * 1e6
+    return on
+
+
+def bias_start(on):
+    t_en = 200e-9
+    deck = "* bias start-up from 0 V\n" + header() + BIAS_LOADS + """
+Vdd vdd 0 pwl(0 0 100n {vdd})
+Vb vddb 0 pwl(0 0 100n {vdd})
+Ven en 0 pwl(0 0 200n 0 201n {vdd})
+Xb en dd cc vbf vddb 0 bias
+""" + ctl("""
+tran 1n 1.8u uic
+let idco = i(Vmd)
+let icml = -i(Vmc)
+wrdata bias_tr.txt idco icml v(vbf)
+""")
+    r = ngspice("bias_start", deck, ["bias_tr.txt"])
+    a = load(r["bias_tr.txt"], 4, "bias start")
+    t = a[:, 0]
+    if t[-1] < 1.79e-6:
+        die("bias start-up transient ended at %g s" % t[-1])
+    sel = t >= t_en + 1.5e-6
+    if not sel.any():
+        die("bias start-up: no samples after 1.5 us")
+    ok = True
+    for col, ref in ((1, on[1]), (2, on[2]), (3, on[3])):
+        v = a[sel, col]
+        if np.max(np.abs(v - ref)) > 0.05 * abs(ref):
+            ok = False
+    fig["bias_starts"] = 1 if ok else 0
+
+
+# ---------------------------------------------------------------- ref_rx
+RX_SRC = """
+Rs src pin 50
+Cpin pin 0 2p
+Xrx pin ck vddr 0 ref_rx
+* the logic's clock input and the detector's clock pins, as one load
+Cl ck 0 20f
+"""
+
+
+def seeded_pwl(name, node_p, node_n, t0, t1, step, rms, seed):
+    rng = np.random.default_rng(seed)
+    n = int(round((t1 - t0) / step))
+    if n > 20000:
+        die("noise PWL too long")
+    vals = rng.normal(0.0, rms, n + 1)
+    pts = ["0 0", "%.6e 0" % t0]
+    for k in range(n + 1):
+        pts.append("%.6e %.6e" % (t0 + (k + 1) * step, vals[k]))
+    body = "\n+ ".join(" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6))
+    return "%s %s %s pwl(\n+ %s )\n" % (name, node_p, node_n, body)
+
+
+RX_O1_SLOPE = [None]
+
+
+def rx_run():
+    t_stop = 1.2025e-6  # the sine crosses zero here (a whole number of cycles plus a quarter period)
+    t_end = t_stop + 2.05e-6
+    noise = seeded_pwl("Vnz", "src", "src1", t_stop, t_end, 1e-9, 1e-3, 20261221)
+    deck = "* ref_rx: running reference, then none\n" + header() + RX_SRC + """
+Vdd vdd 0 {vdd}
+Vr vddr 0 {vdd}
+Bs src1 0 v = (time < %.6e) ? 0.4*sin(6.283185307179586e8*time) : 0
+""" % t_stop + noise + ctl("""
+tran 10p %.6e 0 10p
+let ir = -i(Vr)
+wrdata rx_tr.txt v(ck) v(xrx.a) v(xrx.vm) ir v(xrx.o1)
+""" % t_end)
+    r = ngspice("rx_run", deck, ["rx_tr.txt"])
+    a = load(r["rx_tr.txt"], 6, "rx run")
+    t, ck, va, vm, ir, o1 = a[:, 0], a[:, 1], a[:, 2], a[:, 3], a[:, 4], a[:, 5]
+    if t[-1] < t_end * 0.999:
+        die("rx transient ended at %g s" % t[-1])
+    half = VDD / 2
+    # duty and current over 50 cycles before the stop (after 0.7 us of settling; Rb Cc ~ 0.1 us)
+    w0, w1 = 0.7e-6, 1.2e-6
+    tr = crossings(t, ck, half, True)
+    tf = crossings(t, ck, half, False)
+    tr_w = tr[(tr >= w0) & (tr <= w1)]
+    if len(tr_w) < 45:
+        die("rx: only %d ck rising edges in the 0.5 us window" % len(tr_w))
+    highs = []
+    for k in range(len(tr_w) - 1):
+        f = tf[(tf > tr_w[k]) & (tf < tr_w[k + 1])]
+        if len(f) != 1:
+            die("rx: ck has %d falling edges in one cycle" % len(f))
+        highs.append((f[0] - tr_w[k]) / (tr_w[k + 1] - tr_w[k]))
+    fig["rx_duty_pct"] = 100 * float(np.mean(highs))
+    sel = (t >= tr_w[0]) & (t <= tr_w[-1])
+    fig["rx_i_ma"] = float(np.trapezoid(ir[sel], t[sel]) / (t[sel][-1] - t[sel][0])) * 1e3
+    # slope at the slicer input where it crosses the replica (trip) level
+    vtrip = float(np.mean(vm[sel]))
+    fig["_rx_vm"] = vtrip
+    slopes = []
+    for rising in (True, False):
+        tc = crossings(t, va, vtrip, rising)
+        tc = tc[(tc >= w0) & (tc <= w1)]
+        dv = np.gradient(va, t)
+        slopes.append(float(np.mean(np.abs(np.interp(tc, t, dv)))))
+    fig["rx_slope_v_per_ns"] = float(np.mean(slopes)) * 1e-9
+    # slope of the slicer output at mid-rail (what the second inverter sees), for the jitter estimate
+    so = []
+    for rising in (True, False):
+        tc = crossings(t, o1, VDD / 2, rising)
+        tc = tc[(tc >= w0) & (tc <= w1)]
+        do = np.gradient(o1, t)
+        so.append(float(np.mean(np.abs(np.interp(tc, t, do)))))
+    RX_O1_SLOPE[0] = float(np.mean(so))
+    # edges with no reference: from one reference period after the stop, for 2 us
+    e0, e1 = t_stop + 10e-9, t_stop + 10e-9 + 2e-6
+    edges = [x for x in np.concatenate([tr, tf]) if e0 <= x <= e1]
+    return len(edges)
+
+
+def rx_powerup():
+    t_end = 2.3e-6
+    deck = "* ref_rx: power-up with no reference\n" + header() + RX_SRC + """
+Vdd vdd 0 pwl(0 0 100n {vdd})
+Vr vddr 0 pwl(0 0 100n {vdd})
+Vs src 0 0
+""" + ctl("""
+tran 20p %.6e 0 20p uic
+wrdata rx_pu.txt v(ck)
+""" % t_end)
+    r = ngspice("rx_powerup", deck, ["rx_pu.txt"])
+    a = load(r["rx_pu.txt"], 2, "rx power-up")
+    t, ck = a[:, 0], a[:, 1]
+    if t[-1] < t_end * 0.999:
+        die("rx power-up transient ended at %g s" % t[-1])
+    half = VDD / 2
+    e0, e1 = 0.3e-6, 2.3e-6
+    edges = [x for x in np.concatenate([crossings(t, ck, half, True), crossings(t, ck, half, False)])
+             if e0 <= x <= e1]
+    return len(edges)
+
+
+def rx_noise():
+    """Jitter estimate: .noise at the slicer output at its trip point; rms over the output slope."""
+    deck = "* ref_rx noise at the trip point\n" + header() + RX_SRC + """
+Vdd vdd 0 {vdd}
+Vr vddr 0 {vdd}
+Vs src 0 dc 0 ac 1
+""" + ctl("""
+op
+print v(xrx.a) v(xrx.vm) v(xrx.o1)
+noise v(xrx.o1) Vs dec 20 10k 10G
+setplot noise1
+wrdata rx_nz.txt onoise_spectrum
+ac dec 20 10k 10G
+wrdata rx_ac.txt vm(xrx.o1) vm(xrx.a)
+""")
+    r = ngspice("rx_noise", deck, ["rx_nz.txt", "rx_ac.txt"])
+    nz = load(r["rx_nz.txt"], 2, "rx noise")
+    ac = load(r["rx_ac.txt"], 3, "rx ac")
+    f, sv = nz[:, 0], nz[:, 1]
+    vrms = math.sqrt(float(np.trapezoid(sv ** 2, f)))
+    # small-signal gain from the slicer input to its output at 100 MHz
+    gain = float(np.interp(1e8, ac[:, 0], ac[:, 1] / ac[:, 2]))
+    slope_out = gain * fig["rx_slope_v_per_ns"] * 1e9
+    j1 = vrms / slope_out
+    j2 = rx_stage2_noise()
+    fig["rx_jitter_ps"] = math.hypot(j1, j2) * 1e12
+    log("rx noise: slicer %.3g V rms at o1, gain %.2f, %.3f ps; second inverter %.3f ps (o1 slope %.2f V/ns)"
+        % (vrms, gain, j1 * 1e12, j2 * 1e12, RX_O1_SLOPE[0] * 1e-9))
+
+
+def rx_stage2_noise():
+    """The second inverter's share: its devices (Xs2n, Xs2p) and its load (Xs3n, Xs3p, the keeper Rh) copied
+    from the cell, driven at its trip point by an ideal source; rms output noise over (its gain x the slicer
+    output's slope measured in the transient)."""
+    m = re.search(r"^\s*\.subckt\s+ref_rx\s.*?^\s*\.ends", _net_text, re.M | re.I | re.S)
+    if not m:
+        die("ref_rx subckt not found for the stage-2 noise deck")
+    body = m.group(0)
+    lines = []
+    for name in ("Xs2n", "Xs2p", "Xs3n", "Xs3p", "Xrh"):
+        mm = re.search(r"^%s\s.*$" % name, body, re.M)
+        if not mm:
+            die("ref_rx: device %s not found for the stage-2 noise deck" % name)
+        lines.append(mm.group(0).split("$")[0])
+    deck = "* ref_rx second inverter noise\n" + header() + "\n".join(lines) + """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Va a 0 %.6f
+Vi o1 0 dc 0.9 ac 1
+Cl ck 0 20f
+""" % fig.get("_rx_vm", VDD / 2) + ctl("""
+dc Vi 0.3 1.5 0.001
+wrdata rx_s2dc.txt v(o2)
+""")
+    r = ngspice("rx_s2dc", deck, ["rx_s2dc.txt"])
+    a = load(r["rx_s2dc.txt"], 2, "rx stage 2 dc")
+    c = crossings(a[:, 0], a[:, 1] - a[:, 0], 0.0, False)
+    if len(c) != 1:
+        die("rx stage 2: trip point not found")
+    deck2 = deck.replace("Vi o1 0 dc 0.9 ac 1", "Vi o1 0 dc %.6f ac 1" % c[0])
+    deck2 = deck2[:deck2.index(".control")] + ctl("""
+op
+noise v(o2) Vi dec 20 10k 10G
+setplot noise1
+wrdata rx_s2nz.txt onoise_spectrum
+ac dec 20 10k 10G
+wrdata rx_s2ac.txt vm(o2)
+""")
+    r = ngspice("rx_s2nz", deck2, ["rx_s2nz.txt", "rx_s2ac.txt"])
+    nz = load(r["rx_s2nz.txt"], 2, "rx stage 2 noise")
+    ac = load(r["rx_s2ac.txt"], 2, "rx stage 2 ac")
+    vrms = math.sqrt(float(np.trapezoid(nz[:, 1] ** 2, nz[:, 0])))
+    gain = float(np.interp(1e8, ac[:, 0], ac[:, 1]))
+    return vrms / (gain * RX_O1_SLOPE[0])
+
+
+# ---------------------------------------------------------------- bbpd
+PD_CK = """
+* ck as from ref_rx: an ideal edge through an inverter of ref_rx's output size, 20 fF of other loads
+Xckn ck cki 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1
+Xckp ck cki vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1
+Cck ck 0 20f
+"""
+PD_DRV = """
+* div_p / div_n as from the divider: ideal edges through inverters, 2 fF of wire each
+Xdpn dp dpi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1
+Xdpp dp dpi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1
+Xdnn dn dni 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1
+Xdnp dn dni vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1
+Cwp dp 0 2f
+Cwn dn 0 2f
+"""
+T_CK0 = 2e-9   # first ck rising edge (ideal source)
+T_REF = 10e-9
+
+
+def pwl_clock(name, node, edges_rise, period, t_end, invert):
+    """Square wave with given rising times (of the ideal source), 50 % duty, 30 ps edges."""
+    lo, hi = ("%.4f" % VDD, "0") if invert else ("0", "%.4f" % VDD)
+    pts = ["0 %s" % lo]
+    tr = 30e-12
+    for t0 in edges_rise:
+        pts += ["%.6e %s" % (t0, lo), "%.6e %s" % (t0 + tr, hi),
+                "%.6e %s" % (t0 + period / 2, hi), "%.6e %s" % (t0 + period / 2 + tr, lo)]
+    pts.append("%.6e %s" % (t_end, lo))
+    body = "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
+    return "%s %s 0 pwl(\n+ %s )\n" % (name, node, body)
+
+
+def pd_cycles(tag, dts):
+    """One run, one decision a reference cycle; dts: divider-edge offsets (ideal sources) a cycle.
+
+    Returns per cycle (measured delta at vdd/2, bb after the next ck fall) and the run's waveforms."""
+    n = len(dts)
+    t_end = T_CK0 + n * T_REF + 1.5e-9
+    ck_rise = [T_CK0 + k * T_REF for k in range(n + 1)]
+    dp_rise = [T_CK0 + k * T_REF + dts[k] for k in range(n)]
+    # the ck source is inverted by the inverter: the ideal source falls where ck should rise
+    deck = "* bbpd cycles\n" + header() + PD_CK + PD_DRV + """
+Vdd vdd 0 {vdd}
+Vp vddp 0 {vdd}
+Xpd ck dp dn bb vddp 0 bbpd
+""" + pwl_clock("Vck", "cki", ck_rise, T_REF, t_end, True) \
+        + pwl_clock("Vdp", "dpi", dp_rise, T_REF, t_end, True) \
+        + pwl_clock("Vdn", "dni", dp_rise, T_REF, t_end, False) + ctl("""
+tran 0.5p %.6e 0 0.5p
+let ip = -i(Vp)
+wrdata pd_%s.txt v(ck) v(dp) v(dn) v(bb) ip v(xpd.outp) v(xpd.outn)
+""" % (t_end, tag))
+    r = ngspice("pd_" + tag, deck, ["pd_%s.txt" % tag])
+    a = load(r["pd_%s.txt" % tag], 8, "bbpd " + tag)
+    t, ck, dp, dn, bb, ip, op, on = (a[:, k] for k in range(8))
+    if t[-1] < t_end * 0.999:
+        die("bbpd %s transient ended at %g s" % (tag, t[-1]))
+    half = VDD / 2
+    ckr = crossings(t, ck, half, True)
+    ckf = crossings(t, ck, half, False)
+    dpr = crossings(t, dp, half, True)
+    bbr = np.sort(np.concatenate([crossings(t, bb, half, True), crossings(t, bb, half, False)]))
+    out = []
+    for k in range(n):
+        c = ckr[np.abs(ckr - (T_CK0 + k * T_REF)) < 1e-9]
+        d = dpr[np.abs(dpr - (T_CK0 + k * T_REF + dts[k])) < 1e-9]
+        fl = ckf[(ckf > T_CK0 + k * T_REF) & (ckf < T_CK0 + (k + 1) * T_REF)]
+        if len(c) != 1 or len(d) != 1 or len(fl) != 1:
+            die("bbpd %s: cycle %d edges not found" % (tag, k))
+        tb = fl[0] + 2e-9
+        bbv = float(np.interp(tb, t, bb))
+        if min(bbv, VDD - bbv) > 0.1 * VDD:
+            die("bbpd %s: bb at %.3f V, not a logic level" % (tag, bbv))
+        out.append((d[0] - c[0], 1 if bbv > half else 0, fl[0]))
+    return out, (t, ck, bb, ip, ckf, bbr, op, on, ckr)
+
+
+def bbpd_checks():
+    # calibration: the driver delays, so that the edges land where they are asked for
+    base, _ = pd_cycles("cal", [0.0, 0.0])
+    skew = base[1][0]  # measured delta with the ideal sources aligned
+    targets = [-50e-12, 50e-12, -5e-12, 5e-12, -50e-12, 50e-12]
+    dts = [x - skew for x in targets]
+    for it in range(4):  # at most four runs: correct each edge by its measured error
+        res, wav = pd_cycles("correct", dts)
+        err = [r0[0] - tg for r0, tg in zip(res, targets)]
+        if max(abs(e) for e in err) <= 0.2e-12:
+            break
+        dts = [d - e for d, e in zip(dts, err)]
+    ok = 1
+    for (dm, bbv, _), tg in zip(res, targets):
+        if abs(dm - tg) > 0.2e-12:
+            die("bbpd: divider edge at %.2f ps, asked %.2f ps" % (dm * 1e12, tg * 1e12))
+        want = 1 if dm < 0 else 0
+        log("bbpd: divider edge %+.2f ps -> bb %d (want %d)" % (dm * 1e12, bbv, want))
+        if bbv != want:
+            ok = 0
+    fig["bbpd_correct"] = ok
+    t, ck, bb, ip, ckf, bbr = wav[:6]
+    # current over the last four cycles (decisions alternate there)
+    t0, t1 = T_CK0 + 2 * T_REF, T_CK0 + 6 * T_REF
+    sel = (t >= t0) & (t <= t1)
+    fig["bbpd_i_ma"] = float(np.trapezoid(ip[sel], t[sel]) / (t1 - t0)) * 1e3
+    # clock to bb: each bb transition after the ck fall that launched it
+    d = []
+    for x in bbr:
+        f = ckf[(ckf < x) & (ckf > x - 2e-9)]
+        if len(f) == 1:
+            d.append(x - f[0])
+    if len(d) < 3:
+        die("bbpd: only %d bb transitions" % len(d))
+    fig["bbpd_clk_to_bb_ns"] = float(np.mean(d)) * 1e9
+    # threshold: bisection on the divider edge time, 11 steps (0.04 ps), one decision a run
+    lo, hi = -40e-12, 40e-12
+    pts = []
+    for _ in range(11):
+        mid = (lo + hi) / 2
+        r1, w1 = pd_cycles("thr", [mid - skew])
+        if r1[0][1] == 1:
+            lo = mid
+        else:
+            hi = mid
+        tt, op, on, ckr = w1[0], w1[6], w1[7], w1[8]
+        # decision delay: ck rising (vdd/2) to |outp - outn| = vdd/2
+        dif = np.abs(op - on)
+        k = np.where((tt > ckr[0]) & (dif >= VDD / 2))[0]
+        if len(k) == 0:
+            die("bbpd threshold run: latch did not resolve")
+        pts.append((r1[0][0], tt[k[0]] - ckr[0]))
+    thr = (lo + hi) / 2
+    fig["bbpd_threshold_ps"] = thr * 1e12
+    # regeneration time constant: decision delay = t0 - tau ln|divider edge - threshold|, fitted over the
+    # bisection's runs between 0.3 ps and 12 ps from the threshold (the bisection pins it to 0.04 ps)
+    x, y = [], []
+    for dm, dl in pts:
+        if 0.3e-12 <= abs(dm - thr) <= 12e-12:
+            x.append(math.log(abs(dm - thr)))
+            y.append(dl)
+    if len(x) < 4:
+        die("bbpd tau: only %d runs in the fit range" % len(x))
+    slope = np.polyfit(np.array(x), np.array(y), 1)[0]
+    if slope >= 0:
+        die("bbpd tau: the decision delay does not grow towards the threshold")
+    fig["bbpd_tau_ps"] = -slope * 1e12
+    dly = max(p[1] for p in pts)
+    log("bbpd: tau fit over %d runs: %s" % (len(x), ", ".join("(%.2f ps, %.1f ps)" % (math.exp(a) * 1e12, b * 1e12) for a, b in zip(x, y))))
+    log("bbpd: decision delay nearest the threshold %.1f ps" % (dly * 1e12))
+
+
+VCM = [None]
+
+
+def pd_vcm():
+    """Input level where the detector's front inverters sit at vdd/2 (their trip point): the static tests'
+    common mode (a DC sweep of both inputs together, ck low)."""
+    deck = "* bbpd input trip level\n" + header() + PD_CK + """
+Vdd vdd 0 {vdd}
+Vck cki 0 {vdd}
+Vcm dp 0 0.9
+Ecm dn 0 dp 0 1
+Xpd ck dp dn bb vdd 0 bbpd
+""" + ctl("""
+dc Vcm 0.3 1.5 0.002
+wrdata pd_vcm.txt v(xpd.ia)
+""")
+    r = ngspice("pd_vcm", deck, ["pd_vcm.txt"])
+    a = load(r["pd_vcm.txt"], 2, "bbpd vcm")
+    c = crossings(a[:, 0], a[:, 1], VDD / 2, False)
+    if len(c) != 1:
+        die("bbpd: front inverter trip level not found")
+    VCM[0] = float(c[0])
+    log("bbpd static common mode (front inverter trip) %.4f V" % VCM[0])
+
+
+def pd_static(tag, vd):
+    """One decision with static inputs vcm +- vd/2; returns (q, decision delay after the ck edge)."""
+    deck = "* bbpd static input\n" + header() + PD_CK + """
+.option reltol=1e-5 vntol=1e-9 abstol=1e-15
+Vdd vdd 0 {vdd}
+Vp vddp 0 {vdd}
+Vip dp 0 %.9e
+Vin dn 0 %.9e
+Xpd ck dp dn bb vddp 0 bbpd
+Vck cki 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 6n 0)
+""" % (VCM[0] + vd / 2, VCM[0] - vd / 2) + ctl("""
+tran 1p 6n 0 1p
+wrdata pds_%s.txt v(ck) v(xpd.outp) v(xpd.outn) v(xpd.q)
+""" % tag)
+    r = ngspice("pds_" + tag, deck, ["pds_%s.txt" % tag])
+    a = load(r["pds_%s.txt" % tag], 5, "bbpd static")
+    t, ck, op, on, q = (a[:, k] for k in range(5))
+    tc = crossings(t, ck, VDD / 2, True)
+    if len(tc) != 1:
+        die("bbpd static: %d ck edges" % len(tc))
+    diff = np.abs(op - on)
+    idx = np.where((diff >= VDD / 2) & (t > tc[0]))[0]
+    if len(idx) == 0:
+        die("bbpd static %s: latch did not resolve (vd = %g)" % (tag, vd))
+    i = idx[0]
+    tdec = t[i - 1] + (VDD / 2 - diff[i - 1]) * (t[i] - t[i - 1]) / (diff[i] - diff[i - 1])
+    return (1 if q[-1] > VDD / 2 else 0), tdec - tc[0]
+
+
+def bbpd_tau():
+    vds = [1e-3, 1e-4, 1e-5]
+    dl = []
+    for k, vd in enumerate(vds):
+        q, d = pd_static("tau%d" % k, vd)
+        if q != 1:
+            die("bbpd tau: wrong decision at +%g V (offset larger than the step?)" % vd)
+        dl.append(d)
+    x = np.log(np.array(vds))
+    slope = np.polyfit(x, np.array(dl), 1)[0]
+    fig["bbpd_tau_ps"] = -slope * 1e12
+    log("bbpd tau: delays %s ps" % ", ".join("%.2f" % (d * 1e12) for d in dl))
+
+
+def bbpd_offset():
+    lo, hi = -30e-3, 30e-3
+    q_lo, _ = pd_static("off_lo", lo)
+    q_hi, _ = pd_static("off_hi", hi)
+    if q_lo != 0 or q_hi != 1:
+        die("bbpd offset: the decision does not flip within +-30 mV")
+    for k in range(14):
+        mid = (lo + hi) / 2
+        q, _ = pd_static("off", mid)
+        if q == 1:
+            hi = mid
+        else:
+            lo = mid
+    fig["bbpd_offset_mv"] = (lo + hi) / 2 * 1e3
+
+
+def main():
+    mm_header()
+    log("corner %s, vdd %.3f V, header %s, netlist %s, mismatch seed %s"
+        % (CORNER or "?", VDD, HDR, NET, MM_SEED if MM_SEED is not None else "off"))
+    on = bias_op()
+    bias_start(on)
+    n1 = rx_run()
+    n2 = rx_powerup()
+    log("rx edges without reference: %d after the stop, %d after power-up" % (n1, n2))
+    fig["rx_edges_no_ref"] = n1 + n2
+    rx_noise()
+    bbpd_checks()
+    pd_vcm()
+    bbpd_offset()
+    order = ["bias_i_dco_ua", "bias_i_cml_ua", "bias_vbf_v", "bias_i_ma", "bias_i_off_ua", "bias_starts",
+             "rx_duty_pct", "rx_i_ma", "rx_slope_v_per_ns", "rx_jitter_ps", "rx_edges_no_ref",
+             "bbpd_i_ma", "bbpd_correct", "bbpd_threshold_ps", "bbpd_tau_ps", "bbpd_clk_to_bb_ns",
+             "bbpd_offset_mv"]
+    for k in order:
+        if k not in fig or not np.isfinite(fig[k]):
+            die("figure %s was not measured" % k)
+    for k in order:
+        v = fig[k]
+        print("%s = %s" % (k, ("%d" % v) if k in ("bias_starts", "rx_edges_no_ref", "bbpd_correct")
+                             else ("%.4g" % v)))
+    log("%d ngspice runs" % _runs)
+
+
+if __name__ == "__main__":
+    main()
