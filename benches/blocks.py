@@ -29,7 +29,8 @@ Figures (stdout):
   bbpd_threshold_ps              divider-edge time (relative to the ck edge, at vdd/2) where bb flips
   bbpd_tau_ps                    regeneration time constant: minus the slope of the latch's decision delay
                                  (ck edge to |outp - outn| = vdd/2) against ln|divider edge - threshold|,
-                                 over the threshold search's runs 0.3 to 12 ps from the threshold
+                                 from runs 0.5, 1, 2, 4, 8 ps either side of the threshold, fitted a side
+                                 at a time; the larger of the two
   bbpd_clk_to_bb_ns              ck falling (vdd/2) to bb (vdd/2)
   bbpd_offset_mv                 static input difference at which the decision flips (bisection, 14 steps,
                                  inputs at the front inverters' trip level +- half of it)
@@ -546,10 +547,10 @@ def bbpd_checks():
     if len(d) < 3:
         die("bbpd: only %d bb transitions" % len(d))
     fig["bbpd_clk_to_bb_ns"] = float(np.mean(d)) * 1e9
-    # threshold: bisection on the divider edge time, 11 steps (0.04 ps), one decision a run
+    # threshold: bisection on the divider edge time, 9 steps (0.16 ps), one decision a run
     lo, hi = -40e-12, 40e-12
     pts = []
-    for _ in range(11):
+    for _ in range(9):
         mid = (lo + hi) / 2
         r1, w1 = pd_cycles("thr", [mid - skew])
         if r1[0][1] == 1:
@@ -565,21 +566,28 @@ def bbpd_checks():
         pts.append((r1[0][0], tt[k[0]] - ckr[0]))
     thr = (lo + hi) / 2
     fig["bbpd_threshold_ps"] = thr * 1e12
-    # regeneration time constant: decision delay = t0 - tau ln|divider edge - threshold|, fitted over the
-    # bisection's runs between 0.3 ps and 12 ps from the threshold (the bisection pins it to 0.04 ps)
-    x, y = [], []
-    for dm, dl in pts:
-        if 0.3e-12 <= abs(dm - thr) <= 12e-12:
-            x.append(math.log(abs(dm - thr)))
-            y.append(dl)
-    if len(x) < 4:
-        die("bbpd tau: only %d runs in the fit range" % len(x))
-    slope = np.polyfit(np.array(x), np.array(y), 1)[0]
-    if slope >= 0:
-        die("bbpd tau: the decision delay does not grow towards the threshold")
-    fig["bbpd_tau_ps"] = -slope * 1e12
+    # regeneration time constant: decision delay = t0 - tau ln|divider edge - threshold|, fitted on each
+    # side of the threshold over runs 0.5 to 8 ps from it; the larger of the two is reported
+    taus = []
+    for sgn in (-1, 1):
+        x, y = [], []
+        for off in (0.5e-12, 1e-12, 2e-12, 4e-12, 8e-12):
+            r1, w1 = pd_cycles("tau", [thr + sgn * off - skew])
+            tt, op, on, ckr = w1[0], w1[6], w1[7], w1[8]
+            dif = np.abs(op - on)
+            k = np.where((tt > ckr[0]) & (dif >= VDD / 2))[0]
+            if len(k) == 0:
+                die("bbpd tau run: latch did not resolve")
+            x.append(math.log(off))  # same coordinates as the bisection, so its calibration error cancels
+            y.append(tt[k[0]] - ckr[0])
+        slope = np.polyfit(np.array(x), np.array(y), 1)[0]
+        if slope >= 0:
+            die("bbpd tau: the decision delay does not grow towards the threshold")
+        taus.append(-slope)
+        log("bbpd tau, divider %s: %s -> %.1f ps" % ("early" if sgn < 0 else "late", ", ".join(
+            "(%.2f ps, %.1f ps)" % (math.exp(a) * 1e12, b * 1e12) for a, b in zip(x, y)), -slope * 1e12))
+    fig["bbpd_tau_ps"] = max(taus) * 1e12
     dly = max(p[1] for p in pts)
-    log("bbpd: tau fit over %d runs: %s" % (len(x), ", ".join("(%.2f ps, %.1f ps)" % (math.exp(a) * 1e12, b * 1e12) for a, b in zip(x, y))))
     log("bbpd: decision delay nearest the threshold %.1f ps" % (dly * 1e12))
 
 

@@ -47,9 +47,10 @@ T_START = 250e-9      # first segment of the fine run: start-up and the fine ban
 T_START_BANDS = 150e-9  # first segment of each half of the band run (start-up; fine 0 -> 255)
 T_BAND = 6e-9         # a coarse segment: 2 ns settling, 4 ns window
 W_BAND = 4e-9
-T_FINE = 5e-9         # a fine-code segment: 1 ns settling, 4 ns window
-W_FINE = 4e-9
-T_REBAND = 60e-9      # settling after a coarse change inside the fine run
+T_FINE = 4.2e-9       # a fine-code segment: 0.75 ns settling, 3.4 ns window
+W_FINE = 3.4e-9
+T_REBAND = 200e-9     # settling after a coarse change inside the fine run (the fine bank's inner
+                      # nodes move with the amplitude and settle with ~60 ns)
 T_EDGE = 50e-12       # code-line edge
 T_GUARD = 50e-12      # a window ends this long before the next switch
 STEPS_PER_CYCLE = 50
@@ -197,7 +198,10 @@ def pwl_sources(schedule, vdd, names, value_of):
                 pts.append((t0, last))
                 pts.append((t0 + T_EDGE, v))
             last = v
-        if len(pts) == 1:
+        # the pwl function extrapolates its first and last segments: close with a flat segment
+        # reaching past the end of the run
+        pts.append((schedule[-1][0] + 1e-6, last))
+        if len(pts) == 2:
             out.append(f"V{name} {name} 0 dc {vdd * pts[0][1]:.4g}")
         else:
             items = [f"{t:.9e}, {v}" for t, v in pts]

@@ -23,6 +23,7 @@ benches/behavioural/<cell>.spice; --stop-us N ends the main run at N us.
 """
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -62,6 +63,9 @@ SPINE_CIN = 20e-15         # the spine's input load on ck800, in place of the sp
 # decisions) to 12 and 24 (the same sigmas of 32).
 GEARS = {"KP0": 7, "KI0": 2, "GEAR0_CYCLES": 80, "KP1": 3, "KI1": 4, "GEAR1_CYCLES": 60,
          "KP2": 0, "KI2": 3, "LOCK_WINDOW": 32, "LOCK_THR": 12, "LOL_THR": 24}
+# the blocks' supply sense sources in pll_top, and the budget names they are printed under
+BLOCKS = {"core": "dco_core", "buf": "dco_buf", "d2a": "div2a", "d2b": "div2b", "d8": "div8", "rx": "ref_rx",
+          "pd": "bbpd", "bias": "bias", "cml": "cml_buf"}
 RTL = ["pi_filter.sv", "fine_dec.sv", "dsm.sv", "lock_detect.sv", "baoret_logic.sv"]
 
 # d_cosim vectors, bit 0 first, as benches/cosim/baoret_cosim.sv documents them
@@ -147,81 +151,133 @@ def ref_source(phase_shift):
             "Rs ref_src ref_in 50\nCpin ref_in 0 2p\n")
 
 
-def measure_preset(env, cells_path, rundir):
-    """Step the coarse code through bands at fine 128 in one transient; pick the band nearest 3.2 GHz."""
+# Cells whose slow nodes (bias and coupling networks, the banks' plates and inner nodes) are carried
+# from the settling run into the loop runs as initial conditions, by their instance names in pll_top.
+SLOW = {"xbias": "bias", "xcore": "dco_core", "xcoarse": "dco_coarse", "xfine": "dco_fine", "xcml": "cml_buf",
+        "xbuf": "dco_buf", "xrx": "ref_rx", "xcoil": "coil_pi"}
+TOP_NETS = ["tp", "tn", "ct", "vbf", "ibias_dco", "ibias_cml"]
+# the preset runs measure only the DCO: the dividers and the detector there are behavioural stand-ins
+PRESET_STANDINS = ["div2_tspc", "div8", "bbpd"]
+T_SETTLE = 1.5e-6          # the DCO runs this long at the preset band before its slow nodes are read
+
+
+def inner_nodes(cell_text):
+    """The internal nodes of one subcircuit (not its ports), from its element lines."""
+    joined = []
+    for ln in cell_text.splitlines():
+        ln = ln.split("$")[0].split(";")[0].rstrip()
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        elif ln.strip() and not ln.lstrip().startswith("*"):
+            joined.append(ln.strip())
+    ports, nodes = set(), set()
+    for ln in joined:
+        tok = re.sub(r"\s*=\s*", "=", ln).split()
+        if tok[0].lower() == ".subckt":
+            ports = {t.lower() for t in tok[2:] if "=" not in t}
+        elif tok[0][0] in "xX":
+            pos = []
+            for t in tok[1:]:
+                if "=" in t:
+                    break
+                pos.append(t)
+            nodes.update(t.lower() for t in pos[:-1])
+        elif tok[0][0] in "rRcClLvViIbBdD":
+            nodes.update(t.lower() for t in tok[1:3])
+    return sorted(nodes - ports - {"0", "gnd"})
+
+
+def code_sources(v, codes, starts):
+    """PWL sources for the code lines: codes is a list of (coarse, fine) held from each start time."""
+    levels = {}
+    for c, f in codes:
+        bits = {f"c{b}": (c >> b) & 1 for b in range(6)}
+        bits.update({f"ft{k}": int(k < f >> 4) for k in range(15)})
+        bits.update({f"fb{k}": (f >> k) & 1 for k in range(4)})
+        bits["fd"] = 0
+        for n, b in bits.items():
+            levels.setdefault(n, []).append(v if b else 0)
+    out = []
+    for n in CODE_LINES:
+        lvl = levels[n]
+        pts = [f"0 {lvl[0]}"] + [f"{starts[i] - 20e-12:.5e} {lvl[i - 1]} {starts[i]:.5e} {lvl[i]}"
+                                 for i in range(1, len(codes))]
+        out.append(f"V{n} {n} 0 pwl({' '.join(pts)})")
+    return out
+
+
+def measure_preset(env, fast_cells_path, cell_texts, rundir):
+    """The preset, measured on the transistor DCO (its bias, buffers and loads in transistors; the
+    dividers and detector behavioural, as they do not load the tank): the band nearest 3.2 GHz at fine
+    128, then, after T_SETTLE at that band, the settled frequency, the fine gain and the slow nodes."""
     v = env["vdd"]
 
-    def sweep(codes, name):
-        """codes: (coarse, fine) pairs, one window each; the fine code through fine_dec's mapping."""
-        win, t0 = 8e-9, 20e-9          # the first code from 0 to t0 (start-up), then one window a code
+    def sweep(codes, name, t0, win, node_means=()):
+        """codes: (coarse, fine) pairs; the first held until t0, each next one for win."""
         starts = [0.0] + [t0 + i * win for i in range(len(codes) - 1)]
         ends = [t0] + [t0 + (i + 1) * win for i in range(len(codes) - 1)]
-        lines = [deck_head(env, cells_path, f"loop_tran preset sweep {name}"), ref_source(0.0)]
-        levels = {}
-        for c, f in codes:
-            bits = {f"c{b}": (c >> b) & 1 for b in range(6)}
-            bits.update({f"ft{k}": int(k < f >> 4) for k in range(15)})
-            bits.update({f"fb{k}": (f >> k) & 1 for k in range(4)})
-            bits["fd"] = 0
-            for n, b in bits.items():
-                levels.setdefault(n, []).append(v if b else 0)
-        for n in CODE_LINES:
-            lvl = levels[n]
-            pts = [f"0 {lvl[0]}"] + [f"{starts[i] - 20e-12:.5e} {lvl[i - 1]} {starts[i]:.5e} {lvl[i]}"
-                                     for i in range(1, len(codes))]
-            lines.append(f"V{n} {n} 0 pwl({' '.join(pts)})")
+        lines = [deck_head(env, fast_cells_path, f"loop_tran preset sweep {name}"), ref_source(0.0),
+                 ".option klu"] + code_sources(v, codes, starts)
+        meas = [f"meas tran n{i} avg v({n}) from={t0 - 10e-9} to={t0 - 0.1e-9}" for i, n in enumerate(node_means)]
         raw = os.path.join(rundir, f"preset_{name}.raw")
-        lines.append(f""".control
-set num_threads=1
-set filetype=binary
-save v(xt.tp) v(xt.tn)
-tran {STEP} {ends[-1]} 0 {STEP}
-write {raw} v(xt.tp) v(xt.tn)
-.endc
-.end
-""")
+        saves = " ".join(["v(xt.tp)", "v(xt.tn)"] + [f"v({n})" for n in node_means if n not in ("xt.tp", "xt.tn")])
+        lines.append(f".control\nset num_threads=1\nset filetype=binary\nsave {saves}\n"
+                     f"tran {STEP} {ends[-1]} 0 {STEP}\n" + "\n".join(meas) +
+                     f"\nwrite {raw} v(xt.tp) v(xt.tn)\n.endc\n.end\n")
         deck = os.path.join(rundir, f"preset_{name}.sp")
         open(deck, "w").write("\n".join(lines))
-        run_ngspice(BENCH, deck, deck.replace(".sp", ".log"))
+        log = run_ngspice(BENCH, deck, deck.replace(".sp", ".log"))
         d = read_raw(BENCH, raw)
         zc = edges(d["time"], d["v(xt.tp)"] - d["v(xt.tn)"], 0.0, rising=True)
         freqs = []
         for i, c in enumerate(codes):
-            # skip the first 3 ns of a window (settling) and its last 0.5 ns (the next switch)
-            z = zc[(zc > max(starts[i], ends[i] - win) + 3e-9) & (zc < ends[i] - 0.5e-9)]
+            # the first window: its last 10 ns; the others: skip 3 ns of settling and the last 0.5 ns
+            lo = t0 - 10e-9 if i == 0 else starts[i] + 3e-9
+            z = zc[(zc > lo) & (zc < ends[i] - 0.5e-9)]
             if len(z) < 5:
-                die(BENCH, f"no oscillation at coarse {c} in the preset sweep (see {deck})")
+                die(BENCH, f"no oscillation at coarse {c[0]} fine {c[1]} in preset sweep {name} (see {deck})")
             freqs.append((len(z) - 1) / (z[-1] - z[0]))
-        return np.array(freqs)
+        means = {}
+        for i, n in enumerate(node_means):
+            m = re.search(rf"^n{i}\s*=\s*([-+0-9.eE]+)", log, re.M)
+            if not m:
+                die(BENCH, f"the mean of v({n}) was not measured in preset sweep {name}")
+            means[n] = float(m.group(1))
+        return np.array(freqs), means
 
     first = [0, 16, 32, 48, 63]
-    f1 = sweep([(c, 128) for c in first], "a")
+    f1, _ = sweep([(first[0], 128)] + [(c, 128) for c in first[1:]], "a", 40e-9, 10e-9)
     print(f"loop_tran: preset sweep a: {dict(zip(first, np.round(f1 / 1e9, 4)))}", file=sys.stderr)
     order = np.argsort(f1)
     c_est = int(round(np.interp(3.2e9, f1[order], np.array(first)[order])))
     second = sorted({min(63, max(0, c_est + d)) for d in (-2, -1, 0, 1, 2)})
-    f2 = sweep([(c, 128) for c in second], "b")
+    f2, _ = sweep([(c, 128) for c in second], "b", 40e-9, 10e-9)
     print(f"loop_tran: preset sweep b: {dict(zip(second, np.round(f2 / 1e9, 4)))}", file=sys.stderr)
     pc = second[int(np.argmin(abs(f2 - 3.2e9)))]
-    # the fine gain in that band, then the fine code that puts the DCO on 3.2 GHz
-    f3 = sweep([(pc, 96), (pc, 128), (pc, 160)], "c")
-    kdco = (f3[0] - f3[2]) / 64.0
+    # settle at (pc, 128), read the slow nodes and the settled frequency, then the fine gain
+    nodes = [f"xt.{n}" for n in TOP_NETS]
+    for inst, cell in SLOW.items():
+        nodes += [f"xt.{inst}.{n}" for n in inner_nodes(cell_texts[cell])]
+    f3, means = sweep([(pc, 128), (pc, 96), (pc, 160)], "settle", T_SETTLE, 10e-9, nodes)
+    kdco = (f3[1] - f3[2]) / 64.0
     if not kdco > 0:
         die(BENCH, f"the fine bank does not lower the frequency in band {pc}: {f3}")
-    pf = int(round(128 + (f3[1] - 3.2e9) / kdco))
+    pf = int(round(128 + (f3[0] - 3.2e9) / kdco))
     pf = min(FINE_MAX_PRESET, max(FINE_MIN_PRESET, pf))
-    f_pre = float(f3[1] - (pf - 128) * kdco)
-    print(f"loop_tran: band {pc}: fine 96/128/160 -> {np.round(f3 / 1e9, 5)} GHz, {kdco / 1e3:.1f} kHz a code",
-          file=sys.stderr)
-    return pc, pf, f_pre, kdco
+    f_pre = float(f3[0] - (pf - 128) * kdco)
+    print(f"loop_tran: band {pc} settled: fine 128/96/160 -> {np.round(f3 / 1e9, 5)} GHz, "
+          f"{kdco / 1e3:.1f} kHz a code; {len(means)} slow nodes carried", file=sys.stderr)
+    return pc, pf, f_pre, kdco, means
 
 
-def cosim_deck(env, cells_path, so, rundir, name, preset, phase_shift, stop, save_all):
+def cosim_deck(env, cells_path, so, rundir, name, preset, ic, phase_shift, stop, save_all):
     v = env["vdd"]
     pc, pf = preset
     half = v / 2
     lines = [deck_head(env, cells_path, f"loop_tran {name}"), ref_source(phase_shift)]
-    lines.append(".option klu")
+    # the slow nodes start where the settling run left them (see measure_preset); ngspice's KLU solver
+    # can't take .ic, so these runs keep the default solver
+    lines += [f".ic v({n}) = {val:.6g}" for n, val in ic.items()]
     lines.append(f"Vrstn rst_n 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 20e-12} {v})")
     for k in range(6):
         lines.append(f"Vpc{k} pc{k} 0 {v if (pc >> k) & 1 else 0}")
@@ -255,6 +311,7 @@ def cosim_deck(env, cells_path, so, rundir, name, preset, phase_shift, stop, sav
         lines.append(f"Rld_{n} {n} 0 1meg")
     raw = os.path.join(rundir, f"{name}.raw")
     vecs = "v(ref_clk) v(xt.div_p) v(lock) v(lol) v(gear0) v(gear1) v(bb) i(vdda) i(vddd) " + \
+        " ".join(f"v.xt.vs_{b}#branch" for b in BLOCKS) + " " + \
         " ".join(f"v(fi{k})" for k in range(8)) + " " + " ".join(f"v(c{k})" for k in range(6))
     if not save_all:
         vecs = "v(ref_clk) v(xt.div_p)"
@@ -297,6 +354,11 @@ def phase_errors(d, v):
     return tr, err
 
 
+def mean_power(t, i, v):
+    """Mean of v * i over the samples (trapezoids), in mW."""
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]) * v * 1e3)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--behavioural", default="")
@@ -308,10 +370,17 @@ def main():
     v = env["vdd"]
 
     cells_path = os.path.join(rundir, "cells.spice")
-    open(cells_path, "w").write(cells_text(env, behavioural))
+    text = cells_text(env, behavioural)
+    open(cells_path, "w").write(text)
+    fast_cells_path = os.path.join(rundir, "cells_preset.spice")
+    open(fast_cells_path, "w").write(cells_text(env, sorted(set(behavioural) | set(PRESET_STANDINS))))
+    cell_texts = subckts(text)
+    missing = [c for c in SLOW.values() if c not in cell_texts]
+    if missing:
+        die(BENCH, f"cells missing from the netlist: {missing}")
     so = build_logic(rundir)
 
-    pc, pf, f_preset, kdco = measure_preset(env, cells_path, rundir)
+    pc, pf, f_preset, kdco, ic = measure_preset(env, fast_cells_path, cell_texts, rundir)
     print(f"loop_tran: preset coarse {pc} fine {pf} at {f_preset / 1e9:.5f} GHz", file=sys.stderr)
 
     # set the phase error at the K0-th reference edge after reset release
@@ -319,7 +388,7 @@ def main():
     shift = 0.0
     err0 = None
     for attempt in range(3):
-        d = cosim_deck(env, cells_path, so, rundir, f"align{attempt}", (pc, pf), shift,
+        d = cosim_deck(env, cells_path, so, rundir, f"align{attempt}", (pc, pf), ic, shift,
                        t_k0_nominal + 3e-9, save_all=False)
         tr, err = phase_errors(d, v)
         k = np.nonzero(tr > t_k0_nominal + shift - T_REF / 2)[0]
@@ -339,7 +408,7 @@ def main():
     phase_error0 = -err0  # divider early by this much
 
     stop = args.stop_us * 1e-6 if args.stop_us else T_RSTN + (K0 + STOP_CYCLES) * T_REF
-    d = cosim_deck(env, cells_path, so, rundir, "main", (pc, pf), shift, stop, save_all=True)
+    d = cosim_deck(env, cells_path, so, rundir, "main", (pc, pf), ic, shift, stop, save_all=True)
     t = d["time"]
     lock = d["v(lock)"] > v / 2
     lol = d["v(lol)"] > v / 2
@@ -354,6 +423,7 @@ def main():
         for x, e in zip(tr, err):
             i = min(np.searchsorted(t, x), len(t) - 1)
             fh.write(f"{x * 1e9:.3f},{e * 1e12:.2f},{fine[i]},{coarse[i]},{int(lock[i])}\n")
+    block_p = {}
     if len(up) == 0:
         locked, lock_time = 0, float("nan")
         last = tr > t[-1] - LOCK_WINDOW * T_REF
@@ -368,8 +438,13 @@ def main():
         # power in lock: the supplies over the last lock window (currents out of the sources are negative)
         w = t > t[-1] - LOCK_WINDOW * T_REF
         i_tot = -(d["i(vdda)"] + d["i(vddd)"])
-        tw, iw = t[w], i_tot[w]
-        p = float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]) * v * 1e3)
+        p = mean_power(t[w], i_tot[w], v)
+        # each block's share (the sense sources carry the current into the block: positive)
+        for b, label in BLOCKS.items():
+            key = f"i(v.xt.vs_{b})"
+            if key not in d:
+                die(BENCH, f"no current {key} in the main run")
+            block_p[label] = mean_power(t[w], d[key][w], v)
     print(f"locked = {locked}")
     print(f"lock_time_us = {lock_time:.4f}")
     print(f"power_mw = {p:.3f}")
@@ -379,6 +454,8 @@ def main():
     print(f"preset_fine = {pf}")
     print(f"f_preset_ghz = {f_preset / 1e9:.5f}")
     print(f"lock_window_decisions = {LOCK_WINDOW}")
+    for label, pb in block_p.items():
+        print(f"p_{label}_mw = {pb:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,29 +1,34 @@
 #!/usr/bin/env python3
-"""spine bench: the transistor clock spine from the 800 MHz divider node to its four endpoints.
+"""spine bench: the transistor clock spine driven from the 800 MHz divider output, to its four endpoints.
 
-The spine cell (tap driver, H-tree of inverter repeaters, met4 wire as distributed RC inside the
-cell) is driven from an 800 MHz clock that looks like the divider's output: an ideal 0/vdd square
-wave with 30 ps edges through one inverter of the div2_tspc cell's q drive (nfet 0.6/0.15,
-pfet 1.2/0.15, on its own supply), plus the 2 fF divider-node wire estimate and 4 fF for div8's
-clock input (its first clock inverter, 0.42/0.84 um, and that cell's 2 fF wire estimate), which
-hangs on the same node. The stand-in's source is a 50 % square wave, so the divider's own duty
-error is not in these figures: the endpoint duty of the whole chain is the divider's output duty
-plus the spine's part measured here. Each endpoint carries
-the specification's 100 fF (Conditions, spine). The met4 sheet resistance and capacitance are
-passed to the cell for the corner: tt the kit's nominal values, ss the high-resistance
-high-capacitance values, ff the low-low values (the kit's magic technology file, extraction styles
-(), (hrhc), (lrlc); the cell's comment gives the numbers).
+The spine (cell spine: tap driver, H-tree of inverter repeaters, met4 wire as distributed RC inside the
+cell) is driven as the specification's spine rows say, from the 800 MHz divider output of the real chain:
+a 3.2 GHz differential tank-like sine, 0.4 V peak a side around 1.0 V (the tank's DC level) from 100 Ohm
+(50 Ohm a side), into dco_buf, then div2_tspc (3.2 -> 1.6 GHz) and div2_tspc (1.6 GHz -> 800 MHz), whose q
+is the spine's input `in`. The 800 MHz node also carries its other load, div8's clock input: an instance
+of div8 with rst held high: its local clock inverters, the load the 800 MHz node sees, switch as in the
+loop; its flops stand still (in the loop their data nodes also move, a small change in the clock load).
+So the spine input's duty is the divider's own, not a stand-in's. Each endpoint carries
+the specification's 100 fF (Conditions, spine). dco_buf, the two dividers and div8 each have a supply of
+their own; only the spine's supply is counted in power_mw. The met4 sheet resistance and capacitance are
+passed to the cell for the corner: tt the kit's nominal values, ss the high-resistance high-capacitance
+values, ff the low-low values (the kit's magic technology file, extraction styles (), (hrhc), (lrlc); the
+cell's comment gives the numbers).
 
-One run is one sample: with the header's MC_MM_SWITCH=1 it is one mismatch sample of the header's
-seed. Trap, 1 ps largest step, 11 cycles; the figures are taken over cycles 4 to 8.
+One run is one sample: with the header's MC_MM_SWITCH=1 it is one mismatch sample of the header's seed
+(the mismatch then reaches dco_buf, the dividers and div8 as well as the spine). Trap, 1 ps largest step
+(1/312 of the 3.2 GHz cycle), 12 cycles of 800 MHz; the figures are taken over cycles 4 to 8 (the chain
+settles from its operating point within the first cycles).
 Prints:
   skew_ps       largest difference of the four endpoints' mean arrival (rising edge at vdd/2,
                 measured from the spine input's rising edge at vdd/2, mean of 5 cycles)
   duty_min_pct  smallest endpoint duty (high time at vdd/2 over the period, mean of 5 cycles)
   duty_max_pct  largest endpoint duty
   power_mw      the spine's own supply power (mean over 5 whole periods)
-Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER; works in SIGNOFF_DIR. Exits non-zero on an
-ngspice error or a missing or malformed waveform (a measure that did not run).
+The spine input's (divider output's) duty goes to stderr, not as a figure.
+Reads SIGNOFF_HEADER, SIGNOFF_NETLIST (spine, div2_tspc, dco_buf, div8), SIGNOFF_CORNER; works in
+SIGNOFF_DIR. Exits non-zero on an ngspice error or a missing or malformed waveform (a measure that did
+not run), or when the input is not an 800 MHz clock.
 """
 import os
 import re
@@ -32,9 +37,10 @@ import sys
 
 import numpy as np
 
-F = 800e6
+FIN = 3.2e9       # tank frequency
+F = FIN / 4       # the 800 MHz divider output
 T = 1.0 / F
-NCYC = 11          # simulated cycles
+NCYC = 12          # simulated cycles (the chain's first 800 MHz edge comes at ~1.9 ns)
 FIRST = 4          # first measured cycle (0-based reference edge index)
 NMEAS = 5          # measured cycles
 # met4 per corner: sheet resistance (Ohm/sq), area capacitance (F/um^2), fringe per edge (F/um)
@@ -79,13 +85,20 @@ def main():
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
-Vdb vdb 0 {{vdd}}
-Vck ck 0 pulse(0 {{vdd}} 0.2n 30p 30p {T / 2 - 30e-12:.6g} {T:.6g})
-* stand-in for the divider's output stage (second div2_tspc), on its own supply
-XPd in ck vdb vdb sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 mult=1 m=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XNd in ck 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Cwin in 0 2f
-Cdiv8 in 0 4f
+Vbuf vbuf 0 {{vdd}}
+Vd2a vd2a 0 {{vdd}}
+Vd2b vd2b 0 {{vdd}}
+Vd8 vd8 0 {{vdd}}
+* tank-like drive: differential sine, 0.4 V peak a side around 1.0 V, 50 Ohm a side
+Vsp sp 0 sin(1.0 0.4 {FIN:.6g})
+Vsn sn 0 sin(1.0 -0.4 {FIN:.6g})
+Rsp sp tp 50
+Rsn sn tn 50
+Xbuf tp tn ck vbuf 0 dco_buf
+Xd2a ck c16 c16b vd2a 0 div2_tspc
+Xd2b c16 in inb vd2b 0 div2_tspc
+* div8's clock input on the 800 MHz node: the cell itself, rst held high
+Xd8 in vd8 dp dn s0 s1 s2 s3 c200 vd8 0 div8
 X1 in ep0 ep1 ep2 ep3 vdd 0 spine rsq={rsq} carea={carea:g} cperim={cperim:g}
 Cl0 ep0 0 100f
 Cl1 ep1 0 100f
@@ -127,6 +140,10 @@ wrdata {wave} v(vdd) v(in) v(ep0) v(ep1) v(ep2) v(ep3) i(vdd)
     if len(ref) < FIRST + NMEAS + 1:
         die("only %d input edges" % len(ref))
     ref = ref[FIRST:FIRST + NMEAS + 1]
+    per = np.diff(ref)
+    if np.any(np.abs(per / T - 1.0) > 0.01):
+        die("the spine input is not an 800 MHz clock: periods (ns) %s"
+            % " ".join("%.4f" % (p * 1e9) for p in per))
     delays, duties = [], []
     for j in range(4):
         rise = crossings(t, eps[:, j], half, True)

@@ -1,12 +1,16 @@
-* bbpd: bang-bang phase detector. StrongARM latch sampling inp - inn on ck rising, NAND SR latch,
+* bbpd: bang-bang phase detector. Front inverters, StrongARM latch clocked on ck rising, NAND SR latch,
 * master-slave flop capturing on ck falling, output bb.
+* With rail-to-rail divider edges a StrongARM keeps following its inputs until it has regenerated: its
+* decision lands some tens of ps after the ck edge, and near that point the input's final level fights the
+* early decision. The front inverters' delay re-centres the decision on the ck edge (L sets it); the
+* shorting device between x1 and x2 lets the side that has started to fall finish after its input turns off.
 * bb = 1: inp (div_p) was already high at the rising ck edge, i.e. the divider edge came before the reference.
 * Ports: ck inp inn bb vdd vss
 .subckt bbpd ck inp inn bb vdd vss
 * input front end: one inverter a side, crossed (ib = not inn drives the inp-side device, ia = not inp the inn side);
 * it isolates div_p/div_n from the latch's kickback, sets the static offset and delays the inputs by about the
 * latch's own aperture delay, so the decision flips where the divider edge meets the ck edge
-Xa1n ia inp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 mult=1          $ W L = 0.84 um2: trip-point sigma ~3 mV; L also sets the delay that centres the decision
+Xa1n ia inp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 mult=1          $ W L = 0.7 um2: trip-point sigma ~3.5 mV; L = 0.35 sets the delay that centres the decision (0.42: -4.7 to +4.1 ps over corners before the short)
 Xa1p ia inp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 mult=1          $ 2x the NMOS: trip near vdd/2
 Xb1n ib inn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 mult=1          $ matched to Xa1n
 Xb1p ib inn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 mult=1          $ matched to Xa1p
@@ -14,15 +18,15 @@ Xb1p ib inn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 mult=1          $ ma
 Xmt tail ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1             $ tail switch: wide enough to start the integration within a few ps of the ck edge
 Xm1 x1 ib tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1              $ input pair: small and fast; its offset is divided by the front inverter gain
 Xm2 x2 ia tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1              $ matched to Xm1
-Xm3 outn outp x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1            $ latch NMOS: minimum L for gm/C (regeneration tau)
-Xm4 outp outn x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1            $ matched to Xm3
-Xm5 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1           $ latch PMOS: minimum L for gm/C
-Xm6 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1           $ matched to Xm5
+Xm3 outn outp x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1            $ latch NMOS: minimum L; W = 2 gave the shortest tau of W = 1, 2, 3 (gm against self-load)
+Xm4 outp outn x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1            $ matched to Xm3
+Xm5 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1           $ latch PMOS: as the NMOS (W = 1 here gave a longer tau)
+Xm6 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1           $ matched to Xm5
 Xm7 outn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1           $ reset of outn: small, resets in < 1 ns
 Xm8 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1           $ reset of outp
 Xm9 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1             $ reset of x1: removes memory of the last decision
 Xm10 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1            $ reset of x2
-Xsh x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1            $ shorting device: the decided side keeps a path to the tail after its input turns off
+Xsh x1 vdd x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1              $ shorting device: the side that has started to fall keeps a path to the tail after its input turns off (0.7 and 1.5 um gave longer tau)
 Ccw_outp outp vss 2f                                                            $ estimated wire load
 Ccw_outn outn vss 2f                                                            $ estimated wire load
 * SR latch of two NAND2: outn falls (inp > inn) sets q = 1; both high (reset phase) holds

@@ -18,7 +18,7 @@ Xmp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 m=2 mult=2         $ di
 Xmno ibias_dco vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=2 mult=2   $ 2 x MN1 (2 units): sinks 50 uA from ibias_dco
 Xmpo ibias_cml vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 m=4 mult=4   $ 2 x MP1 (4 units): sources 50 uA into ibias_cml
 * start-up: st high while vn is low, MS3 then pulls current from the PMOS diode into vn
-Xms1 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 mult=1       $ long and weak: ~1 uA pull-up, loses to MS2 once running
+Xms1 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 mult=1       $ long and weak: ~1.4 uA pull-up (tt), loses to MS2 once running
 Xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1          $ strong against MS1: holds st low (MS3 off) when vn is up
 Xms3 vp st vn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1        $ kick device: small, off in normal operation (Vgs < 0)
 * disable switches

@@ -1,11 +1,22 @@
 * div2_tspc: true-single-phase-clock divide-by-2 (Yuan-Svensson 9-transistor flop with D tied to its own
-* output o3), then two inverters: qb = ~o3 and q = ~qb. Used twice in the chain (3.2 -> 1.6 GHz fed by
-* dco_buf, 1.6 GHz -> 800 MHz). o3 toggles on every rising ck edge: ck low, stage 1 writes a = ~o3 and stage 2
+* output o3), then a duty-balancing output stage: qb = NOR(o3, o3d), q = ~qb, where o3d is o3 delayed by
+* two inverters. Used twice in the chain (3.2 -> 1.6 GHz fed by dco_buf, 1.6 GHz -> 800 MHz, which drives
+* div8's clock and the spine). o3 toggles on every rising ck edge: ck low, stage 1 writes a = ~o3 and stage 2
 * precharges b; ck high, stage 2 evaluates b = ~a and stage 3 drives o3 = ~b = ~o3(old).
 * Speed is set by the ss corner (1.71 V, 125 C) at 3.8 GHz: 131 ps half-periods; each stage must finish its
-* edge inside one half-period. o3 sees only stage 1 and a small inverter, so its dynamic node moves fast; the
-* second inverter gives q the drive for the next divider's clock (about 10 fF with its wire).
-* Wire loads: every divider net carries cw_* = 2 fF (ck, a, b, o3, q, qb) until the cell is drawn.
+* edge inside one half-period.
+* Duty: o3 falls one stage after ck rises (through XN4/XN5, b already high) but rises two stages after it
+* (b must fall first, then XP4 pulls o3 up against XN4/XN5): o3 rises 47 ps later than it falls at tt
+* (59 ss, 38 ff), so a q that simply follows o3 through two inverters is high for 46.1 / 44.7 / 46.8 % of
+* the 800 MHz period at tt / ss / ff (a side deck of the spine bench's chain with that earlier output stage;
+* the specification's spine duty rows allow 46-54 % at the endpoints, mismatch included).
+* The output stage puts the same kind of delay back into q's falling edge only: q = o3 OR o3d rises with
+* o3 (qb falls through XNA) but falls only after o3d has fallen and qb has risen through the PMOS stack.
+* Sized so that the 800 MHz q is 49.8 / 50.6 / 49.1 % at tt / ss / ff from the 3.2 GHz tank-like drive
+* through dco_buf (the spine bench without mismatch, its 'spine input duty' line). The added delay is
+* static gates against the TSPC's dynamic stage, so it tracks the error only roughly over corners (ss-ff
+* spread 1.5 %). qb = ~q is a real complement, one inverter ahead of q.
+* Wire loads: every divider net carries cw_* = 2 fF (ck, a, b, o3, i1, o3d, qb, q) until the cell is drawn.
 * Diffusion: ad = as = 0.29 um x w, pd = ps = 2 w + 0.58 um on every device (unshared, so conservative).
 .subckt div2_tspc ck q qb vdd vss
 * stage 1: a = ~o3 while ck is low
@@ -20,11 +31,17 @@ XN3 y  ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 mult=1 ad=0.435 as=0
 XP4 o3 b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls o3 up after b falls, in what is left of the 131 ps half-period at ss: the widest device
 XN4 o3 b  z   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pull-down of o3 while b stays high
 XN5 z  ck vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ clocked foot, same as XN4
-* outputs: qb = ~o3 (small, to keep o3 light), q = ~qb (drives the next clock)
-XP6 qb o3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ qb, a real complement of q: minimum-class so o3 carries little load; 2x the NMOS
-XN6 qb o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ qb pull-down, minimum
-XP7 q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ q drives the next divider's clock (~10 fF with wire) or div8 and the spine: 2x the NMOS
-XN7 q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ q pull-down
+* output stage: o3d = o3 through two inverters; qb = NOR(o3, o3d); q = ~qb
+XD1P i1  o3  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ delay inverter 1: 2x the NMOS for equal edges; its two-inverter delay, with the NOR's PMOS stack, is the extra fall delay of q (sized with XPA/XPB for 50 % at tt, ss, ff)
+XD1N i1  o3  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay inverter 1 NMOS: 2x minimum (0.42 gave 56 % at tt with a 1.68 um NOR stack: too much delay)
+XD2P o3d i1  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ delay inverter 2, same as inverter 1
+XD2N o3d i1  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay inverter 2 NMOS
+XNA  qb  o3  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down on o3: q's rising edge, the fast one, goes through this device alone
+XNB  qb  o3d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down on o3d: o3 has already pulled qb down when o3d rises, so minimum
+XPA  m   o3  vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NOR PMOS stack, outer: 3.5 um sets how much of the extra delay the stack adds; the stack slows most at ss, so it is kept wide (with these delay inverters 2.5 um gave 52.5 % at ss, 3.5 um 50.6 %; 4.0 um pulled ff to 48.6 %)
+XPB  qb  o3d m   vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NOR PMOS stack, inner (on the late input o3d): same as XPA
+XP7  q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ q drives the next divider's clock (~10 fF with wire) or div8 and the spine: 2x the NMOS for equal edges
+XN7  q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ q pull-down
 * estimated wire loads (architecture, Blocks, ports and budgets: divider nodes 2 fF)
 Cw_ck ck vss 2f
 Cw_a  a  vss 2f
@@ -32,4 +49,6 @@ Cw_b  b  vss 2f
 Cw_o3 o3 vss 2f
 Cw_q  q  vss 2f
 Cw_qb qb vss 2f
+Cw_i1 i1 vss 2f
+Cw_o3d o3d vss 2f
 .ends div2_tspc
