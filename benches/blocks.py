@@ -402,6 +402,11 @@ def rx_stage2_noise():
         if not mm:
             die("ref_rx: device %s not found for the stage-2 noise deck" % name)
         lines.append(mm.group(0).split("$")[0])
+    # any other element on o2 (a load capacitor) comes along too
+    for mm in re.finditer(r"^(X\w+)\s+(.*)$", body, re.M):
+        nodes = mm.group(2).split("$")[0].split()
+        if mm.group(1) not in ("Xs2n", "Xs2p", "Xs3n", "Xs3p", "Xrh") and "o2" in nodes[:2]:
+            lines.append(mm.group(0).split("$")[0])
     deck = "* ref_rx second inverter noise\n" + header() + "\n".join(lines) + """
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -45,7 +45,7 @@ IB_SWEEP = 7          # current code of the frequency sweeps and of device_volta
 IB_START = 0          # current code of startup_margin (the lowest)
 T_START = 250e-9      # first segment of the fine run: start-up and the fine bank's inner-node settling
 T_START_BANDS = 150e-9  # first segment of each half of the band run (start-up; fine 0 -> 255)
-T_BAND = 6e-9         # a coarse segment: 2 ns settling, 4 ns window
+T_BAND = 8e-9         # a coarse segment: 4 ns settling, 4 ns window
 W_BAND = 4e-9
 T_FINE = 4.2e-9       # a fine-code segment: 0.75 ns settling, 3.4 ns window
 W_FINE = 3.4e-9
@@ -460,6 +460,8 @@ def run_gm(env, cells, freq):
     ibs = "\n".join(f"V{n} {n} 0 dc {vdd if (IB_START >> k) & 1 else 0}" for k, n in enumerate(IB))
     codes = "\n".join(f"V{n} {n} 0 dc 0" for n in FT + FB + CC)
     gmvec = f"@m.xcore.{pname}.m{pmodel}[gm]"
+    alters_hi = "\n".join(f"alter v{n} dc = {vdd if (IB_SWEEP >> k) & 1 else 0}"
+                           for k, n in enumerate(IB))
     deck_op = f"""* DCO bench: gm of the pair at the lowest current code
 {top(env)}
 {ibs}
@@ -468,6 +470,9 @@ def run_gm(env, cells, freq):
 set num_threads=1
 op
 print {gmvec} v(ct) @m.xcore.{pname}.m{pmodel}[id]
+{alters_hi}
+op
+echo IDHI $&@m.xcore.{pname}.m{pmodel}[id]
 .endc
 .end
 """
@@ -484,8 +489,15 @@ print {gmvec} v(ct) @m.xcore.{pname}.m{pmodel}[id]
             vct = float(m.group(2))
         elif k.endswith("[id]"):
             idd = float(m.group(2))
-    if gm is None or vct is None or idd is None:
+    idhi = None
+    for l in out.splitlines():
+        t = l.split()
+        if len(t) == 2 and t[0] == "IDHI":
+            idhi = float(t[1])
+    if gm is None or vct is None or idd is None or idhi is None:
         die("gm_op: gm, id or v(ct) not printed")
+    log(f"dc current of the pair (the DAC's): {2 * idd * 1e3:.3f} mA at ib code {IB_START}, "
+        f"{2 * idhi * 1e3:.3f} mA at ib code {IB_SWEEP}")
     # .ac of coil, banks and loads, the pair left out: one line a band and fine code
     lines = []
     for (band, fine), f in sorted(freq.items()):

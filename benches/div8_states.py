@@ -3,9 +3,9 @@
 
 Seventeen ngspice transients, one copy of div8 each, run one after another on an ideal 800 MHz clock (60 ps
 edges, first rising edge at 1 ns; 24 rising edges):
-  - copies 0..15 start in Johnson state s = 0..15 (s3 s2 s1 s0), set by .ic on each flop's four storage
-    nodes (master m, mb; slave sn, si) with rst held low; the reset synchroniser starts released (r = 0,
-    rb = 1) and the ck200 flop at 0. The state is read from the ports s0..s3 just before every rising edge.
+  - copies 0..15 start in Johnson state s = 0..15 (s3 s2 s1 s0), set by .ic on each flop's three storage
+    nodes (master m, mb; slave sn) with rst held low; the reset synchroniser starts released (master ab = 1,
+    a = 0; slave x = 1, r = 0) and the ck200 flop at 0 (m4 = 0, mb4 = 1, cs = 1). The state is read from the ports s0..s3 just before every rising edge.
     edges_to_ring: the number of rising edges until the state is one of the 8 ring states (0 if it starts
     there); then the next 16 edges must each step to the ring's next state (0000 0001 0011 0111 1111 1110
     1100 1000). A copy fails if its first reading is not the state it was set to, if it is not in the ring
@@ -98,11 +98,9 @@ def main():
         for k in range(4):
             b = (s >> k) & 1
             hi, lo = (vdd, 0.0) if b else (0.0, vdd)
-            ics += ["v(x1.xf%d.m)=%.4f" % (k, hi), "v(x1.xf%d.mb)=%.4f" % (k, lo),
-                    "v(x1.xf%d.sn)=%.4f" % (k, lo), "v(x1.xf%d.si)=%.4f" % (k, hi)]
-        ics += ["v(x1.xsync.m)=0", "v(x1.xsync.mb)=%.4f" % vdd, "v(x1.xsync.sn)=%.4f" % vdd, "v(x1.r)=0",
-                "v(x1.rb)=%.4f" % vdd, "v(x1.xf4.m)=0", "v(x1.xf4.mb)=%.4f" % vdd, "v(x1.xf4.sn)=%.4f" % vdd,
-                "v(x1.xf4.si)=0"]
+            ics += ["v(x1.m%d)=%.4f" % (k, hi), "v(x1.mb%d)=%.4f" % (k, lo), "v(x1.sn%d)=%.4f" % (k, lo)]
+        ics += ["v(x1.ab)=%.4f" % vdd, "v(x1.a)=0", "v(x1.x)=%.4f" % vdd, "v(x1.r)=0", "v(x1.m4)=0",
+                "v(x1.mb4)=%.4f" % vdd, "v(x1.cs)=%.4f" % vdd]
         for i in range(0, len(ics), 6):
             lines.append(".ic " + " ".join(ics[i:i + 6]))
         lines += [".options method=trap",

@@ -153,8 +153,10 @@ def ref_source(phase_shift):
 
 # Cells whose slow nodes (bias and coupling networks, the banks' plates and inner nodes) are carried
 # from the settling run into the loop runs as initial conditions, by their instance names in pll_top.
+# (dco_buf's and ref_rx's own coupling networks settle within nanoseconds and are left out: forcing
+# their inverters' nodes gave inconsistent starting states and "timestep too small".)
 SLOW = {"xbias": "bias", "xcore": "dco_core", "xcoarse": "dco_coarse", "xfine": "dco_fine", "xcml": "cml_buf",
-        "xbuf": "dco_buf", "xrx": "ref_rx", "xcoil": "coil_pi"}
+        "xcoil": "coil_pi"}
 TOP_NETS = ["tp", "tn", "ct", "vbf", "ibias_dco", "ibias_cml"]
 # the preset runs measure only the DCO: the dividers and the detector there are behavioural stand-ins
 PRESET_STANDINS = ["div2_tspc", "div8", "bbpd"]
@@ -218,7 +220,10 @@ def measure_preset(env, fast_cells_path, cell_texts, rundir):
         ends = [t0] + [t0 + (i + 1) * win for i in range(len(codes) - 1)]
         lines = [deck_head(env, fast_cells_path, f"loop_tran preset sweep {name}"), ref_source(0.0),
                  ".option klu"] + code_sources(v, codes, starts)
-        meas = [f"meas tran n{i} avg v({n}) from={t0 - 10e-9} to={t0 - 0.1e-9}" for i, n in enumerate(node_means)]
+        meas = []
+        for i, n in enumerate(node_means):
+            meas.append(f"meas tran n{i} avg v({n}) from={t0 - 10e-9} to={t0 - 0.1e-9}")
+            meas.append(f"meas tran p{i} pp v({n}) from={t0 - 10e-9} to={t0 - 0.1e-9}")
         raw = os.path.join(rundir, f"preset_{name}.raw")
         saves = " ".join(["v(xt.tp)", "v(xt.tn)"] + [f"v({n})" for n in node_means if n not in ("xt.tp", "xt.tn")])
         lines.append(f".control\nset num_threads=1\nset filetype=binary\nsave {saves}\n"
@@ -240,9 +245,12 @@ def measure_preset(env, fast_cells_path, cell_texts, rundir):
         means = {}
         for i, n in enumerate(node_means):
             m = re.search(rf"^n{i}\s*=\s*([-+0-9.eE]+)", log, re.M)
-            if not m:
-                die(BENCH, f"the mean of v({n}) was not measured in preset sweep {name}")
-            means[n] = float(m.group(1))
+            p = re.search(rf"^p{i}\s*=\s*([-+0-9.eE]+)", log, re.M)
+            if not m or not p:
+                die(BENCH, f"the mean or swing of v({n}) was not measured in preset sweep {name}")
+            # a node that swings rail to rail (a gate's output) has no settled level to carry
+            if float(p.group(1)) < 0.5 * v:
+                means[n] = float(m.group(1))
         return np.array(freqs), means
 
     first = [0, 16, 32, 48, 63]

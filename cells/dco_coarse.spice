@@ -11,48 +11,51 @@
 * Code line at 1 adds capacitance: band 0 (all lines 0) is the highest frequency.
 .subckt dco_coarse tp tn c0 c1 c2 c3 c4 c5 vss
 * bit 0 (1 unit): MIM 3.65 x 3.65 um (29 fF), switch 28/0.15 in 7 fingers, plates to vss by
-* res_high_po 0.35 x 100 um (~100 kOhm; a linear model: the kit's res_xhigh_po model is a voltage-dependent
-* expression that doubled the DCO bench's run time). Bits 0-2 take one resistor a plate, bits 3-5 two,
-* four and eight: a plate settles in 6 ns (bit 0) to 24 ns (bits 2-5) after a code change, while the
-* resistors' loss (~k^2/R a plate, k ~ 0.6 the plate's share of the swing) and their poly capacitance
-* stay a quarter of what one resistor a unit would cost.
+* res_high_po 0.35 x 50 um (~50 kOhm) a plate a unit, so every bit is 2^k copies of one unit and the
+* bank keeps its binary weights (a linear model: the kit's res_xhigh_po model is a voltage-dependent
+* expression that doubled the DCO bench's run time). A plate settles in ~2.5 ns after a code change:
+* at turn-off the switch's channel charge kicks its plates ~0.5 V below vss, forward-biasing the
+* junctions and half-opening the channel, and while that lasts the bit still adds capacitance (with
+* 100 kOhm shared by up to 4 units, 24 ns, the MSB band read 2-3 coarse steps low at ss). Off, the
+* resistors cost the tank ~0.2 mS differential at band 0 (k^2/R a plate, k ~ 0.6 the plate's share of
+* the swing); on, the plates sit at the differential virtual ground and cost nothing.
 XCA0 tp a0 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=1 m=1
 XSW0 a0 c0 b0 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=1 m=1 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XCB0 b0 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=1 m=1
-XRA0 a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
-XRB0 b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XRA0 a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=1 m=1
+XRB0 b0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=1 m=1
 * bit 1 (2 units)
 XCA1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=2 m=2
 XSW1 a1 c1 b1 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=2 m=2 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XCB1 b1 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=2 m=2
-XRA1 a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
-XRB1 b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XRA1 a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=2 m=2
+XRB1 b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=2 m=2
 * bit 2 (4 units)
 XCA2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=4 m=4
 XSW2 a2 c2 b2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=4 m=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XCB2 b2 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=4 m=4
-XRA2 a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
-XRB2 b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1 m=1
+XRA2 a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
+XRB2 b2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=4 m=4
 * bit 3 (8 units)
 XCA3 tp a3 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=8 m=8
 XSW3 a3 c3 b3 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=8 m=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XCB3 b3 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=8 m=8
-XRA3 a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=2 m=2
-XRB3 b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=2 m=2
+XRA3 a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=8 m=8
+XRB3 b3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=8 m=8
 * bit 4 (16 units)
 XCA4 tp a4 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=16 m=16
 XSW4 a4 c4 b4 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=16 m=16 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XCB4 b4 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=16 m=16
-XRA4 a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=4 m=4
-XRB4 b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=4 m=4
+XRA4 a4 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=16 m=16
+XRB4 b4 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=16 m=16
 * bit 5 (32 units)
 XCA5 tp a5 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=32 m=32
 XSW5 a5 c5 b5 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=32 m=32 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XCB5 b5 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=32 m=32
-XRA5 a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=8 m=8
-XRB5 b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=8 m=8
-* fixed part of the tank: a differential MIM (8.48 x 8.48 um, ~149 fF) that brings band 0 to ~3.52 GHz at tt
-XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48 mult=1 m=1
+XRA5 a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=32 m=32
+XRB5 b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=32 m=32
+* fixed part of the tank: a differential MIM (7.66 x 7.66 um, ~122 fF) that brings band 0 to ~3.52 GHz at tt
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=7.66 l=7.66 mult=1 m=1
 * estimated wire loads of the code lines until the block is drawn (5 fF each)
 Cw_c0 c0 vss 5f
 Cw_c1 c1 vss 5f

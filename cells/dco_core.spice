@@ -2,18 +2,20 @@
 * design review R5, R6). A PMOS 3-bit current DAC from vdd drives the coil's centre tap ct; the coil
 * (coil_pi, outside this cell) carries the dc current to the drains tp/tn.
 * DAC: 25 uA units of pfet 4/0.5 mirrored from the diode on ibias (the bias cell sinks 50 uA there,
-* two units): base 104 units (2.6 mA) always on with en, steps of 5, 10, 20 units (0.125, 0.25,
-* 0.5 mA) on ib0..ib2: 2.6 mA at code 0 .. 3.475 mA at code 7 with a 50 uA reference (budget 3.5 mA).
-* The base alone gives the pair its start-up transconductance (review R6: gm >= 16.7 mS at ss).
+* two units): base 112 units (2.8 mA) always on with en, steps of 4, 8, 16 units (0.1, 0.2, 0.4 mA)
+* on ib0..ib2: 2.8 mA at code 0 .. 3.5 mA at code 7 with an exact 50 uA reference (budget 3.5 mA).
+* The base alone gives the pair its start-up transconductance (review R6: gm >= 16.7 mS at ss);
+* the steps buy amplitude.
 * en = 0 opens every branch (base included): no current, no oscillation.
 * Voltages: the tank sits at the pair's VGS (~0.65 V) with the swing about it; the pair's
 * gate-drain reaches twice the swing amplitude, the DAC's source-drain vdd - ct.
 .subckt dco_core tp tn ct en ib0 ib1 ib2 ibias vdd vss
-* -- cross-coupled pair: LVT 300/0.15 a side (30 x 10 um, 2 fingers): at 1.3 mA a device (base
-*    current) it sits near weak inversion, gm ~ 19 mS at ss, 125 C; its capacitance is part of the
-*    tank's fixed capacitance
-XM1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=30 m=30 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XM2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=30 m=30 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* -- cross-coupled pair: LVT 340/0.15 a side (34 x 10 um, 2 fingers): at ~1.3 mA a device (base
+*    current) it sits near weak inversion; gm ~ 20 mS at ss, 125 C, where the loaded tank's loss
+*    is ~4.7 mS at the lowest band (300 um gave 19.1 mS and a margin of only 2.02); its capacitance
+*    is part of the tank's fixed capacitance
+XM1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=34 m=34 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=34 m=34 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * -- DAC reference: diode-connected pfet, two 4/0.5 units (50 uA at ~0.3 V overdrive; L = 0.5 for
 *    output resistance and matching)
 XMD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,10 +23,10 @@ XMD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=2 m=2 ad=1.1
 * a ~80 MHz pole on the reference's noise
 XMCF vdd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 mult=1 m=1
 * -- current sources (same 4/0.5 unit as the diode)
-XMS0 s0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=104 m=104 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1 s1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 s2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 s3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=20 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS0 s0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=112 m=112 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1 s1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 s2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 s3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * -- branch switches into ct, pfet, on when their gate is low; sized for <= ~0.1 V drop at
 *    their current (base 2.6 mA: 80 um; the steps scale with their current, 4 um minimum)
 XMW0 ct g0 s0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 mult=8 m=8 ad=1.45 as=2.9 pd=10.58 ps=21.16

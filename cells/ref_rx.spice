@@ -1,5 +1,8 @@
-* ref_rx: reference receiver. AC coupling, slicer inverter biased at its own trip point by a scaled replica,
-* ~100 mV of hysteresis from a weak resistive positive feedback (keeper), two inverters to ck.
+* ref_rx: reference receiver. AC coupling, slicer inverter biased at its own trip point by a scaled replica
+* (self-biased), ~100 mV of hysteresis from a weak resistive positive feedback (keeper), two inverters to ck.
+* The slicer's input slope is the sine's, ~0.24 V/ns (0.8 Vpp, 100 MHz, after the 50 Ohm / 2 pF source and
+* Cc); the added jitter is the slicer's and the second inverter's noise over their input slopes, so the
+* slicer has gain (LVT, L = 0.5) and a bandwidth-limiting load, and the second inverter is wide and loaded.
 * With no reference the keeper holds node a ~50 mV beyond the trip point (no edges); with the reference
 * running the keeper's current averages out over the cycle (50 % duty) and only the sine sets the edges.
 * ck is the inverse of the input sine (three inversions).
@@ -17,8 +20,9 @@ Xs1n o1 a vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 mult=1       $ sli
 Xs1p o1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 mult=1       $ 2x the NMOS: trip near mid-rail
 Xcl o1 vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2                         $ 300 fF: limits the slicer's noise bandwidth (input-referred noise ~ kT/(gain x C))
 * second inverter: in phase with node a, feeds the keeper
-Xs2n o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=1            $ wide: its input-referred noise over the slowed o1 edge (~1.2 V/ns at ss) stays ~0.12 ps
+Xs2n o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 mult=1            $ wide: its input-referred noise over the slowed o1 edge (~1.2 V/ns at ss) ~0.1 ps (8/16 slowed o1 more than it helped)
 Xs2p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 mult=1           $ 2x the NMOS for equal edges (duty)
+Xco2 o2 vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9                            $ 30 fF: limits the second inverter's noise bandwidth
 * output inverter
 Xs3n ck o2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 mult=1            $ drives the bbpd clock and the logic's clock input (~20 fF) with ~15 ps edges; loads o2 (its noise bandwidth)
 Xs3p ck o2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 mult=1            $ 2x the NMOS for equal edges (duty)

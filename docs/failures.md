@@ -1,0 +1,110 @@
+# Design failures
+
+Each failure met while building the first loop: what failed, its cause, its fix, and where that was
+seen. Runs named here were made in the designers' own run folders with the benches of this project
+(one bench at one corner at a time) unless a sign-off run is named.
+
+## Kit and tools
+
+1. **`mult=` multiplies nothing.** A bias mirror of ratio 4 gave ratio 1; two 10 × 10 µm MIMs with
+   `mult=4` read like one. Cause: the kit's subcircuits take `mult` only into the mismatch term; the
+   instance multiplier is ngspice's `m`. Fix: every repeated device carries `m=N mult=N`.
+2. **`nf > 1` fails the model's check at ff** for some sizes (nfet w=6 nf=2, w=4 nf=4 at l=0.15: "u0 at
+   current temperature is not positive" at −40 °C). Fix: single-finger units repeated with `m` in the
+   spine; the multi-finger sizes kept elsewhere pass at ff.
+3. **`res_xhigh_po` is slow to simulate.** Its voltage-dependent model took a 100 ns DCO run from 8.9 s
+   to 13.9 s with 16 instances. Fix: `res_high_po` in the banks. (In the whole-loop deck the remaining
+   ones cost little: a 100 ns slice ran in 49.2 s with them and 48.8 s without.)
+4. **d_cosim and the Verilator shim of ngspice 45** (found with a load deck; the wrapper
+   `benches/cosim/baoret_cosim.sv` works round each): output bits above 31 of one vector read wrong
+   (fix: two output vectors); when two input edges fall in one call, the first evaluation's output
+   changes are lost (fix: every output is copied on a ck200 edge); a d_cosim delay shorter than the
+   time step drops input edges (fix: delay 50 ps with at most 6.25 ps steps); a second d_cosim
+   instance crashed ngspice (fix: one instance); vlnggen names the library after an argument ending
+   in `.v` (fix: the bench copies the wrapper to a `.v` name); ngspice exits 0 when the library fails
+   to load (fix: the benches fail on "failed to load").
+5. **ngspice's KLU solver can't take `.ic`** ("KLU mode cannot create a new element"). Fix: the loop
+   runs that start from carried node levels use the default solver.
+6. **`stop when` interrupts a run with "simulation interrupted"**, which the benches read as an
+   error. Fix: a deck says how many breakpoints it set and only those interruptions pass.
+7. **A PWL breakpoint at microseconds gave "timestep too small"** (ngspice's least step with a 5.6 ps
+   step is below the rounding of its clock there). Fix in the DCO bench: code lines as B-sources with
+   `pwl(time, ...)`, which set no breakpoints, each ending in a flat segment (it extrapolates
+   otherwise).
+8. **`.ic` on a subcircuit's port node is ignored with only a warning** (div8 bench: every copy started
+   from the same state). Fix: `.ic` on the flops' internal nodes, and the bench fails on that warning.
+
+## DCO and coil
+
+9. **Coil Q at ss read 8.3, not about 6.9.** Cause: scaling only the skin ladder's resistors lowers its
+   high-frequency resistance. Fix: the ladder branch scales as a whole (R and L), the series L takes
+   back its share; Q reads 9.995 tt, 6.92 ss, 14.1 ff.
+10. **Coarse plate resistors' capacitance pulled band 0 down 55 MHz.** Fix: bits 3 to 5 share
+    resistors; the fixed MIM trimmed.
+11. **Coarse switch off-state loss at large swing** (8 µm unit: 8.8 µS differential at 0.6 V): the
+    floating plate swung nearly the full tank amplitude about vss and turned the junction and channel
+    on at the negative peaks. Fix: a wide switch whose plate capacitance holds the plate's swing to
+    about 0.4 of the tank's.
+12. **Frequency depends on amplitude by about 2 %.** Fix (bench): every frequency is taken in steady
+    oscillation at one current code.
+13. **Regular-Vt fine units lost a quarter of their step at ss** (channel at vbf over a grounded bulk).
+    Fix: LVT units, widened, with a larger coupling MIM.
+14. **The DCO drifts for about a microsecond after it starts.** In the first whole transistor loop the
+    fine code sat 32 codes from its preset with the phase error frozen at −1 ns: the presets had been
+    measured 20 to 40 ns after start-up, and the DCO then drifted up by several MHz as its slow nodes
+    settled (the fine bank's inner nodes behind ≥ 50 kΩ, vbf's 4 pF bypass behind 35 kΩ, the coarse
+    plates), faster than the last gears' integral can follow. Cause: slow bias and coupling nodes,
+    moved by the oscillation itself. Fix (bench): the preset is measured after 1.5 µs at the preset
+    band, and those nodes' levels start the loop runs as initial conditions; in the product the
+    sequencer's BIAS and DCO_START states and the band search give the same time.
+
+## Dividers
+
+15. **ck200 periods alternated 4.925/5.075 ns**: a gate on s0 and s2 rose once through a true output
+    and once through a complement. Fix: ck200 from its own flop.
+16. **div_p and div_n crossed 174 ps apart**, from a flop's true and complement nodes. Fix: both from
+    one node through a phase splitter (≤ 21 ps).
+17. **Reset did not reach the complement while the slave was open.** Fix: the master is reset too.
+18. **TSPC failed to divide at ss, 3.8 GHz** once diffusion areas were given. Fix: resized stage 3,
+    kept the output inverter off its node.
+19. **div8 stuck in state 1000 at ss with a 950 MHz clock**: a heavily loaded storage node did not
+    flip within the clock-high half. Fix: output inverters on every flop.
+20. **dco_buf reached only 1.63 of 1.71 V at ss, 3.8 GHz.** Fix: both stages enlarged.
+21. **div8 took 63 % of the whole loop's run time** (a 100 ns slice: 49 s, 18 s with a behavioural
+    div8), which put the loop bench over 25 minutes. Fix: see the README's state of div8.
+
+## Detector, receiver, bias, CML buffer, spine
+
+22. **Bias mirror ratios of 1** (item 1). Fix: `m`.
+23. **CML tail starved at ss** (221 mV a side): the tail's mirror left saturation with the gates at the
+    output's level. Fix: a larger mirror unit, an LVT pair, the gates biased from a tap on the loads.
+24. **CML pair's gate 2.24 V over its bulk at ff** with a 0.8 V tank. Fix: the pair's bulk is its tail
+    (p-well in deep n-well).
+25. **The 800 MHz divider output's duty is 54–56 %** (TSPC clock-to-rise and clock-to-fall differ), so
+    the spine's endpoints would read 54.3/55.9/53.4 % at tt/ss/ff from the real divider, over the
+    54 % row at ss. The spine bench first drove the spine from an ideal 50 % source; see the README's
+    state of the spine bench.
+
+## Logic and the loop
+
+26. **Fine word crossing could tear** (ck200 edges can sit on the ref_clk edge). Fix: two source
+    buffers written alternately, toggle, two-flop synchroniser, edge flop, whole word captured.
+27. **A walk kicked the phase by about 47 ps** (coarse lines one tcq after the edge, fine lines 10–15
+    ns later). Fix: the coarse lines are registered one reference cycle after the coarse state.
+28. **Lock lost right after a walk** in the drift case: the gear bump left about 10 ps of phase, a
+    one-sided run of ~100 decisions at Kp 1/4 LSB. Fix: the first window back in the last gear is
+    judged for walks but not for lol.
+29. **The drift of design review R10 loses lock with Ki2 = 1/256 LSB** (the integral slews at most
+    5.5 MHz in 100 µs). Kept as a listed miss in the logic bench; 1/32 holds it, and the loop bench
+    uses 1/32.
+30. **The behavioural loop did not lock from a 1 ns phase error** with gear 0 at Kp 16, Ki 1: the
+    integral wound up during the slow pull-in and overshot. Fix: gear 0 at Kp 32, Ki 1/64 (the
+    proportional path pulls the error in at 14 ps a decision), gear 1 at Kp 2, Ki 1/16.
+31. **The phase-error preset did not converge**: moving the reference moved the logic's code-load
+    edges, and the DCO's phase with them. Fix: the logic holds (sees an alternating decision) while
+    the divider is reset again and released, and the reference's phase moves along a smooth ramp
+    after the codes are loaded.
+32. **The behavioural detector quantised its decision to the time step** (±3 ps), so the lock
+    detector saw noise and lol rose. Fix: a continuous track-and-hold in the behavioural stand-in.
+33. **Lock thresholds scaled linearly with the window** (24/128 → 6/32) rejected lock for ever: in
+    lock the decisions are noise-like, so |Σe| grows as the square root of the window. Fix: 12 and 24.
