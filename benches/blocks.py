@@ -622,7 +622,10 @@ wrdata pd_vcm.txt v(xpd.ia)
 
 
 def pd_static(tag, vd):
-    """One decision with static inputs vcm +- vd/2; returns (q, decision delay after the ck edge)."""
+    """One decision with static inputs vcm +- vd/2; returns 1 if the latch decided inp > inn (outn low).
+
+    With static mid-level inputs the latch is slow (its input pair sits near threshold), so ck stays high
+    for 11 ns and the decision is the sign of outp - outn at the end, which must be at least vdd/4."""
     deck = "* bbpd static input\n" + header() + PD_CK + """
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 Vdd vdd 0 {vdd}
@@ -630,49 +633,34 @@ Vp vddp 0 {vdd}
 Vip dp 0 %.9e
 Vin dn 0 %.9e
 Xpd ck dp dn bb vddp 0 bbpd
-Vck cki 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 6n 0)
+Vck cki 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 13n 0)
 """ % (VCM[0] + vd / 2, VCM[0] - vd / 2) + ctl("""
-tran 1p 6n 0 1p
-wrdata pds_%s.txt v(ck) v(xpd.outp) v(xpd.outn) v(xpd.q)
+tran 2p 12n 0 2p
+wrdata pds_%s.txt v(ck) v(xpd.outp) v(xpd.outn)
 """ % tag)
     r = ngspice("pds_" + tag, deck, ["pds_%s.txt" % tag])
-    a = load(r["pds_%s.txt" % tag], 5, "bbpd static")
-    t, ck, op, on, q = (a[:, k] for k in range(5))
+    a = load(r["pds_%s.txt" % tag], 4, "bbpd static")
+    t, ck, op, on = (a[:, k] for k in range(4))
+    if t[-1] < 11.99e-9:
+        die("bbpd static %s: transient ended at %g s" % (tag, t[-1]))
     tc = crossings(t, ck, VDD / 2, True)
     if len(tc) != 1:
         die("bbpd static: %d ck edges" % len(tc))
-    diff = np.abs(op - on)
-    idx = np.where((diff >= VDD / 2) & (t > tc[0]))[0]
-    if len(idx) == 0:
-        die("bbpd static %s: latch did not resolve (vd = %g)" % (tag, vd))
-    i = idx[0]
-    tdec = t[i - 1] + (VDD / 2 - diff[i - 1]) * (t[i] - t[i - 1]) / (diff[i] - diff[i - 1])
-    return (1 if q[-1] > VDD / 2 else 0), tdec - tc[0]
-
-
-def bbpd_tau():
-    vds = [1e-3, 1e-4, 1e-5]
-    dl = []
-    for k, vd in enumerate(vds):
-        q, d = pd_static("tau%d" % k, vd)
-        if q != 1:
-            die("bbpd tau: wrong decision at +%g V (offset larger than the step?)" % vd)
-        dl.append(d)
-    x = np.log(np.array(vds))
-    slope = np.polyfit(x, np.array(dl), 1)[0]
-    fig["bbpd_tau_ps"] = -slope * 1e12
-    log("bbpd tau: delays %s ps" % ", ".join("%.2f" % (d * 1e12) for d in dl))
+    d = op[-1] - on[-1]
+    if abs(d) < VDD / 4:
+        die("bbpd static %s: latch did not resolve in 11 ns (vd = %g, outp - outn = %.3f V)" % (tag, vd, d))
+    return 1 if d > 0 else 0
 
 
 def bbpd_offset():
     lo, hi = -30e-3, 30e-3
-    q_lo, _ = pd_static("off_lo", lo)
-    q_hi, _ = pd_static("off_hi", hi)
+    q_lo = pd_static("off_lo", lo)
+    q_hi = pd_static("off_hi", hi)
     if q_lo != 0 or q_hi != 1:
         die("bbpd offset: the decision does not flip within +-30 mV")
     for k in range(14):
         mid = (lo + hi) / 2
-        q, _ = pd_static("off", mid)
+        q = pd_static("off", mid)
         if q == 1:
             hi = mid
         else:

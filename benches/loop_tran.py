@@ -155,9 +155,10 @@ def ref_source(phase_shift):
 # from the settling run into the loop runs as initial conditions, by their instance names in pll_top.
 # (dco_buf's and ref_rx's own coupling networks settle within nanoseconds and are left out: forcing
 # their inverters' nodes gave inconsistent starting states and "timestep too small".)
-SLOW = {"xbias": "bias", "xcore": "dco_core", "xcoarse": "dco_coarse", "xfine": "dco_fine", "xcml": "cml_buf",
-        "xcoil": "coil_pi"}
-TOP_NETS = ["tp", "tn", "ct", "vbf", "ibias_dco", "ibias_cml"]
+# The coil's nodes and the tank (tied to it through inductors, shorts at dc) are left out as well:
+# levels forced at both ends of an inductor gave "timestep too small" at the first time point.
+SLOW = {"xbias": "bias", "xcore": "dco_core", "xcoarse": "dco_coarse", "xfine": "dco_fine", "xcml": "cml_buf"}
+TOP_NETS = ["vbf", "ibias_dco", "ibias_cml"]
 # the preset runs measure only the DCO: the dividers and the detector there are behavioural stand-ins
 PRESET_STANDINS = ["div2_tspc", "div8", "bbpd"]
 T_SETTLE = 1.5e-6          # the DCO runs this long at the preset band before its slow nodes are read
@@ -225,7 +226,7 @@ def measure_preset(env, fast_cells_path, cell_texts, rundir):
             meas.append(f"meas tran n{i} avg v({n}) from={t0 - 10e-9} to={t0 - 0.1e-9}")
             meas.append(f"meas tran p{i} pp v({n}) from={t0 - 10e-9} to={t0 - 0.1e-9}")
         raw = os.path.join(rundir, f"preset_{name}.raw")
-        saves = " ".join(["v(xt.tp)", "v(xt.tn)"] + [f"v({n})" for n in node_means if n not in ("xt.tp", "xt.tn")])
+        saves = " ".join(["v(xt.tp)", "v(xt.tn)"] + [f"v({n})" for n in node_means])
         lines.append(f".control\nset num_threads=1\nset filetype=binary\nsave {saves}\n"
                      f"tran {STEP} {ends[-1]} 0 {STEP}\n" + "\n".join(meas) +
                      f"\nwrite {raw} v(xt.tp) v(xt.tn)\n.endc\n.end\n")

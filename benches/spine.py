@@ -107,6 +107,9 @@ Cl3 ep3 0 100f
 .control
 set num_threads=1
 option method=trap
+* 1 TOhm from every node to ground (a 1 fF node decays in 1 ms, nothing at 800 MHz): without it the
+* operating point of div8's held latches failed (gmin and source stepping) at ff with mismatch seed 1
+option rshunt=1e12
 tran 1p {tstop:.6g} 0 1p
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,8 @@
 * The switch is wide for two reasons: the on-state Q (Ron against Cm/2) and, off, a plate capacitance
 * comparable to Cm so that a plate swings at most ~0.4 of the tank amplitude about vss: wider plate
 * swing forward-biases the switch's junctions and turns its channel on at the negative peaks (a
-* 8 um unit lost 2.5x the conductance of a 32 um one in a 0.6 V-amplitude test at tt).
+* 8 um unit lost 4x the conductance of a 32 um one, 8.8 against 2.1 uS, in a 0.6 V-amplitude test
+* at tt).
 * Code line at 1 adds capacitance: band 0 (all lines 0) is the highest frequency.
 .subckt dco_coarse tp tn c0 c1 c2 c3 c4 c5 vss
 * bit 0 (1 unit): MIM 3.65 x 3.65 um (29 fF), switch 28/0.15 in 7 fingers, plates to vss by
@@ -54,8 +55,8 @@ XSW5 a5 c5 b5 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=7 mult=32 m=32 ad=4.64 
 XCB5 b5 tn sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=32 m=32
 XRA5 a5 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=32 m=32
 XRB5 b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 mult=32 m=32
-* fixed part of the tank: a differential MIM (7.66 x 7.66 um, ~122 fF) that brings band 0 to ~3.52 GHz at tt
-XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=7.66 l=7.66 mult=1 m=1
+* fixed part of the tank: a differential MIM (7.10 x 7.10 um, ~105 fF) that brings band 0 to ~3.52 GHz at tt
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 w=7.10 l=7.10 mult=1 m=1
 * estimated wire loads of the code lines until the block is drawn (5 fF each)
 Cw_c0 c0 vss 5f
 Cw_c1 c1 vss 5f

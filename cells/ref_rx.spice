@@ -12,7 +12,7 @@ Xcc in a sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                 $ 
 Xrb vm a vss sky130_fd_pr__res_xhigh_po w=0.35 l=6                            $ Rb ~50 kOhm to the replica trip voltage: high-pass corner ~1.6 MHz with Cc
 Xrh o2 a vss sky130_fd_pr__res_xhigh_po w=0.35 l=102                          $ Rh ~17 Rb: keeper, +-0.9 V x Rb/(Rb+Rh) = +-50 mV at node a (hysteresis ~100 mV)
 * replica: same N/P ratio and L as the slicer, input tied to output, sits at the slicer's trip point
-Xrpn vm vm vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 mult=1     $ replica: 1/4 of the slicer, same L: sits at its trip point; ~35 uA
+Xrpn vm vm vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 mult=1     $ replica: 1/4 of the slicer, same L: sits at its trip point; ~80 uA standing at tt
 Xrpp vm vm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 mult=1       $ same P/N ratio and L as the slicer
 Xcvm vm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                              $ 0.2 pF: holds vm against the Rb and keeper currents, filters the replica noise
 * slicer: its input-referred noise over the input slope (0.25 V/ns) is the added jitter
