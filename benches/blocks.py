@@ -33,7 +33,8 @@ Figures (stdout):
                                  at a time; the larger of the two
   bbpd_clk_to_bb_ns              ck falling (vdd/2) to bb (vdd/2)
   bbpd_offset_mv                 static input difference at which the decision flips (bisection, 14 steps,
-                                 inputs at the front inverters' trip level +- half of it)
+                                 inputs at the front inverters' trip level +- half of it, ck held high for
+                                 11 ns, decision from the sign of outp - outn, which must reach vdd/4)
 
 Mismatch: the header sets MC_MM_SWITCH = 0. With env BLOCKS_MM_SEED = n (an integer) the bench writes a copy
 of the header into $SIGNOFF_DIR with `.param MC_MM_SWITCH=1` and `.option seed=n` (the first `.option seed`

@@ -1,6 +1,6 @@
 * coil_pi: the DCO coil, a pi model outside the drawn block (specification, Conditions: coil).
 * 2.0 nH differential, centre-tapped; Q = 10.0 at 3.2 GHz at tt (27 C) with its substrate network
-* included (a hair under: the model reads Q = 9.995 between ta and tb at 3.2 GHz, ct and sub at AC
+* included (a hair under: the model reads Q = 9.995 between ta and tb at 3.2 GHz, ct open, sub at
 * ground). Each half (ta-ct, ct-tb) is a skin ladder: R0 + L0 in series with R1 || L1, so the series
 * resistance rises with frequency, Rs(f) = R0 + R1 (w L1)^2 / (R1^2 + (w L1)^2):
 *   R0 = 1.1879 Ohm (dc), R1 = 2 R0, L1 = 77.36 pH  ->  Rs(3.2 GHz) = 1.60 R0 (1.08 R0 at 1 GHz,

@@ -5,11 +5,13 @@
 * pulled to vss through poly resistors so they keep a dc level (switch on: both plates at vss, the
 * switch at full VGS = vdd).
 * The switch is wide for two reasons: the on-state Q (Ron against Cm/2) and, off, a plate capacitance
-* comparable to Cm so that a plate swings at most ~0.4 of the tank amplitude about vss: wider plate
-* swing forward-biases the switch's junctions and turns its channel on at the negative peaks (a
-* 8 um unit lost 4x the conductance of a 32 um one, 8.8 against 2.1 uS, in a 0.6 V-amplitude test
-* at tt).
-* Code line at 1 adds capacitance: band 0 (all lines 0) is the highest frequency.
+* comparable to Cm so that a plate swings ~0.6 of the tank amplitude about vss, not nearly all of it:
+* a wider plate swing forward-biases the switch's junctions and turns its channel on at the negative
+* peaks (an 8 um unit lost 4x the conductance of a 32 um one, 8.8 against 2.1 uS, in a 0.6 V-amplitude
+* test at tt).
+* On-state Q of the whole bank (all on, .ac at 3.2 GHz): 165 tt, 95 ss, 347 ff (budget >= 40).
+* Code line at 1 adds capacitance: band 0 (all lines 0) is the highest frequency. Bands ~10 MHz apart
+* (7-13 MHz from the bottom to the top), 64 of them over ~2.87-3.52 GHz at tt (the DCO bench).
 .subckt dco_coarse tp tn c0 c1 c2 c3 c4 c5 vss
 * bit 0 (1 unit): MIM 3.65 x 3.65 um (29 fF), switch 28/0.15 in 7 fingers, plates to vss by
 * res_high_po 0.35 x 50 um (~50 kOhm) a plate a unit, so every bit is 2^k copies of one unit and the

@@ -7,8 +7,9 @@
 * The base alone gives the pair its start-up transconductance (review R6: gm >= 16.7 mS at ss);
 * the steps buy amplitude.
 * en = 0 opens every branch (base included): no current, no oscillation.
-* Voltages: the tank sits at the pair's VGS (~0.65 V) with the swing about it; the pair's
-* gate-drain reaches twice the swing amplitude, the DAC's source-drain vdd - ct.
+* Voltages: at dc the tank sits at the pair's VGS (~0.62 V); oscillating, the drains swing from ~0 V
+* to ~1 V (about 0.5 V a side at code 7, tt), so the pair's drain-gate peaks near 1 V and no device
+* here nears 1.98 V; the DAC's source-drain is vdd - ct.
 .subckt dco_core tp tn ct en ib0 ib1 ib2 ibias vdd vss
 * -- cross-coupled pair: LVT 340/0.15 a side (34 x 10 um, 2 fingers): at ~1.3 mA a device (base
 *    current) it sits near weak inversion; gm ~ 20 mS at ss, 125 C, where the loaded tank's loss
@@ -28,7 +29,7 @@ XMS1 s1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=4 m=4 ad=1.16 
 XMS2 s2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 s3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * -- branch switches into ct, pfet, on when their gate is low; sized for <= ~0.1 V drop at
-*    their current (base 2.6 mA: 80 um; the steps scale with their current, 4 um minimum)
+*    their current (base 2.8 mA: 80 um; the steps scale with their current, 4 um minimum)
 XMW0 ct g0 s0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 mult=8 m=8 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMW1 ct g1 s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 ct g2 s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -75,9 +75,13 @@ While designing: `make dco CORNER=ss` (likewise `spine`, `div8`), `make logic`, 
 
 1. it builds the logic (`rtl/` behind `benches/cosim/baoret_cosim.sv`) with Verilator through
    `ngspice vlnggen`;
-2. it measures the preset in the same run: the transistor DCO and dividers with the code lines held,
-   the coarse code stepped through bands at fine 128, the band nearest 3.2 GHz kept, then the fine gain
-   in that band and the fine code that puts the DCO on 3.2 GHz;
+2. it measures the preset in the same run, on the transistor DCO with its bias, buffers and loads (the
+   dividers and the detector there are behavioural, as they do not load the tank): the coarse code
+   stepped through bands at fine 128, the band nearest 3.2 GHz kept; then 1.5 µs at that band, after
+   which the settled frequency, the fine gain and the levels of the DCO's slow nodes (the bias, the
+   banks' plates and inner nodes, the CML buffer's coupling) are read; the fine code that puts the DCO
+   on 3.2 GHz is the fine preset. Those levels start every later run as initial conditions (the
+   architecture's BIAS, DCO_START and band-search states give the DCO the same time in the product);
 3. it sets the phase error: the logic is released from reset with the presets, holds (it sees an
    alternating decision) while the divider is reset again and released (the architecture's ALIGN), and
    the reference's phase is moved along a smooth ramp until the divider edge comes 1 ns before the
