@@ -262,20 +262,30 @@ def measure_preset(env, fast_cells_path, cell_texts, rundir):
     second = sorted({min(63, max(0, c_est + d)) for d in (-2, -1, 0, 1, 2)})
     f2, _ = sweep([(c, 128) for c in second], "b", 40e-9, 10e-9)
     print(f"loop_tran: preset sweep b: {dict(zip(second, np.round(f2 / 1e9, 4)))}", file=sys.stderr)
-    pc = second[int(np.argmin(abs(f2 - 3.2e9)))]
-    # settle at (pc, 128), read the slow nodes and the settled frequency, then the fine gain
+    i = int(np.argmin(abs(f2 - 3.2e9)))
+    pc = second[i]
+    # settle at (pc, pf), read the slow nodes and the settled frequency, then the fine gain around pf;
+    # pf starts from the sweep's frequency and a nominal 140 kHz a code, and the settling run is made
+    # again (at most twice more) until the code it finds is within 6 of the one it settled at: the
+    # slow nodes' levels depend on the code
     nodes = [f"xt.{n}" for n in TOP_NETS]
     for inst, cell in SLOW.items():
         nodes += [f"xt.{inst}.{n}" for n in inner_nodes(cell_texts[cell])]
-    f3, means = sweep([(pc, 128), (pc, 96), (pc, 160)], "settle", T_SETTLE, 10e-9, nodes)
-    kdco = (f3[1] - f3[2]) / 64.0
-    if not kdco > 0:
-        die(BENCH, f"the fine bank does not lower the frequency in band {pc}: {f3}")
-    pf = int(round(128 + (f3[0] - 3.2e9) / kdco))
-    pf = min(FINE_MAX_PRESET, max(FINE_MIN_PRESET, pf))
-    f_pre = float(f3[0] - (pf - 128) * kdco)
-    print(f"loop_tran: band {pc} settled: fine 128/96/160 -> {np.round(f3 / 1e9, 5)} GHz, "
-          f"{kdco / 1e3:.1f} kHz a code; {len(means)} slow nodes carried", file=sys.stderr)
+    pf = min(FINE_MAX_PRESET, max(FINE_MIN_PRESET, int(round(128 + (f2[i] - 3.2e9) / 140e3))))
+    for attempt in range(3):
+        lo, hi = max(0, pf - 32), min(255, pf + 32)
+        f3, means = sweep([(pc, pf), (pc, lo), (pc, hi)], f"settle{attempt}", T_SETTLE, 10e-9, nodes)
+        kdco = (f3[1] - f3[2]) / (hi - lo)
+        if not kdco > 0:
+            die(BENCH, f"the fine bank does not lower the frequency in band {pc}: {f3}")
+        new_pf = min(FINE_MAX_PRESET, max(FINE_MIN_PRESET, int(round(pf + (f3[0] - 3.2e9) / kdco))))
+        print(f"loop_tran: band {pc} settled at fine {pf}: fine {pf}/{lo}/{hi} -> {np.round(f3 / 1e9, 5)} GHz, "
+              f"{kdco / 1e3:.1f} kHz a code, fine for 3.2 GHz {new_pf}; {len(means)} slow nodes", file=sys.stderr)
+        settled_at, f_at = pf, f3[0]
+        pf = new_pf
+        if abs(pf - settled_at) <= 6:
+            break
+    f_pre = float(f_at - (pf - settled_at) * kdco)
     return pc, pf, f_pre, kdco, means
 
 

@@ -23,7 +23,7 @@
 
 * one inverter: m units of nfet wn/0.15 and pfet wp/0.15; minimum length for speed; the callers
 * set wp = 2.2-2.25 x wn for near-equal rise and fall: the spine's own duty error (endpoint duty
-* less input duty) is +0.2 to +0.5 % at tt, ss, ff in the spine bench without mismatch
+* less input duty) is +0.2 to +0.5 % at tt, ss, ff with an ideal 50 % input (an earlier form of the spine bench), no mismatch
 .subckt spine_inv a y vdd vss wn=1 wp=2 m=1
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 mult={m} m={m} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ pull-up, size from the caller
 XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 mult={m} m={m} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ pull-down, size from the caller
@@ -63,7 +63,7 @@ XW3a a0 a0e vss spine_w05 rs={rseg} cs={cseg}
 XW3b b0 b0e vss spine_w05 rs={rseg} cs={cseg}
 * arm repeaters at 0.5 mm: each drives the second arm piece (41 fF) and two leg repeaters (~90 fF),
 * so 3 units; these and S3, S5 are the stages that differ between endpoints, and their width also
-* keeps the mismatch skew small (spine bench at ss, kit mismatch, seeds 1-30: 0.7 to 4.1 ps)
+* keeps the mismatch skew small (spine bench from the divider chain, ss, kit mismatch, seeds 1-30: 0.2 to 5.2 ps)
 XS4a a0e a1 vdd vss spine_inv wn=2 wp=4.5 m=3
 XS4b b0e b1 vdd vss spine_inv wn=2 wp=4.5 m=3
 XW4a a1 ar vss spine_w05 rs={rseg} cs={cseg}
