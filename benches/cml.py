@@ -16,8 +16,10 @@ Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, works in SIGNOFF_DIR.
 import math
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicelib import run_ngspice  # noqa: E402
 
 F0 = 3.2e9
 
@@ -79,15 +81,7 @@ meas tran ib avg i(vddb) from=4n to=6n
     path = os.path.join(wdir, "cml_bench.sp")
     with open(path, "w") as f:
         f.write(deck)
-    r = subprocess.run(["ngspice", "-b", path], cwd=wdir, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    with open(os.path.join(wdir, "cml_bench.log"), "w") as f:
-        f.write(out)
-    if r.returncode != 0:
-        die("ngspice exited %d (log in cml_bench.log)" % r.returncode)
-    bad = [l for l in out.splitlines() if re.search(r"error|fail", l, re.I)]
-    if bad:
-        die("ngspice reported: " + " | ".join(bad[:5]))
+    out = run_ngspice("cml", path, os.path.join(wdir, "cml_bench.log"), bad=re.compile(r"error|fail", re.I))
     num = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
     vals = {}
     for name in ("ahi_p", "alo_p", "ahi_n", "alo_n", "bhi_p", "blo_p", "bhi_n", "blo_n", "ia", "ib"):

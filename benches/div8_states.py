@@ -25,10 +25,12 @@ Exits non-zero when ngspice errors or the waveform does not cover the run.
 """
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicelib import run_ngspice  # noqa: E402
 
 RING = [0b0000, 0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000]
 T = 1.25e-9          # 800 MHz
@@ -41,6 +43,7 @@ RST_ON, RST_OFF = 2.3e-9, 5.4e-9
 # method that completes is not among them; an operating point that fails outright is)
 BAD = ("Error", "error:", "Timestep too small", "singular", "aborted", "iteration limit", "op failed",
        "non-existent node", "interrupted")
+BAD_RE = re.compile("|".join(re.escape(b) for b in BAD))
 
 
 def fail(msg):
@@ -110,14 +113,7 @@ def main():
                   ".endc", ".end"]
         with open(deck, "w") as fh:
             fh.write("\n".join(lines) + "\n")
-        with open(log, "w") as lf:
-            r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=wdir)
-        text = open(log).read()
-        if r.returncode != 0:
-            fail("ngspice exited %d (see %s)" % (r.returncode, log))
-        for bad in BAD:
-            if bad in text:
-                fail("ngspice reported '%s' (see %s)" % (bad, log))
+        run_ngspice("div8", deck, log, bad=BAD_RE)
         try:
             d = np.loadtxt(wave)
         except Exception as e:  # noqa: BLE001

@@ -19,16 +19,20 @@ Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, works in SIGNOFF_DIR. Exits non-zero when
 fails, or the waveform cannot be read.
 """
 import os
-import subprocess
+import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicelib import run_ngspice  # noqa: E402
 
 
 # ngspice messages that mean the run is not to be trusted ("gmin stepping failed" followed by another
 # method that completes is not among them; an operating point that fails outright is)
 BAD = ("Error", "error:", "Timestep too small", "singular", "aborted", "iteration limit", "op failed",
        "non-existent node", "interrupted")
+BAD_RE = re.compile("|".join(re.escape(b) for b in BAD))
 
 
 def fail(msg):
@@ -97,14 +101,7 @@ wrdata {wave} v(ck) v(c16) v(c8) v(dp) v(dn) v(c200) v(vd8)
 .endc
 .end
 """)
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=wdir)
-    text = open(log).read()
-    if r.returncode != 0:
-        fail("ngspice exited %d (see %s)" % (r.returncode, log))
-    for bad in BAD:
-        if bad in text:
-            fail("ngspice reported '%s' (see %s)" % (bad, log))
+    text = run_ngspice("divchain", deck, log, bad=BAD_RE)
     meas = {}
     for line in text.splitlines():
         p = line.split()

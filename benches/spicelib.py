@@ -58,24 +58,30 @@ def subckts(text):
     return out
 
 
-def run_ngspice(bench, deck_path, log_path, stops=0):
-    """Run one ngspice batch job; any error line or a non-zero exit fails the bench. A deck that sets
-    `stop when` breakpoints says how many it set: each met breakpoint interrupts the run once, and
-    only those interruptions are allowed."""
+DEFAULT_BAD = re.compile(r"\berror\b|simulation interrupted|failed!|timestep too small|failed to load|cannot open",
+                         re.I)
+
+
+def run_ngspice(bench, deck_path, log_path, stops=0, bad=None):
+    """Run one ngspice batch job, its output to log_path; a non-zero exit or any line that the
+    regular expression `bad` finds fails the bench (by default DEFAULT_BAD, less lines saying "no
+    error"). A deck that sets `stop when` breakpoints says how many it set: each met breakpoint
+    interrupts the run once, and only those interruptions are allowed. Returns the log's text."""
     with open(log_path, "w") as log:
-        rc = subprocess.run(["ngspice", "-b", deck_path], cwd=os.path.dirname(deck_path),
+        rc = subprocess.run(["ngspice", "-b", deck_path], cwd=os.path.dirname(os.path.abspath(deck_path)),
                             stdout=log, stderr=subprocess.STDOUT).returncode
     text = open(log_path, errors="replace").read()
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b|simulation interrupted|failed!|timestep too small|failed to load|cannot open", ln, re.I)
-           and "no error" not in ln.lower()]
+    if bad is None:
+        found = [ln for ln in text.splitlines() if DEFAULT_BAD.search(ln) and "no error" not in ln.lower()]
+    else:
+        found = [ln for ln in text.splitlines() if bad.search(ln)]
     met = text.count("condition met: stop")
     if met and met <= stops:
-        interrupted = [ln for ln in bad if ln.strip().endswith("simulation interrupted")]
+        interrupted = [ln for ln in found if ln.strip().endswith("simulation interrupted")]
         if len(interrupted) == met:
-            bad = [ln for ln in bad if ln not in interrupted]
-    if rc != 0 or bad:
-        die(bench, f"ngspice on {deck_path} (exit {rc}): " + " | ".join(bad[:5]) + f" (log {log_path})")
+            found = [ln for ln in found if ln not in interrupted]
+    if rc != 0 or found:
+        die(bench, f"ngspice on {deck_path} (exit {rc}): " + " | ".join(found[:5]) + f" (log {log_path})")
     return text
 
 

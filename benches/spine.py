@@ -32,10 +32,12 @@ not run), or when the input is not an 800 MHz clock.
 """
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicelib import run_ngspice  # noqa: E402
 
 FIN = 3.2e9       # tank frequency
 F = FIN / 4       # the 800 MHz divider output
@@ -120,15 +122,7 @@ wrdata {wave} v(vdd) v(in) v(ep0) v(ep1) v(ep2) v(ep3) i(vdd)
     path = os.path.join(wdir, "spine_bench.sp")
     with open(path, "w") as f:
         f.write(deck)
-    r = subprocess.run(["ngspice", "-b", path], cwd=wdir, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    with open(os.path.join(wdir, "spine_bench.log"), "w") as f:
-        f.write(out)
-    if r.returncode != 0:
-        die("ngspice exited %d (log in spine_bench.log)" % r.returncode)
-    bad = [l for l in out.splitlines() if re.search(r"error|fatal|abort", l, re.I)]
-    if bad:
-        die("ngspice reported: " + " | ".join(bad[:5]))
+    run_ngspice("spine", path, os.path.join(wdir, "spine_bench.log"), bad=re.compile(r"error|fatal|abort", re.I))
     if not os.path.isfile(wave):
         die("no waveform written")
     try:

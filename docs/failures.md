@@ -34,6 +34,11 @@ seen. Runs named here were made in the designers' own run folders with the bench
 8. **`.ic` on a subcircuit's port node is ignored with only a warning** (div8 bench: every copy started
    from the same state). Fix: `.ic` on the flops' internal nodes, and the bench fails on that warning.
 
+9a. **The first `.option seed` of a deck wins** in ngspice 45: a seed set after the corner's header is
+    ignored and every "sample" draws the same mismatch. Fix: a bench that makes its own samples
+    replaces the header's seed line (benches/blocks.py).
+9b. **A pfet of 0.42/20 is rejected at ss** ("Pclm is not positive", fatal). Fix: L = 8 in the bias.
+
 ## DCO and coil
 
 9. **Coil Q at ss read 8.3, not about 6.9.** Cause: scaling only the skin ladder's resistors lowers its
@@ -49,6 +54,11 @@ seen. Runs named here were made in the designers' own run folders with the bench
     oscillation at one current code.
 13. **Regular-Vt fine units lost a quarter of their step at ss** (channel at vbf over a grounded bulk).
     Fix: LVT units, widened, with a larger coupling MIM.
+13a. **Coarse overlap 5.7 % at ss** at the MSB step (bands 31 to 32): bits just switched off kept
+    adding capacitance for about 24 ns while their shared plate resistors settled. Fix: one 50 kOhm
+    resistor a plate a unit; the bench's coarse segments settle 4 ns.
+13b. **Start-up margin 2.018 at ss.** Fix: the pair widened from 300 to 340 um a side, the DAC's base
+    from 104 to 112 units, its steps cut to 4, 8 and 16 units so code 7 stays under 3.5 mA.
 14. **The DCO drifts for about a microsecond after it starts.** In the first whole transistor loop the
     fine code sat 32 codes from its preset with the phase error frozen at −1 ns: the presets had been
     measured 20 to 40 ns after start-up, and the DCO then drifted up by several MHz as its slow nodes
@@ -56,7 +66,12 @@ seen. Runs named here were made in the designers' own run folders with the bench
     plates), faster than the last gears' integral can follow. Cause: slow bias and coupling nodes,
     moved by the oscillation itself. Fix (bench): the preset is measured after 1.5 µs at the preset
     band, and those nodes' levels start the loop runs as initial conditions; in the product the
-    sequencer's BIAS and DCO_START states and the band search give the same time.
+    sequencer's BIAS and DCO_START states and the band search give the same time. The next run still
+    drifted: the fine bank's inner nodes settle to a level that depends on the fine code, and they had
+    been settled at code 128 while the loop started at 169 (the phase error wandered to +170 ps with
+    the decisions one-sided for microseconds). Fix: the settling run is made at the fine code the loop
+    starts from. Forcing levels on the coil's nodes (inductors, shorts at dc) or on inverter outputs
+    gave "timestep too small" at the first time point: those are left out.
 
 ## Dividers
 
@@ -71,7 +86,13 @@ seen. Runs named here were made in the designers' own run folders with the bench
     flip within the clock-high half. Fix: output inverters on every flop.
 20. **dco_buf reached only 1.63 of 1.71 V at ss, 3.8 GHz.** Fix: both stages enlarged.
 21. **div8 took 63 % of the whole loop's run time** (a 100 ns slice: 49 s, 18 s with a behavioural
-    div8), which put the loop bench over 25 minutes. Fix: see the README's state of div8.
+    div8), which put the loop bench over 25 minutes. Fix: div8 rewritten with 109 transistors instead
+    of about 185 (transmission-gate flops with weak long keepers, one shared clock pair whose NOR with
+    the reset opens the slaves, reset on the masters): 4.1 s instead of 7.0 s for 100 ns alone.
+    Its own failures on the way: a node name joined two flops; minimum gates could not write against
+    the keepers (fixed with longer keepers and wider gates); ck200 from a latch on two flops' masters
+    alternated its periods (fixed: its own flop again); div_n ran late when the splitter fed the XNOR
+    too (fixed: a separate inverter). Not met: 109 is over the 90 aimed at.
 
 ## Detector, receiver, bias, CML buffer, spine
 
@@ -80,10 +101,22 @@ seen. Runs named here were made in the designers' own run folders with the bench
     output's level. Fix: a larger mirror unit, an LVT pair, the gates biased from a tap on the loads.
 24. **CML pair's gate 2.24 V over its bulk at ff** with a 0.8 V tank. Fix: the pair's bulk is its tail
     (p-well in deep n-well).
-25. **The 800 MHz divider output's duty is 54–56 %** (TSPC clock-to-rise and clock-to-fall differ), so
-    the spine's endpoints would read 54.3/55.9/53.4 % at tt/ss/ff from the real divider, over the
-    54 % row at ss. The spine bench first drove the spine from an ideal 50 % source; see the README's
-    state of the spine bench.
+25. **The 800 MHz divider output's duty was off 50 %** (54–56 % with one output stage, 44.7–46.8 %
+    with the next): the TSPC's o3 falls one stage after the clock edge but rises two stages after it.
+    The spine bench first drove the spine from an ideal 50 % source and did not show it. Fix: q from a
+    NOR of o3 and o3 delayed by two inverters (q rises with o3, falls after the delayed copy), a wide
+    PMOS stack so it tracks over corners: 49.8/50.6/49.1 % at tt/ss/ff; the spine bench now drives the
+    spine from the real chain (dco_buf, two TSPC halvings, div8's clock load).
+25a. **The spine bench's operating point failed at ff with one mismatch sample** (div8's latches held
+    by rst), and ran for minutes. Fix: `rshunt=1e12` in that bench; the ss figures were the same with
+    and without it.
+25b. **The detector decided 58–80 ps after the clock edge** with a bare StrongARM on rail-to-rail
+    inputs (it follows its inputs until it regenerates). Fix: a crossed front inverter a side whose
+    delay re-centres it; then decisions near the threshold hung for up to 10 ns, fixed with a shorting
+    device between the latch's inner nodes. Not met: τ is 35.7 ps at ss against 30 (pending).
+25c. **The receiver's jitter estimate was 1.5 ps an edge** with a regular-Vt slicer near threshold at
+    mid-rail. Fix: an LVT slicer with a capacitor limiting its noise bandwidth: 0.20–0.29 ps.
+25d. **The first vbf divider settled in about 5 µs**, past the BIAS state. Fix: 2 × 70 kOhm with 4 pF.
 
 ## Logic and the loop
 
