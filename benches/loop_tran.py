@@ -407,8 +407,9 @@ def main():
     shift = 0.0
     err0 = None
     for attempt in range(3):
+        # run past the K0-th edge (moved by the shift) and the receiver's and divider's delays
         d = cosim_deck(env, cells_path, so, rundir, f"align{attempt}", (pc, pf), ic, shift,
-                       t_k0_nominal + 3e-9, save_all=False)
+                       t_k0_nominal + max(shift, 0.0) + 6e-9, save_all=False)
         tr, err = phase_errors(d, v)
         k = np.nonzero(tr > t_k0_nominal + shift - T_REF / 2)[0]
         if len(k) == 0 or len(err) == 0:

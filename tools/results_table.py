@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Print the README's table of results from a sign-off run.
+"""Print the README's tables from a sign-off run.
 
     tools/results_table.py build/signoff/baoret [RUN_NAME]
+    tools/results_table.py --power build/signoff/baoret [RUN_NAME]
+        each block's power at tt from loop_tran's p_*_mw figures, against the architecture's budgets
 
 Reads the run's spec/values.csv (every figure at every corner and sample) and report.json (each row's
 verdict), and signoff/baoret.limits.toml and signoff/baoret.toml (limits), and signoff/pending (which
@@ -28,7 +30,44 @@ def limits(paths):
     return rows
 
 
+# the architecture's power budgets at tt (Budgets), in mW, and the loop_tran figures that fill them
+BUDGETS = [("DCO core (dco_core)", 6.3, ["p_dco_core_mw"]),
+           ("dco_buf", 1.8, ["p_dco_buf_mw"]),
+           ("TSPC /2 x 2 (div2_tspc)", 1.6, ["p_div2a_mw", "p_div2b_mw"]),
+           ("div8", 0.5, ["p_div8_mw"]),
+           ("bbpd + ref_rx", 0.9, ["p_bbpd_mw", "p_ref_rx_mw"]),
+           ("bias", 0.5, ["p_bias_mw"]),
+           ("CML buffer (cml_buf)", 4.5, ["p_cml_buf_mw"])]
+
+
+def power(run, name):
+    log = os.path.join(run, "spec", "loop_tran", "tt", "command.log")
+    figs = {}
+    for ln in open(log):
+        parts = ln.split(" = ")
+        if len(parts) == 2:
+            try:
+                figs[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                pass
+    print("| block | power at tt (mW) | budget (mW) | run |")
+    print("|---|---|---|---|")
+    total = 0.0
+    for label, budget, keys in BUDGETS:
+        if not all(k in figs for k in keys):
+            print(f"| {label} | not measured | {budget} | {name} |")
+            continue
+        p = sum(figs[k] for k in keys)
+        total += p
+        print(f"| {label} | {p:.2f} | {budget} | {name} |")
+    print(f"| all blocks (loop_tran power_mw: {figs.get('power_mw', float('nan')):.2f}) | {total:.2f} | "
+          f"16.1 (row: 18.5) | {name} |")
+
+
 def main():
+    if sys.argv[1] == "--power":
+        power(sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else sys.argv[2])
+        return
     run = sys.argv[1]
     name = sys.argv[2] if len(sys.argv) > 2 else run
     vals = {}
