@@ -12,9 +12,11 @@ What it runs, in order, all in $SIGNOFF_DIR and all at the corner of $SIGNOFF_HE
     logic in d_cosim) until lock plus two lock windows, and measures lock, lock time and power.
 
 It prints `locked` (1 when the lock flag is up at the end and the phase error over the last lock window is
-within LOCK_WINDOW_PS), `lock_time_us` (rst_n release to the lock flag), `power_mw` (vdda + vddd over the
-last lock window, in lock; spine excluded), and, for the record, `phase_error0_ns`, `preset_coarse`,
-`preset_fine`, `f_preset_ghz`, `lock_window_decisions` and `final_phase_error_ps`. The lock window is
+within LOCK_WINDOW_PS), `lock_time_us` (from the edge where the loop starts to the lock flag), `power_mw`
+(vdda + vddd over the last lock window, in lock; spine excluded; nan when the flag is not up), and, for the
+record, `phase_error0_ns`, `preset_coarse`, `preset_fine`, `f_preset_ghz`, `lock_window_decisions`,
+`final_phase_error_ps` (the largest over the last window), `power_end_mw` (the supplies over the run's last
+lock window, locked or not) and `p_<block>_mw` (each block over that window). The lock window is
 shortened from 128 decisions to 32 to keep the run
 within 25 minutes on one core (thresholds 12 and 24, see GEARS). `lock_time_error_pct` needs the model, which is not built yet: not printed.
 
@@ -443,28 +445,25 @@ def main():
         for x, e in zip(tr, err):
             i = min(np.searchsorted(t, x), len(t) - 1)
             fh.write(f"{x * 1e9:.3f},{e * 1e12:.2f},{fine[i]},{coarse[i]},{int(lock[i])}\n")
+    # the supplies and each block over the run's last lock window (currents out of the sources are
+    # negative; the sense sources carry the current into each block: positive)
+    w = t > t[-1] - LOCK_WINDOW * T_REF
+    p_end = mean_power(t[w], -(d["i(vdda)"] + d["i(vddd)"])[w], v)
     block_p = {}
+    for b, label in BLOCKS.items():
+        key = f"i(v.xt.vs_{b})"
+        if key not in d:
+            die(BENCH, f"no current {key} in the main run")
+        block_p[label] = mean_power(t[w], d[key][w], v)
+    last = tr > t[-1] - LOCK_WINDOW * T_REF
+    final_err = float(np.max(abs(err[last]))) * 1e12 if np.any(last) else float("nan")
     if len(up) == 0:
-        locked, lock_time = 0, float("nan")
-        last = tr > t[-1] - LOCK_WINDOW * T_REF
-        final_err = float(np.max(abs(err[last]))) * 1e12 if np.any(last) else float("nan")
-        p = float("nan")
+        locked, lock_time, p = 0, float("nan"), float("nan")
     else:
-        t_lock = t[up[0]]
-        lock_time = (t_lock - (T_RSTN + K0 * T_REF + shift)) * 1e6
-        last = tr > t[-1] - LOCK_WINDOW * T_REF
-        final_err = float(np.max(abs(err[last]))) * 1e12
+        lock_time = (t[up[0]] - (T_RSTN + K0 * T_REF + shift)) * 1e6
         locked = int(lock[-1] and final_err <= LOCK_WINDOW_PS)
-        # power in lock: the supplies over the last lock window (currents out of the sources are negative)
-        w = t > t[-1] - LOCK_WINDOW * T_REF
-        i_tot = -(d["i(vdda)"] + d["i(vddd)"])
-        p = mean_power(t[w], i_tot[w], v)
-        # each block's share (the sense sources carry the current into the block: positive)
-        for b, label in BLOCKS.items():
-            key = f"i(v.xt.vs_{b})"
-            if key not in d:
-                die(BENCH, f"no current {key} in the main run")
-            block_p[label] = mean_power(t[w], d[key][w], v)
+        # power in lock: the last window is in lock when the flag is up at the end
+        p = p_end if lock[-1] else float("nan")
     print(f"locked = {locked}")
     print(f"lock_time_us = {lock_time:.4f}")
     print(f"power_mw = {p:.3f}")
@@ -474,6 +473,7 @@ def main():
     print(f"preset_fine = {pf}")
     print(f"f_preset_ghz = {f_preset / 1e9:.5f}")
     print(f"lock_window_decisions = {LOCK_WINDOW}")
+    print(f"power_end_mw = {p_end:.3f}")
     for label, pb in block_p.items():
         print(f"p_{label}_mw = {pb:.3f}")
 

@@ -6,6 +6,7 @@
         fine_{high,mid,low}.csv; one run folder a corner, named by its corner in the legend.
     tools/plots.py lock LOOP_TRAN_RUN_FOLDER OUT.png [TITLE]
         the phase error and the integer fine code at each reference edge, from loop_tran's trace.csv.
+    The tuning plot's right panel is the step from each fine code to the next, in each swept band.
 
 The PNGs under docs/plots/ are made by this script; docs/plots/README.md names the runs."""
 import csv
@@ -20,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def read_csv(path):
     with open(path) as fh:
-        return list(csv.DictReader(fh))
+        return list(csv.DictReader(ln for ln in fh if not ln.startswith("#")))
 
 
 def corner_of(folder):
@@ -41,18 +42,18 @@ def tuning(folders, out):
         for name in ("high", "mid", "low"):
             p = os.path.join(folder, f"fine_{name}.csv")
             if os.path.isfile(p):
-                fr = read_csv(p)
-                keys = list(fr[0].keys())
-                a2.plot([float(r[keys[0]]) for r in fr], [float(r[keys[1]]) / 1e9 for r in fr], lw=1,
+                fr = [r for r in read_csv(p) if r.get("step_hz") not in (None, "")]
+                a2.plot([int(r["code"]) for r in fr], [float(r["step_hz"]) / 1e3 for r in fr], lw=0.6,
                         label=f"{c}, {name} band")
     a1.axhspan(3.12, 3.28, color="0.9", zorder=0)
     a1.set_xlabel("coarse code")
     a1.set_ylabel("frequency (GHz)")
     a1.set_title("coarse bands (shaded: 3.12-3.28 GHz)", fontsize=9)
     a1.legend(fontsize=6)
+    a2.axhline(300, color="k", lw=0.8, ls=":")
     a2.set_xlabel("fine code")
-    a2.set_ylabel("frequency (GHz)")
-    a2.set_title("fine sweeps", fontsize=9)
+    a2.set_ylabel("step to the next code (kHz)")
+    a2.set_title("fine steps (dotted: the 300 kHz row)", fontsize=9)
     a2.legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -31,7 +31,26 @@ or polished yet; what is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
+RUN_NOTE
+
 RESULTS_TABLE
+
+State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
+way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
+
+- Built and met at every corner: the DCO's rows (coarse range and overlap, fine step and monotonicity,
+  start-up margin, device voltage, the coil's Q at tt), the spine's skew and duty with 30 mismatch samples
+  from the real divider chain, div8 from all 16 power-up states (design review R1), and the blocks'
+  own budget rows but one.
+- The whole transistor loop with the logic in co-simulation: LOOP_STATE
+- Not met: the detector's regeneration time constant at ss (own row `bbpd_tau`); the logic bench's
+  listed miss (the drift of design review R10 with Ki2 = 1/256 LSB).
+- Not built yet (next issues): the detector-and-bank spur bench, the loop bench with the phase-domain
+  model (lock time with band search, jitter, bandwidth, model agreement, the model's worked answers),
+  the sequencer, band search, register block and reference monitor, the DCO's layout, and the logic's
+  OpenROAD flow.
+- The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
+  into the ck200 domain before it reaches the bank (second review of the plan, case 1).
 
 ## Power at tt, by block
 
