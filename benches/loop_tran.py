@@ -18,7 +18,7 @@ record, `phase_error0_ns`, `preset_coarse`, `preset_fine`, `f_preset_ghz`, `lock
 `final_phase_error_ps` (the largest over the last window), `power_end_mw` (the supplies over the run's last
 lock window, locked or not) and `p_<block>_mw` (each block over that window). The lock window is
 shortened from 128 decisions to 32 to keep the run
-within 25 minutes on one core (thresholds 12 and 24, see GEARS). `lock_time_error_pct` needs the model, which is not built yet: not printed.
+short (thresholds 12 and 24, see GEARS; the 25 minutes a corner is not met yet, see signoff/pending). `lock_time_error_pct` needs the model, which is not built yet: not printed.
 
 Options (for debugging, never used by the sign-off): --behavioural cell,cell,... replaces those cells by
 benches/behavioural/<cell>.spice; --stop-us N ends the main run at N us.

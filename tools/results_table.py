@@ -106,13 +106,13 @@ def main():
             cells.append(f"{worst:.4g}" + (f" ({len(v)} samples)" if len(v) > 1 else ""))
         st = status.get(s["name"], "not run")
         if s.get("stretch"):
-            st = "stretch, " + ("met" if st == "pass" else st)
+            st = "stretch (gates nothing)"
         elif st == "pass":
             st = "met"
         elif s["name"] in pending:
             st = "pending"
-        unit = s.get("unit", "")
-        print(f"| {s['name']} | {s['figure']} ({unit}) | {lim} | {' | '.join(cells)} | {st} | {name} |")
+        unit = f" ({s['unit']})" if s.get("unit") else ""
+        print(f"| {s['name']} | {s['figure']}{unit} | {lim} | {' | '.join(cells)} | {st} | {name} |")
 
 
 if __name__ == "__main__":

@@ -31,9 +31,61 @@ or polished yet; what is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-RUN_NOTE
+Every figure below comes from one sign-off run: the CI run of commit 7eb82ed on 2026-12-22 (`bash .ci/run` on a clean clone, 01:05–01:58 UTC, 8 cores). The table is made by `tools/results_table.py` from that run's report (a stretch row gates nothing).
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss | ff | state | run |
+|---|---|---|---|---|---|---|---|
+| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.875 | 2.712 | 2.969 | met | CI run of 7eb82ed |
+| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.531 | 3.416 | 3.566 | met | CI run of 7eb82ed |
+| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 61.59 | 45.62 | 75.24 | met | CI run of 7eb82ed |
+| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 204.9 | 183.6 | 225.2 | met | CI run of 7eb82ed |
+| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 98.27 | 85.74 | 103.3 | met | CI run of 7eb82ed |
+| startup_margin | dco.gm_margin | ≥ 2.0 | 4.088 | 2.211 | 6.971 | met | CI run of 7eb82ed |
+| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.814 | 1.725 | 1.912 | met | CI run of 7eb82ed |
+| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of 7eb82ed |
+| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | — | — | — | pending | CI run of 7eb82ed |
+| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.199 (30 samples) | — | met | CI run of 7eb82ed |
+| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.199 (30 samples) | — | stretch (gates nothing) | CI run of 7eb82ed |
+| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of 7eb82ed |
+| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.7 (30 samples) | 50.61 (30 samples) | met | CI run of 7eb82ed |
+| spine_power | spine.power_mw (mW) | reported | 3.17 | 3.063 | 3.322 | stretch (gates nothing) | CI run of 7eb82ed |
+| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of 7eb82ed |
+| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | — | — | — | pending | CI run of 7eb82ed |
+| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | — | — | — | stretch (gates nothing) | CI run of 7eb82ed |
+| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | — | — | — | pending | CI run of 7eb82ed |
+| loop_locks | loop_tran.locked | ≥ 1 | 0 | 0 | 0 | pending | CI run of 7eb82ed |
+| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | — | — | — | pending | CI run of 7eb82ed |
+| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | — | — | — | pending | CI run of 7eb82ed |
+| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | — | — | — | pending | CI run of 7eb82ed |
+| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | — | — | — | pending | CI run of 7eb82ed |
+| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of 7eb82ed |
+| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 100 | — | — | met | CI run of 7eb82ed |
+| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7eb82ed |
+| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7eb82ed |
+| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of 7eb82ed |
+| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of 7eb82ed |
+| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of 7eb82ed |
+| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of 7eb82ed |
+| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of 7eb82ed |
+| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of 7eb82ed |
+| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of 7eb82ed |
+| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of 7eb82ed |
+| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of 7eb82ed |
+| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of 7eb82ed |
+| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of 7eb82ed |
+| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of 7eb82ed |
+| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 35.34 | — | pending | CI run of 7eb82ed |
+| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.006182 | — | — | met | CI run of 7eb82ed |
+| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of 7eb82ed |
+| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of 7eb82ed |
+| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of 7eb82ed |
+| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of 7eb82ed |
+| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of 7eb82ed |
+| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.1012 | — | — | met | CI run of 7eb82ed |
+| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.97 | 51.4 | 50.57 | met | CI run of 7eb82ed |
+| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of 7eb82ed |
+| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of 7eb82ed |
+| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of 7eb82ed |
 
 State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
 way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
@@ -42,7 +94,7 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   start-up margin, device voltage, the coil's Q at tt), the spine's skew and duty with 30 mismatch samples
   from the real divider chain, div8 from all 16 power-up states (design review R1), and the blocks'
   own budget rows but one.
-- The whole transistor loop with the logic in co-simulation: LOOP_STATE
+- The whole transistor loop with the logic in co-simulation: it pulls the 1 ns phase error in (gear 0) and then holds the phase within about ±28 ps at tt (±24 ps at ff, a few ps at ss) for the rest of the 3.6 µs run, but the decisions swing slowly, one-sided for about 60 cycles at a time, so the lock flag never rises with the last gear at Kp 1/4, Ki 1/32 LSB: `loop_locks` and `loop_power` are pending (11.6 mW near lock at tt). The same deck with the last gear at Kp 1/2, Ki 1/64 LSB (a run-folder copy of the bench on the same cells, tt only, not a sign-off run) locked in 3.56 µs at 11.62 mW with 6.3 ps of final phase error; it is not in the bench yet, as ss and ff have not been run with it and the gears' effect on the bandwidth and on design review R10's drift needs the model.
 - Not met: the detector's regeneration time constant at ss (own row `bbpd_tau`); the logic bench's
   listed miss (the drift of design review R10 with Ki2 = 1/256 LSB).
 - Not built yet (next issues): the detector-and-bank spur bench, the loop bench with the phase-domain
@@ -54,7 +106,18 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
 
 ## Power at tt, by block
 
-POWER_TABLE
+Each block's supply over the last 32 reference cycles of `loop_tran` at tt (made by `tools/results_table.py --power`), against the architecture's budgets (Budgets). The loop had not raised its lock flag there (see the state above), so these are powers near lock.
+
+| block | power at tt (mW) | budget (mW) | run |
+|---|---|---|---|
+| DCO core (dco_core) | 5.42 | 6.3 | CI run of 7eb82ed |
+| dco_buf | 0.50 | 1.8 | CI run of 7eb82ed |
+| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of 7eb82ed |
+| div8 | 0.18 | 0.5 | CI run of 7eb82ed |
+| bbpd + ref_rx | 0.46 | 0.9 | CI run of 7eb82ed |
+| bias | 0.21 | 0.5 | CI run of 7eb82ed |
+| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 7eb82ed |
+| all blocks (the supplies near lock; `power_mw` in lock: not measured) | 11.61 | 16.1 (row: 18.5) | CI run of 7eb82ed |
 
 ## Tools the project needs
 
@@ -68,9 +131,9 @@ POWER_TABLE
 
 - `make loop` — the main job: the whole transistor loop at tt from preset codes, with the logic in
   co-simulation; prints `locked`, `lock_time_us` and `power_mw` (and the preset, the phase error it
-  started from and each block's power). About 20 minutes on one core.
+  started from and each block's power). About 30 minutes on one core.
 - `make test` — the tests: the sign-off run (`signoff run signoff/baoret.toml`, every bench at every
-  corner, in parallel; about 30 minutes on 8 cores), then the unit tests (`pytest tests`: the benches'
+  corner, in parallel; about 50 minutes on 8 cores), then the unit tests (`pytest tests`: the benches'
   helpers and the loop closed on behavioural blocks). `.ci/run` installs the Python packages, prints the
   pending list and runs `make test`; it fails on `SIGNOFF FAIL` or `ERROR` or a failed test.
 
@@ -111,8 +174,15 @@ While designing: `make dco CORNER=ss` (likewise `spine`, `div8`), `make logic`, 
    window, spine excluded: the spine is replaced by its input load).
 
 The lock window is shortened from 128 decisions to 32, with its thresholds scaled by the square root of
-the window (24 → 12, 48 → 24), to keep the run within 25 minutes on one core. The gears for this run are
+the window (24 → 12, 48 → 24), to keep the run short. A corner took 40 to 45 minutes in the CI run (eight runs sharing the 8 cores), over the issue's 25 minutes a corner: listed in the pending list. The gears for this run are
 in `benches/loop_tran.py` (GEARS). `lock_time_error_pct` needs the phase-domain model, which is not built
 yet: `model_agreement` is pending.
 
-PLOTS
+## Plots
+
+Made by `tools/plots.py` from the same run (docs/plots/README.md gives the commands).
+
+![coarse bands and fine steps at tt, ss and ff](docs/plots/tuning.png)
+
+![the whole transistor loop at tt](docs/plots/lock_tt.png)
+

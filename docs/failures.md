@@ -141,3 +141,11 @@ seen. Runs named here were made in the designers' own run folders with the bench
     detector saw noise and lol rose. Fix: a continuous track-and-hold in the behavioural stand-in.
 33. **Lock thresholds scaled linearly with the window** (24/128 → 6/32) rejected lock for ever: in
     lock the decisions are noise-like, so |Σe| grows as the square root of the window. Fix: 12 and 24.
+34. **The whole transistor loop does not raise its lock flag** (CI run of 7eb82ed, tt, ss and ff): it
+    pulls the 1 ns error in and holds the phase within ±28 ps, but swings slowly with the decisions
+    one-sided for about 60 cycles at a time, so no 32-decision window is quiet. Suspected cause: the
+    fine bank's slow inner-node response adds lag that the last gear (Kp 1/4, Ki 1/32 LSB) does not
+    damp. A run-folder copy of the bench with the last gear at Kp 1/2, Ki 1/64 locked at tt in 3.56 µs.
+    Not fixed in the bench yet: pending (`loop_locks`).
+35. **The whole-loop bench takes 40 to 45 minutes a corner** in the CI run, over the 25 minutes the
+    issue allows. Pending (`loop_tran-time`).
