@@ -53,7 +53,8 @@ LOCK_WINDOW = 32           # decisions (shortened from 128; the cosim wrapper's 
 LOCK_WINDOW_PS = 50.0      # |phase error| over the last lock window must stay inside this
 FINE_MIN_PRESET, FINE_MAX_PRESET = 16, 239   # a preset stays away from the rails
 IB_CODE = 4                # DCO current code while the register block is not built
-SPINE_CIN = 20e-15         # the spine's input load on ck800, in place of the spine (see README)
+SPINE_CIN = 20e-15         # the spine's input load on ck800 in place of the spine: an estimate of its tap
+                           # driver's gates and the wire to them, rounded up
 # The gears for this run (the cosim wrapper's parameters; Kp = 2^KP / 4 LSB, Ki = 2^KI / 256 LSB):
 # gear 0, Kp 32 and Ki 1/64 for 80 decisions, pulls the 1 ns error in at 14 ps a decision without
 # winding the integral up; gear 1, Kp 2 and Ki 1/16 for 60, settles the integral to a fraction of an
