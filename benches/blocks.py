@@ -50,6 +50,10 @@ import sys
 
 import numpy as np
 
+# times where a waveform crosses a level, by linear interpolation: the benches' shared helper
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicelib import edges as crossings  # noqa: E402
+
 HDR = os.environ.get("SIGNOFF_HEADER")
 NET = os.environ.get("SIGNOFF_NETLIST")
 DIR = os.environ.get("SIGNOFF_DIR")
@@ -157,16 +161,6 @@ def load(a, ncols, tag):
     if a.shape[1] < ncols:
         die("%s: expected %d columns, got %d" % (tag, ncols, a.shape[1]))
     return a
-
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level (linear interpolation)."""
-    s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
 def vdd_of_header():
