@@ -3,22 +3,26 @@
 
 What it runs, in order, all in $SIGNOFF_DIR and all at the corner of $SIGNOFF_HEADER:
  1. builds the logic (rtl/ behind benches/cosim/baoret_cosim.sv) with Verilator through `ngspice vlnggen`;
- 2. measures the preset: the transistor DCO with its dividers, codes held by sources, the coarse code
-    stepped through a few bands at fine mid-code (128); the band nearest 3.2 GHz is the preset coarse code
-    and the fine preset is 128, which is where the band search of the architecture leaves the loop;
- 3. sets the phase error: short runs of the whole deck to the first comparison after the presets are in
-    the bank, moving the reference's phase until the divider edge there is 1 ns early (at most 3 runs);
+ 2. measures the preset: the transistor DCO with its bias, buffers and loads (dividers and detector
+    behavioural), codes held by sources, the coarse code stepped through a few bands at fine mid-code
+    (128); the band nearest 3.2 GHz is the preset coarse code; after T_SETTLE at that band and fine 128
+    (where the band search of the architecture leaves the loop) the fine code that puts the DCO on
+    3.2 GHz is the fine preset (settled again at that code if it is more than 6 codes away);
+ 3. sets the phase error: one short run of the whole deck to the first comparison after the presets
+    are in the bank gives the reference's phase shift that makes the divider edge there 1 ns early;
  4. runs the whole deck (pll_top: every block in transistors, the spine replaced by its input load, the
-    logic in d_cosim) until lock plus two lock windows, and measures lock, lock time and power.
+    logic in d_cosim) with that shift until one lock window after the lock flag rises (at most
+    STOP_CYCLES), checks the 1 ns there, and measures lock, lock time and power.
 
-It prints `locked` (1 when the lock flag is up at the end and the phase error over the last lock window is
-within LOCK_WINDOW_PS), `lock_time_us` (from the edge where the loop starts to the lock flag), `power_mw`
-(vdda + vddd over the last lock window, in lock; spine excluded; nan when the flag is not up), and, for the
-record, `phase_error0_ns`, `preset_coarse`, `preset_fine`, `f_preset_ghz`, `lock_window_decisions`,
+It prints `locked` (1 when the lock flag is up from its rise to the end, lol stays 0 over that last lock
+window, and the phase error over it is within LOCK_WINDOW_PS), `lock_time_us` (from the edge where
+the loop starts to the lock flag), `power_mw` (vdda + vddd over the last lock window, in lock; spine
+excluded; nan when the flag is not up), and, for the record, `phase_error0_ns`, `preset_coarse`, `preset_fine`, `f_preset_ghz`, `lock_window_decisions`,
 `final_phase_error_ps` (the largest over the last window), `power_end_mw` (the supplies over the run's last
 lock window, locked or not) and `p_<block>_mw` (each block over that window). The lock window is
-shortened from 128 decisions to 32 to keep the run
-short (thresholds 12 and 24, see GEARS; the 25 minutes a corner is not met yet, see signoff/pending). `lock_time_error_pct` needs the model, which is not built yet: not printed.
+shortened from 128 decisions to 32 to keep the run short (thresholds 12 and 24, see GEARS; the 25
+minutes a corner is not met yet, see signoff/pending). `lock_time_error_pct` needs the model, which
+is not built yet: not printed.
 
 Options (for debugging, never used by the sign-off): --behavioural cell,cell,... replaces those cells by
 benches/behavioural/<cell>.spice; --stop-us N ends the main run at N us.
@@ -46,26 +50,40 @@ T_ALIGN_REL = 75e-9        # and released; its first edge comes about 10 ns late
 K0 = 10                    # the phase error is set at the 10th reference edge after T_RSTN; the loop
                            # acts on the detector from there
 T_RAMP0, T_RAMP1 = 70e-9, 115e-9   # the reference's phase moves to its preset here (the loop holds)
-STOP_CYCLES = 360          # at most this many reference cycles after the loop starts; the run ends
-                           # one lock window after the lock flag rises
+STOP_CYCLES = 320          # at most this many reference cycles after the loop starts; the run ends
+                           # one lock window after the lock flag rises. The gears' earliest lock is
+                           # about 200 decisions after the start; 320 leaves room for two more
+                           # windows and the one after the flag, and ends an unlocked run (locked
+                           # = 0, a figure) inside the bench's time-out
 PHASE_ERR0 = 1e-9          # the divider edge 1 ns before the reference edge there
 LOCK_WINDOW = 32           # decisions (shortened from 128; the cosim wrapper's default)
-LOCK_WINDOW_PS = 50.0      # |phase error| over the last lock window must stay inside this
+LOCK_WINDOW_PS = 15.0      # |phase error| over the last lock window must stay inside this (the first
+                           # loop's review, finding A: 50 ps let a slow swing pass as lock)
 FINE_MIN_PRESET, FINE_MAX_PRESET = 16, 239   # a preset stays away from the rails
 IB_CODE = 4                # DCO current code while the register block is not built
 SPINE_CIN = 20e-15         # the spine's input load on ck800 in place of the spine: an estimate of its tap
                            # driver's gates and the wire to them, rounded up
 # The gears for this run (the cosim wrapper's parameters; Kp = 2^KP / 4 LSB, Ki = 2^KI / 256 LSB):
-# gear 0, Kp 32 and Ki 1/64 for 80 decisions, pulls the 1 ns error in at 14 ps a decision without
-# winding the integral up; gear 1, Kp 2 and Ki 1/16 for 60, settles the integral to a fraction of an
-# LSB; gear 2, Kp 1/4 and Ki 1/32, is the last gear (Ki 1/32 is the least that tracks the 12 MHz
-# drift of design review R10 in the logic bench). Chosen with a per-cycle sketch of the loop (two
-# cycles of latency, presets within 1 LSB), not yet with the model of the architecture. The lock window
-# is shortened from 128 decisions to 32. In lock the decisions are noise-like, so |sum e| over a window
-# grows as its square root: the thresholds scale from 24 and 48 (2.1 and 4.2 sigma of 128 random
-# decisions) to 12 and 24 (the same sigmas of 32).
-GEARS = {"KP0": 7, "KI0": 2, "GEAR0_CYCLES": 80, "KP1": 3, "KI1": 4, "GEAR1_CYCLES": 60,
-         "KP2": 0, "KI2": 3, "LOCK_WINDOW": 32, "LOCK_THR": 12, "LOL_THR": 24}
+# gear 0, Kp 32 and Ki 1/32 for 96 decisions (the first 10 are the hold while the phase error is
+# set), pulls the 1 ns error in at about 14 ps a decision in about 75 decisions and leaves its own
+# limit cycle, about (D + 1/2) * 32 LSB = 35 ps, with 20 decisions to spare; its Ki winds I by at most
+# 2.5 codes on the way. Gear 1, Kp 8 and Ki 1/4 for 50, takes that 35 ps out at 3.4 ps a decision and
+# the preset's frequency error (a few codes) out of I within about 20 decisions. Gear 2, Kp 1 and
+# Ki 1/32, is the last gear. Gears 1 and 2 keep Kp/Ki = 32: with a sign detector whose gain follows
+# its own limit cycle (K_bb about 1/(Kp * K_T)) the crossover stays put and the zero moves with
+# Ki/Kp, so the damping is kept across the shift (the first loop's review, finding A: Kp 1/4, Ki 1/32
+# in gear 2 swung for microseconds, and Kp 2 in gear 1 could not hold the preset's 3-code error). Ki2
+# = 1/32 is the least that tracks the 12 MHz drift of design review R10 in the logic bench. Chosen
+# with a per-cycle sketch of the loop (tools/gear_sketch.py: sign detector, latency 2 to 4 cycles,
+# preset up to 7 codes either side, detector noise 0.3 to 2 ps): lock within 273 decisions of load in
+# 9 cases of 10 (median 241), where the earlier gears 0 and 1 (Kp 32 and 2, Ki 1/64 and 1/16, 80 and
+# 60 decisions) with this gear 2 had medians of 427 to 729 and more than a tenth of the cases unlocked
+# after 500. The model of the architecture designs them next. The lock window is shortened from 128
+# decisions to 32. In lock the decisions are noise-like, so |sum e| over a window grows as its square root:
+# the thresholds scale from 24 and 48 (2.1 and 4.2 sigma of 128 random decisions) to 12 and 24 (the
+# same sigmas of 32).
+GEARS = {"KP0": 7, "KI0": 3, "GEAR0_CYCLES": 96, "KP1": 5, "KI1": 6, "GEAR1_CYCLES": 50,
+         "KP2": 2, "KI2": 3, "LOCK_WINDOW": 32, "LOCK_THR": 12, "LOL_THR": 24}
 # the blocks' supply sense sources in pll_top, and the budget names they are printed under
 BLOCKS = {"core": "dco_core", "buf": "dco_buf", "d2a": "div2a", "d2b": "div2b", "d8": "div8", "rx": "ref_rx",
           "pd": "bbpd", "bias": "bias", "cml": "cml_buf"}
@@ -268,13 +286,15 @@ def measure_preset(env, fast_cells_path, cell_texts, rundir):
     i = int(np.argmin(abs(f2 - 3.2e9)))
     pc = second[i]
     # settle at (pc, pf), read the slow nodes and the settled frequency, then the fine gain around pf;
-    # pf starts from the sweep's frequency and a nominal 140 kHz a code, and the settling run is made
-    # again (at most twice more) until the code it finds is within 6 of the one it settled at: the
-    # slow nodes' levels depend on the code
+    # the first settling run is at fine 128, where the band search leaves the loop (the sweep's 10 ns
+    # windows read the DCO before its start-up drift, about 20 codes at tt, so a code taken from them
+    # missed by that much and cost a second run); the settling run is made again (at most twice more)
+    # until the code it finds is within 6 of the one it settled at: the slow nodes' levels depend on
+    # the code
     nodes = [f"xt.{n}" for n in TOP_NETS]
     for inst, cell in SLOW.items():
         nodes += [f"xt.{inst}.{n}" for n in inner_nodes(cell_texts[cell])]
-    pf = min(FINE_MAX_PRESET, max(FINE_MIN_PRESET, int(round(128 + (f2[i] - 3.2e9) / 140e3))))
+    pf = 128
     for attempt in range(3):
         lo, hi = max(0, pf - 32), min(255, pf + 32)
         f3, means = sweep([(pc, pf), (pc, lo), (pc, hi)], f"settle{attempt}", T_SETTLE, 10e-9, nodes)
@@ -405,33 +425,40 @@ def main():
     pc, pf, f_preset, kdco, ic = measure_preset(env, fast_cells_path, cell_texts, rundir)
     print(f"loop_tran: preset coarse {pc} fine {pf} at {f_preset / 1e9:.5f} GHz", file=sys.stderr)
 
-    # set the phase error at the K0-th reference edge after reset release
+    # Set the phase error at the K0-th reference edge after reset release. One short run with the
+    # reference unshifted measures the error there; everything before T_RAMP0 is the same whatever the
+    # shift, and the loop holds through the ramp, so the shift that turns that error into -1 ns holds
+    # in the main run to within a few ps (the hold's alternating codes switch on the moved reference's
+    # edges: 0.6 to 1.6 ps in the runs of this bench that checked it with a second short run). The main
+    # run's own error at that edge is the figure printed, and it must be within 5 ps of 1 ns.
     t_k0_nominal = T_RSTN + K0 * T_REF
-    shift = 0.0
-    err0 = None
-    for attempt in range(3):
-        # run past the K0-th edge (moved by the shift) and the receiver's and divider's delays
-        d = cosim_deck(env, cells_path, so, rundir, f"align{attempt}", (pc, pf), ic, shift,
-                       t_k0_nominal + max(shift, 0.0) + 6e-9, save_all=False)
+
+    def k0_error(d, shift, name):
         tr, err = phase_errors(d, v)
         k = np.nonzero(tr > t_k0_nominal + shift - T_REF / 2)[0]
         if len(k) == 0 or len(err) == 0:
-            die(BENCH, f"no reference or divider edge near {t_k0_nominal * 1e9:.1f} ns in align{attempt}")
-        err0 = err[k[0]]
-        print(f"loop_tran: align{attempt}: shift {shift * 1e12:.1f} ps, error {err0 * 1e12:.1f} ps",
-              file=sys.stderr)
-        if abs(err0 + PHASE_ERR0) < 5e-12:
-            break
-        # a later reference makes the divider edge earlier against it
-        shift += err0 + PHASE_ERR0
-        shift = (shift + T_REF / 2) % T_REF - T_REF / 2
-        # the K0-th edge must stay after the ramp
-        if T_RSTN + K0 * T_REF + shift < T_RAMP1 + T_REF / 4:
-            shift += T_REF
-    phase_error0 = -err0  # divider early by this much
+            die(BENCH, f"no reference or divider edge near {(t_k0_nominal + shift) * 1e9:.1f} ns in {name}")
+        return err[k[0]]
+
+    d = cosim_deck(env, cells_path, so, rundir, "align0", (pc, pf), ic, 0.0, t_k0_nominal + 6e-9, save_all=False)
+    err_a = k0_error(d, 0.0, "align0")
+    # a later reference makes the divider edge earlier against it
+    shift = err_a + PHASE_ERR0
+    shift = (shift + T_REF / 2) % T_REF - T_REF / 2
+    # the K0-th edge must stay after the ramp
+    if T_RSTN + K0 * T_REF + shift < T_RAMP1 + T_REF / 4:
+        shift += T_REF
+    print(f"loop_tran: align0: error {err_a * 1e12:.1f} ps with no shift; shift {shift * 1e12:.1f} ps",
+          file=sys.stderr)
 
     stop = args.stop_us * 1e-6 if args.stop_us else T_RSTN + (K0 + STOP_CYCLES) * T_REF
     d = cosim_deck(env, cells_path, so, rundir, "main", (pc, pf), ic, shift, stop, save_all=True)
+    err0 = k0_error(d, shift, "main")
+    print(f"loop_tran: main: error {err0 * 1e12:.1f} ps at the edge where the loop starts", file=sys.stderr)
+    if abs(err0 + PHASE_ERR0) > 5e-12:
+        die(BENCH, f"the phase error where the loop starts is {err0 * 1e12:.1f} ps, not "
+                   f"{-PHASE_ERR0 * 1e12:.0f} ps within 5 ps")
+    phase_error0 = -err0  # divider early by this much
     t = d["time"]
     lock = d["v(lock)"] > v / 2
     lol = d["v(lol)"] > v / 2
@@ -462,7 +489,10 @@ def main():
         locked, lock_time, p = 0, float("nan"), float("nan")
     else:
         lock_time = (t[up[0]] - (T_RSTN + K0 * T_REF + shift)) * 1e6
-        locked = int(lock[-1] and final_err <= LOCK_WINDOW_PS)
+        # the flag stays up from its rise to the end (one lock window), and lol stays 0 over that window
+        held = bool(np.all(lock[up[0]:]))
+        lol_free = not bool(np.any(lol[w]))
+        locked = int(held and lol_free and final_err <= LOCK_WINDOW_PS)
         # power in lock: the last window is in lock when the flag is up at the end
         p = p_end if lock[-1] else float("nan")
     print(f"locked = {locked}")

@@ -16,4 +16,7 @@ def test_behavioural_loop_locks(tmp_path):
     assert figs.get("locked") == "1", out.stdout + out.stderr[-3000:]
     # the phase error was preset to 1 ns, within 10 ps
     assert abs(float(figs["phase_error0_ns"]) - 1.0) < 0.01
-    assert float(figs["final_phase_error_ps"]) <= 50.0
+    # locked = 1 includes the phase error within 15 ps over the window after the flag; the stand-in
+    # detector's track-and-hold (10 ps time constant) sits the loop about 12 ps early, so this case has
+    # only a few ps of margin there (14.95 ps in the run that set the bench's 15 ps rule)
+    assert float(figs["final_phase_error_ps"]) <= 15.0

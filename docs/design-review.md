@@ -24,3 +24,23 @@ with the run that made them.
 Cases S1 and S2 were found by reading the plan and the specification; both held for the plan as written
 (S1: the plan let the integer lines switch one tcq after the reference edge and the fraction 10–15 ns
 later; S2: the plan moved I by a fixed register value with the last gear's Kp of 1/4 LSB).
+
+## Review of the first loop (A to K)
+
+The findings of the first loop's review (design review, Review of the first loop), filed with the issue
+of the whole logic and the model. Each stays in `signoff/pending` under its letter until its test or run
+shows it fixed.
+
+| id | finding (short) | fixed in | shown by | state |
+|---|---|---|---|---|
+| A | the last gear collapses the damping and gets too little time; `locked` accepted ±50 ps | `benches/loop_tran.py` (GEARS): Kp 32, 8, 1 and Ki 1/32, 1/4, 1/32 LSB for 96, 50 and on, gears 1 and 2 at Kp/Ki 32, chosen with `tools/gear_sketch.py`; `locked` needs the flag held, lol 0 and the phase within 15 ps over the window after the flag | `loop_tran` at tt, ss and ff: `loop_locks` (see the README's table) | partly: the gears from the model and the flag held for three windows are not done (pending `A`) |
+| B | the fine bank's slow memory | — | a `dco_step` bench | not built: pending `B` |
+| C | the loop bench restores voltages, not charge; K_DCO read inside B's tail | — | the loop bench from an oscillating DCO | not built: pending `C` |
+| D | the start-up margin leaves out the pair's gds | — | `startup_margin` with gds/2 in the loss | not done: pending `D` |
+| E | the current DAC's filter passes its noise | — | its share among the jitter sources | not built: pending `E` |
+| F | the detector is slow at ss; its offset has no row; the receiver's coupling moves the reference edge | — | `bbpd_tau` at ss, an offset row with 30 samples, the phase error set after the receiver settles | not done: pending `F`, `bbpd_tau`, `bbpd-offset` |
+| G | the whole-loop bench is too slow | `benches/loop_tran.py`: quicker gears, one settling run, one alignment run, an unlocked run ends at 320 decisions | the bench's time in the CI run | partly: still over 25 minutes a corner (pending `loop_tran-time`) |
+| H | a walk's recovery gear is chosen by Kp, its error is in I | — | the logic bench's walk case at the loop's gears | not done: pending `H` |
+| I | lol fires on slow drift; no walk before lock | — | the R10 ramp at the smallest and largest fine steps | not done: pending `I` |
+| J | the fine-word crossing tears after ck200 stops | — | a logic case that stops ck200 at each phase | not done: pending `J` |
+| K | coverage says more than it checks | — | expression coverage; walk and ramp at the loop's gears | not done: pending `K` |

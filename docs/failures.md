@@ -39,6 +39,10 @@ seen. Runs named here were made in the designers' own run folders with the bench
     replaces the header's seed line (benches/blocks.py).
 9b. **A pfet of 0.42/20 is rejected at ss** ("Pclm is not positive", fatal). Fix: L = 8 in the bias.
 
+5a. **ngspice's device bypass (`.option bypass=1`) is not accurate enough for the loop.** On a
+    300 ns slice of the whole loop it ran 15 % faster with as many iterations, but moved the divider's
+    edge by 140 ps at the end of the slice against the run without it. Not used.
+
 ## DCO and coil
 
 9. **Coil Q at ss read 8.3, not about 6.9.** Cause: scaling only the skin ladder's resistors lowers its
@@ -141,11 +145,26 @@ seen. Runs named here were made in the designers' own run folders with the bench
     detector saw noise and lol rose. Fix: a continuous track-and-hold in the behavioural stand-in.
 33. **Lock thresholds scaled linearly with the window** (24/128 → 6/32) rejected lock for ever: in
     lock the decisions are noise-like, so |Σe| grows as the square root of the window. Fix: 12 and 24.
-34. **The whole transistor loop does not raise its lock flag** (CI run of 7eb82ed, tt, ss and ff): it
-    pulls the 1 ns error in and holds the phase within ±28 ps, but swings slowly with the decisions
-    one-sided for about 60 cycles at a time, so no 32-decision window is quiet. Suspected cause: the
-    fine bank's slow inner-node response adds lag that the last gear (Kp 1/4, Ki 1/32 LSB) does not
-    damp. A run-folder copy of the bench with the last gear at Kp 1/2, Ki 1/64 locked at tt in 3.56 µs.
-    Not fixed in the bench yet: pending (`loop_locks`).
-35. **The whole-loop bench takes 40 to 45 minutes a corner** in the CI run, over the 25 minutes the
-    issue allows. Pending (`loop_tran-time`).
+34. **The whole transistor loop did not raise its lock flag** (CI run of 7eb82ed, tt, ss and ff): it
+    pulled the 1 ns error in and held the phase within ±28 ps, but swung slowly with the decisions
+    one-sided for about 60 cycles at a time, so no 32-decision window was quiet. Cause (the first
+    loop's review, A): the last gear's Kp of 1/4 LSB moves the phase 0.1 ps a decision, far less than
+    a residual of one LSB ramps it, so only the integral turned the ramp round. Fix: the last gear at
+    Kp 1, Ki 1/32 LSB. With the earlier gears 0 and 1 the bench then locked at every corner (runs of the
+    bench in run folders: 2.92 µs at tt and ff, 1.96 µs at ss, 6.6, 6.1 and 5.9 ps of final error).
+34a. **Gear 1 could not hold the preset's frequency error.** At tt and ff gear 1 (Kp 2, Ki 1/16 LSB)
+    entered with gear 0's ±35 ps limit cycle and a preset 3 codes off; 3 codes ramp the phase 1.3 ps a
+    decision against Kp's 0.9 ps, so the phase ran to +27 ps (tt) and +48 ps (ff) and gear 2 took a
+    microsecond more to get two quiet windows. Fix: gear 1 at Kp 8, Ki 1/4 (Kp/Ki 32, as gear 2), gear
+    0 at Ki 1/32 for 96 decisions, gear 1 for 50 (tools/gear_sketch.py): lock at 2.34 µs at tt and ff,
+    2.02 µs at ss (runs of the bench in run folders, before its single alignment run).
+34b. **Every corner needed two settling runs.** The first was made at the code read from the sweep's
+    10 ns windows, before the DCO's start-up drift (item 14), so the code found after settling was 19,
+    21 and 9 codes away at tt, ss and ff and a second 1.5 µs run followed. Fix: the first settling run
+    is at fine 128, where the band search leaves the loop; the code found was within 3 of it at every
+    corner, so one run serves.
+35. **The whole-loop bench took 40 to 45 minutes a corner** in the CI run of 7eb82ed, over the 25
+    minutes the issue allows. Partly fixed: quicker gears end the main run about 0.6 µs sooner (item
+    34a), one settling run in place of two (34b), one short alignment run in place of two (the shift it
+    gives is checked in the main run, within 5 ps of 1 ns), and an unlocked run ends at 320 decisions.
+    Still over 25 minutes: pending (`loop_tran-time`).
