@@ -17,12 +17,12 @@ What it runs, in order, all in $SIGNOFF_DIR and all at the corner of $SIGNOFF_HE
 It prints `locked` (1 when the lock flag is up from its rise to the end, lol stays 0 over that last lock
 window, and the phase error over it is within LOCK_WINDOW_PS), `lock_time_us` (from the edge where
 the loop starts to the lock flag), `power_mw` (vdda + vddd over the last lock window, in lock; spine
-excluded; nan when the flag is not up), and, for the record, `phase_error0_ns`, `preset_coarse`, `preset_fine`, `f_preset_ghz`, `lock_window_decisions`,
-`final_phase_error_ps` (the largest over the last window), `power_end_mw` (the supplies over the run's last
-lock window, locked or not) and `p_<block>_mw` (each block over that window). The lock window is
-shortened from 128 decisions to 32 to keep the run short (thresholds 12 and 24, see GEARS; the 25
-minutes a corner is not met yet, see signoff/pending). `lock_time_error_pct` needs the model, which
-is not built yet: not printed.
+excluded; nan when the flag is not up), and, for the record, `phase_error0_ns`, `preset_coarse`,
+`preset_fine`, `f_preset_ghz`, `lock_window_decisions`, `final_phase_error_ps` (the largest over the
+last window), `power_end_mw` (the supplies over the run's last lock window, locked or not) and
+`p_<block>_mw` (each block over that window). The lock window is shortened from 128 decisions to 32
+to keep the run short (thresholds 12 and 24, see GEARS; the 25 minutes a corner is not met yet, see
+signoff/pending). `lock_time_error_pct` needs the model, which is not built yet: not printed.
 
 Options (for debugging, never used by the sign-off): --behavioural cell,cell,... replaces those cells by
 benches/behavioural/<cell>.spice; --stop-us N ends the main run at N us.
@@ -440,7 +440,8 @@ def main():
             die(BENCH, f"no reference or divider edge near {(t_k0_nominal + shift) * 1e9:.1f} ns in {name}")
         return err[k[0]]
 
-    d = cosim_deck(env, cells_path, so, rundir, "align0", (pc, pf), ic, 0.0, t_k0_nominal + 6e-9, save_all=False)
+    d = cosim_deck(env, cells_path, so, rundir, "align0", (pc, pf), ic, 0.0, t_k0_nominal + 6e-9,
+                   save_all=False)
     err_a = k0_error(d, 0.0, "align0")
     # a later reference makes the divider edge earlier against it
     shift = err_a + PHASE_ERR0

@@ -5,7 +5,8 @@
         coarse bands (fine 0 and 255) and the fine sweeps, from the dco bench's bands.csv and
         fine_{high,mid,low}.csv; one run folder a corner, named by its corner in the legend.
     tools/plots.py lock LOOP_TRAN_RUN_FOLDER OUT.png [TITLE]
-        the phase error and the integer fine code at each reference edge, from loop_tran's trace.csv.
+        the phase error (whole, and zoomed to +-40 ps), the integer fine code and the lock flag at each
+        reference edge, from loop_tran's trace.csv.
     The tuning plot's right panel is the step from each fine code to the next, in each swept band.
 
 The PNGs under docs/plots/ are made by this script; docs/plots/README.md names the runs."""
@@ -62,11 +63,17 @@ def tuning(folders, out):
 def lock(folder, out, title):
     rows = read_csv(os.path.join(folder, "trace.csv"))
     t = [float(r["t_ns"]) / 1e3 for r in rows]
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
-    a1.plot(t, [float(r["phase_error_ps"]) for r in rows], lw=0.8)
-    a1.set_ylabel("divider - reference (ps)")
+    e = [float(r["phase_error_ps"]) for r in rows]
+    fig, (a1, a0, a2) = plt.subplots(3, 1, figsize=(7, 5.4), sharex=True)
+    a1.plot(t, e, lw=0.8)
+    a1.set_ylabel("divider - ref. (ps)")
     a1.set_ylim(-1200, 300)
     a1.set_title(title, fontsize=9)
+    a0.plot(t, e, lw=0.8)
+    a0.axhspan(-15, 15, color="0.9", zorder=0)
+    a0.set_ylim(-40, 40)
+    a0.set_ylabel("the same, zoomed (ps)")
+    a0.set_title("shaded: the bench's 15 ps lock rule", fontsize=8)
     a2.plot(t, [int(r["fine_int"]) for r in rows], lw=0.8, label="fine (integer)")
     lk = [int(r["lock"]) for r in rows]
     a2b = a2.twinx()

@@ -31,61 +31,61 @@ or polished yet; what is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from one sign-off run: the CI run of commit 7eb82ed on 2026-12-22 (`bash .ci/run` on a clean clone, 01:05–01:58 UTC, 8 cores). The table is made by `tools/results_table.py` from that run's report (a stretch row gates nothing).
+Every figure below comes from one sign-off run: the CI run of commit e930adf on 2026-12-22 (`bash .ci/run` on a clean clone with a read-only copy of the shared documents beside it, an empty HOME and CI=true, 06:30–07:13 UTC, 8 cores; it ended in SIGNOFF OPEN and 4 passed unit tests, exit 0). The table is made by `tools/results_table.py` from that run's report (a stretch row gates nothing).
 
 | row | figure | limit | tt | ss | ff | state | run |
 |---|---|---|---|---|---|---|---|
-| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.875 | 2.712 | 2.969 | met | CI run of 7eb82ed |
-| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.531 | 3.416 | 3.566 | met | CI run of 7eb82ed |
-| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 61.59 | 45.62 | 75.24 | met | CI run of 7eb82ed |
-| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 204.9 | 183.6 | 225.2 | met | CI run of 7eb82ed |
-| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 98.27 | 85.74 | 103.3 | met | CI run of 7eb82ed |
-| startup_margin | dco.gm_margin | ≥ 2.0 | 4.088 | 2.211 | 6.971 | met | CI run of 7eb82ed |
-| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.814 | 1.725 | 1.912 | met | CI run of 7eb82ed |
-| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of 7eb82ed |
-| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | — | — | — | pending | CI run of 7eb82ed |
-| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.199 (30 samples) | — | met | CI run of 7eb82ed |
-| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.199 (30 samples) | — | stretch (gates nothing) | CI run of 7eb82ed |
-| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of 7eb82ed |
-| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.7 (30 samples) | 50.61 (30 samples) | met | CI run of 7eb82ed |
-| spine_power | spine.power_mw (mW) | reported | 3.17 | 3.063 | 3.322 | stretch (gates nothing) | CI run of 7eb82ed |
-| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of 7eb82ed |
-| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | — | — | — | pending | CI run of 7eb82ed |
-| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | — | — | — | stretch (gates nothing) | CI run of 7eb82ed |
-| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | — | — | — | pending | CI run of 7eb82ed |
-| loop_locks | loop_tran.locked | ≥ 1 | 0 | 0 | 0 | pending | CI run of 7eb82ed |
-| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | — | — | — | pending | CI run of 7eb82ed |
-| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | — | — | — | pending | CI run of 7eb82ed |
-| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | — | — | — | pending | CI run of 7eb82ed |
-| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | — | — | — | pending | CI run of 7eb82ed |
-| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of 7eb82ed |
-| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 100 | — | — | met | CI run of 7eb82ed |
-| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7eb82ed |
-| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7eb82ed |
-| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of 7eb82ed |
-| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of 7eb82ed |
-| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of 7eb82ed |
-| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of 7eb82ed |
-| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of 7eb82ed |
-| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of 7eb82ed |
-| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of 7eb82ed |
-| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of 7eb82ed |
-| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of 7eb82ed |
-| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of 7eb82ed |
-| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of 7eb82ed |
-| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of 7eb82ed |
-| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 35.34 | — | pending | CI run of 7eb82ed |
-| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.006182 | — | — | met | CI run of 7eb82ed |
-| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of 7eb82ed |
-| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of 7eb82ed |
-| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of 7eb82ed |
-| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of 7eb82ed |
-| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of 7eb82ed |
-| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.1012 | — | — | met | CI run of 7eb82ed |
-| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.97 | 51.4 | 50.57 | met | CI run of 7eb82ed |
-| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of 7eb82ed |
-| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of 7eb82ed |
-| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of 7eb82ed |
+| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.875 | 2.712 | 2.969 | met | CI run of e930adf |
+| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.531 | 3.416 | 3.566 | met | CI run of e930adf |
+| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 61.59 | 45.62 | 75.24 | met | CI run of e930adf |
+| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 204.9 | 183.6 | 225.2 | met | CI run of e930adf |
+| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 98.27 | 85.74 | 103.3 | met | CI run of e930adf |
+| startup_margin | dco.gm_margin | ≥ 2.0 | 4.088 | 2.211 | 6.971 | met | CI run of e930adf |
+| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.814 | 1.725 | 1.912 | met | CI run of e930adf |
+| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of e930adf |
+| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | — | — | — | pending | CI run of e930adf |
+| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.199 (30 samples) | — | met | CI run of e930adf |
+| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.199 (30 samples) | — | stretch (gates nothing) | CI run of e930adf |
+| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of e930adf |
+| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.7 (30 samples) | 50.61 (30 samples) | met | CI run of e930adf |
+| spine_power | spine.power_mw (mW) | reported | 3.17 | 3.063 | 3.322 | stretch (gates nothing) | CI run of e930adf |
+| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of e930adf |
+| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | — | — | — | pending | CI run of e930adf |
+| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | — | — | — | stretch (gates nothing) | CI run of e930adf |
+| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | — | — | — | pending | CI run of e930adf |
+| loop_locks | loop_tran.locked | ≥ 1 | 1 | 1 | 1 | met | CI run of e930adf |
+| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | — | — | — | pending | CI run of e930adf |
+| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.61 | — | — | met | CI run of e930adf |
+| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | — | — | — | pending | CI run of e930adf |
+| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | — | — | — | pending | CI run of e930adf |
+| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of e930adf |
+| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 100 | — | — | met | CI run of e930adf |
+| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of e930adf |
+| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of e930adf |
+| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of e930adf |
+| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of e930adf |
+| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of e930adf |
+| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of e930adf |
+| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of e930adf |
+| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of e930adf |
+| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of e930adf |
+| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of e930adf |
+| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of e930adf |
+| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of e930adf |
+| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of e930adf |
+| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of e930adf |
+| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 35.34 | — | pending | CI run of e930adf |
+| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.006182 | — | — | met | CI run of e930adf |
+| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of e930adf |
+| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of e930adf |
+| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of e930adf |
+| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of e930adf |
+| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of e930adf |
+| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.1012 | — | — | met | CI run of e930adf |
+| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.97 | 51.4 | 50.57 | met | CI run of e930adf |
+| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of e930adf |
+| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of e930adf |
+| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of e930adf |
 
 State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
 way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
@@ -94,30 +94,41 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   start-up margin, device voltage, the coil's Q at tt), the spine's skew and duty with 30 mismatch samples
   from the real divider chain, div8 from all 16 power-up states (design review R1), and the blocks'
   own budget rows but one.
-- The whole transistor loop with the logic in co-simulation: it pulls the 1 ns phase error in (gear 0) and then holds the phase within about ±28 ps at tt (±24 ps at ff, a few ps at ss) for the rest of the 3.6 µs run, but the decisions swing slowly, one-sided for about 60 cycles at a time, so the lock flag never rises with the last gear at Kp 1/4, Ki 1/32 LSB: `loop_locks` and `loop_power` are pending (11.6 mW near lock at tt). The same deck with the last gear at Kp 1/2, Ki 1/64 LSB (a run-folder copy of the bench on the same cells, tt only, not a sign-off run) locked in 3.56 µs at 11.62 mW with 6.3 ps of final phase error; it is not in the bench yet, as ss and ff have not been run with it and the gears' effect on the bandwidth and on design review R10's drift needs the model.
+- The whole transistor loop with the logic in co-simulation locks at tt, ss and ff (`loop_locks`) from
+  its presets and a 1 ns phase error: the lock flag rises 2.34 µs (tt), 2.02 µs (ss) and 2.34 µs (ff)
+  after the loop starts, stays up with lol 0, and the phase error over the window after it stays within
+  6.7, 5.9 and 6.3 ps (the bench's rule: 15 ps); 11.61 mW in lock at tt (`loop_power`, limit 18.5). In
+  lock the phase sits 1 to 7 ps early in a slow limit cycle of about 16 reference cycles (fine code
+  ±1 about its mean), longer than two cycles of latency alone give (the fine bank's slow memory, the
+  first loop's review B, is the suspect; not measured yet). The gears (Kp 32, 8 and 1 LSB; Ki 1/32,
+  1/4 and 1/32 LSB) were chosen with a per-cycle sketch (`tools/gear_sketch.py`), not yet with the
+  model, and the bench still takes 28 to 35 minutes a corner in CI against the issue's 25
+  (`loop_tran-time`).
 - Not met: the detector's regeneration time constant at ss (own row `bbpd_tau`); the logic bench's
   listed miss (the drift of design review R10 with Ki2 = 1/256 LSB).
 - Not built yet (next issues): the detector-and-bank spur bench, the loop bench with the phase-domain
   model (lock time with band search, jitter, bandwidth, model agreement, the model's worked answers),
   the sequencer, band search, register block and reference monitor, the DCO's layout, and the logic's
-  OpenROAD flow.
+  OpenROAD flow; and the fixes of the first loop's review, A to K (`docs/design-review.md`; each under
+  its letter in `signoff/pending`).
 - The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
   into the ck200 domain before it reaches the bank (second review of the plan, case 1).
 
 ## Power at tt, by block
 
-Each block's supply over the last 32 reference cycles of `loop_tran` at tt (made by `tools/results_table.py --power`), against the architecture's budgets (Budgets). The loop had not raised its lock flag there (see the state above), so these are powers near lock.
+Each block's supply over the last 32 reference cycles of `loop_tran` at tt, with the lock flag up (made by
+`tools/results_table.py --power`), against the architecture's budgets (Budgets).
 
 | block | power at tt (mW) | budget (mW) | run |
 |---|---|---|---|
-| DCO core (dco_core) | 5.42 | 6.3 | CI run of 7eb82ed |
-| dco_buf | 0.50 | 1.8 | CI run of 7eb82ed |
-| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of 7eb82ed |
-| div8 | 0.18 | 0.5 | CI run of 7eb82ed |
-| bbpd + ref_rx | 0.46 | 0.9 | CI run of 7eb82ed |
-| bias | 0.21 | 0.5 | CI run of 7eb82ed |
-| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 7eb82ed |
-| all blocks (the supplies near lock; `power_mw` in lock: not measured) | 11.61 | 16.1 (row: 18.5) | CI run of 7eb82ed |
+| DCO core (dco_core) | 5.42 | 6.3 | CI run of e930adf |
+| dco_buf | 0.50 | 1.8 | CI run of e930adf |
+| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of e930adf |
+| div8 | 0.18 | 0.5 | CI run of e930adf |
+| bbpd + ref_rx | 0.46 | 0.9 | CI run of e930adf |
+| bias | 0.21 | 0.5 | CI run of e930adf |
+| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of e930adf |
+| all blocks (loop_tran power_mw: 11.61) | 11.61 | 16.1 (row: 18.5) | CI run of e930adf |
 
 ## Tools the project needs
 
@@ -131,9 +142,9 @@ Each block's supply over the last 32 reference cycles of `loop_tran` at tt (made
 
 - `make loop` — the main job: the whole transistor loop at tt from preset codes, with the logic in
   co-simulation; prints `locked`, `lock_time_us` and `power_mw` (and the preset, the phase error it
-  started from and each block's power). About 30 minutes on one core.
+  started from and each block's power). About 33 minutes on one core (the CI run's tt).
 - `make test` — the tests: the sign-off run (`signoff run signoff/baoret.toml`, every bench at every
-  corner, in parallel; about 50 minutes on 8 cores), then the unit tests (`pytest tests`: the benches'
+  corner, in parallel; about 43 minutes on 8 cores), then the unit tests (`pytest tests`: the benches'
   helpers and the loop closed on behavioural blocks). `.ci/run` installs the Python packages, prints the
   pending list and runs `make test`; it fails on `SIGNOFF FAIL` or `ERROR` or a failed test.
 
@@ -149,7 +160,7 @@ While designing: `make dco CORNER=ss` (likewise `spine`, `div8`), `make logic`, 
 | `benches/` | `dco.py`, `loop_tran.py`, `spine.py`, `div8_states.py`, `logic.sh` (the sign-off's benches); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
 | `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `pending` |
 | `docs/` | `design-review.md` (R1–R10 and the second review's cases), `failures.md` (design failures, cause and fix), `plots/` |
-| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above |
+| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
 
 ## How the whole loop is run
 
@@ -159,23 +170,28 @@ While designing: `make dco CORNER=ss` (likewise `spine`, `div8`), `make logic`, 
    `ngspice vlnggen`;
 2. it measures the preset in the same run, on the transistor DCO with its bias, buffers and loads (the
    dividers and the detector there are behavioural, as they do not load the tank): the coarse code
-   stepped through bands at fine 128, the band nearest 3.2 GHz kept; then 1.5 µs at that band, after
-   which the settled frequency, the fine gain and the levels of the DCO's slow nodes (the bias, the
-   banks' plates and inner nodes, the CML buffer's coupling) are read; the fine code that puts the DCO
-   on 3.2 GHz is the fine preset. Those levels start every later run as initial conditions (the
+   stepped through bands at fine 128, the band nearest 3.2 GHz kept; then 1.5 µs at that band and
+   fine 128 (where the band search leaves the loop), after which the settled frequency, the fine gain
+   and the levels of the DCO's slow nodes (the bias, the banks' plates and inner nodes, the CML
+   buffer's coupling) are read; the fine code that puts the DCO on 3.2 GHz is the fine preset (the
+   settling run is made again at that code if it is more than 6 codes from 128). Those levels start every later run as initial conditions (the
    architecture's BIAS, DCO_START and band-search states give the DCO the same time in the product);
 3. it sets the phase error: the logic is released from reset with the presets, holds (it sees an
    alternating decision) while the divider is reset again and released (the architecture's ALIGN), and
    the reference's phase is moved along a smooth ramp until the divider edge comes 1 ns before the
-   reference edge at which the loop starts; short runs of the same deck find that phase (at most 3);
-4. it runs the whole deck until one lock window after the lock flag rises and prints `locked` (1 when
-   the flag is up at the end and the phase error over the last window stays within 50 ps),
-   `lock_time_us` (from the loop's start to the flag) and `power_mw` (both supplies over the last lock
-   window, spine excluded: the spine is replaced by its input load).
+   reference edge at which the loop starts; one short run of the same deck with the reference unshifted
+   gives that shift, and the main run checks it (within 5 ps of 1 ns, or the bench fails);
+4. it runs the whole deck until one lock window after the lock flag rises (at most 320 reference
+   cycles) and prints `locked` (1 when the flag stays up from its rise to the end, lol stays 0 over the
+   last window and the phase error over it stays within 15 ps), `lock_time_us` (from the loop's start
+   to the flag) and `power_mw` (both supplies over the last lock window, in lock, spine excluded: the
+   spine is replaced by its input load).
 
 The lock window is shortened from 128 decisions to 32, with its thresholds scaled by the square root of
-the window (24 → 12, 48 → 24), to keep the run short. A corner took 40 to 45 minutes in the CI run (eight runs sharing the 8 cores), over the issue's 25 minutes a corner: listed in the pending list. The gears for this run are
-in `benches/loop_tran.py` (GEARS). `lock_time_error_pct` needs the phase-domain model, which is not built
+the window (24 → 12, 48 → 24), to keep the run short. A corner took 33 (tt), 28 (ss) and 35 (ff) minutes
+in the CI run (the three sharing the 8 cores with the other benches for their first minutes), over the
+issue's 25 minutes a corner: listed in the pending list. The gears for this run are in
+`benches/loop_tran.py` (GEARS), with the reason for each. `lock_time_error_pct` needs the phase-domain model, which is not built
 yet: `model_agreement` is pending.
 
 ## Plots

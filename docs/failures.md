@@ -167,4 +167,5 @@ seen. Runs named here were made in the designers' own run folders with the bench
     minutes the issue allows. Partly fixed: quicker gears end the main run about 0.6 µs sooner (item
     34a), one settling run in place of two (34b), one short alignment run in place of two (the shift it
     gives is checked in the main run, within 5 ps of 1 ns), and an unlocked run ends at 320 decisions.
-    Still over 25 minutes: pending (`loop_tran-time`).
+    In the CI run of e930adf: 33, 28 and 35 minutes at tt, ss and ff. Still over 25 minutes: pending
+    (`loop_tran-time`).
