@@ -18,5 +18,5 @@ def test_behavioural_loop_locks(tmp_path):
     assert abs(float(figs["phase_error0_ns"]) - 1.0) < 0.01
     # locked = 1 includes the phase error within 15 ps over the window after the flag; the stand-in
     # detector's track-and-hold (10 ps time constant) sits the loop about 12 ps early, so this case has
-    # only a few ps of margin there (14.95 ps in the run that set the bench's 15 ps rule)
+    # only a few ps of margin there (14.95 ps in this test's runs with the bench's present gears)
     assert float(figs["final_phase_error_ps"]) <= 15.0
