@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/baoret.toml
 
-.PHONY: loop test signoff unit logic dco spine div8 behavioural clean
+.PHONY: loop test signoff unit logic model dco spine div8 behavioural clean
 
 # The main job: the whole transistor loop at tt from preset codes, with the logic in co-simulation;
 # prints locked, lock_time_us and power_mw (and the preset and phase-error figures).
@@ -26,6 +26,8 @@ unit:
 CORNER ?= tt
 dco spine div8:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+model:
+	signoff sim $(CONFIG) model
 logic:
 	signoff sim $(CONFIG) logic
 
