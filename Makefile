@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/baoret.toml
 
-.PHONY: loop test signoff unit logic model dco spine div8 behavioural clean
+.PHONY: loop loop_model test signoff unit logic model dco dco_step spine div8 offset behavioural clean
 
 # The main job: the whole transistor loop at tt from preset codes, with the logic in co-simulation;
 # prints locked, lock_time_us and power_mw (and the preset and phase-error figures).
@@ -24,10 +24,14 @@ unit:
 
 # One bench at one corner while designing: make dco CORNER=ss
 CORNER ?= tt
-dco spine div8:
+dco dco_step spine div8 offset:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 model:
 	signoff sim $(CONFIG) model
+# The loop bench: the blocks measured at the corner (band table, noise sources), then the model:
+# make loop_model CORNER=ss
+loop_model:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 logic:
 	signoff sim $(CONFIG) logic
 

@@ -26,11 +26,16 @@ Figures (stdout):
   bbpd_i_ma                      the detector's vdd current at 100 MHz, decisions alternating
   bbpd_correct                   1 if bb is right for divider edges 50 ps and 5 ps early and late (edge
                                  times measured at vdd/2 on the waveforms, ck from an inverter like ref_rx's)
-  bbpd_threshold_ps              divider-edge time (relative to the ck edge, at vdd/2) where bb flips
+  bbpd_threshold_ps              divider-edge time (relative to the ck edge, both at vdd/2, as measured on
+                                 the waveforms) where bb flips: the mean of the thresholds after a 0 and
+                                 after a 1 decision, each a bisection (9 steps) on a cycle that follows a
+                                 whole cycle deciding 0 or 1 (50 ps late or early)
+  bbpd_hysteresis_ps             the threshold after a 1 decision minus that after a 0 decision
   bbpd_tau_ps                    regeneration time constant: minus the slope of the latch's decision delay
                                  (ck edge to |outp - outn| = vdd/2) against ln|divider edge - threshold|,
-                                 from runs 0.5, 1, 2, 4, 8 ps either side of the threshold, fitted a side
-                                 at a time; the larger of the two
+                                 from runs 0.5, 1, 2, 4, 8 ps either side of the threshold (asked edge
+                                 times), each after a cycle that decided the other way, fitted a side at
+                                 a time; the larger of the two
   bbpd_clk_to_bb_ns              ck falling (vdd/2) to bb (vdd/2)
   bbpd_offset_mv                 static input difference at which the decision flips (bisection, 14 steps,
                                  inputs at the front inverters' trip level +- half of it, ck held high for
@@ -457,12 +462,14 @@ T_REF = 10e-9
 def pwl_clock(name, node, edges_rise, period, t_end, invert):
     """Square wave with given rising times (of the ideal source), 50 % duty, 30 ps edges."""
     lo, hi = ("%.4f" % VDD, "0") if invert else ("0", "%.4f" % VDD)
-    pts = ["0 %s" % lo]
     tr = 30e-12
+    pts = [(0.0, lo)]
     for t0 in edges_rise:
-        pts += ["%.6e %s" % (t0, lo), "%.6e %s" % (t0 + tr, hi),
-                "%.6e %s" % (t0 + period / 2, hi), "%.6e %s" % (t0 + period / 2 + tr, lo)]
-    pts.append("%.6e %s" % (t_end, lo))
+        pts += [(t0, lo), (t0 + tr, hi), (t0 + period / 2, hi), (t0 + period / 2 + tr, lo)]
+    # times must increase: points past the run's end are dropped and the last level is held to the end
+    pts = [p for p in pts if p[0] < t_end]
+    pts.append((t_end, pts[-1][1]))
+    pts = ["%.6e %s" % p for p in pts]
     body = "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
     return "%s %s 0 pwl(\n+ %s )\n" % (name, node, body)
 
@@ -547,39 +554,52 @@ def bbpd_checks():
     if len(d) < 3:
         die("bbpd: only %d bb transitions" % len(d))
     fig["bbpd_clk_to_bb_ns"] = float(np.mean(d)) * 1e9
-    # threshold: bisection on the divider edge time, 9 steps (0.16 ps), one decision a run
-    lo, hi = -40e-12, 40e-12
-    pts = []
+    # threshold, after each decision: each run has four cycles, a divider edge 50 ps late (decision 0), a
+    # probe, one 50 ps early (decision 1), a probe; each probe is a bisection of its own, 9 steps (0.16 ps).
+    # The probes follow a whole cycle, as in the loop: the first cycle after the operating point differs.
+    # The search runs on the asked edge times; the figure is the measured edge time (divider at vdd/2 minus
+    # ck at vdd/2) midway between the last probes on either side, since the latch's kickback moves the
+    # divider's crossing near the ck edge (1 to 3 ps off the asked time, ss to ff, in this design).
+    lo, hi = [-40e-12, -40e-12], [40e-12, 40e-12]
+    m_lo, m_hi = [None, None], [None, None]
+    near = [None, None]
     for _ in range(9):
-        mid = (lo + hi) / 2
-        r1, w1 = pd_cycles("thr", [mid - skew])
-        if r1[0][1] == 1:
-            lo = mid
-        else:
-            hi = mid
-        tt, op, on, ckr = w1[0], w1[6], w1[7], w1[8]
-        # decision delay: ck rising (vdd/2) to |outp - outn| = vdd/2
-        dif = np.abs(op - on)
-        k = np.where((tt > ckr[0]) & (dif >= VDD / 2))[0]
-        if len(k) == 0:
-            die("bbpd threshold run: latch did not resolve")
-        pts.append((r1[0][0], tt[k[0]] - ckr[0]))
-    thr = (lo + hi) / 2
+        mid = [(a + b) / 2 for a, b in zip(lo, hi)]
+        r1, w1 = pd_cycles("thr", [50e-12 - skew, mid[0] - skew, -50e-12 - skew, mid[1] - skew])
+        if r1[0][1] != 0 or r1[2][1] != 1:
+            die("bbpd threshold run: a 50 ps edge was decided wrongly")
+        for h in (0, 1):
+            if r1[2 * h + 1][1] == 1:
+                lo[h], m_lo[h] = mid[h], r1[2 * h + 1][0]
+            else:
+                hi[h], m_hi[h] = mid[h], r1[2 * h + 1][0]
+            near[h] = decision_delay(w1, 2 * h + 1)
+    if None in m_lo or None in m_hi:
+        die("bbpd threshold: the search did not find both sides within +-40 ps")
+    thr_h = [(a + b) / 2 for a, b in zip(lo, hi)]  # asked coordinates, for the tau runs
+    thr_m = [(a + b) / 2 for a, b in zip(m_lo, m_hi)]
+    log("bbpd threshold, asked edge times: %.2f ps after a 0 decision, %.2f ps after a 1"
+        % (thr_h[0] * 1e12, thr_h[1] * 1e12))
+    thr_h_asked = thr_h
+    thr_h = thr_m
+    thr = (thr_h[0] + thr_h[1]) / 2
     fig["bbpd_threshold_ps"] = thr * 1e12
+    fig["bbpd_hysteresis_ps"] = (thr_h[1] - thr_h[0]) * 1e12
+    log("bbpd threshold: %.2f ps after a 0 decision, %.2f ps after a 1" % (thr_h[0] * 1e12, thr_h[1] * 1e12))
     # regeneration time constant: decision delay = t0 - tau ln|divider edge - threshold|, fitted on each
-    # side of the threshold over runs 0.5 to 8 ps from it; the larger of the two is reported
+    # side of the threshold over runs 0.5 to 8 ps from it; the larger of the two is reported. Each run is a
+    # cycle that decides the other way (50 ps), then the probe, measured from the threshold after that decision
     taus = []
     for sgn in (-1, 1):
+        h = 0 if sgn < 0 else 1  # an early probe follows a late (0) decision, a late probe an early (1) one
         x, y = [], []
         for off in (0.5e-12, 1e-12, 2e-12, 4e-12, 8e-12):
-            r1, w1 = pd_cycles("tau", [thr + sgn * off - skew])
-            tt, op, on, ckr = w1[0], w1[6], w1[7], w1[8]
-            dif = np.abs(op - on)
-            k = np.where((tt > ckr[0]) & (dif >= VDD / 2))[0]
-            if len(k) == 0:
-                die("bbpd tau run: latch did not resolve")
+            r1, w1 = pd_cycles("tau", [(50e-12 if h == 0 else -50e-12) - skew,
+                                       thr_h_asked[h] + sgn * off - skew])
+            if r1[0][1] != h or r1[1][1] != (1 if sgn < 0 else 0):
+                die("bbpd tau run: decided wrongly (%s)" % [q[1] for q in r1])
             x.append(math.log(off))  # same coordinates as the bisection, so its calibration error cancels
-            y.append(tt[k[0]] - ckr[0])
+            y.append(decision_delay(w1, 1))
         slope = np.polyfit(np.array(x), np.array(y), 1)[0]
         if slope >= 0:
             die("bbpd tau: the decision delay does not grow towards the threshold")
@@ -587,8 +607,18 @@ def bbpd_checks():
         log("bbpd tau, divider %s: %s -> %.1f ps" % ("early" if sgn < 0 else "late", ", ".join(
             "(%.2f ps, %.1f ps)" % (math.exp(a) * 1e12, b * 1e12) for a, b in zip(x, y)), -slope * 1e12))
     fig["bbpd_tau_ps"] = max(taus) * 1e12
-    dly = max(p[1] for p in pts)
-    log("bbpd: decision delay nearest the threshold %.1f ps" % (dly * 1e12))
+    log("bbpd: decision delay nearest the threshold %.1f ps (after a 0), %.1f ps (after a 1)"
+        % (near[0] * 1e12, near[1] * 1e12))
+
+
+def decision_delay(wav, k):
+    """Cycle k's ck rising edge (vdd/2) to |outp - outn| = vdd/2."""
+    tt, op, on, ckr = wav[0], wav[6], wav[7], wav[8]
+    dif = np.abs(op - on)
+    idx = np.where((tt > ckr[k]) & (tt < ckr[k] + T_REF / 2) & (dif >= VDD / 2))[0]
+    if len(idx) == 0:
+        die("bbpd: the latch did not resolve in cycle %d" % k)
+    return tt[idx[0]] - ckr[k]
 
 
 VCM = [None]
@@ -679,7 +709,8 @@ def main():
     bbpd_offset()
     order = ["bias_i_dco_ua", "bias_i_cml_ua", "bias_vbf_v", "bias_i_ma", "bias_i_off_ua", "bias_starts",
              "rx_duty_pct", "rx_i_ma", "rx_slope_v_per_ns", "rx_jitter_ps", "rx_edges_no_ref",
-             "bbpd_i_ma", "bbpd_correct", "bbpd_threshold_ps", "bbpd_tau_ps", "bbpd_clk_to_bb_ns",
+             "bbpd_i_ma", "bbpd_correct", "bbpd_threshold_ps", "bbpd_hysteresis_ps", "bbpd_tau_ps",
+             "bbpd_clk_to_bb_ns",
              "bbpd_offset_mv"]
     for k in order:
         if k not in fig or not np.isfinite(fig[k]):

@@ -14,10 +14,13 @@ of $SIGNOFF_HEADER, in $SIGNOFF_DIR. Every figure comes from an ngspice run made
       (bands sorted by frequency), the fine lines driven through the logic's fine_dec: a testbench
       (benches/dco/fine_dec_table.sv) clocks every code through rtl/fine_dec.sv in Icarus Verilog and
       the table it prints is what drives ft/fb here.
-  run "gm" (.op and .ac): gm of one pair device at the lowest current code, and the loaded tank's
-      differential loss conductance from an .ac of coil, banks and loads (the pair left out, the centre
-      tap held at its operating-point voltage) at every band's frequency, fine 0 and 255; the margin
-      is taken at the band of largest loss.
+  run "gm" (.op and .ac): gm and gds of one pair device at the lowest current code (the same operating
+      point), and the loaded tank's differential loss conductance G_tank from an .ac of coil, banks and
+      loads (the pair left out, the centre tap held at its operating-point voltage) at every band's
+      frequency, fine 0 and 255. The pair's own output conductance loads the tank too: seen
+      differentially the two devices' gds are in series, gds/2, so the margin is
+      (gm/2) / (G_tank + gds/2) (architecture, dco_core; design review, Review of the first loop, D),
+      taken at the band of largest loss.
   run "coil" (.ac): the coil model alone, differential Q at 3.2 GHz.
 
 The frequency sweeps run at the highest current code (ib = 7), the code at which device_voltage is
@@ -211,6 +214,9 @@ def pwl_sources(schedule, vdd, names, value_of):
     return "\n".join(out)
 
 
+STEPPING_OK = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\nNote: Source stepping completed", re.M)
+
+
 def run_ngspice(deck, name, run_dir):
     path = os.path.join(run_dir, f"dco_{name}.sp")
     with open(path, "w") as f:
@@ -219,7 +225,10 @@ def run_ngspice(deck, name, run_dir):
     r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=run_dir)
     with open(os.path.join(run_dir, f"dco_{name}.log"), "w") as f:
         f.write(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    bad = [l for l in (r.stdout + r.stderr).splitlines()
+    # a singular matrix met inside source stepping that then completes is the operating point's own
+    # search (seen at ff); any other singular matrix fails the run
+    text = STEPPING_OK.sub("Note: Source stepping completed", r.stdout + r.stderr)
+    bad = [l for l in text.splitlines()
            if re.search(r"\berror\b|no such vector|singular matrix|timestep too small|"
                         r"doAnalyses|aborted|not found|unknown", l, re.I)
            and not re.search(r"gmin stepping|source stepping", l, re.I)]
@@ -469,7 +478,7 @@ def run_gm(env, cells, freq):
 .control
 set num_threads=1
 op
-print {gmvec} v(ct) @m.xcore.{pname}.m{pmodel}[id]
+print {gmvec} v(ct) @m.xcore.{pname}.m{pmodel}[id] @m.xcore.{pname}.m{pmodel}[gds]
 {alters_hi}
 op
 echo IDHI $&@m.xcore.{pname}.m{pmodel}[id]
@@ -477,7 +486,8 @@ echo IDHI $&@m.xcore.{pname}.m{pmodel}[id]
 .end
 """
     out = run_ngspice(deck_op, "gm_op", env["SIGNOFF_DIR"])
-    gm = vct = idd = None
+    gm = vct = idd = gds = None
+    gdsvec = f"@m.xcore.{pname}.m{pmodel}[gds]"
     for l in out.splitlines():
         m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", l)
         if not m:
@@ -489,13 +499,17 @@ echo IDHI $&@m.xcore.{pname}.m{pmodel}[id]
             vct = float(m.group(2))
         elif k.endswith("[id]"):
             idd = float(m.group(2))
+        elif k == gdsvec.lower():
+            gds = float(m.group(2))
     idhi = None
     for l in out.splitlines():
         t = l.split()
         if len(t) == 2 and t[0] == "IDHI":
             idhi = float(t[1])
-    if gm is None or vct is None or idd is None or idhi is None:
-        die("gm_op: gm, id or v(ct) not printed")
+    if gm is None or vct is None or idd is None or idhi is None or gds is None:
+        die("gm_op: gm, gds, id or v(ct) not printed")
+    if not gds > 0.0:
+        die(f"gm_op: gds of the pair device is {gds!r}, not positive")
     log(f"dc current of the pair (the DAC's): {2 * idd * 1e3:.3f} mA at ib code {IB_START}, "
         f"{2 * idhi * 1e3:.3f} mA at ib code {IB_SWEEP}")
     # .ac of coil, banks and loads, the pair left out: one line a band and fine code
@@ -533,9 +547,10 @@ set num_threads=1
     if set(g) != set(freq):
         die(f"gm_ac: {len(g)} of {len(freq)} conductances printed")
     worst = max(g, key=lambda k: g[k])
-    log(f"gm {gm * 1e3:.2f} mS at id {idd * 1e3:.3f} mA, v(ct) {vct:.3f} V (ib code {IB_START}); "
-        f"largest loss {g[worst] * 1e3:.3f} mS at band {worst[0]} fine {worst[1]}")
-    return (gm / 2.0) / g[worst]
+    log(f"gm {gm * 1e3:.2f} mS, gds {gds * 1e3:.3f} mS at id {idd * 1e3:.3f} mA, v(ct) {vct:.3f} V "
+        f"(ib code {IB_START}); largest tank loss {g[worst] * 1e3:.3f} mS at band {worst[0]} fine "
+        f"{worst[1]}; loss with the pair's gds/2 {(g[worst] + gds / 2) * 1e3:.3f} mS")
+    return (gm / 2.0) / (g[worst] + gds / 2.0)
 
 
 def run_coil(env):

@@ -1,11 +1,19 @@
 #!/usr/bin/env bash
-# logic: builds the Verilator bench of the loop's logic (tb/tb_logic.sv over rtl/) with line and
-# branch coverage, runs it with a fixed seed, and prints two figures:
-#   failures = N          failing checks in the bench (its listed misses included)
-#   coverage_pct = X      the lower of line and branch coverage of rtl/, in percent
-# Coverage is Verilator's --coverage-line: a point for each statement block ("line") and one for
-# each arm of every if and case ("branch"); a point counts as covered when it was reached at least
-# once. Conditional operators (?:) are not branch points here.
+# logic: builds the Verilator bench of the loop's logic (tb/tb_logic.sv over rtl/) with line, branch
+# and expression coverage, runs it with a fixed seed, and prints three figures:
+#   failures = N            failing checks in the bench (its listed misses included)
+#   coverage_pct = X        the lower of line and branch coverage of rtl/, in percent
+#   coverage_expr_pct = Y   expression coverage of rtl/, in percent
+# Line and branch coverage is Verilator's --coverage-line: a point for each statement block ("line")
+# and one for each arm of every if and case ("branch"); a point counts as covered when it was reached
+# at least once. Conditional operators (?:) are not branch points here.
+# Expression coverage is Verilator's --coverage-expr: for each logical expression in procedural code
+# (if conditions and always_comb assignments; continuous assignments have none), a point for each
+# combination of its terms that decides its value; points are merged over the instances of a module
+# (the bench instantiates dsm, fine_dec and pi_filter alone and inside the top) by file, line, column
+# and term combination, and a point counts as covered when it was reached at least once.
+# The bench writes one decision trace a case run (traces/<case>.csv, for the model's mirror; the
+# bench's header gives the format).
 # Works only in $SIGNOFF_DIR (a new temporary folder when unset); the bench's own log goes to stderr.
 # Exits non-zero when a tool is missing, the build fails, the bench stops (watchdog) or its figure
 # line is missing.
@@ -26,7 +34,7 @@ for tool in verilator verilator_coverage python3; do
     fi
 done
 
-rtl=(baoret_logic pi_filter lock_detect dsm fine_dec)
+rtl=(baoret_logic loop_core regs seq band_search div_count ref_monitor freq_check pi_filter lock_detect dsm fine_dec)
 srcs=("$here/tb/tb_logic.sv")
 for m in "${rtl[@]}"; do
     if [ ! -f "$here/rtl/$m.sv" ]; then
@@ -36,8 +44,8 @@ for m in "${rtl[@]}"; do
     srcs+=("$here/rtl/$m.sv")
 done
 
-rm -rf logic_obj logic_coverage.dat logic_coverage.info
-if ! verilator --binary --coverage-line --top-module tb_logic -Mdir logic_obj -o tb_logic \
+rm -rf logic_obj logic_coverage.dat logic_coverage_lb.dat logic_coverage.info
+if ! verilator --binary --coverage-line --coverage-expr -I"$here/tb" --top-module tb_logic -Mdir logic_obj -o tb_logic \
         "${srcs[@]}" > logic_build.log 2>&1; then
     cat logic_build.log >&2
     echo "logic: bench build failed" >&2
@@ -45,7 +53,9 @@ if ! verilator --binary --coverage-line --top-module tb_logic -Mdir logic_obj -o
 fi
 
 set +e
-./logic_obj/tb_logic +verilator+seed+1 +verilator+coverage+file+logic_coverage.dat \
+rm -rf traces
+mkdir -p traces
+./logic_obj/tb_logic +verilator+seed+1 +verilator+coverage+file+logic_coverage.dat +trace_dir=traces \
     > logic_run.log 2>&1
 rc=$?
 set -e
@@ -65,7 +75,22 @@ if [ ! -s logic_coverage.dat ]; then
     echo "logic: no coverage data" >&2
     exit 6
 fi
-verilator_coverage --write-info logic_coverage.info logic_coverage.dat >&2
+# line and branch figures from the line and branch points alone: verilator_coverage writes expression
+# points into the info file as further branch arms of their line, so they are left out here
+python3 - logic_coverage.dat logic_coverage_lb.dat <<'EOF' || { echo "logic: coverage could not be split" >&2; exit 7; }
+import sys
+kept = dropped = 0
+with open(sys.argv[1], encoding="latin-1") as f, open(sys.argv[2], "w", encoding="latin-1") as g:
+    for raw in f:
+        if raw.startswith("C '") and "\x01t\x02expr\x01" in raw:
+            dropped += 1
+            continue
+        kept += raw.startswith("C '")
+        g.write(raw)
+if kept == 0 or dropped == 0:
+    sys.exit("expected both line/branch and expression points, found %d and %d" % (kept, dropped))
+EOF
+verilator_coverage --write-info logic_coverage.info logic_coverage_lb.dat >&2
 
 cov="$(python3 - "$here/rtl" logic_coverage.info <<'EOF'
 import os, sys
@@ -104,5 +129,34 @@ print("%.2f" % min(lp, bp))
 EOF
 )" || { echo "logic: coverage could not be read" >&2; exit 7; }
 
+expr="$(python3 - "$here/rtl" logic_coverage.dat <<'EOF'
+import os, sys
+rtl = os.path.realpath(sys.argv[1]) + os.sep
+points = {}
+with open(sys.argv[2], encoding="latin-1") as f:
+    for raw in f:
+        if not raw.startswith("C '"):
+            continue
+        body, cnt = raw.rstrip("\n").rsplit("' ", 1)
+        rec = dict(p.partition("\x02")[::2] for p in body[3:].split("\x01") if p)
+        if rec.get("t") != "expr":
+            continue
+        path = os.path.realpath(rec["f"])
+        if not path.startswith(rtl):
+            continue
+        key = (path, int(rec["l"]), rec.get("n", ""), rec["o"])
+        points[key] = points.get(key, 0) + int(cnt)
+if not points:
+    sys.exit("no expression points for rtl/ in the coverage data")
+for (path, ln, col, term), c in sorted(points.items()):
+    if c == 0:
+        print("uncovered expression %s:%d col %s %s" % (path, ln, col, term), file=sys.stderr)
+cov = sum(1 for c in points.values() if c > 0)
+print("expressions %.2f %% of %d" % (100.0 * cov / len(points), len(points)), file=sys.stderr)
+print("%.2f" % (100.0 * cov / len(points)))
+EOF
+)" || { echo "logic: expression coverage could not be read" >&2; exit 7; }
+
 echo "$fail_line"
 echo "coverage_pct = $cov"
+echo "coverage_expr_pct = $expr"

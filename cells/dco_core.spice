@@ -2,19 +2,20 @@
 * design review R5, R6). A PMOS 3-bit current DAC from vdd drives the coil's centre tap ct; the coil
 * (coil_pi, outside this cell) carries the dc current to the drains tp/tn.
 * DAC: 25 uA units of pfet 4/0.5 mirrored from the diode on ibias (the bias cell sinks 50 uA there,
-* two units): base 112 units (2.8 mA) always on with en, steps of 4, 8, 16 units (0.1, 0.2, 0.4 mA)
-* on ib0..ib2: 2.8 mA at code 0 .. 3.5 mA at code 7 with an exact 50 uA reference (budget 3.5 mA).
-* The base alone gives the pair its start-up transconductance (review R6: gm >= 16.7 mS at ss);
-* the steps buy amplitude.
+* two units): base 124 units (3.1 mA) always on with en, steps of 2, 4, 8 units (0.05, 0.1, 0.2 mA)
+* on ib0..ib2: 3.1 mA at code 0 .. 3.45 mA at code 7 with an exact 50 uA reference (budget 3.5 mA).
+* The base alone gives the pair its start-up transconductance: gm/2 >= 2 x (the loaded tank's loss
+* + the pair's own gds/2) at ss (review R6; first loop's review D); the steps buy a little amplitude.
 * en = 0 opens every branch (base included): no current, no oscillation.
 * Voltages: at dc the tank sits at the pair's VGS (~0.62 V); oscillating, the drains swing from ~0 V
 * to ~1 V (about 0.5 V a side at code 7, tt), so the pair's drain-gate peaks near 1 V and no device
 * here nears 1.98 V; the DAC's source-drain is vdd - ct.
 .subckt dco_core tp tn ct en ib0 ib1 ib2 ibias vdd vss
-* -- cross-coupled pair: LVT 340/0.15 a side (34 x 10 um, 2 fingers): at ~1.3 mA a device (base
-*    current) it sits near weak inversion; gm ~ 20 mS at ss, 125 C, where the loaded tank's loss
-*    is ~4.7 mS at the lowest band (300 um gave 19.1 mS and a margin of only 2.02); its capacitance
-*    is part of the tank's fixed capacitance
+* -- cross-coupled pair: LVT 340/0.15 a side (34 x 10 um, 2 fingers): at ~1.5 mA a device (base
+*    current) it sits near weak inversion (gm/id ~ 15 /V at ss, 125 C), so width buys little gm: at ss
+*    400 um gave +0.4 mS (margin +0.03) for ~70 fF more differential tank capacitance (6 % of band 0's),
+*    and the base current was raised instead; gm ~ 22.7 mS, gds ~ 1.2 mS at ss, where the loaded
+*    tank's loss is ~4.7 mS at the lowest band; its capacitance is part of the tank's fixed capacitance
 XM1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=34 m=34 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM2 tn tp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 mult=34 m=34 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * -- DAC reference: diode-connected pfet, two 4/0.5 units (50 uA at ~0.3 V overdrive; L = 0.5 for
@@ -24,16 +25,19 @@ XMD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=2 m=2 ad=1.1
 * a ~80 MHz pole on the reference's noise
 XMCF vdd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 mult=1 m=1
 * -- current sources (same 4/0.5 unit as the diode)
-XMS0 s0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=112 m=112 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1 s1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 s2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 s3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*    base: 124 units, the start-up margin at the lowest code (112 read 1.98 at ss with gds counted)
+XMS0 s0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=124 m=124 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*    steps: 2, 4, 8 units, so that code 7 (138 units) stays within the 3.5 mA budget
+XMS1 s1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 s2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 s3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * -- branch switches into ct, pfet, on when their gate is low; sized for <= ~0.1 V drop at
-*    their current (base 2.8 mA: 80 um; the steps scale with their current, 4 um minimum)
+*    their current (base 3.1 mA: 80 um, as for 2.8 mA; the steps, 0.2 mA at most, take the 4 um minimum;
+*    at rest at ss the base source keeps 0.49 V of source-drain, v(ct) 0.62 V)
 XMW0 ct g0 s0 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 mult=8 m=8 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMW1 ct g1 s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 ct g2 s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW3 ct g3 s3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 mult=1 m=1 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMW3 ct g3 s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * -- switch drivers (minimum static CMOS): g0 = not en; gk = not (en and ib(k-1))
 XIP0 g0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 XIN0 g0 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 m=1

@@ -9,8 +9,13 @@
 * 3.2 GHz (review R8). The coupling also keeps the units' terminals within vbf +- a fraction of the
 * tank swing (review R5: no device over 1.98 V). The step falls ~15-25 % from code 0 to 255 as the
 * switched-on units add to Cp; the thermometer groups keep it monotonic.
-* The inner nodes settle with ~60 ns (R x (Cc + Cp)): after start-up or an amplitude change their dc,
+* The inner nodes settle with ~55 ns (R x (Cc + Cp)): after start-up or an amplitude change their dc,
 * and with it the frequency, drifts for a few hundred ns (the units' C-V rectifies the swing).
+* Memory (first loop's review B): a code line's edge pushes its units' gate charge onto fp and fn (about
+* 5 mV for a 16-unit group), which relaxes through the bias resistors and then through vbf (4 pF behind
+* 35 kOhm in the bias cell, ~0.3 us at ss); the frequency follows the inner nodes' level (about 30 kHz/mV),
+* so a part of each fine step arrives late: the dco_step bench reads the share after 50 ns (review B
+* allows a tenth).
 * Units: 15 thermometer groups of 16 (ft0..ft14), binary 1, 2, 4, 8 (fb0..fb3) and one Sigma-Delta
 * unit (fd); each group is one device line with m = its unit count.
 .subckt dco_fine tp tn ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf vss
@@ -18,11 +23,13 @@
 * inner node swinging ~0.8 of the tank amplitude about vbf
 XCCP tp fp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
 XCCN tn fn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
-* inner-node bias: res_high_po 0.35 x 70 um, ~69 kOhm (>= 59 kOhm at the low-resistance corner; a linear
-* model, where res_xhigh_po's voltage-dependent one doubled the bench's run time);
-* costs the tank ~5 uS differential
-XRBP fp vbf vss sky130_fd_pr__res_high_po w=0.35 l=70 mult=1 m=1
-XRBN fn vbf vss sky130_fd_pr__res_high_po w=0.35 l=70 mult=1 m=1
+* inner-node bias: res_high_po 0.35 x 60 um, ~59 kOhm (scaled from 69 kOhm at 70 um, and so ~50 kOhm at
+* the low-resistance corner, the architecture's least; a linear model, where res_xhigh_po's
+* voltage-dependent one doubled the bench's run time); costs the tank ~5.5 uS differential. As low as
+* allowed so that a code step's charge leaves the inner nodes soon: from fine 224 at ss, 10.2 % of a
+* 16-code step arrived after 50 ns with 70 um, 9.7 % with 60 um (scratch copies of the dco_step bench)
+XRBP fp vbf vss sky130_fd_pr__res_high_po w=0.35 l=60 mult=1 m=1
+XRBN fn vbf vss sky130_fd_pr__res_high_po w=0.35 l=60 mult=1 m=1
 * unit: nfet_01v8_lvt 0.47/0.15 (~0.38 fF on-off at tt); LVT because the unit's channel sits at vbf over
 * a grounded bulk, so VGS = 0.9 V meets a body-raised threshold: the regular nfet lost a quarter of
 * its step at ss (0.25 against 0.35 fF at tt) and 12 % more at 0.4 V of swing, the LVT 13 % and 4 %;

@@ -5,23 +5,35 @@
 // Works only in the last gear (gear 2). Windows of lock_window decisions (0 acts as 1), each summing
 // e (+1 for bb = 1, -1 for bb = 0) and watching the integer fine word against the rails:
 // "near a rail" is within 8 codes of it (fine <= 8 or fine >= 247).
-//   Not locked: lock after two consecutive windows each with |sum e| <= lock_thr and fine never near a
-//     rail. The walk count clears at each lock.
-//   Locked, at each window's end, in this order:
+//   At each window's end, locked or not (design review of the first loop, I: a part that lost lock
+//   near a rail must be able to walk back), in this order:
 //     fine near 255 for the whole window (too much capacitance needed): walk_up, coarse + 1 (the filter
-//       moves I by - coarse_step and raises the gear on the same edge); at coarse 63 the walk can't be
-//       made: lol and cal_fail, lock falls.
-//     fine near 0 for the whole window: walk_dn, coarse - 1 (I + coarse_step); at coarse 0: lol,
-//       cal_fail, lock falls.
-//     otherwise |sum e| > lol_thr: lol, lock falls (detection goes on; a lock can be regained).
-//   The window that ends in a walk is judged for the walk only; the gear bump takes the loop out of
+//       moves I by - coarse_step and goes to its recovery gear on the same edge); at coarse 63 the walk
+//       can't be made: cal_fail, and lol with lock falling if locked.
+//     fine near 0 for the whole window: walk_dn, coarse - 1 (I + coarse_step); at coarse 0: cal_fail,
+//       and lol if locked.
+//   Not locked, otherwise: lock after two consecutive windows each with |sum e| <= lock_thr and fine
+//     never near a rail. The walk count clears at each lock.
+//   Both also need the divider's count over the window to match the reference (fmatch from
+//   freq_check, 1 where no divider state is wired): a quiet window with the count off is a fast beat,
+//   not lock, and a locked window with the count off is a loss of lock.
+//   Locked, otherwise: |sum e| > lol_thr or the count off: lol, lock falls (detection goes on; a
+//   lock can be regained).
+//   lol_thr is the bias that the integral is not asked to follow (design review of the first loop, I):
+//   a drift of s fine codes a decision is tracked by the integral with decisions biased to a mean of
+//   s/Ki, so |sum e| = N*s/Ki over a window of N; the loop follows while that mean is under 1, and a
+//   loss of lock pins the decisions (|sum e| = N). So lol_thr sits between N*s_max/Ki for the largest
+//   drift the part must hold and N: for design review R10's 12 MHz in 100 us at the smallest fine
+//   step measured (86 kHz) and Ki 1/32 LSB, N*s/Ki = 57 of 128, and lol_thr 96 (three quarters of N)
+//   follows up to 20 MHz in 100 us.
+//   The window that ends in a walk is judged for the walk only; the recovery gear takes the loop out of
 //   gear 2, which empties the window, and a fresh window starts when the filter is back in gear 2.
 //   That first window back in gear 2 is judged for walks but not for loss of lock (settle): the
-//   phase error left at the gear-down from gear 1 (about 10 ps in the bench's closed-loop ramp) takes
-//   gear 2's 1/4-LSB steps (0.11 ps a decision) about 100 decisions to remove, a one-sided run that
-//   alone would exceed lol_thr; initial acquisition waits for two quiet windows for the same reason.
-//   A real loss of lock still shows in the window after, one window later.
+//   phase error left at the gear-down takes the last gear's small steps some decisions to remove, a
+//   one-sided run that alone could exceed lol_thr; initial acquisition waits for two quiet windows
+//   for the same reason. A real loss of lock still shows in the window after, one window later.
 // lol is sticky until lol_clear (a set in the same cycle wins); cal_fail is sticky until reset.
+// lol_set (the reference monitor's loss, from the top) raises lol and drops lock at once.
 // Lock stays up through a walk and its gear bump.
 //
 // Coarse lines: the walk moves the coarse state and I on the same ref_clk edge, but the fine word
@@ -43,10 +55,13 @@ module lock_detect (
     input  wire [6:0]  lock_thr,
     input  wire [7:0]  lol_thr,
     input  wire        lol_clear,
+    input  wire        lol_set,        // the reference monitor's loss: lol, lock falls
+    input  wire        fmatch,         // freq_check: the divider's count matches the window so far
+    output wire        wstart,         // to freq_check: this decision is a window's first
     output reg  [5:0]  coarse,         // the coarse lines: coarse_state one reference cycle later
     output reg  [5:0]  coarse_state,
-    output wire        walk_up,
-    output wire        walk_dn,
+    output logic       walk_up,
+    output logic       walk_dn,
     output reg         lock,
     output reg         lol,
     output reg         cal_fail,
@@ -63,26 +78,35 @@ module lock_detect (
     reg                quiet1;     // the previous window was quiet (for lock)
     reg                settle;     // a walk was made; the first window back in gear 2 is not judged for lol
 
-    wire               g2      = (gear == 2'd2) & ~load;
-    wire               near_hi = (fine_int >= NEAR_HI);
-    wire               near_lo = (fine_int <= NEAR_LO);
-    wire signed [10:0] esum_n  = esum + (bb ? 11'sd1 : -11'sd1);
-    wire [10:0]        eabs    = esum_n[10] ? 11'(-esum_n) : esum_n;
-    wire               first   = (wcnt == 9'd0);
-    wire               any_n   = any_near | near_hi | near_lo;
-    wire               hi_n    = (first | all_hi) & near_hi;
-    wire               lo_n    = (first | all_lo) & near_lo;
-    wire               wend    = g2 & ({1'b0, wcnt} + 10'd1 >= {1'b0, lock_window});
+    // The rules, in one procedural block so that expression coverage sees each term (design review
+    // of the first loop, K).
+    logic              g2, near_hi, near_lo, first, any_n, hi_n, lo_n, wend;
+    logic              judge, want_up, want_dn, walk_fail, lol_sum, quiet, acquire;
+    logic signed [10:0] esum_n;
+    logic [10:0]       eabs;
+    always_comb begin
+        g2        = (gear == 2'd2) && !load;
+        near_hi   = (fine_int >= NEAR_HI);
+        near_lo   = (fine_int <= NEAR_LO);
+        esum_n    = bb ? (esum + 11'sd1) : (esum - 11'sd1);
+        eabs      = esum_n[10] ? 11'(-esum_n) : esum_n;
+        first     = (wcnt == 9'd0);
+        any_n     = any_near || near_hi || near_lo;
+        hi_n      = (first || all_hi) && near_hi;
+        lo_n      = (first || all_lo) && near_lo;
+        wend      = g2 && ({1'b0, wcnt} + 10'd1 >= {1'b0, lock_window});
+        judge     = wend && lock;
+        want_up   = wend && hi_n;
+        want_dn   = wend && !hi_n && lo_n;
+        walk_up   = want_up && (coarse_state != 6'd63);
+        walk_dn   = want_dn && (coarse_state != 6'd0);
+        walk_fail = (want_up && coarse_state == 6'd63) || (want_dn && coarse_state == 6'd0);
+        lol_sum   = judge && !hi_n && !lo_n && !settle && ((eabs > {3'd0, lol_thr}) || !fmatch);
+        quiet     = (eabs <= {4'd0, lock_thr}) && !any_n && fmatch;
+        acquire   = wend && !lock && quiet && quiet1;
+    end
 
-    wire judge     = wend & lock;
-    wire want_up   = judge & hi_n;
-    wire want_dn   = judge & ~hi_n & lo_n;
-    assign walk_up = want_up & (coarse_state != 6'd63);
-    assign walk_dn = want_dn & (coarse_state != 6'd0);
-    wire walk_fail = (want_up & (coarse_state == 6'd63)) | (want_dn & (coarse_state == 6'd0));
-    wire lol_sum   = judge & ~hi_n & ~lo_n & ~settle & (eabs > {3'd0, lol_thr});
-    wire quiet     = (eabs <= {4'd0, lock_thr}) & ~any_n;
-    wire acquire   = wend & ~lock & quiet & quiet1;
+    assign wstart = (wcnt == 9'd0);   // as first, apart from the rules' block (no loop through fmatch)
 
     // Window accumulation.
     always @(posedge clk or negedge rst_n) begin
@@ -116,10 +140,11 @@ module lock_detect (
             end
             coarse <= coarse_state;
 
-            if (acquire)                 lock <= 1'b1;
-            else if (walk_fail | lol_sum) lock <= 1'b0;
+            if (lol_set)                  lock <= 1'b0;
+            else if (acquire)             lock <= 1'b1;
+            else if (walk_fail | lol_sum) lock <= 1'b0;   // walk_fail out of lock: lock is 0 already
 
-            if (walk_fail | lol_sum)  lol <= 1'b1;
+            if ((walk_fail && lock) || lol_sum || lol_set) lol <= 1'b1;
             else if (lol_clear)       lol <= 1'b0;
 
             if (walk_fail) cal_fail <= 1'b1;

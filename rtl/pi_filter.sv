@@ -17,10 +17,18 @@
 // step is added to I, and to this cycle's fine word, on the same ref_clk edge as the coarse state
 // moves (lock_detect drives the coarse lines one reference cycle later, to meet the fine word at the
 // bank).
-// A walk leaves a frequency error of up to about 8 fine codes (the coarse step is not exactly
-// coarse_step codes), more than the last gear's Kp can hold, so on the walk edge the gear goes up to
-// the highest-numbered gear whose Kp exceeds 8 codes: gear 1 when kp1 >= 6 (Kp1 >= 16 LSB), else gear 0,
-// is held for its gear time, and gears down again through the usual sequence to gear 2.
+// Walk recovery (design review of the first loop, H): a walk leaves an error of up to about 8 fine
+// codes in I (the coarse step is not exactly coarse_step codes). The error sits in I, so the recovery
+// must move I, not only hold the phase. Per decision, with the phase held by the proportional path,
+// the decisions' mean is -dI/Kp (dI the integral's error in codes), so dI decays by the factor
+// (1 - Ki/Kp) a decision: time constant Kp/Ki decisions, and three of them leave 5 % of it. While
+// |dI| > Kp, the decisions saturate and I slews at Ki a decision, at most 8/Ki decisions for 8 codes.
+// So on the walk edge the loop goes to the recovery gear, gear 1 when Kp1 >= 8 codes (kp1 >= 5: the
+// proportional step holds the phase against the whole error), else gear 0, and holds it for
+//   n_rec = max(that gear's time, (3*Kp + 8 codes) / Ki) decisions,
+// then gears down through the usual sequence to gear 2. At the loop bench's gears (Kp1 8, Ki1 1/4
+// LSB) that is 128 decisions, which leaves under 0.4 codes of an 8-code error (the logic bench's
+// walk_loop cases measure it).
 module pi_filter (
     input  wire        clk,
     input  wire        rst_n,        // asserted asynchronously, released synchronously to clk
@@ -38,8 +46,8 @@ module pi_filter (
     output reg  [11:0] fine,         // 8.4 fine word, registered
     output reg  [15:0] integ         // I, 8.8
 );
-    // Smallest kp whose Kp (2^kp / 4 LSB) exceeds the worst error a walk leaves (about 8 codes).
-    localparam [2:0] KP_WALK = 3'd6;
+    // Smallest kp whose Kp (2^kp / 4 LSB) covers the worst error a walk leaves (about 8 codes).
+    localparam [2:0] KP_WALK = 3'd5;
 
     wire [2:0] kp = (gear == 2'd0) ? kp0 : (gear == 2'd1) ? kp1 : kp2;
     wire [3:0] ki = (gear == 2'd0) ? ki0 : (gear == 2'd1) ? ki1 : ki2;
@@ -74,29 +82,48 @@ module pi_filter (
         end
     end
 
-    // Gear sequence.
-    reg  [9:0] gcnt;
-    wire [9:0] glen = (gear == 2'd0) ? gear0_cycles : gear1_cycles;
-    wire       glast = ({1'b0, gcnt} + 11'd1 >= {1'b0, glen});
-    wire       bump = walk_up | walk_dn;
-    wire [1:0] bump_gear = (kp1 >= KP_WALK) ? 2'd1 : 2'd0;
+    // Gear sequence. rec: the gear was entered on a walk (recovery); its time is then n_rec. The rules
+    // are in one procedural block so that expression coverage sees each term (review K).
+    reg  [15:0] gcnt;
+    reg         rec;
+    logic [1:0]  rec_gear;
+    logic [15:0] kp_rec_u, n_rec, gtime, glen;
+    logic [3:0]  ki_rec;
+    logic [16:0] rec_sum;
+    logic        glast, bump;
+    always_comb begin
+        rec_gear = (kp1 >= KP_WALK) ? 2'd1 : 2'd0;
+        // n_rec = (3*Kp + 8 codes) / Ki decisions, in units of 1/256 LSB: (3 * 2^(kp+6) + 2048) >> ki
+        kp_rec_u = 16'd64 << ((rec_gear == 2'd1) ? kp1 : kp0);
+        ki_rec   = (rec_gear == 2'd1) ? ki1 : ki0;
+        rec_sum  = {1'b0, kp_rec_u} + {kp_rec_u, 1'b0} + 17'd2048;   // at most 26624
+        n_rec    = 16'(rec_sum >> ki_rec);
+        gtime    = {6'd0, (gear == 2'd0) ? gear0_cycles : gear1_cycles};
+        glen     = (rec && n_rec > gtime) ? n_rec : gtime;
+        glast    = ({1'b0, gcnt} + 17'd1 >= {1'b0, glen});
+        bump     = walk_up || walk_dn;
+    end
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gear <= 2'd0;
-            gcnt <= 10'd0;
+            gcnt <= 16'd0;
+            rec  <= 1'b0;
         end else if (load) begin
             gear <= 2'd0;
-            gcnt <= 10'd0;
+            gcnt <= 16'd0;
+            rec  <= 1'b0;
         end else if (bump) begin
-            gear <= bump_gear;
-            gcnt <= 10'd0;
+            gear <= rec_gear;
+            gcnt <= 16'd0;
+            rec  <= 1'b1;
         end else if (gear != 2'd2) begin
             if (glast) begin
                 gear <= gear + 2'd1;
-                gcnt <= 10'd0;
+                gcnt <= 16'd0;
+                rec  <= 1'b0;
             end else begin
-                gcnt <= gcnt + 10'd1;
+                gcnt <= gcnt + 16'd1;
             end
         end
     end

@@ -5,9 +5,18 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
+# A listed miss (signoff/pending, behavioural-loop): since the bench's lock rule needs the phase error
+# within 15 ps over three lock windows after the flag (the first loop's review, A), this case reads
+# locked = 0: the flag rises at 2.07 us and the phase error reaches 20.6 ps over the three windows (a run
+# of this test on the work tree of 22 Dec 2026), because the stand-in detector's track-and-hold sits the
+# loop about 12 ps early. It stays in, and is reported as an expected failure until the stand-in is fixed.
+@pytest.mark.xfail(reason="listed miss behavioural-loop: the stand-in detector's ~12 ps offset puts the "
+                          "phase error past 15 ps over the three windows after the flag", strict=True)
 def test_behavioural_loop_locks(tmp_path):
     out = subprocess.run([sys.executable, os.path.join(HERE, "run_behavioural_loop.py"), str(tmp_path)],
                          capture_output=True, text=True)

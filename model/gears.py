@@ -1,0 +1,254 @@
+"""The gears from the model (architecture, Model: the gears come from it; design review of the first loop, A).
+
+For one corner's measured DCO (its band table: K_fine of the band nearest 3.2 GHz, K_T = K_fine T / f_out)
+and the noise (a white error at the detector, or a noise bench's sources in model.linear's form), the
+picker keeps the gear sets that the linearised loop (model.linear) accepts, steps each per reference cycle
+(model.lock) over the seeds, and returns the one whose worst lock time is least, within the
+specification's 20 us; ties go to the smaller last-gear Kp (less limit cycle), then to the shorter gear
+times.
+
+The linearised loop of a gear at detector rms sigma has K_bb = sqrt(2/pi)/sigma; sigma_g is the gear's own
+self-consistent sigma (its limit cycle, the Sigma-Delta and the detector's noise). Criteria:
+ 1. Drift (design review R10: 12 MHz in 100 us): the last gear's integral slews at least 1.5 times it at
+    the smallest fine step measured (the dco bench's fine sweeps; design review of the first loop, I),
+        Ki2 * step_min * f_ref >= 1.5 * 0.12 MHz/us.
+ 2. Bandwidth (specification, row loop_bandwidth): the last gear's -3 dB bandwidth at sigma_2 at most
+    10 MHz.
+ 3. Damping in lock: the last gear's phase margin at sigma_2 at least 45 degrees. (Gears 0 and 1 run with
+    their own limit cycle larger than the noise; at their own sigma the margin is then 16-20 degrees
+    whatever Kp is, the mark of a limit cycle, and is not a criterion.)
+ 4. Damping across each shift g -> g+1: the new gear is entered with the old gear's error, so its detector
+    gain is at first sqrt(2/pi)/sigma_g, lower than its own, which moves its crossover down toward its zero
+    Ki/Kp (the first loop's gear 2, Kp 1/4 and Ki 1/32 entered from Kp 2 and Ki 1/16: design review of the
+    first loop, A): its phase margin at sigma_g is at least 30 degrees.
+ 5. Lock runs: model.lock's rule (the flag held with lol 0 for three windows inside 15 ps), from reset
+    with the band search on the measured table, over the seeds (each its own noise, band-search read
+    errors, capture delay 10-15 ns and error sign), and eight residual runs: from the band search's worst
+    residual either side (half the largest band step near 3.2 GHz plus two counts of 8W, as a frequency
+    error after the search; design review R2) and half of it, each with both error signs, at a 15 ns
+    capture. Every run locks within the specification's 20 us; the figure is the worst run.
+Grid: Kp0 16 or 32 LSB, Kp1 from 2 to 16 times Kp2, Kp2 1/4 to 1 LSB; in each gear Kp/Ki 8, 16 or 32
+(Ki2 any from 1/256 to 1/8); gear 0 96, 160 or 256 decisions, gear 1 96 or 160. The lock runs carry the
+detector's white noise only; the noise sources enter the linear criteria.
+"""
+import math
+
+import numpy as np
+
+from model import linear, lock
+from model.logic import Settings
+
+LOCK_TIME_MAX_S = 20e-6       # specification, row lock_time
+BANDWIDTH_MAX_HZ = 10e6       # specification, row loop_bandwidth
+DRIFT_HZ_PER_S = 12e6 / 100e-6
+DRIFT_MARGIN = 1.5
+PM_LAST_DEG, PM_SHIFT_DEG = 45.0, 30.0
+E0_S = 1e-9                   # the starting phase error (loop_tran's)
+GEAR0_TIMES = (96, 160, 256)
+GEAR1_TIMES = (96, 160)
+RATIOS_LOG2 = (3, 4, 5)       # Kp/Ki = 8, 16, 32
+
+
+def k_fine_near(dco, f=linear.F_OUT):
+    """K_fine of the band whose mid code is nearest f, and that band."""
+    c = int(np.argmin(abs(dco.freq(np.arange(64), 128) - f)))
+    return float(dco.k_fine[c]), c
+
+
+def residual_hz(dco, seq=lock.Sequence(), f=linear.F_OUT):
+    """The band search's worst residual: half the largest step between the bands next to f, plus two
+    counts of 8W."""
+    mids = np.sort(dco.freq(np.arange(64), 128))
+    i = int(np.searchsorted(mids, f))
+    steps = np.diff(mids[max(i - 2, 0):min(i + 2, 63) + 1])
+    return float(steps.max() / 2 + 2 * 4 / (seq.window * linear.T_REF))
+
+
+class Gear:
+    """One gear's linearised loop at the corner: its own sigma, and its margins at another sigma."""
+
+    def __init__(self, kp, ki, k_fine, sigma_det, sources=None):
+        self.kp, self.ki = kp, ki
+        if sources is not None:
+            src = sources
+        else:
+            src = [linear.white_time_source("detector", "ref", sigma_det)] if sigma_det > 0 else []
+        self.loop = linear.Loop(k_fine, linear.kp_lsb(kp), linear.ki_lsb(ki), src)
+        try:
+            self.sigma = self.loop.solve_sigma()
+        except ValueError:            # no sigma the loop can hold: rejected by every criterion below
+            self.sigma = float("nan")
+
+    def pm_at(self, sigma):
+        if not np.isfinite(sigma):
+            return float("nan")
+        try:
+            return self.loop.phase_margin_deg(np.sqrt(2 / np.pi) / sigma)
+        except ValueError:
+            return float("nan")
+
+    def bandwidth(self):
+        if not np.isfinite(self.sigma):
+            raise ValueError("no self-consistent sigma")
+        return self.loop.bandwidth_hz(np.sqrt(2 / np.pi) / self.sigma)
+
+
+def fine_step_min_hz(bands_csv):
+    """The smallest fine step of the dco bench's fine sweeps (fine_high.csv, fine_mid.csv, fine_low.csv
+    beside its bands.csv), or None when they are not there."""
+    import csv
+    import os
+    steps = []
+    for name in ("fine_high.csv", "fine_mid.csv", "fine_low.csv"):
+        path = os.path.join(os.path.dirname(os.path.abspath(bands_csv)), name)
+        if not os.path.exists(path):
+            return None
+        rows = [r for r in csv.DictReader(ln for ln in open(path) if not ln.startswith("#"))]
+        steps += [float(r["step_hz"]) for r in rows if r["step_hz"] != "nan"]
+    return min(steps)
+
+
+def candidates(dco, sigma_det, sources=None, step_min_hz=None):
+    """Gear sets (register values, without presets) that criteria 1-4 accept, with their linear figures.
+    The linearised gears see the noise sources if given (model.linear's form), else sigma_det as a white
+    error at the detector."""
+    k_fine, _ = k_fine_near(dco)
+    cache = {}
+
+    def gear(kp, ki):
+        if (kp, ki) not in cache:
+            cache[(kp, ki)] = Gear(kp, ki, k_fine, sigma_det, sources)
+        return cache[(kp, ki)]
+
+    need = DRIFT_MARGIN * DRIFT_HZ_PER_S * linear.T_REF / (step_min_hz or k_fine)
+    out = []
+    for kp2 in (0, 1, 2):
+        for ki2 in range(0, 6):
+            if linear.ki_lsb(ki2) < need:
+                continue
+            g2 = gear(kp2, ki2)
+            try:
+                bw2 = g2.bandwidth()
+            except ValueError:
+                continue
+            pm2 = g2.pm_at(g2.sigma)
+            if not (bw2 <= BANDWIDTH_MAX_HZ and pm2 >= PM_LAST_DEG):
+                continue
+            for kp1 in range(kp2 + 1, min(kp2 + 4, 6) + 1):
+                for ki1 in (kp1 + 6 - r for r in RATIOS_LOG2):
+                    g1 = gear(kp1, ki1)
+                    pm12 = g2.pm_at(g1.sigma)
+                    if not pm12 >= PM_SHIFT_DEG:
+                        continue
+                    for kp0 in (6, 7):
+                        if kp0 <= kp1:
+                            continue
+                        for ki0 in (kp0 + 6 - r for r in RATIOS_LOG2):
+                            g0 = gear(kp0, ki0)
+                            pm01 = g1.pm_at(g0.sigma)
+                            if not pm01 >= PM_SHIFT_DEG:
+                                continue
+                            figs = dict(bw2_mhz=bw2 / 1e6, pm2=pm2, pm12=pm12, pm01=pm01,
+                                        sigma2_ps=g2.sigma * 1e12, sigma1_ps=g1.sigma * 1e12,
+                                        sigma0_ps=g0.sigma * 1e12)
+                            for t0 in GEAR0_TIMES:
+                                for t1 in GEAR1_TIMES:
+                                    out.append((dict(kp0=kp0, ki0=ki0, kp1=kp1, ki1=ki1, kp2=kp2,
+                                                     ki2=ki2, gear0_cycles=t0, gear1_cycles=t1), figs))
+    return out
+
+
+def evaluate(dco, gears, lock_settings, detector, seeds=range(1, 21), n_cycles=6000):
+    """Worst lock time (s) over the seeds from reset and the eight residual runs (inf as soon as one run
+    does not lock), and the seeds' lock times."""
+    st = Settings(**{**lock_settings, **gears})
+    lt = []
+    for sd in seeds:
+        t = lock.lock_times(dco, st, seeds=[sd], detector=detector, start="reset", n_cycles=n_cycles)[0]
+        if math.isnan(t):
+            return math.inf, np.array(lt + [t])
+        lt.append(t)
+    worst = max(lt)
+    for _, _, t in residual_runs(dco, gears, lock_settings, detector, n_cycles, stop_at_miss=True):
+        if math.isnan(t):
+            return math.inf, np.array(lt)
+        worst = max(worst, t)
+    return worst, np.array(lt)
+
+
+def residual_runs(dco, gears, lock_settings, detector, n_cycles=6000, stop_at_miss=False):
+    """Lock times (s, nan: no lock) from the band search's worst residual either side, and half of it,
+    with both error signs at a 15 ns capture: (residual Hz, e0 s, lock time s) each (design review R2)."""
+    st = Settings(**{**lock_settings, **gears})
+    res = residual_hz(dco)
+    out = []
+    for k, (df, e0) in enumerate((df, e0) for df in (-res, -res / 2, res / 2, res) for e0 in (-E0_S, E0_S)):
+        r = lock.simulate(dco, st, detector, e0=e0, seed=100 + k, t_capture=15e-9, start="reset",
+                          n_cycles=n_cycles, keep_trace=False, f_offset_hz=df)
+        out.append((df, e0, r.lock_time_s))
+        if stop_at_miss and not r.locked:
+            break
+    return out
+
+
+def pick(dco, lock_settings, detector=lock.Detector(), seeds=range(1, 21), log=None, sources=None,
+         step_min_hz=None):
+    """-> (gears, their linear figures, worst lock time, that set's seed lock times, every candidate with
+    its worst lock time). The linear figures use the sources if given, else the detector's sigma; the lock
+    runs use the detector (white noise at its input)."""
+    table, best = [], None
+    for g, figs in candidates(dco, detector.sigma_s, sources, step_min_hz):
+        worst, lt = evaluate(dco, g, lock_settings, detector, seeds)
+        table.append((g, figs, worst))
+        if log:
+            log(f"{g} worst {worst * 1e6:.2f} us")
+        key = (worst, linear.kp_lsb(g["kp2"]), g["gear0_cycles"] + g["gear1_cycles"])
+        if worst <= LOCK_TIME_MAX_S and (best is None or key < best[0]):
+            best = (key, g, figs, worst, lt)
+    if best is None:
+        return None, None, math.inf, None, table
+    return best[1], best[2], best[3], best[4], table
+
+
+def main(argv=None):
+    """python3 -m model.gears BANDS_CSV [--sigma-det S] [--window W,THR,LOL]: the pick for that table."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m model.gears")
+    ap.add_argument("bands_csv")
+    ap.add_argument("--sigma-det", type=float, default=0.5e-12, help="detector-input noise, s rms")
+    ap.add_argument("--window", default="32,12,24", help="lock_window,lock_thr,lol_thr")
+    ap.add_argument("--noise-json", default=None, help="a noise bench's noise_sources.json for the "
+                    "linearised gears (the lock runs keep --sigma-det)")
+    a = ap.parse_args(argv)
+    sources = linear.sources_from_noise_json(a.noise_json) if a.noise_json else None
+    dco = lock.Dco.from_bands_csv(a.bands_csv)
+    k_fine, band = k_fine_near(dco)
+    step = dco.freq(band, 128) - dco.freq(min(band + 1, 63), 128)
+    w, t, l = (int(x) for x in a.window.split(","))
+    ls = dict(lock_window=w, lock_thr=t, lol_thr=l, coarse_step=int(round(step / k_fine)))
+    det = lock.Detector(sigma_s=a.sigma_det)
+    print(f"gears: {a.bands_csv}: K_fine {k_fine / 1e3:.1f} kHz at band {band}, coarse step "
+          f"{ls['coarse_step']} codes, detector {a.sigma_det * 1e12:.2f} ps, window {w}/{t}/{l}")
+    if sources:
+        print(f"gears: linearised with the sources of {a.noise_json}")
+    step_min = fine_step_min_hz(a.bands_csv)
+    print("gears: drift judged at " + (f"the smallest fine step {step_min / 1e3:.1f} kHz" if step_min else
+                                       "K_fine (no fine sweeps beside the band table)"))
+    g, figs, worst, lt, table = pick(dco, ls, det, sources=sources, step_min_hz=step_min)
+    print(f"gears: {len(table)} candidates stepped; "
+          f"{sum(1 for *_, x in table if x <= LOCK_TIME_MAX_S)} lock within {LOCK_TIME_MAX_S * 1e6:.0f} us")
+    if g is None:
+        print("gears: none meets the criteria")
+        return 1
+    print(f"pick = {g}")
+    print("linear = " + ", ".join(f"{k} {v:.2f}" for k, v in figs.items()))
+    print(f"lock_time_worst_us = {worst * 1e6:.2f}  (the worst of the seeds and the residual runs)")
+    print(f"seeds: {' '.join(f'{x * 1e6:.2f}' for x in lt)} us")
+    for df, e0, t_l in residual_runs(dco, g, ls, det):
+        print(f"residual {df / 1e6:+.2f} MHz, e0 {e0 * 1e9:+.0f} ns: lock "
+              f"{'none' if math.isnan(t_l) else f'{t_l * 1e6:.2f} us'}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,295 @@
+"""The loop stepped per reference cycle (architecture, Model; specification, row lock_time): the corner's
+measured DCO, the detector's sign with its offset and noise, two cycles of latency, the Sigma-Delta at
+ck200, and the logic mirrored edge for edge (model/logic.py).
+
+Time error e_k: the divider's edge minus the reference's edge k, in seconds (negative: divider early).
+Reference cycle k, from edge k to edge k+1 (T = 10 ns):
+  detector   at edge k:   bb = 1 when wrap(e_k) - offset + n_k < 0, n_k ~ N(0, sigma); wrap folds e into
+                          [-T/2, T/2) (the StrongARM samples div_p at the reference edge); retimed on the
+                          falling edge, the logic takes it at edge k+1.
+  logic      at edge k:   Logic.edge(bb from e_(k-1)) -> the fine word W_k and the coarse lines.
+  crossing:               W_k is captured at the ck200 edge t_cap (10 to 15 ns) after edge k; ck200 edges
+                          fall at edge + t_cap - 10 ns + m * 5 ns, each one a Sigma-Delta step
+                          (logic.SigmaDelta): the bank switches units = integer + fd.
+  DCO:       f = f_fine0(coarse) - K_fine(coarse) * u,  K_fine(c) = (f_fine0(c) - f_fine255(c)) / 255,
+             u the units as the capacitance follows them: a fine step's part slow_frac arrives with a
+             first-order lag slow_tau (design review of the first loop, B), u_eff = u - slow_frac (u - y),
+             dy/dt = (u - y) / slow_tau; the coarse lines act from edge k.
+  phase:     e_(k+1) = e_k - (integral of f over the cycle - N) / f_out + w_k, w_k ~ N(0, dco_walk) (the
+             free-running DCO's accumulated time error a cycle, from its 1/f^2 phase noise).
+Word W_k thus first moves e_(k+2)'s successor: D = 2 cycles of latency after the decision's cycle.
+
+From reset (start="reset"): BIAS and DCO_START (time only), the band search (band_search below, the
+architecture's: binary search MSB first at fine 128, each step a settle count then 800 MHz edges counted over
+W cycles, the nearer of the last two bands), ALIGN (the divider restarts: e = e0), then the load edge with
+the found band and fine 128, then the gears. From presets (start="preset", as loop_tran): the load edge,
+hold_cycles alternating decisions with e held, then e = e0.
+
+Lock (loop_tran's rule, design review of the first loop, A): the flag's first rise counts when the flag then
+stays up with lol 0 for held_windows lock windows and |wrap(e)| <= 15 ps over them; otherwise the run did
+not lock.
+"""
+import csv
+import json
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.logic import DEFAULT_RULES, Logic, Settings, SigmaDelta
+
+F_REF = 100e6
+T_REF = 1.0 / F_REF
+N_DIV = 32
+F_OUT = N_DIV * F_REF
+T_CK200 = T_REF / 2
+LOCK_WINDOW_PS = 15.0
+HELD_WINDOWS = 3
+
+
+def wrap(e):
+    """e folded into [-T/2, T/2): the detector compares with the nearest reference edge."""
+    return (e + T_REF / 2) % T_REF - T_REF / 2
+
+
+@dataclass
+class Dco:
+    """The corner's DCO from its measured band table: each coarse band's frequency at fine 0 and fine 255
+    (the dco bench's bands.csv), the fine gain as the band's slope; B's slow part as a parameter."""
+    f_fine0: np.ndarray
+    f_fine255: np.ndarray
+    slow_frac: float = 0.0
+    slow_tau_s: float = 200e-9
+    coarse_tau_s: float = 0.0       # a coarse step's settling (0: at once)
+    source: str = ""
+
+    def __post_init__(self):
+        self.f_fine0 = np.asarray(self.f_fine0, dtype=float)
+        self.f_fine255 = np.asarray(self.f_fine255, dtype=float)
+        if self.f_fine0.shape != (64,) or self.f_fine255.shape != (64,):
+            raise ValueError("a band table has 64 bands")
+        if np.any(self.f_fine255 >= self.f_fine0):
+            raise ValueError("fine 255 must be below fine 0 in every band (more capacitance)")
+        self.k_fine = (self.f_fine0 - self.f_fine255) / 255.0
+
+    @classmethod
+    def from_bands_csv(cls, path, **kw):
+        rows = list(csv.DictReader(open(path)))
+        if len(rows) != 64:
+            raise ValueError(f"{path}: {len(rows)} bands, not 64")
+        rows.sort(key=lambda r: int(r["band"]))
+        return cls([float(r["f_fine0_hz"]) for r in rows], [float(r["f_fine255_hz"]) for r in rows],
+                   source=str(path), **kw)
+
+    @classmethod
+    def from_json(cls, path, **kw):
+        d = json.load(open(path))
+        return cls(d["f_fine0_hz"], d["f_fine255_hz"], source=str(path), **kw)
+
+    @classmethod
+    def from_preset(cls, coarse, fine, f_at_preset_hz, k_fine_hz, band_step_hz=10e6, **kw):
+        """A table from one measured point, as the loop bench measures it: band coarse at fine code fine is
+        f_at_preset_hz, K_fine the measured fine gain; the other bands band_step_hz apart (a walk's
+        target, not measured there)."""
+        f0_c = f_at_preset_hz + k_fine_hz * fine
+        f0 = f0_c - (np.arange(64) - coarse) * band_step_hz
+        return cls(f0, f0 - 255 * k_fine_hz, source="preset", **kw)
+
+    @classmethod
+    def linear(cls, f_mid_band32=3.2e9, band_step_hz=10e6, k_fine_hz=140e3, **kw):
+        """An ideal table: band c at f_mid - (c - 32) * band_step at fine 128, K_fine the same in every band."""
+        mid = f_mid_band32 - (np.arange(64) - 32) * band_step_hz
+        return cls(mid + 128 * k_fine_hz, mid - 127 * k_fine_hz, source="linear", **kw)
+
+    def freq(self, coarse, units):
+        return self.f_fine0[coarse] - self.k_fine[coarse] * units
+
+
+@dataclass
+class Detector:
+    offset_s: float = 0.0           # the threshold's offset (e at which bb is even)
+    sigma_s: float = 0.0            # Gaussian noise at the detector's input, rms a decision
+
+
+@dataclass
+class Sequence:
+    """Cycle counts of the start-up sequence (architecture, Logic: seq and band_search)."""
+    bias: int = 64
+    dco_start: int = 16
+    settle: int = 4
+    window: int = 128               # W
+    align: int = 2
+    sync_error: int = 1             # the Johnson state's read: +-1 count at each end
+
+
+@dataclass
+class Run:
+    locked: bool
+    lock_cycle: int                 # the cycle index of the flag's counted rise (-1: none)
+    lock_time_s: float              # from t0 (reset, or the loop's start from presets); nan if not locked
+    t0_cycle: int
+    band: int
+    trace: dict = field(default_factory=dict)
+
+
+def count_band(dco, coarse, window, rng, phase0, seq):
+    """800 MHz edges in window reference cycles at fine 128 (mid code) in band coarse: the DCO's cycles
+    over the window, quartered and floored at each end, with the synchronised read's error. -> (count, phase)"""
+    f = dco.freq(coarse, 128)
+    phase1 = phase0 + f * window * T_REF
+    n = int(np.floor(phase1 / 4.0) - np.floor(phase0 / 4.0))
+    n += int(rng.integers(-seq.sync_error, seq.sync_error + 1))
+    return n, phase1
+
+
+def band_search(dco, rng, seq, f_target=F_OUT):
+    """Binary search over the coarse code, MSB first, fine at 128: a band counting more than 8W edges is
+    fast, so its bit stays set (more capacitance); then the nearer of the two bands either side of the
+    target (counted again if not yet counted). -> (band, cycles used)"""
+    target = int(round(f_target / 4.0 * seq.window * T_REF))      # 8W
+    phase = float(rng.uniform(0, 4))
+    counts, cycles, code = {}, 0, 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        phase += dco.freq(trial, 128) * seq.settle * T_REF
+        counts[trial], phase = count_band(dco, trial, seq.window, rng, phase, seq)
+        cycles += seq.settle + seq.window
+        if counts[trial] > target:
+            code = trial
+    # code: the slowest band still at or above the target (by count); its neighbour code + 1 is below
+    pair = [c for c in (code, code + 1) if 0 <= c <= 63]
+    for c in pair:
+        if c not in counts:
+            phase += dco.freq(c, 128) * seq.settle * T_REF
+            counts[c], phase = count_band(dco, c, seq.window, rng, phase, seq)
+            cycles += seq.settle + seq.window
+    best = min(pair, key=lambda c: abs(counts[c] - target))
+    return best, cycles
+
+
+def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1, t_capture=10e-9,
+             start="preset", hold_cycles=0, seq=Sequence(), dco_walk_s=0.0, lock_window_ps=LOCK_WINDOW_PS,
+             held_windows=HELD_WINDOWS, keep_trace=True, stop_after_lock=True, f_offset_hz=0.0,
+             drift_hz_per_s=0.0, drift_from_cycle=0, rules=DEFAULT_RULES):
+    """One run; see the module's docstring. settings: logic.Settings (presets used when start="preset").
+    f_offset_hz: a frequency error added to the DCO from the load edge on (a band search's residual);
+    drift_hz_per_s: a ramp of the DCO's frequency from cycle drift_from_cycle on (design review R10).
+    rules: the logic's rule version (model.logic.RULES).
+    Returns a Run with the trace (per cycle from the load edge: bb, gear, coarse, fine, integ, lock, lol,
+    walk, e_s)."""
+    if not 10e-9 <= t_capture < 15e-9 + 1e-15:
+        raise ValueError("the capture comes 10 to 15 ns after the logic's edge")
+    rng = np.random.default_rng(seed)
+    s = Settings(**settings.as_dict())
+    if start == "reset":
+        band, bs_cycles = band_search(dco, rng, seq)
+        s.preset_coarse, s.preset_fine = band, 128
+        pre = seq.bias + seq.dco_start + bs_cycles + seq.align     # cycles before the load edge
+    elif start == "preset":
+        band, pre = s.preset_coarse, 0
+    else:
+        raise ValueError("start is reset or preset")
+
+    logic = Logic(s, rules)
+    sd = SigmaDelta(s.preset_fine << 4)
+    phi = t_capture - 2 * T_CK200                 # ck200 phase after each reference edge (0 .. 5 ns)
+    units = sd.units()
+    y = float(units)                              # the bank's slow state (units)
+    e = e0 if start == "reset" else 0.0
+    bb_pipe = 0
+    prev_word = None
+    coarse_lines = 0
+    rows = {k: [] for k in ("cycle", "bb", "gear", "coarse", "fine", "integ", "lock", "lol", "walk", "e_s")}
+    n_hold = hold_cycles if start == "preset" else 0
+    a_slow, tau = dco.slow_frac, dco.slow_tau_s
+    rise, locked, decided = -1, False, False
+    for k in range(n_cycles):
+        load = k == 0
+        if k <= n_hold and not load:
+            bb_in = k % 2                         # the bench's hold: alternating decisions
+        else:
+            bb_in = bb_pipe
+        out = logic.edge(bb_in, load=load)
+        word = out.fine
+        coarse_lines = out.lines if not load else coarse_lines
+        if start == "preset" and k == n_hold:
+            e = e0                                # the phase error is set where the loop starts
+        # the detector at edge k (seen by the logic at edge k+1)
+        n = rng.normal() * detector.sigma_s if detector.sigma_s > 0 else 0.0
+        bb_pipe = 1 if wrap(e) - detector.offset_s + n < 0 else 0
+        e_k = e
+        if keep_trace:
+            for key, v in (("cycle", k), ("bb", bb_in), ("gear", out.gear), ("coarse", out.coarse),
+                           ("fine", out.fine), ("integ", out.integ), ("lock", out.lock), ("lol", out.lol),
+                           ("walk", out.walk), ("e_s", e)):
+                rows[key].append(v)
+        # the DCO over the cycle: segments between ck200 edges at phi and phi + 5 ns
+        c_now = coarse_lines if not load else band
+        cycles = 0.0
+        t = 0.0
+        f_err = f_offset_hz + drift_hz_per_s * max(k - drift_from_cycle, 0) * T_REF
+        for t_edge, new in ((phi, prev_word), (phi + T_CK200, None), (T_REF, "end")):
+            dt = t_edge - t
+            if dt > 0:
+                if a_slow > 0:
+                    decay = np.exp(-dt / tau)
+                    integral = units * dt - a_slow * (units - y) * tau * (1 - decay)
+                    y = units + (y - units) * decay
+                else:
+                    integral = units * dt
+                cycles += (dco.f_fine0[c_now] + f_err) * dt - dco.k_fine[c_now] * integral
+            t = t_edge
+            if new != "end":
+                units = sd.ck200(new)
+        prev_word = word
+        e = e - (cycles - N_DIV) / F_OUT
+        if dco_walk_s > 0:
+            e += rng.normal() * dco_walk_s
+        # the held-lock rule: count the flag's first rise if it holds
+        if not decided:
+            if rise < 0 and out.lock:
+                rise = k
+            if rise >= 0:
+                if (not out.lock) or out.lol or abs(wrap(e_k)) * 1e12 > lock_window_ps:
+                    decided, locked = True, False
+                elif k - rise + 1 >= held_windows * s.lock_window:
+                    decided, locked = True, True
+        if decided and stop_after_lock:
+            break
+    t_start = 0 if start == "reset" else pre + n_hold     # the edge from which lock time counts
+    lock_time = (pre + rise - t_start) * T_REF if locked else float("nan")
+    return Run(locked, rise if locked else -1, lock_time, t_start, band,
+               {k: np.array(v) for k, v in rows.items()} if keep_trace else {})
+
+
+def lock_times(dco, settings, seeds=range(1, 21), detector=Detector(), start="reset", e0=None, **kw):
+    """The lock time of each seed (nan where it did not lock). Each seed draws its own noise, its band
+    search's start phase and read errors, and its capture delay (10 to 15 ns); odd seeds start 1 ns early,
+    even seeds 1 ns late (e0 None), or all from e0."""
+    out = []
+    for sd in seeds:
+        t_cap = float(np.random.default_rng(10_000 + sd).uniform(10e-9, 15e-9))
+        e_start = (-1e-9 if sd % 2 else 1e-9) if e0 is None else e0
+        run = simulate(dco, settings, detector, e0=e_start, seed=sd, t_capture=t_cap, start=start,
+                       keep_trace=False, **kw)
+        out.append(run.lock_time_s)
+    return np.array(out)
+
+
+def preset_lock_time(settings, f_at_preset_hz, k_fine_hz, e0=-1e-9, hold_cycles=10, detector=Detector(),
+                     seed=1, t_capture=12.5e-9, n_cycles=4000, **kw):
+    """The model's lock time (s, nan if no lock) for the whole-loop bench's start (specification, row
+    model_agreement): presets settings.preset_coarse and preset_fine where the DCO measured f_at_preset_hz,
+    fine gain k_fine_hz, hold_cycles alternating decisions, then the error e0; timed from there."""
+    dco = Dco.from_preset(settings.preset_coarse, settings.preset_fine, f_at_preset_hz, k_fine_hz)
+    return simulate(dco, settings, detector, e0=e0, n_cycles=n_cycles, seed=seed, t_capture=t_capture,
+                    start="preset", hold_cycles=hold_cycles, keep_trace=False, **kw).lock_time_s
+
+
+def write_trace(path, settings, trace):
+    """A decision trace in the logic bench's format (model/mirror.py reads it)."""
+    with open(path, "w") as fh:
+        fh.write("# " + ",".join(f"{k}={v}" for k, v in settings.as_dict().items()) + "\n")
+        fh.write("cycle,bb,gear,coarse,fine,integ,lock,lol,walk\n")      # coarse: the coarse state
+        for i in range(len(trace["cycle"])):
+            fh.write(",".join(str(int(trace[k][i])) for k in
+                              ("cycle", "bb", "gear", "coarse", "fine", "integ", "lock", "lol", "walk")) + "\n")

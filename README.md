@@ -8,10 +8,11 @@ word's fraction and a lock detector drive an NMOS-only LC DCO (a pi-model coil o
 a 6-bit MIM coarse bank and an 8-bit switched-MOS fine bank); the DCO is divided by 32 (TSPC ÷2, TSPC
 ÷2, Johnson ÷8) back to the detector. A CML buffer gives the 3.2 GHz output.
 
-This is the first working loop (specification, The requirement; architecture, Order of work, step 1):
-every analog block in first-cut transistors, the logic in synthesisable SystemVerilog, the whole loop
-closed in ngspice with the logic in co-simulation and locking at the typical corner. Nothing is drawn
-or polished yet; what is not met or not built is listed in `signoff/pending`.
+The work so far (specification, The requirement; architecture, Order of work, steps 1 and 2): every
+analog block in first-cut transistors; the whole logic in synthesisable SystemVerilog (sequencer, band
+search, register block, reference monitor, filter, lock detector, ΣΔ); the phase-domain model under
+`model/`; the whole loop closed in ngspice with the logic's loop core in co-simulation. Nothing is drawn
+or polished yet; what is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -148,51 +149,51 @@ Each block's supply over the last 32 reference cycles of `loop_tran` at tt, with
   helpers and the loop closed on behavioural blocks). `.ci/run` installs the Python packages, prints the
   pending list and runs `make test`; it fails on `SIGNOFF FAIL` or `ERROR` or a failed test.
 
-While designing: `make dco CORNER=ss` (likewise `spine`, `div8`), `make logic`, `make behavioural`.
+While designing: `make dco CORNER=ss` (likewise `dco_step`, `spine`, `div8`, `offset`), `make loop_model
+CORNER=ss` (the loop bench), `make logic`, `make model`, `make behavioural`.
 
 ## Layout of the project
 
 | where | what |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits with the reason for each size; `pll_top.spice` joins them (included by decks, not a cell) |
-| `rtl/` | the logic: `pi_filter`, `fine_dec`, `dsm`, `lock_detect`, and the thin top `baoret_logic` |
-| `tb/` | the logic's Verilator bench |
-| `benches/` | `dco.py`, `loop_tran.py`, `spine.py`, `div8_states.py`, `logic.sh` (the sign-off's benches); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
+| `rtl/` | the logic, one module a file: the top `baoret_logic` (the IP's logic ports), `regs`, `seq`, `band_search`, `div_count`, `ref_monitor`, `freq_check`, `loop_core` (filter, lock detector and ΣΔ, as the co-simulation runs them), `pi_filter`, `lock_detect`, `dsm`, `fine_dec` |
+| `tb/` | the logic's Verilator bench; `band_tables.py` and the file it generates, `band_tables.svh` (each corner's band table for the band-search cases) |
+| `model/` | the phase-domain model (see The model) |
+| `benches/` | `dco.py`, `loop.py`, `loop_tran.py`, `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
 | `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `pending` |
-| `docs/` | `design-review.md` (R1–R10 and the second review's cases), `failures.md` (design failures, cause and fix), `plots/` |
+| `docs/` | `design-review.md` (R1–R10, the second review's cases and the first loop's review A–K), `failures.md` (design failures, cause and fix), `plots/` |
 | `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
 
 ## How the whole loop is run
 
-`benches/loop_tran.py` works in the sign-off's run folder on the corner's models and the cells' netlist:
-
-1. it builds the logic (`rtl/` behind `benches/cosim/baoret_cosim.sv`) with Verilator through
-   `ngspice vlnggen`;
-2. it measures the preset in the same run, on the transistor DCO with its bias, buffers and loads (the
-   dividers and the detector there are behavioural, as they do not load the tank): the coarse code
-   stepped through bands at fine 128, the band nearest 3.2 GHz kept; then 1.5 µs at that band and
-   fine 128 (where the band search leaves the loop), after which the settled frequency, the fine gain
-   and the levels of the DCO's slow nodes (the bias, the banks' plates and inner nodes, the CML
-   buffer's coupling) are read; the fine code that puts the DCO on 3.2 GHz is the fine preset (the
-   settling run is made again at that code if it is more than 6 codes from 128). Those levels start every later run as initial conditions (the
-   architecture's BIAS, DCO_START and band-search states give the DCO the same time in the product);
-3. it sets the phase error: the logic is released from reset with the presets, holds (it sees an
-   alternating decision) while the divider is reset again and released (the architecture's ALIGN), and
-   the reference's phase is moved along a smooth ramp until the divider edge comes 1 ns before the
-   reference edge at which the loop starts; one short run of the same deck with the reference unshifted
-   gives that shift, and the main run checks it (within 5 ps of 1 ns, or the bench fails);
-4. it runs the whole deck until one lock window after the lock flag rises (at most 320 reference
-   cycles) and prints `locked` (1 when the flag stays up from its rise to the end, lol stays 0 over the
-   last window and the phase error over it stays within 15 ps), `lock_time_us` (from the loop's start
-   to the flag) and `power_mw` (both supplies over the last lock window, in lock, spine excluded: the
-   spine is replaced by its input load).
+`benches/loop_tran.py` (its docstring gives every step and figure) works in the sign-off's run folder on
+the corner's models and the cells' netlist. It builds the logic with Verilator through `ngspice
+vlnggen`; picks the band nearest 3.2 GHz on the transistor DCO; settles the DCO there at fine 128 for
+0.8 µs and stores the whole circuit's state at one instant (every node's voltage and the coil's
+currents; the first loop's review, C); reads the fine gain 0.4 µs after a 32-code step, past the fine
+bank's slow memory (review B); holds the DCO at the presets; then restarts the whole deck (every block in
+transistors, the spine replaced by its input load, the logic in d_cosim) from that state with the
+divider edge 1 ns early, the receiver started settled for the shifted reference (review F). It prints
+`locked` (the flag up, then held with lol 0 for three lock windows, the phase error within ±15 ps over
+them; review A), `lock_time_us`, `power_mw`, `k_dco_khz`, and `lock_time_error_pct`: the model's lock
+time (`model/lock.py`) for the same start from this run's own measurements, against this run's.
 
 The lock window is shortened from 128 decisions to 32, with its thresholds scaled by the square root of
-the window (24 → 12, 48 → 24), to keep the run short. A corner took 33 (tt), 28 (ss) and 35 (ff) minutes
-in the CI run (the three sharing the 8 cores with the other benches for their first minutes), over the
-issue's 25 minutes a corner: listed in the pending list. The gears for this run are in
-`benches/loop_tran.py` (GEARS), with the reason for each. `lock_time_error_pct` needs the phase-domain model, which is not built
-yet: `model_agreement` is pending.
+the window (24 → 12, 48 → 24), to keep the run short; every run is at a 10 ps step (against 6.25 ps at
+tt, the lock time moved by one window and the phase error after the flag by 0.4 ps). The gears for this
+run are in `benches/loop_tran.py` (GEARS); the product's gears are the register defaults
+(`rtl/regs.sv`), which the `loop` bench runs through the model.
+
+## The model
+
+`model/` is the loop in the phase domain, per reference cycle and linearised (NumPy, SciPy):
+`noise.py` (jitter integration, FoM), `worked.py` (the specification's worked answers), `linear.py`
+(K_bb = √(2/π)/σ with σ solved with the limit cycle and ΣΔ in it, the open and closed loops, bandwidth,
+jitter by source), `logic.py` (the logic mirrored register for register), `lock.py` (the loop per
+reference cycle from reset: band search, align, gears, the detector's sign with offset and noise, two
+cycles of latency, the ΣΔ, the fine bank's slow part), `gears.py` (picks gears from a measured band
+table and noise sources) and `mirror.py` (compares the logic bench's decision traces with the mirror).
 
 ## Plots
 

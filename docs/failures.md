@@ -169,3 +169,83 @@ seen. Runs named here were made in the designers' own run folders with the bench
     gives is checked in the main run, within 5 ps of 1 ns), and an unlocked run ends at 320 decisions.
     In the CI run of e930adf: 33, 28 and 35 minutes at tt, ss and ff. Still over 25 minutes: pending
     (`loop_tran-time`).
+36. **The divider's reset alone did not stop torn fine words** (review J). Clearing the ck200
+    synchroniser with the divider's reset still let the first capture after a restart land on the
+    buffer's write (5 of 28 stops, 0-10 ps from it). Fix: a capture is armed only by samples taken
+    since the restart.
+37. **The reference monitor reported a lost reference at every divider restart**: it counted quiet
+    cycles before its synchroniser held real samples. Fix: the same arming.
+38. **False lock on a fast beat.** With the DCO 30 MHz off, beyond pull-in, the decisions alternate,
+    |Σe| stays small and lock rose at the wrong frequency (logic bench, a band-search case). Fix:
+    `rtl/freq_check.sv`: lock, and keeping it, also need the divider's count over the window to match
+    the reference's (±2 counts).
+39. **Relock through GEAR0 at a random phase wound the integral 78 codes off** and never relocked
+    (logic bench, the reference's return). Fix: relock after lol, and after the reference returns,
+    goes through ALIGN.
+40. **Shared random draws made the logic bench fragile**: the ramp cases' noise depended on other
+    cases' draws, and one ramp flipped between pass and fail with an unrelated change. Fix: a seeded
+    stream a case.
+41. **The loop bench's gears could not take out a band search's residual.** They were chosen from a
+    preset start near lock (Ki0 1/32 LSB): from reset, the model (model/lock.py, runs in a run folder
+    with the measured band tables) moves the integral about 3 codes in gear 0 while the nearer band can
+    leave up to 100 codes, and takes 42-45 us at tt (2 of 20 seeds did not lock). Fix: gears picked by
+    model/gears.py from the measured blocks, with Ki0 of 1-2 LSB for at least 160 decisions.
+42. **The DCO's frequency follows its tail current at tt and ff** (noise bench: df/dI -30 kHz/uA at
+    tt, -87 at ff, about 0 at ss). Through it the bias cell's noise, mirrored x62 into the tail, sets
+    the DCO's phase noise: -88.5 dBc/Hz at 1 MHz at tt against -119 dBc/Hz from the other sources
+    (review E). Cause: a mirror-gate pole inside the band, and a large df/dI whose mechanism is not yet
+    known (v(tp) reaches about 0 V at its trough at tt and ff). Fix: open (pending `E`).
+43. **ngspice's `noise` plots**: a one-point `noise` makes one plot and a sweep makes two (spectral
+    and integrated), so numbering plots by count failed; per-device vectors appear only with the fifth
+    argument (points per summary). Fix: `destroy all` after each `write` keeps the spectral plot at
+    `noise1`.
+44. **At ff the DCO deck's operating point meets "singular matrix" during source stepping**, then
+    completes. Fix in the noise bench: only that warning followed directly by "Source stepping
+    completed" is allowed; any other is a failed run.
+45. **The loop bench's first restart from a stored state kicked every device** (review C). With
+    `uic`, nets held by sources but given no `.ic` start at 0 V in the devices' initial charges, so the
+    supplies and code lines stepped from 0 at the first time point, and a 32-code step read 7.8 kHz a
+    code early against 137 settled. Fix: every source-held net gets an `.ic` at its source's level, and
+    a restart's code step comes 40 ps later as an edge; early and settled then read 142 and 145 kHz a
+    code at tt.
+46. **The whole-loop run ended before its three held windows**: the end was fixed at 300 cycles, so
+    two runs at tt printed `locked = 0` with the flag up and the phase within 6.3-6.7 ps. Fix: the run
+    ends at 300 cycles only if the flag has not risen; otherwise three windows after it.
+47. **The transistor loop settles about 8 codes (about 1.2 MHz) below the measured fine preset** at tt
+    and ss (fine about 132 against 140, 164 against 172). Likely cause, not yet checked: the transistor
+    dividers' load, which the behavioural stand-ins in the preset runs lack. It is part of the model's
+    13-15 % lock-time gap, since the model takes the preset as exact.
+48. **Start-up margin 1.981 at ss once the pair's own gds/2 was counted** (review D). The pair sits
+    near weak inversion (gm/id about 15 /V at ss), so 400 um a side gave only +0.03 of margin for 69 fF
+    more tank capacitance (op and .ac runs in a run folder). Fix: the DAC's base from 112 to 124 units,
+    its steps 2, 4 and 8 units, so code 7 is 3.45 mA, inside the 3.5 mA budget.
+49. **A fine step keeps arriving for about 0.3 us** (review B). The lines' gate charge pushes fp and fn
+    up about 5 mV for a 16-unit group; it relaxes through the bias resistors, then through vbf's 4 pF
+    behind 35 kOhm. Fix, partly: the bias resistors at the architecture's least (59 kOhm); from fine
+    224 at ss the late share still sits near the 0.1 limit. A quieter, lower-impedance vbf is the next
+    step; more bypass on vbf would slow it past the BIAS state (item 25d).
+50. **dco_step's first readings were the bench's own**: a window ending on a step read across it
+    (the Sigma-Delta step read +22 kHz for a -35 kHz step; windows now end 1 ns before a step); a line
+    fit over dithered windows weighed the dither's phase (now a crossing count over whole 20 ns
+    Sigma-Delta periods); 1 us after start-up the DCO still drifted 2.5 kHz per 20 ns at tt (vbf is now
+    held at its operating-point level for 0.6 us); the coarse step's first half-period at ff is 7 %
+    long (the window that holds a step is exempt from the regularity check).
+51. **The detector's threshold moved 2.0 ps with its last decision** (ss: 0.64 ps after a 0, 2.93 ps
+    after a 1): the NAND SR latch on outp/outn loaded them by its state. Fix: two equal inverters buffer
+    the latch's outputs into a NOR SR latch; the hysteresis now reads 0.03 ps at ss (blocks bench
+    figure `bbpd_hysteresis_ps`).
+52. **The blocks bench read the detector's threshold on the first cycle after the operating point,
+    in requested edge times.** The first cycle differs from later ones, and the latch's kickback moves
+    div_p's crossing by 1-3 ps. Fix: each probe follows a whole cycle that decided, and the figure is
+    the edge time measured at the pins.
+53. **The detector's tau was 35.3 ps at ss against 30, and the cell had no drain areas** (so its tau
+    left out the junctions). Fix: LVT latch nfets, tail 4 um, input pair 2 um, shorting device 4 um,
+    front inverters 3/6 um at L 0.29, areas on every device; the threshold stays within 1.5 ps of the
+    first cut's over corners (measured the same way).
+54. **Review E's first fix stopped the loop locking.** An 8 MOhm filter on the DAC's mirror gates (a
+    pole near 1 kHz) with a one-shot fast charge for about 1.5 us after en, and quieter 16/2 units, cut
+    the tail current's share of the jitter 40-fold in scratch runs; but in loop_tran at tt the DCO
+    drifted 35-40 kHz over 90 ns while it settled and the loop did not lock (final phase error 52.7 ps;
+    a loop_tran run at tt in a run folder). Cause: the tail current was still moving through the slow
+    pole, and the fast charge ended inside the loop's runs. Fix: open (pending `E`); the change was
+    taken out.

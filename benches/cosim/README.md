@@ -4,11 +4,14 @@ Build (Verilator 5.046, ngspice-45), in a run folder outside the source tree, wi
 
 ```
 cd <run folder> && ngspice vlnggen -- --top-module baoret_cosim \
-    $M/benches/cosim/baoret_cosim.sv $M/rtl/baoret_logic.sv $M/rtl/pi_filter.sv \
+    $M/benches/cosim/baoret_cosim.sv $M/rtl/pi_filter.sv \
     $M/rtl/lock_detect.sv $M/rtl/dsm.sv $M/rtl/fine_dec.sv \
   && mv .so baoret_cosim.so
 ```
 
+- The wrapper wires the loop's core (pi_filter, lock_detect, dsm with fine_dec) itself, as
+  `rtl/loop_core.sv` does; `rtl/baoret_logic.sv` (the whole IP's logic) is not needed, and the loop
+  bench's list, which still names it, builds as well (it is read and left unused).
 - `--` passes the options after it to Verilator, not to ngspice.
 - vlnggen names the library after the first argument that ends in `.v`; with `.sv` sources the name is
   empty, so it writes `.so` (and `_obj_dir/`): hence the `mv`. The folder must not hold an `inputs.h`.
