@@ -81,7 +81,7 @@ module dsm (
         else        rsync <= {rsync[0], 1'b1};
     end
 
-    wire      run_n = rst_n & div_rst_n;  // both from flops: no glitch on the reset net
+    wire      run_n = rst_n & div_rst_n;  // the raw reset pin and seq's flop: neither glitches
     reg [1:0] dsync;                      // reset synchroniser on rst_n & div_rst_n: the crossing
     wire      run200_n = dsync[1];
     always @(posedge ck200 or negedge run_n) begin
