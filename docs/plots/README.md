@@ -1,7 +1,7 @@
 # Plots
 
 Made by `tools/plots.py` from the run folders that the sign-off's benches leave under
-`build/signoff/baoret/spec/` (not committed). Both come from the CI run of commit e930adf (2026-12-22,
+`build/signoff/baoret/spec/` (not committed). Both come from the CI run of commit a6381fb (2026-12-22,
 `bash .ci/run` on a clean clone).
 
 - `tuning.png` — `tools/plots.py tuning <run>/dco/tt <run>/dco/ss <run>/dco/ff docs/plots/tuning.png`:
@@ -10,5 +10,5 @@ Made by `tools/plots.py` from the run folders that the sign-off's benches leave 
 - `lock_tt.png` — `tools/plots.py lock <run>/loop_tran/tt docs/plots/lock_tt.png "..."`: the whole
   transistor loop at tt from its presets and the 1 ns phase error: the divider's edge less the
   reference's at each reference edge (whole, and zoomed to ±40 ps with the bench's 15 ps rule shaded),
-  the integer fine code and the lock flag (`loop_tran`'s trace.csv). The flag rises 2.34 µs after the
+  the integer fine code and the lock flag (`loop_tran`'s trace.csv). The flag rises 2.71 µs after the
   loop starts.
