@@ -1363,12 +1363,8 @@ module tb_logic;
                 int  got;
                 bit  searched;
                 ip_corner = 0;
-                ip_rst_n = 1'b0; ip_on = 1'b1;
-                ref_cyc(2);
-                ip_rst_n = 1'b1;
-                ref_cyc(3);
+                ip_reset(1'b1);
                 ip_write(4'hB, 8'd27); ip_write(4'hC, 8'd151);
-                ip_write(4'h2, 8'h87); ip_write(4'h6, 8'd100);
                 ip_write(4'h0, 8'h0B);                    // enable, auto-relock, preset start
                 searched = 1'b0; got = -1;
                 for (int n = 0; n < 4000 && got < 0; n++) begin
@@ -1385,12 +1381,8 @@ module tb_logic;
                     logic [7:0] st0, st1;
                     ip_corner = 0;
                     ip_fshift = 3.2e9 - ip_freq(63, 128) + 30.0e6;
-                    ip_rst_n = 1'b0;
-                    ref_cyc(2);
-                    ip_rst_n = 1'b1;
-                    ref_cyc(3);
+                    ip_reset(1'b1);
                     ip_write(4'hB, 8'd63); ip_write(4'hC, 8'd128);
-                    ip_write(4'h2, 8'h87); ip_write(4'h6, 8'd100);
                     ip_write(4'h0, 8'h0B);
                     // no lock (freq_check), then the sequencer's acquisition time-out (8191 cycles)
                     // and a band search that ends at 63 still fast
@@ -1410,12 +1402,8 @@ module tb_logic;
                     logic [7:0] st0, st1;
                     ip_corner = 0;
                     ip_fshift = 3.2e9 - ip_freq(63, 255) + 3.0e6;
-                    ip_rst_n = 1'b0;
-                    ref_cyc(2);
-                    ip_rst_n = 1'b1;
-                    ref_cyc(3);
+                    ip_reset(1'b1);
                     ip_write(4'hB, 8'd63); ip_write(4'hC, 8'd200);
-                    ip_write(4'h2, 8'h87); ip_write(4'h6, 8'd100);
                     ip_write(4'h0, 8'h0B);
                     for (int n = 0; n < 6000 && !ip_cal_fail; n++) ref_cyc(1);
                     ref_cyc(2);
