@@ -4,6 +4,8 @@
 #   failures = N            failing checks in the bench (its listed misses included)
 #   coverage_pct = X        the lower of line and branch coverage of rtl/, in percent
 #   coverage_expr_pct = Y   expression coverage of rtl/, in percent
+#   mirror_mismatches = M   cycles where the model's logic (model/mirror.py) differs from the bench's
+#                           decision traces (and mirror_traces, how many traces it read)
 # Line and branch coverage is Verilator's --coverage-line: a point for each statement block ("line")
 # and one for each arm of every if and case ("branch"); a point counts as covered when it was reached
 # at least once. Conditional operators (?:) are not branch points here.
@@ -157,6 +159,24 @@ print("%.2f" % (100.0 * cov / len(points)))
 EOF
 )" || { echo "logic: expression coverage could not be read" >&2; exit 7; }
 
+# the model's logic against the bench's decision traces (architecture, Model: the logic mirrored cycle for
+# cycle): model.mirror replays each trace's decisions through model/logic.py and counts the cycles whose
+# gear, coarse, fine, integrator, lock, lol or walk differ; it exits non-zero on a trace it can't read
+traces=(traces/*.csv)
+if [ ! -e "${traces[0]}" ]; then
+    echo "logic: the bench wrote no decision trace for the mirror" >&2
+    exit 8
+fi
+mirror="$(cd "$here" && python3 -m model.mirror "$dir"/traces/*.csv)" \
+    || { echo "logic: the model's mirror could not read the traces" >&2; exit 8; }
+mirror_line="$(printf '%s\n' "$mirror" | grep -E '^mirror_mismatches = [0-9]+$' || true)"
+if [ "$(printf '%s\n' "$mirror_line" | grep -c .)" -ne 1 ]; then
+    echo "logic: no single 'mirror_mismatches' line from the mirror" >&2
+    exit 8
+fi
+
 echo "$fail_line"
 echo "coverage_pct = $cov"
 echo "coverage_expr_pct = $expr"
+echo "$mirror_line"
+echo "mirror_traces = ${#traces[@]}"

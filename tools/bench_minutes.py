@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Each bench's run time in a sign-off run, and their sum, in core-minutes.
+
+    python3 tools/bench_minutes.py [RUN_DIR]      (default build/signoff/baoret)
+
+The sign-off runs a command bench once for each corner (and each mismatch sample) in a run folder of its
+own under RUN_DIR/spec/BENCH/: the folder holds `command.log.cmd`, written when the command starts, and
+`command.log`, written as it ends. A run's time is from the first to the last file written in its folder
+(sub-folders included); every bench runs one single-threaded simulation at a time, so a run's minutes are
+its core-minutes. Prints one line a bench (`bench NAME: runs N, minutes M`) and last
+`bench_minutes_total = T` with the budget beside it: CI must end within 120 minutes on a two-core machine,
+so the benches' sum is kept under 200 core-minutes.
+
+Exits 1 when RUN_DIR has no bench folder, or a run folder has no `command.log` (a run that did not end):
+a sum that left a run out is no figure.
+"""
+import os
+import sys
+
+BUDGET = 200.0
+
+
+def run_folders(bench_dir):
+    """Every folder under bench_dir that a run of the command started in (it holds command.log.cmd)."""
+    for here, dirs, files in os.walk(bench_dir):
+        if "command.log.cmd" in files:
+            yield here
+            dirs[:] = []          # a run's sub-folders are its own files
+
+
+def span_minutes(folder):
+    """Minutes from the first to the last file written under folder."""
+    times = []
+    for here, _dirs, files in os.walk(folder):
+        for name in files:
+            try:
+                times.append(os.lstat(os.path.join(here, name)).st_mtime)
+            except OSError:
+                pass
+    return (max(times) - min(times)) / 60.0
+
+
+def main():
+    run_dir = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "baoret")
+    spec = os.path.join(run_dir, "spec")
+    if not os.path.isdir(spec):
+        print(f"bench_minutes: no {spec}: the sign-off run left no bench folders", file=sys.stderr)
+        return 1
+    total, rows, bad = 0.0, [], []
+    for bench in sorted(os.listdir(spec)):
+        bench_dir = os.path.join(spec, bench)
+        if not os.path.isdir(bench_dir):
+            continue
+        runs = list(run_folders(bench_dir))
+        if not runs:
+            continue
+        minutes = 0.0
+        for folder in runs:
+            if not os.path.exists(os.path.join(folder, "command.log")):
+                bad.append(folder)
+                continue
+            minutes += span_minutes(folder)
+        rows.append((bench, len(runs), minutes))
+        total += minutes
+    if not rows:
+        print(f"bench_minutes: no run folders under {spec}", file=sys.stderr)
+        return 1
+    for bench, n, minutes in sorted(rows, key=lambda r: -r[2]):
+        print(f"bench {bench}: runs {n}, minutes {minutes:.1f}")
+    for folder in bad:
+        print(f"bench_minutes: {folder} has no command.log (the run did not end)", file=sys.stderr)
+    state = "within" if total < BUDGET else "OVER"
+    print(f"bench_minutes_total = {total:.1f} ({state} the budget of {BUDGET:.0f} core-minutes)")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
