@@ -38,8 +38,10 @@ Figures (stdout):
                                  a time; the larger of the two
   bbpd_clk_to_bb_ns              ck falling (vdd/2) to bb (vdd/2)
   bbpd_offset_mv                 static input difference at which the decision flips (bisection, 14 steps,
-                                 inputs at the front inverters' trip level +- half of it, ck held high for
-                                 11 ns, decision from the sign of outp - outn, which must reach vdd/4)
+                                 inputs at the front inverters' trip level +- half of it, ck held high,
+                                 decision from the sign of outp - outn 3 ns after the ck edge, or 11 ns
+                                 where it has not reached vdd/4 by 3 ns, and it must reach vdd/4; the whole
+                                 search in one ngspice run, its control section altering the inputs)
 
 Mismatch: the header sets MC_MM_SWITCH = 0. With env BLOCKS_MM_SEED = n (an integer) the bench writes a copy
 of the header into $SIGNOFF_DIR with `.param MC_MM_SWITCH=1` and `.option seed=n` (the first `.option seed`
@@ -144,7 +146,7 @@ def ngspice(tag, deck, files):
     bad = [l for l in out.splitlines() if ERR_PAT.search(l) and "Warning" not in l]
     if bad:
         die("ngspice %s: %s (log blk_%s.log)" % (tag, bad[0].strip(), tag))
-    res = {"_values": {}}
+    res = {"_values": {}, "_text": r.stdout}
     for m in re.finditer(r"^\s*([A-Za-z_][\w.()#]*)\s*=\s*([-+0-9.eE]+)\s*$", r.stdout, re.M):
         res["_values"][m.group(1).lower()] = float(m.group(2))
     for fn in files:
@@ -286,6 +288,7 @@ Vdd vdd 0 {vdd}
 Vr vddr 0 {vdd}
 Bs src1 0 v = (time < %.6e) ? 0.4*sin(6.283185307179586e8*time) : 0
 """ % t_stop + noise + ctl("""
+save v(ck) v(xrx.a) v(xrx.vm) i(vr) v(xrx.o1)
 tran 10p %.6e 0 10p
 let ir = -i(Vr)
 wrdata rx_tr.txt v(ck) v(xrx.a) v(xrx.vm) ir v(xrx.o1)
@@ -343,6 +346,7 @@ Vdd vdd 0 pwl(0 0 100n {vdd})
 Vr vddr 0 pwl(0 0 100n {vdd})
 Vs src 0 0
 """ + ctl("""
+save v(ck)
 tran 20p %.6e 0 20p uic
 wrdata rx_pu.txt v(ck)
 """ % t_end)
@@ -474,12 +478,15 @@ def pwl_clock(name, node, edges_rise, period, t_end, invert):
     return "%s %s 0 pwl(\n+ %s )\n" % (name, node, body)
 
 
-def pd_cycles(tag, dts):
+def pd_cycles(tag, dts, whole=False):
     """One run, one decision a reference cycle; dts: divider-edge offsets (ideal sources) a cycle.
 
+    The run ends 0.5 ns after the last cycle's bb is read (2 ns after its ck fall), every source flat there;
+    with whole=True it runs on to 1.5 ns past the next ck edge (the current is read over whole cycles). Up to
+    its end a run is the same either way (the same sources, steps and first step).
     Returns per cycle (measured delta at vdd/2, bb after the next ck fall) and the run's waveforms."""
     n = len(dts)
-    t_end = T_CK0 + n * T_REF + 1.5e-9
+    t_end = T_CK0 + n * T_REF + (1.5e-9 if whole else -0.5e-9)
     ck_rise = [T_CK0 + k * T_REF for k in range(n + 1)]
     dp_rise = [T_CK0 + k * T_REF + dts[k] for k in range(n)]
     # the ck source is inverted by the inverter: the ideal source falls where ck should rise
@@ -490,6 +497,7 @@ Xpd ck dp dn bb vddp 0 bbpd
 """ + pwl_clock("Vck", "cki", ck_rise, T_REF, t_end, True) \
         + pwl_clock("Vdp", "dpi", dp_rise, T_REF, t_end, True) \
         + pwl_clock("Vdn", "dni", dp_rise, T_REF, t_end, False) + ctl("""
+save v(ck) v(dp) v(dn) v(bb) i(vp) v(xpd.outp) v(xpd.outn)
 tran 0.5p %.6e 0 0.5p
 let ip = -i(Vp)
 wrdata pd_%s.txt v(ck) v(dp) v(dn) v(bb) ip v(xpd.outp) v(xpd.outn)
@@ -526,7 +534,7 @@ def bbpd_checks():
     targets = [-50e-12, 50e-12, -5e-12, 5e-12, -50e-12, 50e-12]
     dts = [x - skew for x in targets]
     for it in range(4):  # at most four runs: correct each edge by its measured error
-        res, wav = pd_cycles("correct", dts)
+        res, wav = pd_cycles("correct", dts, whole=True)
         err = [r0[0] - tg for r0, tg in zip(res, targets)]
         if max(abs(e) for e in err) <= 0.2e-12:
             break
@@ -646,12 +654,40 @@ wrdata pd_vcm.txt v(xpd.ia)
     log("bbpd static common mode (front inverter trip) %.4f V" % VCM[0])
 
 
-def pd_static(tag, vd):
-    """One decision with static inputs vcm +- vd/2; returns 1 if the latch decided inp > inn (outn low).
+# One decision of the static test, in the search's control section: static inputs vcm +- vd/2, ck rises at
+# 1 ns and stays high. With static mid-level inputs the latch is slow (its input pair sits near threshold):
+# the decision is the sign of outp - outn at the end of a 4 ns run (3 ns after the ck edge), which must be at
+# least vdd/4; a run that has not reached vdd/4 there is run again for 12 ns (11 ns after the ck edge), as
+# every run of this test was before; one that has not reached it by then fails the bench. With ck held high
+# and static inputs a latch that has reached vdd/4 has regenerated and holds its decision: at tt and ss the
+# bench printed the same figures, bbpd_offset_mv among them, as with a 12 ns ngspice run a decision (own
+# runs of issue 6 on its work tree).
+PDS_DECIDE = """   alter vip dc = vcm + vd / 2
+   alter vin dc = vcm - vd / 2
+   tran 2p 4n 0 2p
+   let dd = v(xpd.outp)[length(time) - 1] - v(xpd.outn)[length(time) - 1]
+   meas tran ck_lo max v(ck) from=0 to=0.9n
+   meas tran ck_hi min v(ck) from=2n to=4n
+   let tend = time[length(time) - 1]
+   if abs(dd) < %(quarter).6f
+    tran 2p 12n 0 2p
+    let dd = v(xpd.outp)[length(time) - 1] - v(xpd.outn)[length(time) - 1]
+    meas tran ck_lo max v(ck) from=0 to=0.9n
+    meas tran ck_hi min v(ck) from=2n to=12n
+    let tend = time[length(time) - 1]
+   end
+   echo DECIDE
+   print vd dd ck_lo ck_hi tend"""
 
-    With static mid-level inputs the latch is slow (its input pair sits near threshold), so ck stays high
-    for 11 ns and the decision is the sign of outp - outn at the end, which must be at least vdd/4."""
-    deck = "* bbpd static input\n" + header() + PD_CK + """
+
+def bbpd_offset():
+    """Static offset: a bisection of vd (14 steps from +-30 mV) in one ngspice run, its control section
+    altering the two input sources between decisions (one circuit, one draw of mismatch). The run prints
+    each decision; the search is replayed here on them, and each vd the run used is checked against it."""
+    lo, hi, steps = -30e-3, 30e-3, 14
+    quarter = VDD / 4
+    decide = PDS_DECIDE % {"quarter": quarter}
+    deck = "* bbpd static input: the offset search in one run\n" + header() + PD_CK + """
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 Vdd vdd 0 {vdd}
 Vp vddp 0 {vdd}
@@ -659,33 +695,61 @@ Vip dp 0 %.9e
 Vin dn 0 %.9e
 Xpd ck dp dn bb vddp 0 bbpd
 Vck cki 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 13n 0)
-""" % (VCM[0] + vd / 2, VCM[0] - vd / 2) + ctl("""
-tran 2p 12n 0 2p
-wrdata pds_%s.txt v(ck) v(xpd.outp) v(xpd.outn)
-""" % tag)
-    r = ngspice("pds_" + tag, deck, ["pds_%s.txt" % tag])
-    a = load(r["pds_%s.txt" % tag], 4, "bbpd static")
-    t, ck, op, on = (a[:, k] for k in range(4))
-    if t[-1] < 11.99e-9:
-        die("bbpd static %s: transient ended at %g s" % (tag, t[-1]))
-    tc = crossings(t, ck, VDD / 2, True)
-    if len(tc) != 1:
-        die("bbpd static: %d ck edges" % len(tc))
-    d = op[-1] - on[-1]
-    if abs(d) < VDD / 4:
-        die("bbpd static %s: latch did not resolve in 11 ns (vd = %g, outp - outn = %.3f V)" % (tag, vd, d))
-    return 1 if d > 0 else 0
+""" % (VCM[0], VCM[0]) + ctl("""set numdgt=15
+save v(ck) v(xpd.outp) v(xpd.outn)
+setplot const
+let vcm = %(vcm).9e
+let lo = %(lo).9e
+let hi = %(hi).9e
+let vd = 0
+let dd = 0
+let k = 0
+let vd = lo
+%(decide)s
+let vd = hi
+%(decide)s
+while k < %(steps)d
+   let vd = (lo + hi) / 2
+%(decide)s
+   let k = k + 1
+   if dd > 0
+    let hi = vd
+   else
+    let lo = vd
+   end
+end
+""" % {"vcm": VCM[0], "lo": lo, "hi": hi, "decide": decide, "steps": steps})
+    r = ngspice("pds_off", deck, [])
+    blocks = re.split(r"^DECIDE\s*$", r["_text"], flags=re.M)[1:]
+    if len(blocks) != steps + 2:
+        die("bbpd offset: the run made %d decisions, not %d (log blk_pds_off.log)" % (len(blocks), steps + 2))
+    dec = []
+    for n, b in enumerate(blocks):
+        v = {}
+        for k in ("vd", "dd", "ck_lo", "ck_hi", "tend"):
+            m = re.search(r"^\s*(?:\w+\.)?%s\s*=\s*([-+0-9.eE]+)\s*$" % k, b, re.M)
+            if not m:
+                die("bbpd offset: decision %d printed no %s (log blk_pds_off.log)" % (n + 1, k))
+            v[k] = float(m.group(1))
+        if v["tend"] < 3.999e-9:
+            die("bbpd static: decision %d: transient ended at %g s" % (n + 1, v["tend"]))
+        if not (v["ck_lo"] < 0.1 * VDD and v["ck_hi"] > 0.9 * VDD):
+            die("bbpd static: decision %d: ck did not rise once" % (n + 1))
+        if abs(v["dd"]) < quarter:
+            die("bbpd static: latch did not resolve in 11 ns (vd = %g, outp - outn = %.3f V)" % (v["vd"], v["dd"]))
+        dec.append((v["vd"], 1 if v["dd"] > 0 else 0))
 
+    def asked(vd, want):
+        if abs(vd - want) > 1e-12 + 1e-9 * abs(want):
+            die("bbpd offset: the run decided at vd %.9e V where the search asks %.9e V" % (vd, want))
 
-def bbpd_offset():
-    lo, hi = -30e-3, 30e-3
-    q_lo = pd_static("off_lo", lo)
-    q_hi = pd_static("off_hi", hi)
-    if q_lo != 0 or q_hi != 1:
+    asked(dec[0][0], lo)
+    asked(dec[1][0], hi)
+    if dec[0][1] != 0 or dec[1][1] != 1:
         die("bbpd offset: the decision does not flip within +-30 mV")
-    for k in range(14):
+    for vd, q in dec[2:]:
         mid = (lo + hi) / 2
-        q = pd_static("off", mid)
+        asked(vd, mid)
         if q == 1:
             hi = mid
         else:

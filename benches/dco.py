@@ -3,25 +3,31 @@
 
 The DCO in transistors (coil_pi, dco_core, dco_coarse, dco_fine) with its real loads (bias, dco_buf with
 its dummy, cml_buf into 200 fF a side) and the cells' wire loads, from $SIGNOFF_NETLIST, with the models
-of $SIGNOFF_HEADER, in $SIGNOFF_DIR. Every figure comes from an ngspice run made here:
+of $SIGNOFF_HEADER, in $SIGNOFF_DIR. The decks are plain ngspice decks beside this script:
+benches/dco.sp (the DCO and its loads), dco_tank.sp (the same with the pair left out) and dco_coil.sp (the
+coil alone). Each run is made in a folder of its own in $SIGNOFF_DIR, named after the run, where the deck
+is copied with the files it includes: the corner's models and the cells' netlist (dco_env.inc), the code
+lines (dco_codes.inc) and the control block (dco_ctl.inc), all written here; a designer runs that folder's
+copy by hand with the sign-off's start-up file (benches/dco.sp says how). Every figure comes from an
+ngspice run made here:
 
-  run "bands" (transient, trap, one fixed step of 1/50 of the fastest cycle): every coarse band at fine
-      code 0 and at fine code 255, the code lines stepping every few ns (PWL) in one long run; the
+  run "bands" (dco.sp, transient, trap, one fixed step of 1/50 of the fastest cycle): every coarse band at
+      fine code 0 and at fine code 255, the code lines stepping every few ns (PWL) in one long run; the
       frequency of each segment is fitted over a fixed window after its switch. The same run gives
       device_v_max: every terminal pair, bulk included, of every MOS device of dco_core, dco_coarse and
       dco_fine, over each window, at the highest current code.
-  run "fine" (transient, the same method): all 256 fine codes in the highest, middle and lowest band
-      (bands sorted by frequency), the fine lines driven through the logic's fine_dec: a testbench
+  run "fine" (dco.sp, transient, the same method): all 256 fine codes in the highest, middle and lowest
+      band (bands sorted by frequency), the fine lines driven through the logic's fine_dec: a testbench
       (benches/dco/fine_dec_table.sv) clocks every code through rtl/fine_dec.sv in Icarus Verilog and
       the table it prints is what drives ft/fb here.
-  run "gm" (.op and .ac): gm and gds of one pair device at the lowest current code (the same operating
-      point), and the loaded tank's differential loss conductance G_tank from an .ac of coil, banks and
-      loads (the pair left out, the centre tap held at its operating-point voltage) at every band's
-      frequency, fine 0 and 255. The pair's own output conductance loads the tank too: seen
-      differentially the two devices' gds are in series, gds/2, so the margin is
-      (gm/2) / (G_tank + gds/2) (architecture, dco_core; design review, Review of the first loop, D),
-      taken at the band of largest loss.
-  run "coil" (.ac): the coil model alone, differential Q at 3.2 GHz.
+  runs "gm_op" (dco.sp, .op) and "gm_ac" (dco_tank.sp, .ac): gm and gds of one pair device at the lowest
+      current code (the same operating point), and the loaded tank's differential loss conductance
+      G_tank from an .ac of coil, banks and loads (the pair left out, the centre tap held at its
+      operating-point voltage) at every band's frequency, fine 0 and 255. The pair's own output
+      conductance loads the tank too: seen differentially the two devices' gds are in series, gds/2, so
+      the margin is (gm/2) / (G_tank + gds/2) (architecture, dco_core; design review, Review of the first
+      loop, D), taken at the band of largest loss.
+  run "coil" (dco_coil.sp, .ac): the coil model alone, differential Q at 3.2 GHz.
 
 The frequency sweeps run at the highest current code (ib = 7), the code at which device_voltage is
 judged. A figure is printed only if its runs succeeded; any ngspice error, missing vector, window
@@ -29,9 +35,19 @@ without oscillation or unparsed line exits non-zero with the reason on stderr.
 Prints (one `name = number` line each): inner_fmin_ghz inner_fmax_ghz overlap_min_pct
 fine_step_max_khz fine_step_min_khz gm_margin device_v_max coil_q fine_step_mid_khz
 kdco_khz_per_code band_3g2. Writes bands.csv and fine_{high,mid,low}.csv to $SIGNOFF_DIR.
+
+Run time: nearly all of it is the two transients, "bands" (1.31 us at 5 ps) and "fine" (3.86 us at
+5.52 ps at tt), 218 s and 588 s at tt in a signoff sim run on this issue's work tree; an ngspice
+start costs under a second. In a 40 ns slice of the bands run at tt (run by hand in this issue's own run
+folder) three quarters of the time went to evaluating the devices (3.2 Newton iterations a time point),
+so KLU gave nothing (6.19 s with either solver). And the segments are not settled to the figures'
+resolution inside their windows (read from the tt run's own data: a band's frequency still moves by a
+few hundred kHz 2.5-4.5 ns after its switch, a fine code's by a few kHz through its window), so a
+shorter segment or window gives other figures, not the same ones sooner.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -163,26 +179,34 @@ CC = [f"c{k}" for k in range(6)]
 IB = [f"ib{k}" for k in range(3)]
 
 
+DECK = "dco.sp"             # the DCO with its loads: bands, fine and gm_op runs
+DECK_TANK = "dco_tank.sp"   # the same, the pair left out: gm_ac
+DECK_COIL = "dco_coil.sp"   # the coil alone: coil
+
+
+def deck_dut(deck):
+    """The circuit lines of one of the bench's decks (benches/dco.sp, dco_tank.sp): every line between its
+    `.include dco_env.inc` and its `.include dco_codes.inc`."""
+    path = os.path.join(HERE, deck)
+    if not os.path.isfile(path):
+        die(f"missing {path}")
+    lines = open(path).read().splitlines()
+    low = [l.strip().lower() for l in lines]
+    try:
+        a, b = low.index(".include dco_env.inc"), low.index(".include dco_codes.inc")
+    except ValueError:
+        die(f"{path}: no '.include dco_env.inc' before '.include dco_codes.inc'")
+    if not a < b:
+        die(f"{path}: '.include dco_env.inc' is not before '.include dco_codes.inc'")
+    return "\n".join(lines[a + 1:b]) + "\n"
+
+
 def top(env, with_pair=True):
-    """The DCO and its loads, joined as in pll_top (vdda = vdd, vss = 0)."""
-    core = ("Xcore tp tn ct en ib0 ib1 ib2 ibias vdd 0 dco_core" if with_pair else
-            "Vct ct 0 dc {vct}")
-    return f"""\
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-Vdd vdd 0 dc {{vdd}}
-Ven en 0 dc {{vdd}}
-Vfd fd 0 dc 0
-Xbias en ibias ibias_cml vbf vdd 0 bias
-Xcoil tp tn ct 0 coil_pi
-{core}
-Xcoarse tp tn c0 c1 c2 c3 c4 c5 0 dco_coarse
-Xfine tp tn {' '.join(FT)} {' '.join(FB)} fd vbf 0 dco_fine
-Xbuf tp tn ck vdd 0 dco_buf
-Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
-Coutp outp 0 200f
-Coutn outn 0 200f
-"""
+    """The DCO and its loads, joined as in pll_top (vdda = vdd, vss = 0): the circuit of benches/dco.sp,
+    or with_pair=False that of benches/dco_tank.sp (the pair left out, the centre tap at .param vct),
+    after the corner's models and the cells' netlist."""
+    return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n" +
+            deck_dut(DECK if with_pair else DECK_TANK))
 
 
 def pwl_sources(schedule, vdd, names, value_of):
@@ -217,6 +241,20 @@ def pwl_sources(schedule, vdd, names, value_of):
 STEPPING_OK = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\nNote: Source stepping completed", re.M)
 
 
+def check_run(rc, out, err, name, path):
+    """Fail on a non-zero exit or an error line of an ngspice run (out, err: its stdout, stderr)."""
+    # a singular matrix met inside source stepping that then completes is the operating point's own
+    # search (seen at ff); any other singular matrix fails the run
+    text = STEPPING_OK.sub("Note: Source stepping completed", out + err)
+    bad = [l for l in text.splitlines()
+           if re.search(r"\berror\b|no such vector|singular matrix|timestep too small|"
+                        r"doAnalyses|aborted|not found|unknown", l, re.I)
+           and not re.search(r"gmin stepping|source stepping", l, re.I)]
+    if rc != 0 or bad:
+        die(f"ngspice run {name} failed (rc {rc}): " + "; ".join(bad[:5]) +
+            f" (see {path} and its .log)")
+
+
 def run_ngspice(deck, name, run_dir):
     path = os.path.join(run_dir, f"dco_{name}.sp")
     with open(path, "w") as f:
@@ -225,18 +263,37 @@ def run_ngspice(deck, name, run_dir):
     r = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=run_dir)
     with open(os.path.join(run_dir, f"dco_{name}.log"), "w") as f:
         f.write(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    # a singular matrix met inside source stepping that then completes is the operating point's own
-    # search (seen at ff); any other singular matrix fails the run
-    text = STEPPING_OK.sub("Note: Source stepping completed", r.stdout + r.stderr)
-    bad = [l for l in text.splitlines()
-           if re.search(r"\berror\b|no such vector|singular matrix|timestep too small|"
-                        r"doAnalyses|aborted|not found|unknown", l, re.I)
-           and not re.search(r"gmin stepping|source stepping", l, re.I)]
-    if r.returncode != 0 or bad:
-        die(f"ngspice run {name} failed (rc {r.returncode}): " + "; ".join(bad[:5]) +
-            f" (see {path} and its .log)")
+    check_run(r.returncode, r.stdout, r.stderr, name, path)
     log(f"run {name}: {time.time() - t0:.0f} s")
     return r.stdout
+
+
+def run_deck(env, name, deck, codes=None, ctl=None, params=""):
+    """Run one of the bench's decks (benches/dco.sp, dco_tank.sp, dco_coil.sp) in the run folder's folder
+    `name`: the deck copied there with the files it includes, dco_env.inc (the corner's models, the
+    cells' netlist, then `params`), dco_codes.inc (codes) and dco_ctl.inc (ctl). Returns its stdout and
+    the folder."""
+    src = os.path.join(HERE, deck)
+    if not os.path.isfile(src):
+        die(f"missing {src}")
+    folder = os.path.join(env["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, deck)
+    shutil.copy(src, path)
+    files = {"dco_env.inc": f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+                            + (params + "\n" if params else ""),
+             "dco_codes.inc": codes, "dco_ctl.inc": ctl}
+    for fname, text in files.items():
+        if text is not None:
+            with open(os.path.join(folder, fname), "w") as f:
+                f.write(text)
+    t0 = time.time()
+    r = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, f"dco_{name}.log"), "w") as f:
+        f.write(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    check_run(r.returncode, r.stdout, r.stderr, name, path)
+    log(f"run {name}: {time.time() - t0:.0f} s")
+    return r.stdout, folder
 
 
 def read_raw(path):
@@ -315,8 +372,9 @@ def check_step(t, t0, t1, dt, what):
 
 
 # ---------------------------------------------------------------- runs
-def tran_deck(env, title, schedule, tstop, dt, save, fine_lines):
-    """A transient of the DCO with its code lines following schedule (t0, (coarse, fine))."""
+def tran_files(env, title, schedule, tstop, dt, save, fine_lines):
+    """The code lines and the control block of a transient of benches/dco.sp: the current code at IB_SWEEP,
+    the code lines following schedule (t0, (coarse, fine)); writes dco_{title}.raw."""
     vdd = env["vdd"]
 
     def value(name, st):
@@ -330,22 +388,16 @@ def tran_deck(env, title, schedule, tstop, dt, save, fine_lines):
 
     src = pwl_sources(schedule, vdd, FT + FB + CC, value)
     ibs = "\n".join(f"V{n} {n} 0 dc {vdd if (IB_SWEEP >> k) & 1 else 0}" for k, n in enumerate(IB))
-    return f"""* DCO bench: {title}
-{top(env)}
-{ibs}
-{src}
-* start-up kick: a 1 mA, 100 ps current pulse across the tank
-Ikick tn tp pulse(0 1m 0.1n 10p 10p 100p 1)
-.option method=trap itl4=50
-.control
+    codes = f"* DCO bench, run {title}: current code {IB_SWEEP}, the code lines stepping\n{ibs}\n{src}\n"
+    ctl = f""".control
 set num_threads=1
 set filetype=binary
 save {' '.join(save)}
 tran {dt:.4e} {tstop:.6e} 0 {dt:.4e}
 write dco_{title}.raw {' '.join(save)}
 .endc
-.end
 """
+    return codes, ctl
 
 
 def device_nodes(cells):
@@ -398,9 +450,9 @@ def run_bands(env, fine_lines, devs):
             t += seg
             first = False
     nodes = sorted({n for _, h in devs for n in h if n != "0"} | {"tp", "tn"})
-    deck = tran_deck(env, "bands", sched, t, dt, [f"v({n})" for n in nodes], fine_lines)
-    run_ngspice(deck, "bands", env["SIGNOFF_DIR"])
-    raw = read_raw(os.path.join(env["SIGNOFF_DIR"], "dco_bands.raw"))
+    codes, ctl = tran_files(env, "bands", sched, t, dt, [f"v({n})" for n in nodes], fine_lines)
+    _, folder = run_deck(env, "bands", DECK, codes, ctl)
+    raw = read_raw(os.path.join(folder, "dco_bands.raw"))
     tt = raw.get("time")
     if tt is None:
         die("bands: no time vector")
@@ -443,9 +495,9 @@ def measure_fine(env, fine_lines, plan, fmax):
     dt = np.floor(1.0 / (STEPS_PER_CYCLE * fmax * 1.02) / 1e-14) * 1e-14
     dt = min(dt, 6.25e-12)
     sched, windows, tstop = run_fine(env, fine_lines, plan)
-    deck = tran_deck(env, "fine", sched, tstop, dt, ["v(tp)", "v(tn)"], fine_lines)
-    run_ngspice(deck, "fine", env["SIGNOFF_DIR"])
-    raw = read_raw(os.path.join(env["SIGNOFF_DIR"], "dco_fine.raw"))
+    codes, ctl = tran_files(env, "fine", sched, tstop, dt, ["v(tp)", "v(tn)"], fine_lines)
+    _, folder = run_deck(env, "fine", DECK, codes, ctl)
+    raw = read_raw(os.path.join(folder, "dco_fine.raw"))
     tt = raw.get("time")
     if tt is None:
         die("fine: no time vector")
@@ -471,21 +523,19 @@ def run_gm(env, cells, freq):
     gmvec = f"@m.xcore.{pname}.m{pmodel}[gm]"
     alters_hi = "\n".join(f"alter v{n} dc = {vdd if (IB_SWEEP >> k) & 1 else 0}"
                            for k, n in enumerate(IB))
-    deck_op = f"""* DCO bench: gm of the pair at the lowest current code
-{top(env)}
-{ibs}
-{codes}
-.control
+    ctl_op = f""".control
 set num_threads=1
 op
 print {gmvec} v(ct) @m.xcore.{pname}.m{pmodel}[id] @m.xcore.{pname}.m{pmodel}[gds]
 {alters_hi}
 op
-echo IDHI $&@m.xcore.{pname}.m{pmodel}[id]
+let idhi = @m.xcore.{pname}.m{pmodel}[id]
+print idhi
 .endc
-.end
 """
-    out = run_ngspice(deck_op, "gm_op", env["SIGNOFF_DIR"])
+    out, _ = run_deck(env, "gm_op", DECK,
+                      f"* DCO bench, run gm_op: current code {IB_START}, every code line at 0\n{ibs}\n{codes}\n",
+                      ctl_op)
     gm = vct = idd = gds = None
     gdsvec = f"@m.xcore.{pname}.m{pmodel}[gds]"
     for l in out.splitlines():
@@ -497,15 +547,15 @@ echo IDHI $&@m.xcore.{pname}.m{pmodel}[id]
             gm = float(m.group(2))
         elif k == "v(ct)":
             vct = float(m.group(2))
-        elif k.endswith("[id]"):
+        elif k.endswith("[id]") and k.startswith("@m.xcore."):
             idd = float(m.group(2))
         elif k == gdsvec.lower():
             gds = float(m.group(2))
     idhi = None
     for l in out.splitlines():
-        t = l.split()
-        if len(t) == 2 and t[0] == "IDHI":
-            idhi = float(t[1])
+        m = re.match(r"\s*idhi\s*=\s*([-+0-9.eE]+)\s*$", l)
+        if m:
+            idhi = float(m.group(1))
     if gm is None or vct is None or idd is None or idhi is None or gds is None:
         die("gm_op: gm, gds, id or v(ct) not printed")
     if not gds > 0.0:
@@ -523,27 +573,22 @@ echo IDHI $&@m.xcore.{pname}.m{pmodel}[id]
         for k in range(4):
             alters.append(f"alter vfb{k} dc = {vdd if fine == 255 else 0}")
         lines.append("\n".join(alters) + f"\nac lin 1 {f:.6e} {f:.6e}\n"
-                     f"let gd = real(1/(v(tp)-v(tn)))\necho G {band} {fine} $&gd")
-    deck_ac = f"""* DCO bench: loaded tank's differential loss conductance at each band (pair left out)
-.param vct={vct:.6g}
-{top(env, with_pair=False)}
-{codes}
-Iac tn tp dc 0 ac 1
-.control
+                     f"let g_{band}_{fine} = real(1/(v(tp)-v(tn)))\nprint g_{band}_{fine}")
+    ctl_ac = f""".control
 set num_threads=1
 {chr(10).join(lines)}
 .endc
-.end
 """
-    out = run_ngspice(deck_ac, "gm_ac", env["SIGNOFF_DIR"])
+    out, _ = run_deck(env, "gm_ac", DECK_TANK, f"* DCO bench, run gm_ac: every code line at 0\n{codes}\n",
+                      ctl_ac, params=f".param vct={vct:.6g}")
     g = {}
     for l in out.splitlines():
-        t = l.split()
-        if len(t) >= 4 and t[0] == "G":
-            try:
-                g[(int(t[1]), int(t[2]))] = float(t[3].rstrip(","))
-            except ValueError:
-                die(f"gm_ac: unparsed line {l!r}")
+        if not l.startswith("g_"):
+            continue
+        m = re.match(r"g_(\d+)_(\d+)\s*=\s*([-+0-9.eE]+)\s*$", l)
+        if not m:
+            die(f"gm_ac: unparsed line {l!r}")
+        g[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
     if set(g) != set(freq):
         die(f"gm_ac: {len(g)} of {len(freq)} conductances printed")
     worst = max(g, key=lambda k: g[k])
@@ -554,22 +599,7 @@ set num_threads=1
 
 
 def run_coil(env):
-    deck = f"""* DCO bench: the coil model's differential Q at 3.2 GHz
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-Vp ta 0 dc 0 ac 0.5
-Vn tb 0 dc 0 ac -0.5
-Xcoil ta tb ct 0 coil_pi
-.control
-set num_threads=1
-ac lin 1 3.2e9 3.2e9
-let zd = 1/(-i(vp))
-let qd = imag(zd)/real(zd)
-echo COILQ $&qd
-.endc
-.end
-"""
-    out = run_ngspice(deck, "coil", env["SIGNOFF_DIR"])
+    out, _ = run_deck(env, "coil", DECK_COIL)
     for l in out.splitlines():
         t = l.split()
         if len(t) == 2 and t[0] == "COILQ":

@@ -131,22 +131,9 @@ def line_levels(fine_lines):
 
 
 def pwl_source(name, changes, vdd, tstop):
-    """A behavioural source V = vdd * pwl(time, ...) with T_EDGE edges: a B-source's pwl sets no
-    breakpoints, so the fixed step stays fixed (the DCO bench's method, its failure 7)."""
-    pts, last = [], None
-    for t, v in changes:
-        if last is None:
-            pts.append((0.0, v))
-        elif v != last:
-            pts.append((t, last))
-            pts.append((t + T_EDGE, v))
-        last = v
-    if len(pts) == 1:
-        return f"V{name} {name} 0 dc {vdd * pts[0][1]:.4g}"
-    pts.append((tstop + 1e-6, last))  # flat to past the end: pwl extrapolates its last segment
-    items = [f"{t:.9e}, {v}" for t, v in pts]
-    rows = [", ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
-    return f"B{name} {name} 0 V = {vdd:.4g}*pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+    """A code line with T_EDGE edges (spicelib.pwl_bsource: a B-source's pwl sets no breakpoints, so the
+    fixed step stays fixed)."""
+    return spicelib.pwl_bsource(name, changes, vdd, tstop, T_EDGE, 4)
 
 
 SAVE = ["v(tp)", "v(tn)", "v(xfine.fp)", "v(xfine.fn)", "v(vbf)"]

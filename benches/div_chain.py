@@ -3,8 +3,11 @@
 
 Drive: a differential sine of 0.4 V peak a side around 1.0 V (the tank's DC level) from a 100 Ohm source
 (50 Ohm a side), at F_GHZ (env, default 3.2). div8 is held in reset for the first 3 ns and released.
-Loads: div_p and div_n each drive an inverter of the detector's input size, the 800 MHz node an inverter of
-the spine's first-stage size (on their own supply, not counted).
+Loads: div_p and div_n each drive the detector's front inverter (its size and areas) with its output on the
+latch's input-device gate: 17.4 fF at tt (17.7 ss, 17.4 ff), measured as the charge a full-swing 30 ps edge
+draws over vdd, the same as bbpd's own inp draws in the same run (own runs of issue 6, not a bench; the
+former load, 2/0.42 and 4/0.42 with its output open, drew 15.2 fF); the 800 MHz node an inverter of the
+spine's first-stage size (on their own supply, not counted).
 Each block has its own supply source, so its current is read apart. Time step 1/50 of the input cycle, trap.
 Figures (stdout, `name = number`):
   toggles         1 if div_p runs at f/32 and ck200 at f/16 over the window, else 0
@@ -75,13 +78,16 @@ Xbuf tp tn ck vbuf 0 dco_buf
 Xd2a ck c16 c16b vd2a 0 div2_tspc
 Xd2b c16 c8 c8b vd2b 0 div2_tspc
 Xd8 c8 rst dp dn s0 s1 s2 s3 c200 vd8 0 div8
-* loads from the top: the detector's input inverter on each of div_p, div_n (W/L 2/0.42 and 4/0.42) and the
+* loads from the top: on each of div_p, div_n the detector's front inverter (cells/bbpd.spice Xa1n/Xa1p, W/L
+* 3/0.29 and 6/0.29, the same areas) with its output on the gate of the latch's input device (2/0.15), and the
 * spine's first inverter on the 800 MHz node (1/0.15 and 2.2/0.15), on a supply of their own
 Vld vld 0 {{vdd}}
-XLpn lp dp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.42 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLpp lp dp vld vld sky130_fd_pr__pfet_01v8 w=4 l=0.42 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLnn ln dn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.42 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLnp ln dn vld vld sky130_fd_pr__pfet_01v8 w=4 l=0.42 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLpn lp dp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.29 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLpp lp dp vld vld sky130_fd_pr__pfet_01v8 w=6 l=0.29 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLpg 0 lp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLnn ln dn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.29 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLnp ln dn vld vld sky130_fd_pr__pfet_01v8 w=6 l=0.29 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLng 0 ln 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLsn ls c8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLsp ls c8 vld vld sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 .options method=trap

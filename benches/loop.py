@@ -30,23 +30,37 @@ log in $SIGNOFF_DIR, one ngspice at a time, one thread each. In order:
     detector's input, a decision); the free-running DCO's walk a reference cycle is
     sqrt(2 pi^2 f^2 S_x(f) T) of its sources' time-error spectrum at WALK_AT_HZ (a 1/f^2 spectrum's
     random walk; a first estimate where the spectrum is not 1/f^2 there).
-    The detector's offset: benches/blocks.py's bbpd_checks() (the divider-edge time against the ck
-    edge at which bb flips, the mean of the two after a 0 and after a 1; their difference, the
-    hysteresis, is not in the model and is printed beside it).
- 4. The model: model.lock.lock_times over SEEDS fixed seeds from reset (BIAS, DCO_START, the band search
-    on the measured table, ALIGN, a 1 ns phase error early or late by the seed's parity, the gears),
-    N_CYCLES reference cycles after the load edge; lock_time_us is the worst seed. A seed that does not
-    lock is never dropped: its figure is the run's length (the cycles before the load edge of the
-    longest search, plus N_CYCLES), which exceeds the row's 20 us, and stderr says which seed it was.
+    The detector's offset: the threshold search of benches/blocks.py's bbpd_checks() on its own runs
+    (measure_detector: the divider-edge time against the ck edge at which bb flips, the mean of the
+    two after a 0 and after a 1; their difference, the hysteresis, is not in the model and is printed
+    beside it).
+ 4. The model: model.lock.seed_run for each of SEEDS, fixed seeds, from reset (BIAS, DCO_START, the band
+    search on the measured table, ALIGN, a 1 ns phase error early or late by the seed's parity, the
+    gears), N_CYCLES reference cycles after the load edge. A lock time over seeds is a figure only when
+    every seed locks (design review of the loop at every corner, T6): lock_time_us, the worst seed, is
+    printed only then. Otherwise it is not printed, so the row fails; stderr gives each failing seed,
+    its band and where it stood (the held-lock rule's failed test, or no rise; the flag, gear, lol,
+    cal_fail, coarse state and fine word at the run's last cycle), and lock_time_locked_max_us gives
+    the worst of the seeds that did lock, for the record. The bench still exits 0 then: its simulations
+    ran; it exits non-zero only when a simulation or a measurement fails.
+    The design review's cases on the same table, settings, detector and walk (model/cases.py), for the
+    record: R2, each seed's band-search residual f(band, 128) - 3.2 GHz, the worst |residual| against
+    the fine bank's least half range over the bands found; R10, a 12 MHz ramp in 100 us, and S2, a
+    24 MHz ramp in 100 us, each from the cycle after the lock rule held on the first seed that locked,
+    once slowing and once speeding the DCO; each figure the worse of the two (lock held in both, lol in
+    either, the fewer walks).
     model.linear with sigma solved self-consistently at the last gear (GEAR2): bandwidth_mhz at
     K_bb = sqrt(2/pi)/sigma, jitter_rms_ps over 10 kHz-50 MHz, and each source's share j_<source>_ps
     (the noise bench's sources, the Sigma-Delta, the sign's rest q and the word's truncation).
 
-Prints (`name = number`): lock_time_us, jitter_rms_ps, bandwidth_mhz, j_<source>_ps for each source;
-and, for the record, seeds_locked, lock_time_median_us, sigma_loop_ps (the solved sigma), k_bb_per_ps,
+Prints (`name = number`): lock_time_us (only when every seed locks), jitter_rms_ps, bandwidth_mhz,
+j_<source>_ps for each source; and, for the record, seeds_locked, lock_time_locked_max_us (when a seed
+locked), lock_time_median_us (when every seed locked), search_residual_mhz, fine_half_range_mhz (R2),
+drift_lock_held, drift_walks, drift_lol (R10), walk24_lock_held, walk24_walks, walk24_lol (S2; the walks
+and lol figures only when a seed locked), sigma_loop_ps (the solved sigma), k_bb_per_ps,
 phase_margin_deg, sigma_det_ps, detector_offset_ps, detector_hysteresis_ps, dco_walk_fs, k_fine_khz
 (the band nearest 3.2 GHz), band_3g2, f_band_3g2_ghz, band_step_codes, slow_frac, slow_tau_ns,
-step_late_frac.
+step_late_frac. The log gives the run time of the noise part and of the rest.
 """
 import contextlib
 import importlib.util
@@ -65,7 +79,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 import spicelib  # noqa: E402
-from model import linear, lock  # noqa: E402
+from model import cases, linear, lock  # noqa: E402
 from model.logic import Settings  # noqa: E402
 
 BENCH = "loop"
@@ -94,7 +108,6 @@ TAU_GRID = np.geomspace(5e-9, 300e-9, 61)  # the slow part's time constant, sear
 WALK_AT_HZ = 1e6
 SEEDS = range(1, 21)
 N_CYCLES = 4000       # reference cycles after the load edge: 40 us, twice the row's limit
-MAX_SEARCH_COUNTS = 8  # a binary search of six bits, then at most two bands counted again
 
 
 def die(msg):
@@ -176,7 +189,7 @@ def dco_deck(dcob, env, title, schedule, tstop, dt, fine_lines, ib):
 {lines}
 * start-up kick across the tank
 Ikick tn tp pulse(0 1m 0.1n 10p 10p 100p 1)
-.option method=trap itl4=50
+.option method=trap itl4=50 klu
 .control
 set num_threads=1
 set filetype=binary
@@ -330,12 +343,40 @@ def dco_walk_s(sources, f_hz=WALK_AT_HZ):
     return math.sqrt(2 * math.pi ** 2 * f_hz ** 2 * s_x * lock.T_REF)
 
 
+THR_SPAN = 10e-12      # the threshold searched within +-10 ps (blocks.py: +-40 ps; the threshold sits within
+THR_STEPS = 7          # 1.5 ps of 0 at every corner): 7 steps give blocks.py's resolution, 0.16 ps
+
+
 def measure_detector(blocksb):
-    blocksb.bbpd_checks()
-    thr, hyst = blocksb.fig.get("bbpd_threshold_ps"), blocksb.fig.get("bbpd_hysteresis_ps")
-    if thr is None or hyst is None or not (np.isfinite(thr) and np.isfinite(hyst)):
-        die("blocks.bbpd_checks gave no threshold")
-    return thr * 1e-12, hyst * 1e-12
+    """The detector's threshold after a 0 and after a 1 decision, with benches/blocks.py's runs
+    (pd_cycles: ideal edges through its drivers, 0.5 ps step): its calibration run (the drivers' skew),
+    then its bisection, THR_STEPS runs of four cycles each (a divider edge 50 ps late, a probe, one 50 ps
+    early, a probe) on the asked edge times within +-THR_SPAN, the figure the measured edge times midway
+    between the last probes either side. bbpd_checks' threshold search at its resolution, from a
+    narrower start (a threshold outside it stops the bench), without its decision, supply-current and
+    regeneration (tau) runs, which the loop does not use (the blocks bench makes those).
+    -> (threshold, hysteresis) in s: the mean of the two, and after-1 less after-0."""
+    base, _ = blocksb.pd_cycles("cal", [0.0, 0.0])
+    skew = base[1][0]
+    lo, hi = [-THR_SPAN, -THR_SPAN], [THR_SPAN, THR_SPAN]
+    m_lo, m_hi = [None, None], [None, None]
+    for _ in range(THR_STEPS):
+        mid = [(a + b) / 2 for a, b in zip(lo, hi)]
+        r1, _ = blocksb.pd_cycles("thr", [50e-12 - skew, mid[0] - skew, -50e-12 - skew, mid[1] - skew])
+        if r1[0][1] != 0 or r1[2][1] != 1:
+            die("detector threshold run: a 50 ps edge was decided wrongly")
+        for h in (0, 1):
+            if r1[2 * h + 1][1] == 1:
+                lo[h], m_lo[h] = mid[h], r1[2 * h + 1][0]
+            else:
+                hi[h], m_hi[h] = mid[h], r1[2 * h + 1][0]
+    if None in m_lo or None in m_hi:
+        die(f"detector threshold: the search did not find both sides within +-{THR_SPAN * 1e12:.0f} ps")
+    thr = [(a + b) / 2 for a, b in zip(m_lo, m_hi)]
+    if not all(np.isfinite(thr)):
+        die("detector threshold: not a number")
+    log(f"detector: threshold {thr[0] * 1e12:+.2f} ps after a 0 decision, {thr[1] * 1e12:+.2f} ps after a 1")
+    return (thr[0] + thr[1]) / 2, thr[1] - thr[0]
 
 
 # ---------------------------------------------------------------- 4. the model
@@ -386,7 +427,8 @@ def main():
     t1 = time.time()
     noiseb = load_bench("noise_bench", "noise.py")
     sources, nfigs, njson = measure_noise(noiseb, env)
-    log(f"noise bench: {time.time() - t1:.0f} s; " + ", ".join(f"{k} {v:.4g}" for k, v in nfigs.items()))
+    t_noise = time.time() - t1
+    log(f"noise bench: {t_noise:.0f} s; " + ", ".join(f"{k} {v:.4g}" for k, v in nfigs.items()))
     in_loop = {k: float(v["rms_s"]) for k, v in njson["in_loop_sources"].items()}
     sigma_det = math.sqrt(sum(v ** 2 for v in in_loop.values()))
     walk = dco_walk_s(sources)
@@ -412,32 +454,71 @@ def main():
     # the lock runs
     t1 = time.time()
     det = lock.Detector(offset_s=offset_s, sigma_s=sigma_det)
-    lt = lock.lock_times(dco, st, seeds=SEEDS, detector=det, start="reset", n_cycles=N_CYCLES, seq=seq,
-                         dco_walk_s=walk)
-    pre_max = seq.bias + seq.dco_start + MAX_SEARCH_COUNTS * (seq.settle + seq.window) + seq.align
-    run_len = (pre_max + N_CYCLES) * lock.T_REF
-    figs_lt = []
-    for sd, x in zip(SEEDS, lt):
-        if math.isnan(x):
-            log(f"seed {sd}: NO LOCK within {N_CYCLES} cycles after the load edge (the flag did not rise, or "
-                f"rose and did not stay up with lol 0 and the error within 15 ps for three windows): counted "
-                f"as the run's length, {run_len * 1e6:.2f} us")
-            figs_lt.append(run_len)
-        else:
-            figs_lt.append(x)
+    runs = [lock.seed_run(dco, st, sd, det, start="reset", n_cycles=N_CYCLES, seq=seq, dco_walk_s=walk,
+                          keep_trace=False) for sd in SEEDS]
+    lt = np.array([r.lock_time_s for r in runs])
+    locked = ~np.isnan(lt)
+    for sd, r in zip(SEEDS, runs):
+        if not r.locked:
+            log(f"seed {sd}: NO LOCK within {N_CYCLES} cycles after the load edge (band {r.band} from the "
+                f"search): {r.why}")
     log("lock times (us), seeds " + f"{SEEDS.start}..{SEEDS.stop - 1}: "
         + " ".join("none" if math.isnan(x) else f"{x * 1e6:.2f}" for x in lt) + f"; {time.time() - t1:.0f} s")
 
-    out = {
-        "lock_time_us": max(figs_lt) * 1e6,
+    # the design review's cases on this table (model/cases.py)
+    t1 = time.time()
+    bands, resid = cases.search_residuals(dco, SEEDS, seq)
+    half = min(cases.fine_half_range_hz(dco, int(b)) for b in set(bands))
+    worst = int(np.argmax(np.abs(resid)))
+    log(f"R2: bands found {sorted(set(int(b) for b in bands))}; residuals (MHz) "
+        + " ".join(f"{x / 1e6:+.2f}" for x in resid) + f"; worst {resid[worst] / 1e6:+.2f} MHz (seed "
+        f"{SEEDS[worst]}) against the fine half range {half / 1e6:.2f} MHz")
+    ramp_seed = next((sd for sd, r in zip(SEEDS, runs) if r.locked), None)
+    ramps = {}
+    if ramp_seed is None:
+        log("R10, S2: no seed locked, so no ramp from lock can run: lock held 0")
+    else:
+        if ramp_seed != SEEDS.start:
+            log(f"R10, S2: seed {SEEDS.start} did not lock; the ramps run on seed {ramp_seed}, the first that did")
+        for name, size in (("drift", cases.R10_HZ), ("walk24", cases.S2_HZ)):
+            both = [cases.ramp_in_lock(dco, st, sign * size, seed=ramp_seed, detector=det, seq=seq,
+                                       dco_walk_s=walk, n_lock_cycles=N_CYCLES) for sign in (-1, 1)]
+            for sign, r in zip(("-", "+"), both):
+                log(f"{name}: {sign}{size / 1e6:.0f} MHz in {cases.RAMP_S * 1e6:.0f} us from cycle {r.k0} "
+                    f"(seed {ramp_seed}): lock held {int(r.lock_held)}, lol {int(r.lol)}, walks {r.walks}, "
+                    f"cal_fail {int(r.cal_fail)}")
+            ramps[name] = both
+    log(f"cases: {time.time() - t1:.0f} s")
+
+    out = {}
+    if locked.all():
+        out["lock_time_us"] = float(np.max(lt)) * 1e6
+    else:
+        log(f"lock_time_us not printed: {int(np.sum(~locked))} of {len(lt)} seeds did not lock (a lock time is "
+            f"a figure only when every seed locks; the row fails)")
+    out.update({
         "jitter_rms_ps": jit * 1e12,
         "bandwidth_mhz": bw / 1e6,
-    }
+    })
     for name, v in by.items():
         out[fig_name(name)] = v * 1e12
+    out["seeds_locked"] = int(np.sum(locked))
+    if locked.any():
+        out["lock_time_locked_max_us"] = float(np.max(lt[locked])) * 1e6
+    if locked.all():
+        out["lock_time_median_us"] = float(np.median(lt)) * 1e6
     out.update({
-        "seeds_locked": int(np.sum(~np.isnan(lt))),
-        "lock_time_median_us": float(np.median(figs_lt)) * 1e6,
+        "search_residual_mhz": float(abs(resid[worst])) / 1e6,
+        "fine_half_range_mhz": half / 1e6,
+    })
+    for name, both in (("drift", ramps.get("drift")), ("walk24", ramps.get("walk24"))):
+        if both is None:
+            out[f"{name}_lock_held"] = 0
+            continue
+        out[f"{name}_lock_held"] = int(all(r.lock_held for r in both))
+        out[f"{name}_walks"] = min(r.walks for r in both)
+        out[f"{name}_lol"] = int(any(r.lol for r in both))
+    out.update({
         "sigma_loop_ps": sigma * 1e12,
         "k_bb_per_ps": k_bb * 1e-12,
         "phase_margin_deg": pm,
@@ -457,6 +538,7 @@ def main():
         if not np.isfinite(v):
             die(f"figure {k} is {v}")
         print(f"{k} = {v:.5g}" if not isinstance(v, int) else f"{k} = {v}")
+    log(f"run time: noise part {t_noise:.0f} s, the rest {time.time() - t_all - t_noise:.0f} s")
     log(f"done in {time.time() - t_all:.0f} s (corner {env['corner'] or 'unnamed'})")
 
 

@@ -1,58 +1,79 @@
 #!/usr/bin/env python3
-"""loop_tran: the corner's whole transistor loop, with the logic in co-simulation.
+"""loop_tran: the corner's whole transistor loop, with the product's logic in co-simulation.
 
 What it runs, in order, all in $SIGNOFF_DIR and all at the corner of $SIGNOFF_HEADER, every run at one
-fixed step (STEP):
- 1. builds the logic (rtl/ behind benches/cosim/baoret_cosim.sv) with Verilator through `ngspice vlnggen`;
+fixed step (STEP) with the KLU solver:
+ 1. builds the logic (rtl/baoret_logic.sv and its modules, behind benches/cosim/baoret_cosim.sv with the
+    bench's register writer) with Verilator through `ngspice vlnggen`;
  2. picks the band: the transistor DCO with its bias, buffers, receiver and loads (dividers and detector
     behavioural), codes held by sources, the coarse code stepped through a few bands at fine 128 in 10 ns
     windows; the band nearest 3.2 GHz is the preset coarse code;
- 3. settles the DCO there (the first loop's review, C): one run from power-up at fine 128 (where the band
-    search leaves the loop) for T_SETTLE, long enough for the fine bank's slow memory (review B: ~70 ns
-    through the bank's bias resistors, then ~0.2 us through vbf); the run ends on the full state of the
-    circuit (every node's voltage and every inductor's current at one instant of the oscillation);
+ 3. settles the DCO there (the first loop's review, C): one run from power-up at fine 128 for T_SETTLE,
+    long enough for the fine bank's slow memory (review B: ~70 ns through the bank's bias resistors, then
+    ~0.2 us through vbf); the run ends on the full state of the circuit (every node's voltage and every
+    inductor's current at one instant of the oscillation);
  4. reads the fine gain after settling: from that state, the fine code stepped by GAIN_STEP codes and held
     T_GAIN; k_dco_khz is the settled frequency change a code (k_dco_early_khz, read 3-9.5 ns after the
-    step as the first loop's bench did, is printed beside it); the fine preset puts the settled DCO on
-    3.2 GHz;
- 5. from the state of 3, the DCO held at the presets for T_PRESET: f_preset_ghz is its settled frequency,
-    and the run ends on the state the loop starts from;
- 6. the loop: the whole deck (pll_top: every block in transistors, the spine replaced by its input load,
-    the logic in d_cosim) restarted from that state (uic, each node's voltage as .ic, each inductor's
-    current as its ic); the dividers and the detector, stand-ins in 3-5, start from rest and div8 is reset
-    and released at T_DIVREL. The code lines stay at the presets until the loop starts. One short run
-    (align0) gives the phase error at the K0-th reference edge with the reference unshifted; the main run
-    shifts the reference so that the divider edge there is PHASE_ERR0 early. The receiver starts the main
-    run in the settled state that belongs to the shifted reference (its periodic state from the end of 5,
-    taken one shift earlier), so its coupling network does not move the reference edge after the error is
-    set (review F); rx_drift_fs_per_cycle measures that. The main run stops three lock windows after the
-    lock flag rises, or at STOP_CYCLES.
+    step, is printed beside it); the fine preset puts the settled DCO on 3.2 GHz;
+ 5. the loop: the whole deck (pll_top: every block in transistors, the spine replaced by its input load,
+    the product's logic in d_cosim) restarted (uic, each node's voltage as .ic, each inductor's current as
+    its ic) from the state of 3 or 4, whichever is nearer the fine preset, with the code lines stepped to
+    the presets at 40 ps. The dividers and the detector, stand-ins in 2-4, start from rest. The logic
+    starts from rst_n: the bench's register writer (in the wrapper, not the product) programs through the
+    register port CTRL with enable 0, MCOARSE and MFINE (the presets), WIN, LTHR, LOLTHR (the lock window,
+    below) and CTRL with preset_start, the current code IB_CODE and enable; the gears (GEAR0-2, T0, T1)
+    are the register defaults, not written. The sequencer runs RESET -> BIAS (64 cycles) -> DCO_START (16)
+    -> ALIGN (div8 held by the logic's div_rst for two cycles and released on a reference edge, two more
+    for the fine word's crossing) -> GEAR0..2 -> LOCKED (rtl/seq.sv; preset_start skips the band search).
+    Stand-ins, all for the start-up that the stored oscillating state has already made: en (bias and DCO)
+    is held on by the deck whatever bias_en and dco_en are; the deck holds the code lines at the presets
+    and the current code at IB_CODE until the loop starts, then hands them to the logic (the bench checks
+    that the logic's lines are those levels, and bias_en and dco_en 1, by then); the logic's first N_FAST
+    edges come from a 1 GHz clock of the bench's (the writes, BIAS and most of DCO_START in 88 ns in place
+    of 0.9 us: nothing in the deck follows the logic then, div8 being held from rst_n), then the
+    receiver's ref_clk from T_SW (the bench checks that DCO_START ends on the reference). The loop starts
+    at the load edge (ALIGN's last: hold falls on it); the phase error there is the one the product's
+    ALIGN leaves (the divider restarted on a reference edge), not one set by the bench. The DCO has sat at
+    the presets about 0.2 us by then (the preset run of before, folded in); f_preset_ghz is its frequency
+    over the 20 ns before the load edge. The run stops three lock windows after the lock flag rises, or
+    STOP_CYCLES after T_SW.
+
+The lock window is a register setting of the bench, not the product's default: WIN = LOCK_WINDOW = 32
+decisions in place of 128, with LTHR and LOLTHR scaled by the square root of the window (24 -> 12,
+96 -> 48), to keep the run short (a stand-in for the pending list). The product's gears take 160 + 96
+decisions before gear 2, so the flag cannot rise before 320 decisions after the load edge.
 
 It prints `locked` (1 when the lock flag rises and then stays up with lol 0 for three lock windows, the
-phase error over them within LOCK_WINDOW_PS: the first loop's review, A), `lock_time_us` (from the edge
-where the loop starts to the lock flag), `power_mw` (vdda + vddd over the last lock window, in lock;
-spine excluded; nan when the flag is not up), and, for the record, `phase_error0_ns`,
-`final_phase_error_ps` (the largest |error| over the three windows after the flag, or over the run's last
-three windows when it did not rise), `preset_coarse`, `preset_fine`, `f_preset_ghz`, `k_dco_khz`,
-`k_dco_early_khz`, `settle_drift_khz` (the settled frequency's change over the last SETTLE_CHECK of 3, at
-fine 128), `preset_drift_khz` (the same over the end of 5, at the presets), `rx_drift_fs_per_cycle`
-(the reference edge's drift a cycle against the source over the RX_EDGES edges from the one where the
-error is set), `lock_window_decisions`, `power_end_mw` (the supplies over the run's last lock window,
-locked or not) and `p_<block>_mw` (each block over that window). It writes cycles.csv in the run folder:
-one row a reference cycle from the edge where the loop starts (cycle 0), `cycle,bb,gear,coarse,fine,lock,
-lol,phase_ps` (bb the detector's output half a cycle after the edge, the logic's outputs just before the
-next edge, fine its integer fine word, phase_ps the divider edge minus the reference edge), so that the
-model can be run from this bench's own measurements; and trace.csv (the same edges by time, for
-tools/plots.py). Last, `lock_time_model_us`, the model's lock time (model/lock.py) for the same start from
-this bench's own measurements (see model_lock_time), and `lock_time_error_pct`, |model - this run| over
-this run's lock time (nan when this run did not lock).
+phase error over them within LOCK_WINDOW_PS: the first loop's review, A), `lock_time_us` (from the load
+edge to the lock flag), `power_mw` (vdda + vddd over the last lock window, in lock; spine excluded; nan
+when the flag is not up), and, for the record, `phase_error0_ns` (the divider's edge before the
+reference's at the load edge: negative when the divider is late), `final_phase_error_ps` (the largest
+|error| over the three windows after the flag, or over the run's last three windows when it did not
+rise), `preset_coarse`, `preset_fine`, `f_preset_ghz`, `k_dco_khz`, `k_dco_early_khz`,
+`settle_drift_khz` (the settled frequency's change over the last SETTLE_CHECK of 3, at fine 128),
+`preset_drift_khz` (the same over the PRESET_CHECK before the load edge, at the presets),
+`rx_drift_fs_per_cycle` (the reference edge's drift a cycle against the source over the RX_EDGES edges
+from the load edge), `lock_window_decisions`, `power_end_mw` (the supplies over the run's last lock
+window, locked or not) and `p_<block>_mw` (each block over that window). It writes cycles.csv in the run
+folder: one row a reference cycle from the load edge (cycle 0), `cycle,bb,gear,coarse,fine,lock,lol,
+phase_ps` (bb the detector's output half a cycle after the edge, the logic's outputs just before the
+next edge, gear from the sequencer's state, fine its integer fine word, phase_ps the divider edge minus
+the reference edge), so that the model can be run from this bench's own measurements; and trace.csv (the
+edges by time from div8's release in ALIGN, for tools/plots.py). Last, the model (model/lock.py, which
+mirrors the logic: model/logic.py) for the same start from this bench's own measurements, at the
+product's gears and this run's window (see model_run): `lock_time_model_us`, `lock_time_error_pct`
+(|model - this run| over this run's lock time; nan when this run did not lock), `lock_windows` and
+`lock_windows_model` (lock windows from gear 2's first cycle to the flag), and `fine_rms_diff_codes`,
+the rms difference of the integer fine codes of the model's trace and cycles.csv over their common
+`fine_rms_cycles` cycles.
 
 Options (for debugging and for the step comparison, never used by the sign-off): --behavioural
-cell,cell,... replaces those cells by benches/behavioural/<cell>.spice in the loop runs; --stop-us N ends
-the main run at N us; --step-ps P runs every simulation at P ps in place of STEP.
+cell,cell,... replaces those cells by benches/behavioural/<cell>.spice in the runs; --stop-us N ends
+the loop run at N us; --step-ps P runs every simulation at P ps in place of STEP.
 """
 import argparse
 import glob
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -69,10 +90,13 @@ STEP = 10e-12              # trap, 32 steps a 3.2 GHz cycle; every run of the be
                            # 6.25 ps) is common to the presets and the loop. Against 6.25 ps (50 steps,
                            # the kit notes' step for frequency; two runs of this bench at tt in run
                            # folders, one at each step, both ended at 300 cycles before their third
-                           # held window was over) it moved the lock time by one lock window (2.39 to
-                           # 2.07 us, the preset one band lower: 27/175 to 26/111) and the largest
-                           # phase error after the flag by 0.4 ps (6.67 to 6.26 ps), and cut the bench
-                           # from about 40 to 21 minutes on the loaded machine
+                           # held window was over, with the bench's own gears of then) it moved the lock
+                           # time by one lock window (2.39 to 2.07 us, the preset one band lower: 27/175
+                           # to 26/111) and the largest phase error after the flag by 0.4 ps (6.67 to
+                           # 6.26 ps), and cut the bench from about 40 to 21 minutes on the loaded
+                           # machine. A longer step buys nothing: the error control holds the steps near
+                           # 10 ps anyway (a 76 ns run of the whole deck at tt took 7870 steps at 10 ps,
+                           # 7149 at 12.5 and 7027 at 15 ps, and longer at both: 21.5, 25.6, 28.2 s)
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 # Settling (review C; each a whole number of reference periods, so that the reference's phase carries
@@ -82,63 +106,72 @@ T_SETTLE = 800e-9          # from power-up at the band and fine 128: four of vbf
 SETTLE_CHECK = 90e-9       # the drift is read between two 20 ns windows this far apart at the run's end
 GAIN_STEP = 32             # the fine step that the gain is read from (two thermometer groups)
 T_GAIN = 400e-9            # the step held this long (two of vbf's time constants) before it is read
-T_PRESET = 300e-9          # the DCO at its presets before the loop starts: the few codes from 128 settle
 F_WIN = 20e-9              # the frequency windows at each run's end
-# The loop runs, their time from the restart (t = 0):
-T_DIVREL = 5e-9            # div8 reset from the restart, released here: ck200 runs from here
-T_RSTN = 10e-9             # logic out of reset: presets loaded; it holds (alternating decisions, the
-                           # codes at the presets) until the K0-th reference edge
-K0 = 6                     # the phase error is set at the K0-th reference edge after T_RSTN; the loop
-                           # acts on the detector and drives the code lines from there
-STOP_CYCLES = 300          # the main run ends three lock windows after the flag rises, or this many
-                           # reference cycles after the loop starts if it has not risen by then: the
-                           # gears' earliest flag is 96 + 50 + 2 x 32 = 210 decisions; 300 leaves it
-                           # nearly three windows more
+PRESET_CHECK = 60e-9       # in the loop run, the drift at the presets is read between two windows this far
+                           # apart before the load edge
+# The loop run, its times from the restart (t = 0):
+T_RSTN = 2.5e-9            # rst_n low from the start (d_cosim's inputs start at 0: a fall at t > 0 is not
+                           # seen as an edge) until here: the logic's flops reset on the fast clock's first
+                           # two edges
+F_FAST = 1e9               # the bench's fast clock for the logic's first N_FAST edges (see main's docstring)
+N_FAST = 88                # the writes, BIAS and most of DCO_START on it (DCO_START ends on the 90th edge)
+T_FAST0 = 0.5e-9           # its first rising edge
+T_SW = 89e-9               # from here the logic takes the receiver's ref_clk (the fast clock ended at 88 ns;
+                           # ref_clk is low here, its edges follow the reference's rising zero crossings)
+STOP_CYCLES = 480          # the run ends three lock windows after the flag rises, or this many reference
+                           # cycles after T_SW if it has not risen by then: the loop starts about 15 cycles
+                           # after T_SW, and the gears' earliest flag is 160 + 96 + 2 x 32 = 320 decisions
+                           # after that; 480 leaves it about four windows more
 HELD_WINDOWS = 3           # the flag held with lol 0 and the phase inside LOCK_WINDOW_PS this many windows
-PHASE_ERR0 = 1e-9          # the divider edge 1 ns before the reference edge there
-RX_EDGES = 16              # reference edges over which the receiver's drift is read, from K0
-LOCK_WINDOW = 32           # decisions (shortened from 128; the cosim wrapper's default)
+RX_EDGES = 16              # reference edges over which the receiver's drift is read, from the loop's start
+LOCK_WINDOW = 32           # decisions, written to WIN (the register's default is 128; see below)
 LOCK_WINDOW_PS = 15.0      # |phase error| over the held windows must stay inside this (the first
                            # loop's review, finding A: 50 ps let a slow swing pass as lock)
 FINE_MIN_PRESET, FINE_MAX_PRESET = 16, 239   # a preset stays away from the rails
-IB_CODE = 4                # DCO current code while the register block is not built
+IB_CODE = 4                # the DCO current code, written to CTRL (the code every transistor loop has run)
 SPINE_CIN = 20e-15         # the spine's input load on ck800 in place of the spine: an estimate of its tap
                            # driver's gates and the wire to them, rounded up
-# The gears for this run (the cosim wrapper's parameters; Kp = 2^KP / 4 LSB, Ki = 2^KI / 256 LSB):
-# gear 0, Kp 32 and Ki 1/32 for 96 decisions (the first K0 = 6 are the hold while the phase error is
-# set), pulls the 1 ns error in at about 14 ps a decision in about 75 decisions and leaves its own
-# limit cycle, about (D + 1/2) * 32 LSB = 35 ps, with 20 decisions to spare; its Ki winds I by at most
-# 2.5 codes on the way. Gear 1, Kp 8 and Ki 1/4 for 50, takes that 35 ps out at 3.4 ps a decision and
-# the preset's frequency error (a few codes) out of I within about 20 decisions. Gear 2, Kp 1 and
-# Ki 1/32, is the last gear. Gears 1 and 2 keep Kp/Ki = 32: with a sign detector whose gain follows
-# its own limit cycle (K_bb about 1/(Kp * K_T)) the crossover stays put and the zero moves with
-# Ki/Kp, so the damping is kept across the shift (the first loop's review, finding A: Kp 1/4, Ki 1/32
-# in gear 2 swung for microseconds, and Kp 2 in gear 1 could not hold the preset's 3-code error). Ki2
-# = 1/32 is the least that tracks the 12 MHz drift of design review R10 in the logic bench. Chosen
-# with a per-cycle sketch of the loop (tools/gear_sketch.py: sign detector, latency 2 to 4 cycles,
-# preset up to 7 codes either side, detector noise 0.3 to 2 ps): lock within 273 decisions of load in
-# 9 cases of 10 (median 241), where the earlier gears 0 and 1 (Kp 32 and 2, Ki 1/64 and 1/16, 80 and
-# 60 decisions) with this gear 2 had medians of 427 to 729 and more than a tenth of the cases unlocked
-# after 500. The model of the architecture designs them next. The lock window is shortened from 128
-# decisions to 32. In lock the decisions are noise-like, so |sum e| over a window grows as its square root:
-# the thresholds scale from 24 and 48 (2.1 and 4.2 sigma of 128 random decisions) to 12 and 24 (the
-# same sigmas of 32).
-GEARS = {"KP0": 7, "KI0": 3, "GEAR0_CYCLES": 96, "KP1": 5, "KI1": 6, "GEAR1_CYCLES": 50,
-         "KP2": 2, "KI2": 3, "LOCK_WINDOW": 32, "LOCK_THR": 12, "LOL_THR": 24}
+# The gears are the product's: the register defaults of rtl/regs.sv (GEAR0-2, T0, T1), which the wrapper
+# does not write. The lock window is shortened from the default 128 decisions to LOCK_WINDOW by the
+# register WIN, to keep the run short (a register setting, not the product's default: a stand-in). In
+# lock the decisions are noise-like, so |sum e| over a window grows as its square root: LTHR and LOLTHR
+# are written as their defaults scaled by sqrt(LOCK_WINDOW / 128) (24 -> 12, 96 -> 48: the same sigmas
+# of random decisions over the shorter window).
 # the blocks' supply sense sources in pll_top, and the budget names they are printed under
 BLOCKS = {"core": "dco_core", "buf": "dco_buf", "d2a": "div2a", "d2b": "div2b", "d8": "div8", "rx": "ref_rx",
           "pd": "bbpd", "bias": "bias", "cml": "cml_buf"}
 
 # d_cosim vectors, bit 0 first, as benches/cosim/baoret_cosim.sv documents them
-DIN = (["ref_clk", "ck200", "rst_n", "bb"] + [f"pc{k}" for k in range(6)] + [f"pf{k}" for k in range(8)])
+DIN = (["lclk", "ck200", "rst_n", "bb"] + [f"s{k}" for k in range(4)] + [f"pc{k}" for k in range(6)]
+       + [f"pf{k}" for k in range(8)])
 DOUT = ([f"c{k}" for k in range(6)] + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)]
-        + ["fd", "lock", "lol", "cal_fail", "gear0", "gear1"] + [f"fi{k}" for k in range(8)])
+        + ["fd", "lock", "lol", "cal_fail", "div_rst", "bias_en", "dco_en"] + [f"ib{k}" for k in range(3)]
+        + [f"st{k}" for k in range(4)] + [f"fi{k}" for k in range(8)] + ["loop"])
 CODE_LINES = ([f"c{k}" for k in range(6)] + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)]
               + ["fd"])
+# the logic's lines that the deck holds at the stored state's levels until the loop starts
+HANDED = CODE_LINES + [f"ib{k}" for k in range(3)]
+# the sequencer's states (rtl/seq.sv), as STATUS0 reads them
+S_DCO_START, S_ALIGN, S_GEAR0, S_LOCKED = 2, 4, 5, 8
 
 
-def build_logic(rundir):
-    """Verilator through ngspice's vlnggen: a shared library that d_cosim loads."""
+def product_settings():
+    """The product's settings: rtl/regs.sv's register defaults (read as the loop bench reads them), with
+    the lock window and thresholds this bench writes. -> (model.logic.Settings, {WIN, LTHR, LOLTHR})"""
+    spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(ROOT, "benches", "loop.py"))
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    regs = loop.read_regs()
+    st, _, _ = loop.settings_from_regs(regs)
+    scale = np.sqrt(LOCK_WINDOW / st.lock_window)
+    writes = {"WIN": LOCK_WINDOW, "LTHR": int(round(st.lock_thr * scale)), "LOLTHR": int(round(st.lol_thr * scale))}
+    st.lock_window, st.lock_thr, st.lol_thr = writes["WIN"], writes["LTHR"], writes["LOLTHR"]
+    return st, writes
+
+
+def build_logic(rundir, writes):
+    """Verilator through ngspice's vlnggen: a shared library that d_cosim loads (the writer's values as
+    the wrapper's parameters)."""
     for tool in ("ngspice", "verilator"):
         if shutil.which(tool) is None:
             die(BENCH, f"{tool} is not on PATH")
@@ -147,14 +180,14 @@ def build_logic(rundir):
     # vlnggen names the library after the first file ending in .v: give it the wrapper under that name
     top = os.path.join(d, "baoret_cosim.v")
     shutil.copy(os.path.join(ROOT, "benches", "cosim", "baoret_cosim.sv"), top)
-    # every module under rtl/ (the wrapper takes the ones it instantiates)
+    # every module under rtl/: the product's logic, under its top baoret_logic
     srcs = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
     if not srcs:
         die(BENCH, "no logic under rtl/")
     log = os.path.join(d, "vlnggen.log")
     with open(log, "w") as fh:
         rc = subprocess.run(["ngspice", "vlnggen", "--", "-sv", "-Wno-fatal", "--top-module", "baoret_cosim"]
-                            + [f"-G{k}={val}" for k, val in GEARS.items()] + [top] + srcs, cwd=d, stdout=fh, stderr=subprocess.STDOUT).returncode
+                            + [f"-G{k}={val}" for k, val in dict(writes, IB=IB_CODE).items()] + [top] + srcs, cwd=d, stdout=fh, stderr=subprocess.STDOUT).returncode
     so = os.path.join(d, "baoret_cosim.so")
     if rc != 0 or not os.path.isfile(so):
         die(BENCH, f"vlnggen did not build {so} (see {log})")
@@ -193,24 +226,29 @@ def code_sources(v, codes, starts):
                                  for i in range(1, len(codes))]
         out.append(f"V{n} {n} 0 pwl({' '.join(pts)})")
     return out
-def deck_head(env, cells_path, title, step, restart):
-    """The deck's common part. restart: the run starts from a stored state (no kick)."""
+def deck_head(env, cells_path, title, step, restart, logic=False):
+    """The deck's common part. restart: the run starts from a stored state (no kick). logic: the logic
+    drives div_rst and the current code (the loop run); else the deck holds them."""
     v = env["vdd"]
     kick = "" if restart else "* a 50 ps kick starts the tank at once\nIkick 0 xt.tp pulse(0 0.5m 0 10p 10p 50p 1)\n"
+    held = "" if logic else (f"Vib0 ib0 0 {v if IB_CODE & 1 else 0}\nVib1 ib1 0 {v if IB_CODE & 2 else 0}\n"
+                             f"Vib2 ib2 0 {v if IB_CODE & 4 else 0}\n"
+                             f"Vdivrst div_rst 0 pwl(0 {v} {T_DIVREL} {v} {T_DIVREL + 20e-12} 0)\n")
     return f"""* {title}
 .include {env['header']}
 .include {cells_path}
 .include {os.path.join(ROOT, 'cells', 'pll_top.spice')}
 .option method=trap
+* KLU: the same waveforms as the default solver (within 40 nV over a 76 ns run of the whole deck at tt)
+* in 10 % less time
+.options klu
 * every run at the one step {step * 1e12:g} ps
 Vdda vdda 0 {v}
 Vddd vddd 0 {v}
+* bias and DCO enabled (in the loop run too, whatever the logic's bias_en and dco_en: a stand-in, since the
+* run starts from the stored oscillating state; the bench checks that both are 1 when the loop starts)
 Ven en 0 {v}
-Vib0 ib0 0 {v if IB_CODE & 1 else 0}
-Vib1 ib1 0 {v if IB_CODE & 2 else 0}
-Vib2 ib2 0 {v if IB_CODE & 4 else 0}
-Vdivrst div_rst 0 pwl(0 {v} {T_DIVREL} {v} {T_DIVREL + 20e-12} 0)
-* the 3.2 GHz load (200 fF a side) and the spine's input load on the 800 MHz node
+{held}* the 3.2 GHz load (200 fF a side) and the spine's input load on the 800 MHz node
 Cop out_p 0 200f
 Con out_n 0 200f
 Cspine ck800 0 {SPINE_CIN}
@@ -227,15 +265,15 @@ def ref_source(phase_shift):
             "Rs ref_src ref_in 50\nCpin ref_in 0 2p\n")
 
 
-# The loop runs restart from a state stored at the end of a run whose dividers and detector are
+# The loop run restarts from a state stored at the end of a run whose dividers and detector are
 # behavioural stand-ins (they do not load the tank, and cost a third of the time): their nodes, and the
-# nets they drive, are left out of the state; in the loop runs they start from rest and div8 is reset.
+# nets they drive, are left out of the state; in the loop run they start from rest, div8 held by the
+# logic's div_rst.
+T_DIVREL = 5e-9            # div8's reset released here in the runs that hold it (2-4)
 PRESET_STANDINS = ["div2_tspc", "div8", "bbpd"]
 STANDIN_NETS = {"ck1g6", "ck1g6b", "ck800", "ck800b", "div_p", "div_n", "s0", "s1", "s2", "s3", "ck200", "bb"}
 # nets held by sources in every deck: not part of the state
 DRIVEN = {"vdda", "vddd", "en", "ib0", "ib1", "ib2", "div_rst", "ref_src"} | {n for n in CODE_LINES}
-# the receiver's part of the state: taken one phase shift earlier in its settled cycle (see main)
-RX_NETS = ("ref_in", "ref_clk", "xt.xrx.", "xt.vd_rx")
 
 
 def top_instances():
@@ -297,6 +335,9 @@ def driven_levels(v, code, phase_shift):
 def ic_lines(nodes, inductors):
     """.ic lines for the nodes, and the control lines that give each inductor its current (with uic)."""
     ics = [f".ic v({n}) = {val:.9g}" for n, val in sorted(nodes.items())]
+    # KLU sets an .ic through the node's own diagonal element, which a node touched only by sources (the
+    # supplies, the stand-ins' supply nodes, the logic's inputs) lacks: 1 aF to ground gives every node one
+    ics += [f"Cic{i} {n} 0 1e-18" for i, n in enumerate(sorted(nodes))]
     alters = [f"alter @{n}[ic] = {val:.9g}" for n, val in sorted(inductors.items())]
     return ics, alters
 
@@ -312,7 +353,7 @@ def freq(t, vd, t0, t1, what):
 
 def measure_preset(env, fast_cells_path, standin_insts, rundir, step):
     """The band, the settled fine gain, the fine preset and the state the loop starts from (see the
-    module's docstring, steps 2 to 5)."""
+    module's docstring, steps 2 to 4)."""
     v = env["vdd"]
 
     def run(name, codes, starts, tstop, state=None, keep=None, t_from=0.0):
@@ -406,126 +447,12 @@ def measure_preset(env, fast_cells_path, standin_insts, rundir, step):
     pf = min(FINE_MAX_PRESET, max(FINE_MIN_PRESET, int(round(128 + (f128 - 3.2e9) / kdco))))
     print(f"loop_tran: fine {x} after {T_GAIN * 1e9:.0f} ns: {f_x / 1e9:.5f} GHz; gain {kdco / 1e3:.1f} kHz a code "
           f"settled, {kdco_early / 1e3:.1f} 3-9.5 ns after the step; fine preset {pf}", file=sys.stderr)
-    # 5: the DCO at the presets, from the settled state; the loop starts from this run's end
-    # from the settled state nearer the preset (fine 128, or the gain run's end)
+    # the loop starts from the state nearer the preset (fine 128, or the gain run's end); it holds the
+    # DCO at the presets through the logic's start-up (see main)
     origin = settled if abs(pf - 128) <= abs(pf - x) else at_x
-    d = run("preset", [(pc, pf)], [0.0], T_PRESET, state=origin, keep=keep, t_from=T_PRESET - t_check)
-    f_pre, drift_pre = end_freqs(d, T_PRESET, "preset")
-    start = state_of(d, standin_insts)
-    # the receiver's settled cycle over the run's last period, for the shifted reference (see main)
-    t = d["time"]
-    last = t >= T_PRESET - T_REF - 2 * step
-    rx = {"time": t[last] - T_PRESET}
-    for n in start[0]:
-        if n.startswith(RX_NETS):
-            rx[n] = d[f"v({n})"][last]
-    print(f"loop_tran: at the presets ({pc}, {pf}) {T_PRESET * 1e9:.0f} ns after fine {origin[2][1]}: "
-          f"{f_pre / 1e9:.5f} GHz, "
-          f"{drift_pre / 1e3:+.1f} kHz over the last {SETTLE_CHECK * 1e9:.0f} ns", file=sys.stderr)
-    return {"pc": pc, "pf": pf, "f_preset": f_pre, "kdco": kdco, "kdco_early": kdco_early,
-            "drift128": drift128, "drift_pre": drift_pre, "state": start, "rx": rx, "slow_frac": slow_frac,
-            "slow_tau": slow_tau, "band_step": float(-np.polyfit(second, f2, 1)[0])}
-
-
-def shifted_state(state, rx, shift):
-    """The start state for a reference later by shift: the receiver's nodes as they were (shift mod T)
-    before the end of its settled cycle, everything else as stored."""
-    nodes, inductors = state
-    back = shift % T_REF
-    out = dict(nodes)
-    for n, a in rx.items():
-        if n != "time":
-            out[n] = float(np.interp(-back, rx["time"], a))
-    return out, inductors
-
-
-def cosim_deck(env, cells_path, so, rundir, name, preset, state, phase_shift, stop, main_run, step):
-    v = env["vdd"]
-    pc, pf = preset
-    half = v / 2
-    lines = [deck_head(env, cells_path, f"loop_tran {name}", step, True), ref_source(phase_shift)]
-    nodes = dict(state[0])
-    nodes.update(driven_levels(v, preset, phase_shift))
-    nodes["rst_n"] = 0.0
-    nodes.update({f"pc{k}": (v if (pc >> k) & 1 else 0.0) for k in range(6)})
-    nodes.update({f"pf{k}": (v if (pf >> k) & 1 else 0.0) for k in range(8)})
-    ics, alters = ic_lines(nodes, state[1])
-    lines += ics
-    lines.append(f"Vrstn rst_n 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 20e-12} {v})")
-    for k in range(6):
-        lines.append(f"Vpc{k} pc{k} 0 {v if (pc >> k) & 1 else 0}")
-    for k in range(8):
-        lines.append(f"Vpf{k} pf{k} 0 {v if (pf >> k) & 1 else 0}")
-    # Until the K0-th reference edge the logic sees an alternating decision, not the detector's (its
-    # integral nets zero), and the code lines stay at the presets (the DCO as the preset run left it),
-    # so that the short alignment run and this run agree up to that edge but for the reference's shift.
-    # The alternation is a divide-by-two of ref_clk's falling edges, so it follows the reference's phase.
-    t_k0 = T_RSTN + K0 * T_REF + phase_shift
-    lines.append("Aalt [ref_clk] [d_rck] bin")
-    lines.append("Ainv d_rck d_rckb inv1")
-    lines.append("Atog d_altb d_rckb d_zero d_zero d_alt d_altb tff")
-    lines.append("Azero d_zero zero")
-    lines.append("Aaltout [d_alt] [alt] bout")
-    lines.append(".model inv1 d_inverter(rise_delay = 1p fall_delay = 1p)")
-    lines.append(".model tff d_dff(clk_delay = 10p set_delay = 10p reset_delay = 10p rise_delay = 1p fall_delay = 1p ic = 0)")
-    lines.append(".model zero d_pulldown(load = 0)")
-    lines.append(f"Bbbl bbl 0 V = time < {t_k0 - T_REF / 2} ? v(alt) : v(bb)")
-    # the code lines: the presets' levels, handed to the logic's outputs over 30 ps at t_k0
-    levels = {f"c{b}": (pc >> b) & 1 for b in range(6)}
-    levels.update({f"ft{k}": int(k < pf >> 4) for k in range(15)})
-    levels.update({f"fb{k}": (pf >> k) & 1 for k in range(4)})
-    levels["fd"] = 0
-    for n in CODE_LINES:
-        lvl = v if levels[n] else 0
-        lines.append(f"B{n} {n} 0 V = {lvl} + (v(lg_{n}) - {lvl}) * min(1, max(0, (time - {t_k0:.6e}) / 30p))")
-    outs = [f"lg_{n}" if n in CODE_LINES else n for n in DOUT]
-    din_analog = ["ref_clk", "ck200", "rst_n", "bbl"] + [f"pc{k}" for k in range(6)] + [f"pf{k}" for k in range(8)]
-    # d_cosim takes its vectors most significant bit first
-    lines.append(f"Ain [{' '.join(reversed(din_analog))}] [{' '.join('d_' + n for n in reversed(DIN))}] bin")
-    lines.append(f"Alogic [{' '.join('d_' + n for n in reversed(DIN))}] "
-                 f"[{' '.join('q_' + n for n in reversed(DOUT))}] logic")
-    lines.append(f"Aout [{' '.join('q_' + n for n in DOUT)}] [{' '.join(outs)}] bout")
-    lines.append(f".model bin adc_bridge(in_low = {half} in_high = {half} rise_delay = 1p fall_delay = 1p)")
-    lines.append(f".model bout dac_bridge(out_low = 0 out_high = {v} t_rise = 30p t_fall = 30p)")
-    lines.append(f'.model logic d_cosim simulation = "{so}" delay = 50p')
-    # the logic's outputs go nowhere in pll_top but through the code lines' sources: give them a load
-    for n in outs:
-        if n not in CODE_LINES:
-            lines.append(f"Rld_{n} {n} 0 1meg")
-    raw = os.path.join(rundir, f"{name}.raw")
-    if main_run:
-        vecs = ("v(ref_clk) v(xt.div_p) v(lock) v(lol) v(gear0) v(gear1) v(bb) i(vdda) i(vddd) " +
-                " ".join(f"v.xt.vs_{b}#branch" for b in BLOCKS) + " " +
-                " ".join(f"v(fi{k})" for k in range(8)) + " " + " ".join(f"v(c{k})" for k in range(6)))
-        # stop HELD_WINDOWS lock windows after the lock flag rises, or at `stop` if it has not risen by then
-        tail = (HELD_WINDOWS * LOCK_WINDOW + 1) * T_REF
-        run = f"""stop when v(lock) > {half}
-stop when time > {stop:.6e}
-tran {step} {stop + tail:.6e} 0 {step} uic
-let tl = time[length(time) - 1]
-if tl < {stop - 1e-9:.6e}
-  delete all
-  let tend = tl + {tail:.6e}
-  stop when time > $&tend
-  resume
-end"""
-    else:
-        vecs = "v(ref_clk) v(xt.div_p) v(ck200) " + " ".join(f"v(lg_{n})" for n in CODE_LINES)
-        run = f"tran {step} {stop} 0 {step} uic"
-    lines.append(f""".control
-set num_threads=1
-set filetype=binary
-save {vecs}
-{chr(10).join(alters)}
-{run}
-write {raw} {vecs}
-.endc
-.end
-""")
-    deck = os.path.join(rundir, f"{name}.sp")
-    open(deck, "w").write("\n".join(lines))
-    run_ngspice(BENCH, deck, deck.replace(".sp", ".log"), stops=2 if main_run else 0)
-    return read_raw(BENCH, raw)
+    return {"pc": pc, "pf": pf, "kdco": kdco, "kdco_early": kdco_early, "drift128": drift128,
+            "origin": origin, "slow_frac": slow_frac, "slow_tau": slow_tau,
+            "band_step": float(-np.polyfit(second, f2, 1)[0])}
 
 
 def phase_errors(d, v):
@@ -544,28 +471,148 @@ def mean_power(t, i, v):
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]) * v * 1e3)
 
 
-def model_lock_time(p, phase_error0, t_cap):
-    """The model's lock time (model/lock.py) for this run's start, from this run's own measurements: the
-    band's settled frequency at the presets and fine gain, the other bands band_step apart (the sweep's
-    slope; they matter only for a walk), the fine step's slow part and its time from the gain run, the
-    measured capture delay, the same gears, hold and phase error. The detector there is a sign with no
-    offset or noise (this bench does not measure them). In us; nan when the model does not lock."""
+def loop_deck(env, cells_path, so, rundir, p, stop, step):
+    """The loop run (step 5): the whole deck with the logic in d_cosim, from the stored state nearer the
+    presets; see main's docstring."""
+    v = env["vdd"]
+    pc, pf = p["pc"], p["pf"]
+    nodes0, inductors, code0 = p["origin"]
+    half = v / 2
+    lines = [deck_head(env, cells_path, "loop_tran main", step, True, logic=True), ref_source(0.0)]
+    nodes = dict(nodes0)
+    nodes.update(driven_levels(v, code0, 0.0))
+    # the logic's outputs start at its flops' power-up values (0) until rst_n falls
+    nodes["div_rst"] = 0.0
+    nodes["rst_n"] = 0.0
+    nodes.update({f"pc{k}": (v if (pc >> k) & 1 else 0.0) for k in range(6)})
+    nodes.update({f"pf{k}": (v if (pf >> k) & 1 else 0.0) for k in range(8)})
+    # the held levels of the logic's lines: the stored state's code, then the presets from 40 ps on (as a
+    # restart of steps 3-4 steps its code), and the current code
+    pre = {n: (lvl0, lvl1) for n, lvl0, lvl1 in
+           ((n, code_levels(v, code0)[n], code_levels(v, (pc, pf))[n]) for n in CODE_LINES)}
+    pre.update({f"ib{b}": ((v if IB_CODE >> b & 1 else 0.0),) * 2 for b in range(3)})
+    nodes.update({f"pr_{n}": lv[0] for n, lv in pre.items()})
+    ics, alters = ic_lines(nodes, inductors)
+    lines += ics
+    lines.append(f"Vrstn rst_n 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 20e-12} {v})")
+    for k in range(6):
+        lines.append(f"Vpc{k} pc{k} 0 {v if (pc >> k) & 1 else 0}")
+    for k in range(8):
+        lines.append(f"Vpf{k} pf{k} 0 {v if (pf >> k) & 1 else 0}")
+    for n, (a, b) in pre.items():
+        lines.append(f"Vpr_{n} pr_{n} 0 pwl(0 {a} 20p {a} 40p {b})")
+    # the logic's clock: the bench's fast clock (N_FAST edges at F_FAST from T_FAST0), then from T_SW the
+    # receiver's ref_clk (blended over 20 ps while the fast clock is low: a high ref_clk there is one
+    # clean edge more in DCO_START)
+    tf = 1.0 / F_FAST
+    pts = ["0 0"]
+    for k in range(N_FAST):
+        t0 = T_FAST0 + k * tf
+        pts.append(f"{t0:.5e} 0 {t0 + 20e-12:.5e} {v} {t0 + tf / 2:.5e} {v} {t0 + tf / 2 + 20e-12:.5e} 0")
+    lines.append(f"Vfck fck 0 pwl({' '.join(pts)})")
+    lines.append(f"Blclk lclk 0 V = v(fck) + (v(ref_clk) - v(fck)) * min(1, max(0, (time - {T_SW:.6e}) / 20p))")
+    # the logic's lines: held at their levels until the loop starts (the logic's `loop` rises as the
+    # sequencer lets the loop run), then handed to the logic's outputs over its 30 ps edge; the logic
+    # has held the presets itself since ALIGN (checked in main)
+    for n in HANDED:
+        lines.append(f"B{n} {n} 0 V = v(pr_{n}) + (v(lg_{n}) - v(pr_{n})) * v(loop) / {v}")
+    # how far the logic's lines are from the held ones (checked just before the hand-over)
+    lines.append("Bmiss miss 0 V = " + " + ".join(f"abs(v(lg_{n}) - v(pr_{n}))" for n in HANDED))
+    lines.append(f"Bvd vd 0 V = v(xt.tp) - v(xt.tn)")
+    outs = [f"lg_{n}" if n in HANDED else n for n in DOUT]
+    din_analog = ["lclk", "ck200", "rst_n", "bb"] + [f"s{k}" for k in range(4)] + \
+                 [f"pc{k}" for k in range(6)] + [f"pf{k}" for k in range(8)]
+    # d_cosim takes its vectors most significant bit first
+    lines.append(f"Ain [{' '.join(reversed(din_analog))}] [{' '.join('d_' + n for n in reversed(DIN))}] bin")
+    lines.append(f"Alogic [{' '.join('d_' + n for n in reversed(DIN))}] "
+                 f"[{' '.join('q_' + n for n in reversed(DOUT))}] logic")
+    lines.append(f"Aout [{' '.join('q_' + n for n in DOUT)}] [{' '.join(outs)}] bout")
+    lines.append(f".model bin adc_bridge(in_low = {half} in_high = {half} rise_delay = 1p fall_delay = 1p)")
+    lines.append(f".model bout dac_bridge(out_low = 0 out_high = {v} t_rise = 30p t_fall = 30p)")
+    lines.append(f'.model logic d_cosim simulation = "{so}" delay = 50p')
+    # the logic's outputs that go nowhere in pll_top: a load
+    for n in outs:
+        if n not in ("div_rst",) + tuple(CODE_LINES):
+            lines.append(f"Rld_{n} {n} 0 1meg")
+    raw = os.path.join(rundir, "main.raw")
+    vecs = ("v(ref_clk) v(xt.div_p) v(ck200) v(lock) v(lol) v(loop) v(div_rst) v(bias_en) v(dco_en) v(bb) "
+            "v(miss) v(vd) i(vdda) i(vddd) " + " ".join(f"v.xt.vs_{b}#branch" for b in BLOCKS) + " " +
+            " ".join(f"v(fi{k})" for k in range(8)) + " " + " ".join(f"v(c{k})" for k in range(6)) + " " +
+            " ".join(f"v(st{k})" for k in range(4)))
+    # stop HELD_WINDOWS lock windows after the lock flag rises, or at `stop` if it has not risen by then
+    tail = (HELD_WINDOWS * LOCK_WINDOW + 1) * T_REF
+    run = f"""stop when v(lock) > {half}
+stop when time > {stop:.6e}
+tran {step} {stop + tail:.6e} 0 {step} uic
+let tl = time[length(time) - 1]
+if tl < {stop - 1e-9:.6e}
+  delete all
+  let tend = tl + {tail:.6e}
+  stop when time > $&tend
+  resume
+end"""
+    lines.append(f""".control
+set num_threads=1
+set filetype=binary
+save {vecs}
+{chr(10).join(alters)}
+{run}
+write {raw} {vecs}
+.endc
+.end
+""")
+    deck = os.path.join(rundir, "main.sp")
+    open(deck, "w").write("\n".join(lines))
+    run_ngspice(BENCH, deck, deck.replace(".sp", ".log"), stops=2)
+    d = read_raw(BENCH, raw)
+    os.remove(raw)         # hundreds of MB; cycles.csv and trace.csv keep what the figures come from
+    return d
+
+
+def model_run(p, st, e0, t_cap):
+    """The model (model/lock.py) for this run's start, from this run's own measurements: the band's
+    settled frequency at the presets and fine gain, the other bands band_step apart (the sweep's slope;
+    they matter only for a walk), the fine step's slow part and its time from the gain run, the measured
+    capture delay, the product's gears with this run's window and thresholds, and the phase error at the
+    load edge. The detector there is a sign with no offset or noise (this bench does not measure them).
+    -> model.lock.Run (its trace per cycle from the load edge)"""
     sys.path.insert(0, ROOT)
     from model.lock import Dco, Detector, simulate
-    from model.logic import Settings
     slow = {"slow_frac": p["slow_frac"]} if np.isfinite(p["slow_tau"]) else {}
     if slow:
         slow["slow_tau_s"] = p["slow_tau"]
     dco = Dco.from_preset(p["pc"], p["pf"], p["f_preset"], p["kdco"], band_step_hz=p["band_step"], **slow)
-    s = Settings(**{k.lower(): val for k, val in GEARS.items()}, preset_coarse=p["pc"], preset_fine=p["pf"])
-    run = simulate(dco, s, Detector(), e0=-phase_error0, n_cycles=K0 + STOP_CYCLES + 200, seed=1,
-                   t_capture=min(max(t_cap, 10e-9), 15e-9), start="preset", hold_cycles=K0)
+    st.preset_coarse, st.preset_fine = p["pc"], p["pf"]
     print(f"loop_tran: model: slow part {p['slow_frac']:+.3f} of a step in {p['slow_tau'] * 1e9:.0f} ns, "
-          f"capture {t_cap * 1e9:.2f} ns, band step {p['band_step'] / 1e6:.2f} MHz", file=sys.stderr)
-    return run.lock_time_s * 1e6 if run.locked else float("nan")
+          f"capture {t_cap * 1e9:.2f} ns, band step {p['band_step'] / 1e6:.2f} MHz, settings {st.as_dict()}",
+          file=sys.stderr)
+    return simulate(dco, st, Detector(), e0=e0, n_cycles=STOP_CYCLES + 200, seed=1,
+                    t_capture=min(max(t_cap, 10e-9), 15e-9), start="preset", hold_cycles=0)
+
+
+def windows_to_lock(gear, lock):
+    """Lock windows from gear 2's first cycle to the flag's rise (nan without a rise in gear 2)."""
+    g2 = np.nonzero(np.asarray(gear) == 2)[0]
+    up = np.nonzero(np.asarray(lock) > 0)[0]
+    if len(g2) == 0 or len(up) == 0:
+        return float("nan")
+    return (up[0] - g2[0]) / LOCK_WINDOW
 
 
 def main():
+    """Step 5, the loop run: the whole deck (pll_top: every block in transistors, the spine replaced by
+    its input load) restarted (uic) from the stored state nearer the presets, with the product's logic in
+    d_cosim (benches/cosim/baoret_cosim.sv: rtl/baoret_logic.sv and the bench's register writer). The
+    deck holds the code lines at the presets (from 40 ps) and the current code at IB_CODE until the loop
+    starts, and en on throughout (stand-ins for the start-up, which the stored state has already made);
+    div8's reset is the logic's div_rst. rst_n pulses low; the writer programs CTRL (enable 0), MCOARSE,
+    MFINE, WIN, LTHR, LOLTHR and CTRL (preset_start, the current code, enable), and the sequencer runs
+    BIAS (64 cycles), DCO_START (16), ALIGN (div8 held two cycles and released on a reference edge, two
+    more for the fine word's crossing) and the gears. The logic's first N_FAST edges come from a 1 GHz
+    clock of the bench's (a stand-in: the writes and BIAS, when nothing in the deck follows the logic, in
+    80 ns in place of 0.8 us), then the receiver's ref_clk from T_SW; the bench checks that DCO_START
+    ended on the reference. The loop starts at the load edge (ALIGN's last, after which hold falls):
+    lock_time_us counts from it, and phase_error0_ns is the error the product's ALIGN left there."""
     ap = argparse.ArgumentParser()
     ap.add_argument("--behavioural", default="")
     ap.add_argument("--stop-us", type=float, default=None)
@@ -590,97 +637,109 @@ def main():
     # the state leaves out the preset runs' stand-ins' nodes; a cell swapped by --behavioural is the same
     # stand-in in the preset and loop runs, so its nodes (the receiver's coupling node among them) are kept
     standin_insts = {i for i, c in insts.items() if c in set(PRESET_STANDINS)}
-    so = build_logic(rundir)
+    st, writes = product_settings()
+    print(f"loop_tran: the product's settings with the bench's window: {st.as_dict()}", file=sys.stderr)
+    so = build_logic(rundir, writes)
 
     p = measure_preset(env, fast_cells_path, standin_insts, rundir, step)
     pc, pf = p["pc"], p["pf"]
 
-    # Set the phase error at the K0-th reference edge after reset release. The alignment run (reference
-    # unshifted) measures the error there; up to that edge the DCO runs at the presets whatever the
-    # shift, and the divider restarts at the same instant, so the shift that turns that error into -1 ns
-    # holds in the main run (whose own error there is the figure printed, and must be within 5 ps of 1 ns).
-    t_k0_nominal = T_RSTN + K0 * T_REF
-
-    def k0_index(tr, shift, name):
-        k = np.nonzero(tr > t_k0_nominal + shift - T_REF / 2)[0]
-        if len(k) == 0:
-            die(BENCH, f"no reference edge near {(t_k0_nominal + shift) * 1e9:.1f} ns in {name}")
-        return int(k[0])
-
-    d = cosim_deck(env, cells_path, so, rundir, "align0", (pc, pf), p["state"], 0.0, t_k0_nominal + 6e-9,
-                   False, step)
-    tr, err = phase_errors(d, v)
-    if len(err) == 0:
-        die(BENCH, "no divider edge in align0")
-    err_a = err[k0_index(tr, 0.0, "align0")]
-    # the logic has loaded the presets before the code lines are handed to it
+    stop = args.stop_us * 1e-6 if args.stop_us else T_SW + STOP_CYCLES * T_REF
+    d = loop_deck(env, cells_path, so, rundir, p, stop, step)
     t = d["time"]
-    i_sw = min(np.searchsorted(t, t_k0_nominal - 1e-9), len(t) - 1)
-    lg = {n: int(d[f"v(lg_{n})"][i_sw] > v / 2) for n in CODE_LINES}
-    lg_coarse = sum(lg[f"c{b}"] << b for b in range(6))
-    lg_units = 16 * sum(lg[f"ft{k}"] for k in range(15)) + sum(lg[f"fb{k}"] << k for k in range(4))
-    if lg_coarse != pc or abs(lg_units - pf) > 2 ** GEARS["KP0"] // 4 + 1:
-        die(BENCH, f"the logic's code lines before the hand-over are coarse {lg_coarse}, fine {lg_units}, "
-                   f"not the presets ({pc}, {pf}) within the hold's dither")
-    # the fine word's capture: the first ck200 rising edge 10 ns or more after the divider's edge (the
-    # model's t_capture; in lock the divider's edge is the reference's)
+
+    def at(x):
+        return min(np.searchsorted(t, x), len(t) - 1)
+
+    def dig(name):
+        return (d[f"v({name})"] > v / 2).astype(int)
+
+    # the sequencer's start-up: DCO_START ended (div_rst's first fall) on the reference, and the loop
+    # started (the logic's `loop` flag) after ALIGN
+    drst = dig("div_rst")
+    falls = np.nonzero(np.diff(drst) < 0)[0]
+    loop_up = np.nonzero(dig("loop"))[0]
+    if len(falls) == 0 or len(loop_up) == 0:
+        die(BENCH, f"the sequencer did not reach the loop (div_rst falls {len(falls)}, loop flag "
+                   f"{'up' if len(loop_up) else 'never up'}; see main.log)")
+    if t[falls[0]] < T_SW:
+        die(BENCH, f"DCO_START ended at {t[falls[0]] * 1e9:.1f} ns, on the bench's fast clock (before "
+                   f"{T_SW * 1e9:.0f} ns): N_FAST is too many")
+    t_loop = t[loop_up[0]]
+    tr, err = phase_errors(d, v)
+    # the load edge: ALIGN's last, two reference edges after the one that released div8 (div_rst's last
+    # fall before the flag); hold falls on it and the first decision is the next edge
+    rel = falls[t[falls] < t_loop]
+    k_rel = np.nonzero(tr <= t[rel[-1]])[0]
+    if len(k_rel) == 0 or k_rel[-1] + 3 >= len(err):
+        die(BENCH, "no reference edge at div8's release in ALIGN")
+    k0 = int(k_rel[-1]) + 2
+    t_start = tr[k0]
+    if not 10e-9 < t_loop - t_start <= 20e-9:
+        die(BENCH, f"the logic's loop flag rose {(t_loop - t_start) * 1e9:.1f} ns after the load edge, not "
+                   f"10-20 ns (the second ck200 edge after the first decision's edge)")
+    # just after the hand-over (and at least 4 ns before the first decision's word reaches the bank) the
+    # logic's own lines are the held ones (the presets, the current code), bias_en and dco_en are 1, and
+    # the state is ALIGN after the load edge and GEAR0 after the next
+    i_chk = at(t_loop + 1e-9)
+    if d["v(miss)"][i_chk] > v / 2:
+        die(BENCH, f"the logic's lines differ from the presets ({pc}, {pf}) and current code {IB_CODE} at "
+                   f"the hand-over ({d['v(miss)'][i_chk]:.2f} V of difference summed over the lines)")
+    if not (dig("bias_en")[i_chk] and dig("dco_en")[i_chk]):
+        die(BENCH, "bias_en or dco_en is 0 when the loop starts")
+    state = sum(dig(f"st{b}") << b for b in range(4))
+    s_load, s_first = int(state[at(t_start + 0.9 * T_REF)]), int(state[at(tr[k0 + 1] + 0.9 * T_REF)])
+    if (s_load, s_first) != (S_ALIGN, S_GEAR0):
+        die(BENCH, f"the sequencer's states after the load edge and the next are {s_load} and {s_first}, "
+                   f"not ALIGN ({S_ALIGN}) and GEAR0 ({S_GEAR0})")
+    err0 = err[k0]
+    print(f"loop_tran: main: DCO_START ended at {t[falls[0]] * 1e9:.1f} ns, the loop's load edge at "
+          f"{t_start * 1e9:.1f} ns, error {err0 * 1e12:.1f} ps there", file=sys.stderr)
+    # the DCO at the presets, over the 20 ns before the load edge and PRESET_CHECK earlier (both windows
+    # on the reference's clock: while the logic's fast clock runs, its edges shorten the steps and the
+    # tank reads about 0.5 MHz faster, trap's period error being smaller)
+    if t_start - PRESET_CHECK - F_WIN < T_SW + 1e-9:
+        die(BENCH, f"the load edge at {t_start * 1e9:.1f} ns leaves no drift window after T_SW")
+    f_pre = freq(t, d["v(vd)"], t_start - F_WIN, t_start, "main")
+    p["f_preset"] = f_pre
+    drift_pre = f_pre - freq(t, d["v(vd)"], t_start - PRESET_CHECK - F_WIN, t_start - PRESET_CHECK, "main")
+    # the fine word's capture: the first ck200 rising edge 10 ns or more after a divider edge, two cycles
+    # into the loop (the model's t_capture; in lock the divider's edge is the reference's)
     td = edges(t, d["v(xt.div_p)"], v / 2)
     tc = edges(t, d["v(ck200)"], v / 2)
-    td = td[td < t[-1] - 16e-9]
-    if len(td) == 0:
-        die(BENCH, "no divider edge 16 ns before the end of align0")
-    t_cap = float(tc[tc >= td[-1] + 10e-9 - 0.5e-9][0] - td[-1])
-    # a later reference makes the divider edge earlier against it
-    shift = err_a + PHASE_ERR0
-    shift = (shift + T_REF / 2) % T_REF - T_REF / 2
-    print(f"loop_tran: align0: error {err_a * 1e12:.1f} ps with no shift; shift {shift * 1e12:.1f} ps",
-          file=sys.stderr)
-
-    stop = args.stop_us * 1e-6 if args.stop_us else t_k0_nominal + shift + STOP_CYCLES * T_REF
-    d = cosim_deck(env, cells_path, so, rundir, "main", (pc, pf), shifted_state(p["state"], p["rx"], shift),
-                   shift, stop, True, step)
-    t = d["time"]
-    tr, err = phase_errors(d, v)
-    k0 = k0_index(tr, shift, "main")
-    if k0 >= len(err):
-        die(BENCH, "no divider edge where the loop starts in main")
-    err0 = err[k0]
-    t_start = tr[k0]               # the edge where the loop starts
-    print(f"loop_tran: main: error {err0 * 1e12:.1f} ps at the edge where the loop starts", file=sys.stderr)
-    if abs(err0 + PHASE_ERR0) > 5e-12:
-        die(BENCH, f"the phase error where the loop starts is {err0 * 1e12:.1f} ps, not "
-                   f"{-PHASE_ERR0 * 1e12:.0f} ps within 5 ps")
-    phase_error0 = -err0  # divider early by this much
-    # the receiver: its edge against the source's (a straight line at T_REF a cycle) from that edge on
+    td = td[td > t_start + 2 * T_REF]
+    if len(td) == 0 or not np.any(tc >= td[0] + 10e-9 - 0.5e-9):
+        die(BENCH, "no divider edge and ck200 edge after it in the loop")
+    t_cap = float(tc[tc >= td[0] + 10e-9 - 0.5e-9][0] - td[0])
+    # the receiver: its edge against the source's (a straight line at T_REF a cycle) from the load edge on
     k = np.arange(k0, min(k0 + RX_EDGES, len(tr)))
     if len(k) < RX_EDGES:
         die(BENCH, "too few reference edges after the loop's start to read the receiver's drift")
     rx_drift = float(np.polyfit(k - k0, tr[k] - (k - k0) * T_REF, 1)[0])
     lock = d["v(lock)"] > v / 2
     lol = d["v(lol)"] > v / 2
-    up = np.nonzero(lock)[0]
+    up = np.nonzero(lock & (t > t_start))[0]
     print(f"loop_tran: lol at the end {int(lol[-1])}", file=sys.stderr)
 
-    def at(x):
-        return min(np.searchsorted(t, x), len(t) - 1)
-
-    fine = sum((d[f"v(fi{b})"] > v / 2).astype(int) << b for b in range(8))
-    coarse = sum((d[f"v(c{b})"] > v / 2).astype(int) << b for b in range(6))
-    gear = (d["v(gear0)"] > v / 2).astype(int) + 2 * (d["v(gear1)"] > v / 2).astype(int)
-    bb = (d["v(bb)"] > v / 2).astype(int)
-    # one row a reference edge from the loop's start: what the model is run from
+    fine = sum(dig(f"fi{b}") << b for b in range(8))
+    coarse = sum(dig(f"c{b}") << b for b in range(6))
+    gear = np.where(state == S_LOCKED, 2, np.clip(state - S_GEAR0, 0, 2))
+    bb = dig("bb")
+    # one row a reference edge from the load edge (cycle 0): what the model is run from
+    rows = []
     with open(os.path.join(rundir, "cycles.csv"), "w") as fh:
         fh.write("cycle,bb,gear,coarse,fine,lock,lol,phase_ps\n")
         for j in range(k0, len(err)):
             if tr[j] + 0.9 * T_REF > t[-1]:
                 break
             ib, il = at(tr[j] + T_REF / 2), at(tr[j] + 0.9 * T_REF)
+            rows.append((j - k0, bb[ib], gear[il], coarse[il], fine[il], int(lock[il]), int(lol[il]), err[j]))
             fh.write(f"{j - k0},{bb[ib]},{gear[il]},{coarse[il]},{fine[il]},{int(lock[il])},{int(lol[il])},"
                      f"{err[j] * 1e12:.2f}\n")
-    # the same edges by time, for tools/plots.py
+    # the edges by time from div8's release in ALIGN (before it the divider stands still), for tools/plots.py
     with open(os.path.join(rundir, "trace.csv"), "w") as fh:
         fh.write("t_ns,phase_error_ps,fine_int,coarse,lock\n")
-        for x, e in zip(tr, err):
+        for x, e in zip(tr[k0 - 2:], err[k0 - 2:]):
             i = at(x)
             fh.write(f"{x * 1e9:.3f},{e * 1e12:.2f},{fine[i]},{coarse[i]},{int(lock[i])}\n")
     # the supplies and each block over the run's last lock window (currents out of the sources are
@@ -716,22 +775,33 @@ def main():
     print(f"locked = {locked}")
     print(f"lock_time_us = {lock_time:.4f}")
     print(f"power_mw = {pw:.3f}")
-    print(f"phase_error0_ns = {phase_error0 * 1e9:.4f}")
+    print(f"phase_error0_ns = {-err0 * 1e9:.4f}")
     print(f"final_phase_error_ps = {final_err:.2f}")
     print(f"preset_coarse = {pc}")
     print(f"preset_fine = {pf}")
-    print(f"f_preset_ghz = {p['f_preset'] / 1e9:.5f}")
+    print(f"f_preset_ghz = {f_pre / 1e9:.5f}")
     print(f"k_dco_khz = {p['kdco'] / 1e3:.2f}")
     print(f"k_dco_early_khz = {p['kdco_early'] / 1e3:.2f}")
     print(f"settle_drift_khz = {p['drift128'] / 1e3:.1f}")
-    print(f"preset_drift_khz = {p['drift_pre'] / 1e3:.1f}")
+    print(f"preset_drift_khz = {drift_pre / 1e3:.1f}")
     print(f"rx_drift_fs_per_cycle = {rx_drift * 1e15:.1f}")
     print(f"lock_window_decisions = {LOCK_WINDOW}")
     print(f"power_end_mw = {p_end:.3f}")
     for label, pb in block_p.items():
         print(f"p_{label}_mw = {pb:.3f}")
-    t_model = model_lock_time(p, phase_error0, t_cap)
+    run = model_run(p, st, err0, t_cap)
+    t_model = run.lock_time_s * 1e6 if run.locked else float("nan")
+    if not run.locked:
+        print(f"loop_tran: the model did not lock: {getattr(run, 'why', '')}", file=sys.stderr)
     err_pct = abs(t_model - lock_time) / lock_time * 100 if locked else float("nan")
+    tr_m = run.trace
+    n = min(len(rows), len(tr_m["fine"]))
+    fine_rms = (float(np.sqrt(np.mean((np.array([r[4] for r in rows[:n]]) - (tr_m["fine"][:n] >> 4)) ** 2)))
+                if n else float("nan"))
+    print(f"lock_windows = {windows_to_lock([r[2] for r in rows], [r[5] for r in rows]):.2f}")
+    print(f"lock_windows_model = {windows_to_lock(tr_m['gear'], tr_m['lock']):.2f}")
+    print(f"fine_rms_diff_codes = {fine_rms:.2f}")
+    print(f"fine_rms_cycles = {n}")
     print(f"lock_time_model_us = {t_model:.4f}")
     print(f"lock_time_error_pct = {err_pct:.1f}")
 

@@ -23,10 +23,12 @@ as in the DCO bench) at coarse code 32 (the middle code) and fine code 128, the 
       2.0 nH (specification, Conditions: coil), times the single-ended amplitude. Gamma is fitted with a
       Fourier series to the 5th harmonic; Gamma_rms and Gamma_dc come from the fit.
       C gets a step of DI_STEP into its centre tap ct (the DAC's output) T_QUIET after the start-up, and
-      T_STEP later a step of DV_STEP in series with the fine bank's vbf pin; each step's frequency change C - B is
-      read over T_STEP from the crossings (in 5 ns windows, less the slope over the T_QUIET before the
-      step) and fitted as K_slow + (K_fast - K_slow) exp(-t / tau): df/dI of the tail current and
-      df/dvbf, fast and settled.
+      T_STEP_I later a step of DV_STEP in series with the fine bank's vbf pin; each step's frequency change
+      C - B is read over T_STEP_I or T_STEP_V from the crossings (in 5 ns windows, less the slope over the
+      T_QUIET before the step) and fitted as K_slow + (K_fast - K_slow) exp(-t / tau): df/dI of the tail
+      current and df/dvbf, fast and settled. The run ends when the vbf step's watch does (the kicks end
+      before it). Every transient of this bench runs with KLU (`.option klu`; its .noise runs keep the
+      default solver, which KLU breaks).
       B gives the cycle's bias points (one period before the first kick, N_PHASE samples), the time
       averages of tp, tn, ct, and dco_core's supply current (P_DCO = vdd x that current).
   run "pair" (.op and .noise, N_PHASE bias points): one pair device (copied from dco_core with its sizes)
@@ -118,16 +120,17 @@ BAND = 32            # coarse code of the DCO runs: the middle code
 FINE = 128           # fine code of the DCO runs
 IB_CODE = 0          # current code: the lowest (the loop's default)
 L_DIFF = 2.0e-9      # the coil's differential inductance (specification, Conditions: coil)
-N_KICK = 32          # charge kicks in the isf run
+N_KICK = 20          # charge kicks in the isf run (20 to 50 give the ISF; 20 samples a 5th-harmonic fit's 11 terms)
 KICK_CYCLES = 22     # whole periods between kicks (amplitude settles in a few ns)
 KICK_FRAC = 0.01     # kick charge over q_max
 T_KICK = 8e-12       # kick pulse: 2 ps up, 4 ps flat, 2 ps down (6 ps of full current)
 T_SETTLE_KICK = 4e-9  # crossings read from this long after a kick
 T_PRE = 80e-9        # pre run
-T_START = 150e-9     # start-up before the first kick
+T_START = 100e-9     # start-up before the first kick (the pre run is steady by 60 ns)
 DI_STEP = 10e-6      # DAC current step into ct (about 0.3 % of the tail current)
 DV_STEP = 0.01       # step in series with the fine bank's vbf pin
-T_STEP = 150e-9      # each step observed this long
+T_STEP_I = 50e-9     # the tail-current step observed this long (its time constant is about 6 ns)
+T_STEP_V = 150e-9    # the vbf step observed this long (its time constant is about 50 ns)
 T_QUIET = 20e-9      # before each step: the base line of the copies' frequency difference
 N_PHASE = 16         # bias points over one cycle
 STEPS_PER_CYCLE = 100
@@ -275,7 +278,7 @@ def run_pre(env):
 {head(env)}
 Vbvbf bvbfo bvbf dc 0
 {dco('b')}
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set filetype=binary
@@ -310,8 +313,8 @@ def run_isf(env, f_est, amp):
         pts += [f"{tk:.6e} 0", f"{tk + 2e-12:.6e} {i_kick:.6e}", f"{tk + 6e-12:.6e} {i_kick:.6e}",
                 f"{tk + 8e-12:.6e} 0"]
     t_i = T_START + T_QUIET               # C's steps: tail current, then vbf
-    t_v = t_i + T_STEP
-    t_stop = max(kicks[-1] + spacing, t_v + T_STEP)
+    t_v = t_i + T_STEP_I
+    t_stop = max(kicks[-1] + spacing, t_v + T_STEP_V)
     rows = [" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)]
     kick_src = "Iakick 0 atp pwl(\n+ " + "\n+ ".join(rows) + " )"
     save = ["v(atp)", "v(atn)", "v(btp)", "v(btn)", "v(ctp)", "v(ctn)", "v(bct)", "i(vbvddc)", "v(bvbf)"]
@@ -325,7 +328,7 @@ Vcvbf cvbfo cvbf pwl(0 0 {t_v:.6e} 0 {t_v + 50e-12:.6e} {DV_STEP})
 {dco('c')}
 {kick_src}
 Icstep 0 cct pwl(0 0 {t_i:.6e} 0 {t_i + 50e-12:.6e} {DI_STEP:.6e})
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set filetype=binary
@@ -400,8 +403,8 @@ write noise_isf.raw {' '.join(save)}
     phase = np.array(phase)
     fit = fourier_fit(phase, g, 5)
     # steps: frequency difference A - B over time
-    k_i = step_fit(cb, dcs, f0, t_i, "tail current", DI_STEP)
-    k_v = step_fit(cb, dcs, f0, t_v, "vbf", DV_STEP)
+    k_i = step_fit(cb, dcs, f0, t_i, "tail current", DI_STEP, T_STEP_I)
+    k_v = step_fit(cb, dcs, f0, t_v, "vbf", DV_STEP, T_STEP_V)
     # one period of B before the first kick: the bias points
     tb0 = up_b[up_b < T_START - 5e-9][-1]
     tb1 = up_b[up_b > tb0][0]
@@ -442,7 +445,7 @@ def fourier_parts(fit):
     return math.sqrt(odd + even), math.sqrt(odd), math.sqrt(even), c[0]
 
 
-def step_fit(cb, d, f0, t_s, what, size):
+def step_fit(cb, d, f0, t_s, what, size, t_watch):
     """Frequency change of A against B after a step at t_s: slopes of the crossing shift over 5 ns
     windows, fitted with K_slow + (K_fast - K_slow) exp(-(t - t_s)/tau). Returns Hz per unit of step."""
     from scipy.optimize import curve_fit
@@ -452,7 +455,7 @@ def step_fit(cb, d, f0, t_s, what, size):
     base = np.polyfit(cb[base_sel], d[base_sel], 1)[0]
     tw, df = [], []
     w = 5e-9
-    for k in range(int(T_STEP / w)):
+    for k in range(int((t_watch - 1e-9) // w)):           # every window ends before the watch does
         a0 = t_s + 1e-9 + k * w
         sel = (cb > a0) & (cb < a0 + w)
         if sel.sum() < 10:
@@ -469,7 +472,7 @@ def step_fit(cb, d, f0, t_s, what, size):
     except (RuntimeError, ValueError) as e:
         die(f"isf: the {what} step's response could not be fitted: {e}")
     ks, kf, tau = p
-    if not 0 < tau < 10 * T_STEP:
+    if not 0 < tau < 10 * t_watch:
         # no slow part to speak of: a constant
         ks = kf = float(np.mean(df[len(df) // 2:]))
         tau = 1e-9
@@ -878,12 +881,15 @@ Xbuf sp sn ck vdd 0 dco_buf
 Xd2a ck c16 c16b vdd 0 div2_tspc
 Xd2b c16 c8 c8b vdd 0 div2_tspc
 Xd8 c8 rst dp dn s0 s1 s2 s3 c200 vdd 0 div8
-* the detector's input inverters on div_p and div_n (as the divider-chain bench loads them)
-XLpn lp dp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 mult=1
-XLpp lp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 mult=1
-XLnn ln dn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.35 nf=1 mult=1
-XLnp ln dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 mult=1
-.option method=trap
+* the detector's front inverters on div_p and div_n (cells/bbpd.spice: 3/0.29 and 6/0.29) with their outputs
+* on the latch's input-device gates (2/0.15), as the divider-chain bench loads them (about 17 fF each)
+XLpn lp dp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.29 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLpp lp dp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.29 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLpg 0 lp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLnn ln dn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.29 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLnp ln dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.29 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLng 0 ln 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.option method=trap klu
 .control
 set num_threads=1
 set filetype=binary
@@ -945,7 +951,7 @@ Rs src pin 50
 Cpin pin 0 2p
 Xrx pin ck vdd 0 ref_rx
 Cl ck 0 20f
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set filetype=binary
@@ -1000,7 +1006,7 @@ Vck ck 0 pwl(0 0 {t_e - 10e-12:.6e} 0 {t_e + 10e-12:.6e} {{vdd}})
 Vp inp 0 pwl(0 0 {t_e - tr / 2:.6e} 0 {t_e + tr / 2:.6e} {{vdd}})
 Vn inn 0 pwl(0 {{vdd}} {t_e - tr / 2:.6e} {{vdd}} {t_e + tr / 2:.6e} 0)
 Xpd ck inp inn bb vdd 0 bbpd
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set filetype=binary

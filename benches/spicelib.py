@@ -124,3 +124,24 @@ def edges(t, v, level, rising=True):
     else:
         i = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def pwl_bsource(name, changes, vdd, tstop, t_edge, digits=4):
+    """A code line as a behavioural source `B<name> <name> 0 V = vdd*pwl(time, ...)`: changes is a list of
+    (t, level 0/1), each change a t_edge ramp starting at t, flat past tstop (pwl extrapolates its last
+    segment). A B-source's pwl sets no breakpoints, so a fixed time step stays fixed (the DCO bench's
+    method, failures 7). A line that never changes is a plain dc source."""
+    pts, last = [], None
+    for t, v in changes:
+        if last is None:
+            pts.append((0.0, v))
+        elif v != last:
+            pts.append((t, last))
+            pts.append((t + t_edge, v))
+        last = v
+    if len(pts) == 1:
+        return f"V{name} {name} 0 dc {vdd * pts[0][1]:.{digits}g}"
+    pts.append((tstop + 1e-6, last))
+    items = [f"{t:.9e}, {v}" for t, v in pts]
+    rows = [", ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    return f"B{name} {name} 0 V = {vdd:.{digits}g}*pwl(time,\n+ " + ",\n+ ".join(rows) + ")"

@@ -16,9 +16,14 @@ values, ff the low-low values (the kit's magic technology file, extraction style
 cell's comment gives the numbers).
 
 One run is one sample: with the header's MC_MM_SWITCH=1 it is one mismatch sample of the header's seed
-(the mismatch then reaches dco_buf, the dividers and div8 as well as the spine). Trap, 1 ps largest step
-(1/312 of the 3.2 GHz cycle), 12 cycles of 800 MHz; the figures are taken over cycles 4 to 8 (the chain
-settles from its operating point within the first cycles).
+(the mismatch then reaches dco_buf, the dividers and div8 as well as the spine). Trap, 2 ps largest step
+(1/156 of the 3.2 GHz cycle), 12 cycles of 800 MHz; the figures are taken over cycles 4 to 8 (the chain
+settles from its operating point within the first cycles). KLU, and only the written vectors saved. A
+run's time is the devices' evaluation (three Newton iterations a step, every step at the largest step;
+the kit's models load in under a second): 2 ps in place of 1 ps halves it. Against the bench at 1 ps
+(Sparse, every vector saved), on mismatch samples 1 and 2 at tt, ss and ff (signoff sim runs and own runs
+of issue 6), skew_ps moved by at most 0.003 ps, duty_min_pct and duty_max_pct not at all (to 0.001 %),
+and power_mw by 0.001 mW; KLU and the saved vectors alone changed no figure (at tt, nominal).
 Prints:
   skew_ps       largest difference of the four endpoints' mean arrival (rising edge at vdd/2,
                 measured from the spine input's rising edge at vdd/2, mean of 5 cycles)
@@ -45,6 +50,7 @@ T = 1.0 / F
 NCYC = 12          # simulated cycles (the chain's first 800 MHz edge comes at ~1.9 ns)
 FIRST = 4          # first measured cycle (0-based reference edge index)
 NMEAS = 5          # measured cycles
+STEP = 2e-12       # largest time step
 # met4 per corner: sheet resistance (Ohm/sq), area capacitance (F/um^2), fringe per edge (F/um)
 MET4 = {
     "tt": (0.047, 8.42e-18, 36.68e-18),
@@ -106,13 +112,15 @@ Cl0 ep0 0 100f
 Cl1 ep1 0 100f
 Cl2 ep2 0 100f
 Cl3 ep3 0 100f
+.options klu
 .control
 set num_threads=1
 option method=trap
 * 1 TOhm from every node to ground (a 1 fF node decays in 1 ms, nothing at 800 MHz): without it the
 * operating point of div8's held latches failed (gmin and source stepping) at ff with mismatch seed 1
 option rshunt=1e12
-tran 1p {tstop:.6g} 0 1p
+save v(vdd) v(in) v(ep0) v(ep1) v(ep2) v(ep3) i(vdd)
+tran {STEP:.6g} {tstop:.6g} 0 {STEP:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata {wave} v(vdd) v(in) v(ep0) v(ep1) v(ep2) v(ep3) i(vdd)

@@ -93,7 +93,7 @@ XG8 d0 s2  g3 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 mult=1 ad=0.58 as=0.
 * div_n = s3 through two inverters, div_p = s3 through an always-on transmission gate and one inverter.
 XDap pa s3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ splitter, div_n side first inverter: its delay matches the gate XDt
 XDan pa s3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ splitter first inverter NMOS
-XDbp div_n pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ div_n driver: the detector's input (StrongARM gate + wire, ~25 fF), 2x
+XDbp div_n pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ div_n driver: the detector's input (its front inverter, 3/6 um at L 0.29: 17.4 fF at tt, 17.7 ss, 17.4 ff, the charge of a 30 ps full-swing edge into bbpd's inp over vdd, own runs of issue 6, not a bench) + 2 fF wire, 2x
 XDbn div_n pa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div_n driver NMOS
 XDtn ta vdd s3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on gate, NMOS half: stands in for one inverter delay
 XDtp ta vss s3  vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ always-on gate, PMOS half, 1.5x: ta rises (div_p falls) as fast as pa falls (div_n rises)

@@ -129,6 +129,7 @@ class Run:
     t0_cycle: int
     band: int
     trace: dict = field(default_factory=dict)
+    why: str = ""                   # where a run that did not lock stood, and why (empty when it locked)
 
 
 def count_band(dco, coarse, window, rng, phase0, seq):
@@ -175,7 +176,7 @@ def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1
     drift_hz_per_s: a ramp of the DCO's frequency from cycle drift_from_cycle on (design review R10).
     rules: the logic's rule version (model.logic.RULES).
     Returns a Run with the trace (per cycle from the load edge: bb, gear, coarse, fine, integ, lock, lol,
-    walk, e_s)."""
+    cal_fail, walk, e_s) and, when it did not lock, why: the held-lock rule's failed test, or no rise."""
     if not 10e-9 <= t_capture < 15e-9 + 1e-15:
         raise ValueError("the capture comes 10 to 15 ns after the logic's edge")
     rng = np.random.default_rng(seed)
@@ -198,10 +199,12 @@ def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1
     bb_pipe = 0
     prev_word = None
     coarse_lines = 0
-    rows = {k: [] for k in ("cycle", "bb", "gear", "coarse", "fine", "integ", "lock", "lol", "walk", "e_s")}
+    rows = {k: [] for k in ("cycle", "bb", "gear", "coarse", "fine", "integ", "lock", "lol", "cal_fail", "walk",
+                            "e_s")}
     n_hold = hold_cycles if start == "preset" else 0
     a_slow, tau = dco.slow_frac, dco.slow_tau_s
-    rise, locked, decided = -1, False, False
+    rise, locked, decided, why = -1, False, False, ""
+    out = None
     for k in range(n_cycles):
         load = k == 0
         if k <= n_hold and not load:
@@ -220,7 +223,7 @@ def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1
         if keep_trace:
             for key, v in (("cycle", k), ("bb", bb_in), ("gear", out.gear), ("coarse", out.coarse),
                            ("fine", out.fine), ("integ", out.integ), ("lock", out.lock), ("lol", out.lol),
-                           ("walk", out.walk), ("e_s", e)):
+                           ("cal_fail", out.cal_fail), ("walk", out.walk), ("e_s", e)):
                 rows[key].append(v)
         # the DCO over the cycle: segments between ck200 edges at phi and phi + 5 ns
         c_now = coarse_lines if not load else band
@@ -251,28 +254,42 @@ def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1
             if rise >= 0:
                 if (not out.lock) or out.lol or abs(wrap(e_k)) * 1e12 > lock_window_ps:
                     decided, locked = True, False
+                    why = (f"the flag rose at cycle {rise} and "
+                           + ("fell" if not out.lock else ("lol rose" if out.lol else
+                              f"|e| reached {abs(wrap(e_k)) * 1e12:.1f} ps (over {lock_window_ps:g})"))
+                           + f" at cycle {k}, before {held_windows} windows held")
                 elif k - rise + 1 >= held_windows * s.lock_window:
                     decided, locked = True, True
         if decided and stop_after_lock:
             break
+    if not locked and not why:
+        why = (f"the flag did not rise in {n_cycles} cycles" if rise < 0 else
+               f"the flag rose at cycle {rise} and the run ended before {held_windows} windows held")
+    if not locked and out is not None:
+        why += (f"; at the run's last cycle: lock {out.lock}, gear {out.gear}, lol {out.lol}, cal_fail "
+                f"{out.cal_fail}, coarse {out.coarse}, fine {out.fine >> 4} + {out.fine & 15}/16, "
+                f"walks {logic.walk_count}")
     t_start = 0 if start == "reset" else pre + n_hold     # the edge from which lock time counts
     lock_time = (pre + rise - t_start) * T_REF if locked else float("nan")
     return Run(locked, rise if locked else -1, lock_time, t_start, band,
-               {k: np.array(v) for k, v in rows.items()} if keep_trace else {})
+               {k: np.array(v) for k, v in rows.items()} if keep_trace else {}, why)
 
 
 def lock_times(dco, settings, seeds=range(1, 21), detector=Detector(), start="reset", e0=None, **kw):
     """The lock time of each seed (nan where it did not lock). Each seed draws its own noise, its band
     search's start phase and read errors, and its capture delay (10 to 15 ns); odd seeds start 1 ns early,
     even seeds 1 ns late (e0 None), or all from e0."""
-    out = []
-    for sd in seeds:
-        t_cap = float(np.random.default_rng(10_000 + sd).uniform(10e-9, 15e-9))
-        e_start = (-1e-9 if sd % 2 else 1e-9) if e0 is None else e0
-        run = simulate(dco, settings, detector, e0=e_start, seed=sd, t_capture=t_cap, start=start,
-                       keep_trace=False, **kw)
-        out.append(run.lock_time_s)
-    return np.array(out)
+    return np.array([seed_run(dco, settings, sd, detector, start, e0, keep_trace=False, **kw).lock_time_s
+                     for sd in seeds])
+
+
+def seed_run(dco, settings, seed, detector=Detector(), start="reset", e0=None, **kw):
+    """One seed's run as lock_times makes it (its capture delay drawn from seed 10000 + seed, its start
+    error 1 ns early for an odd seed and late for an even one, unless e0 is given): the whole Run, with
+    its trace unless keep_trace=False, and why it did not lock."""
+    t_cap = float(np.random.default_rng(10_000 + seed).uniform(10e-9, 15e-9))
+    e_start = (-1e-9 if seed % 2 else 1e-9) if e0 is None else e0
+    return simulate(dco, settings, detector, e0=e_start, seed=seed, t_capture=t_cap, start=start, **kw)
 
 
 def preset_lock_time(settings, f_at_preset_hz, k_fine_hz, e0=-1e-9, hold_cycles=10, detector=Detector(),

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Close the loop on the behavioural blocks (benches/behavioural/) with the project's logic in d_cosim,
-through the same script as the transistor loop (benches/loop_tran.py --behavioural ...).
+"""Close the loop on the behavioural blocks (benches/behavioural/) with the product's logic in d_cosim,
+through the same script as the transistor loop (benches/loop_tran.py --behavioural ...): presets and
+the lock window through the register port, the register defaults' gears.
 
 Usage: run_behavioural_loop.py RUN_FOLDER. The behavioural blocks use no kit models, so the header
 is a stand-in written here with the typical corner's parameters (vdd 1.8 V, 27 C, coil_r 1.0).

@@ -67,7 +67,7 @@ def lock(folder, out, title):
     fig, (a1, a0, a2) = plt.subplots(3, 1, figsize=(7, 5.4), sharex=True)
     a1.plot(t, e, lw=0.8)
     a1.set_ylabel("divider - ref. (ps)")
-    a1.set_ylim(-1200, 300)
+    a1.set_ylim(min(-1200, min(e) - 100), max(300, max(e) + 100))
     a1.set_title(title, fontsize=9)
     a0.plot(t, e, lw=0.8)
     a0.axhspan(-15, 15, color="0.9", zorder=0)

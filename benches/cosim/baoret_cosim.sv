@@ -1,132 +1,143 @@
 `timescale 1ns/1ps
-// baoret_cosim: the loop's core behind vector ports for ngspice's d_cosim with Verilator (built by
-// `ngspice vlnggen`; benches/cosim/README.md gives the command). The core is wired here from
-// pi_filter, lock_detect and dsm exactly as rtl/loop_core.sv wires it (codes from presets, gears and
-// thresholds as parameters), because the loop bench builds the library from the files it lists
-// (pi_filter, fine_dec, dsm, lock_detect, baoret_logic), and baoret_logic is now the whole IP's
-// logic with its register port; the wrapper moves to baoret_logic once the loop bench lists the
-// new files and loads presets and gears through the register port. The port scan that vlnggen makes
-// takes ports in the order of Verilator's model header, which sorts them by width, so the ports are
-// packed into vectors with a fixed bit map.
+// baoret_cosim: the product's logic (rtl/baoret_logic.sv: regs, seq, band_search, div_count,
+// ref_monitor, freq_check and loop_core with pi_filter, lock_detect, dsm and fine_dec) behind vector
+// ports for ngspice's d_cosim with Verilator (built by `ngspice vlnggen`; benches/cosim/README.md gives
+// the command), with a small register writer of the bench's own (not part of the product).
 //
-// din, bit 0 first (NI = 18):
-//   0 ref_clk   1 ck200   2 rst_n   3 bb   4..9 preset_coarse[0..5]   10..17 preset_fine[0..7]
-// The output word, bit 0 first (NO = 39):
+// The register writer: after rst_n it writes through the register port (reg_addr, reg_wdata, reg_we,
+// synchronous to ref_clk; rtl/regs.sv's header gives the map), one write a ref_clk edge, as software
+// would start the IP from presets:
+//   CTRL    = 0x02            enable 0 (the sequencer waits in RESET), auto_relock 1
+//   MCOARSE = preset_coarse   (din)
+//   MFINE   = preset_fine     (din)
+//   WIN     = WIN             (parameter: the bench's lock window)
+//   LTHR    = LTHR, LOLTHR = LOLTHR   (parameters: the thresholds for that window)
+//   CTRL    = enable 1, auto_relock 1, preset_start 1, ib = IB (parameter)
+// and then leaves reg_addr on STATUS0 (0xD) with reg_we 0, so that reg_rdata carries the sequencer's
+// state and the flags on every edge (the read clears lol and ref lost once, on the first such edge,
+// before the loop has run). The gears (GEAR0-2, T0, T1), CSTEP and SEARCH are not written: the
+// product's register defaults. The sequencer then runs RESET -> BIAS (64) -> DCO_START (16) -> ALIGN
+// -> GEAR0..2 -> LOCKED (rtl/seq.sv; preset_start skips the band search). Its own reset synchroniser
+// has two flops, as the product's ref_clk domain, and its outputs are registered: the first write
+// reaches regs on the second edge after regs leaves reset.
+//
+// din, bit 0 first (NI = 22):
+//   0 ref_clk   1 ck200   2 rst_n   3 bb   4..7 s[0..3] (div8's Johnson state)
+//   8..13 preset_coarse[0..5]   14..21 preset_fine[0..7]
+// The output word, bit 0 first (NO = 48):
 //   0..5 coarse[0..5]   6..20 ft[0..14]   21..24 fb[0..3]   25 fd   26 lock   27 lol   28 cal_fail
-//   29..30 gear[0..1]   31..38 fine_int[0..7]
-// It leaves on two vectors, dout = word bits 31..0 and dout_hi = word bits 38..32, because
+//   29 div_rst   30 bias_en   31 dco_en   32..34 ib[0..2]   35..38 state[0..3] (reg_rdata[3:0], the
+//   sequencer's state as STATUS0 reads it)   39..46 fine_int[0..7] (the integer fine word, a tap of
+//   the logic's own wire, for the bench's trace)   47 loop (the sequencer has let the loop run since
+//   rst_n: hold, a tap of the logic's own wire, was 0 on an edge; for the deck's hand-over of the lines)
+// It leaves on two vectors, dout = word bits 31..0 and dout_hi = word bits 47..32, because
 // ngspice-45's Verilator shim reads an output bit as `port & (1 << i)` with an int shift, which
-// misreads any bit above 31 of a wider vector (seen in the load test: fine_int read back as the
-// coarse code). Verilator puts the 8-bit dout_hi before the 32-bit dout, and d_cosim lists each
-// vector MSB first, so the instance's output list is simply the 39-bit word from bit 38 down to
-// bit 0; its input list is din from bit 17 down to bit 0.
+// misreads any bit above 31 of a wider vector (seen in a load test: fine_int read back as the coarse
+// code). Verilator puts the 16-bit dout_hi before the 32-bit dout, and d_cosim lists each vector MSB
+// first, so the instance's output list is simply the 48-bit word from bit 47 down to bit 0; its input
+// list is din from bit 21 down to bit 0.
 //
-// Every output changes on a ck200 rising edge only: the ref_clk-domain outputs (coarse, lock, lol,
-// cal_fail, gear, fine_int) are copied into the output word on each ck200 rising edge, so they reach
-// the circuit 0-5 ns after the ref_clk edge that set them (in the product, coarse changes one tcq
-// after that edge). Reason: when ngspice-45's d_cosim handles two input events in one call (a
+// Outputs on ck200: the ref_clk-domain outputs that change while the loop runs (coarse, lock, lol,
+// cal_fail, state, fine_int) are copied into the output word on each ck200 rising edge, so they
+// reach the circuit 0-5 ns after the ref_clk edge that set them (in the product, coarse changes one
+// tcq after that edge). Reason: when ngspice-45's d_cosim handles two input events in one call (a
 // ref_clk edge and a ck200 edge at the same instant) and both evaluations change outputs, the second
 // evaluation's output pass marks the first one's changed bits unchanged and those changes never
-// reach the circuit (seen in the load test: with the two clocks' rising edges coincident, fd stayed
-// at 0 while the model's own fd toggled). ck200 and ref_clk are phase-locked in the loop, so their
-// edges can coincide. Two instances, one a clock, are no way round: the shim frees its Verilator
-// context at set-up, and a second instance crashed ngspice in the load test.
-// This copy is the wrapper's own (a plain register, not part of the product); at reset it clears
+// reach the circuit (seen in a load test: with the two clocks' rising edges coincident, fd stayed at
+// 0 while the model's own fd toggled). ck200 and ref_clk are phase-locked in the loop, so their edges
+// can coincide. The sequencer's lines to the circuits (div_rst, bias_en, dco_en, ib) leave at once
+// (live): they change while div8 is held (no ck200 to copy on: div_rst would never fall) or on the
+// ALIGN edge that holds it, when the ck200 side's outputs stand still (the loop is open at the
+// presets). This copy is the wrapper's own (a plain register, not part of the product); it clears
 // with rst_n like the product's flops.
-// fmatch (lock_detect's divider-count check, freq_check in loop_core) is tied high: the bit map
-// carries no divider state, so lock is judged on the decisions alone, as before.
-// lol_clear and lol_set are tied low (lol stays up once raised, until rst_n). div_rst_n is tied
-// high: the loop bench resets div8 with the deck's own reset, and the ck200 side clears with rst_n
-// as before. The din and output bit maps are unchanged.
-//
-// The gear settings and thresholds are parameters; the defaults are starting values for the
-// transistor bench (lock_window shortened from 128 to 32, thresholds scaled with it):
-//   gear 0: Kp 16 LSB, Ki 1 LSB       (KP0 = 6, KI0 = 8)
-//   gear 1: Kp 2 LSB,  Ki 1/16 LSB    (KP1 = 3, KI1 = 4)
-//   gear 2: Kp 1/4 LSB, Ki 1/256 LSB  (KP2 = 0, KI2 = 0)
-//   gear0_cycles 40, gear1_cycles 40, lock_window 32, lock_thr 6, lol_thr 12, coarse_step 72.
-// With Kp1 = 2 LSB (under the 8 codes a walk can leave), a walk's recovery is gear 0 (pi_filter).
 module baoret_cosim #(
-    parameter int NI           = 18,   // fixed by the bit map above
-    parameter int NO           = 39,   // fixed by the bit map above
-    parameter int KP0          = 6,
-    parameter int KI0          = 8,
-    parameter int KP1          = 3,
-    parameter int KI1          = 4,
-    parameter int KP2          = 0,
-    parameter int KI2          = 0,
-    parameter int GEAR0_CYCLES = 40,
-    parameter int GEAR1_CYCLES = 40,
-    parameter int LOCK_WINDOW  = 32,
-    parameter int LOCK_THR     = 6,
-    parameter int LOL_THR      = 12,
-    parameter int COARSE_STEP  = 72
+    parameter int NI     = 22,    // fixed by the bit map above
+    parameter int NO     = 48,    // fixed by the bit map above
+    parameter int IB     = 4,     // the DCO current code written to CTRL
+    parameter int WIN    = 32,    // the lock window written to WIN (decisions)
+    parameter int LTHR   = 12,    // written to LTHR
+    parameter int LOLTHR = 48     // written to LOLTHR
 ) (
-    input  wire [NI-1:0] din,
+    input  wire [NI-1:0]  din,
     output wire [31:0]    dout,      // output word bits 0 .. 31
     output wire [NO-33:0] dout_hi    // output word bits 32 .. NO-1
 );
+    wire       ref_clk = din[0], ck200 = din[1], rst_n = din[2], bb = din[3];
+    wire [3:0] s = din[7:4];
+    wire [5:0] pc = din[13:8];
+    wire [7:0] pf = din[21:14];
+
+    // ---- the bench's register writer (ref_clk domain) ----
+    reg  [1:0] wsync;
+    always @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) wsync <= 2'b00;
+        else        wsync <= {wsync[0], 1'b1};
+    end
+    reg  [2:0] wstep;
+    reg  [3:0] reg_addr;
+    reg  [7:0] reg_wdata;
+    reg        reg_we;
+    always @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wstep <= 3'd0; reg_addr <= 4'hF; reg_wdata <= 8'd0; reg_we <= 1'b0;
+        end else if (wsync[1]) begin
+            reg_we <= 1'b1;
+            case (wstep)
+                3'd0: begin reg_addr <= 4'h0; reg_wdata <= 8'h02; end
+                3'd1: begin reg_addr <= 4'hB; reg_wdata <= {2'b00, pc}; end
+                3'd2: begin reg_addr <= 4'hC; reg_wdata <= pf; end
+                3'd3: begin reg_addr <= 4'h7; reg_wdata <= 8'(WIN); end
+                3'd4: begin reg_addr <= 4'h8; reg_wdata <= 8'(LTHR); end
+                3'd5: begin reg_addr <= 4'h9; reg_wdata <= 8'(LOLTHR); end
+                3'd6: begin reg_addr <= 4'h0; reg_wdata <= {1'b0, 3'(IB), 4'b1011}; end
+                default: begin reg_addr <= 4'hD; reg_wdata <= 8'd0; reg_we <= 1'b0; end
+            endcase
+            if (wstep != 3'd7) wstep <= wstep + 3'd1;
+        end
+    end
+
+    // ---- the product's logic ----
+    wire [7:0]  reg_rdata;
     wire [5:0]  coarse;
     wire [14:0] ft;
     wire [3:0]  fb;
-    wire        fd, lock, lol, cal_fail;
-    wire [1:0]  gear;
-    wire [7:0]  fine_int;
-
-    // The loop's core, wired here as rtl/loop_core.sv wires it (see the header): ref_clk-domain reset
-    // synchroniser, the load on the first edge after its release, pi_filter, lock_detect and dsm.
-    wire       ref_clk = din[0], ck200 = din[1], rst_n = din[2], bb = din[3];
-    reg  [1:0] rsync;
-    wire       ref_rst_n = rsync[1];
+    wire        fd, dco_en, bias_en, div_rst, lock, lol, cal_fail;
+    wire [2:0]  ib;
+    baoret_logic u_logic (
+        .ref_clk(ref_clk), .ck200(ck200), .rst_n(rst_n), .bb(bb), .s(s),
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+        .coarse(coarse), .ft(ft), .fb(fb), .fd(fd), .ib(ib), .dco_en(dco_en), .bias_en(bias_en),
+        .div_rst(div_rst), .lock(lock), .lol(lol), .cal_fail(cal_fail)
+    );
+    // taps of the logic's own wires, for the bench
+    wire [7:0] fine_int = u_logic.fine_int;
+    wire       hold     = u_logic.hold;
+    // loop: the sequencer has let the loop run since rst_n (set on the first edge with hold 0, the first
+    // decision's), copied on ck200 like the rest and held one ck200 cycle more: it rises on the second
+    // ck200 edge after the first decision's edge, when the crossing has put the load edge's word (the
+    // presets) in the bank (on the first or second such edge) and at least one ck200 cycle before the
+    // first decision's word arrives (on the third or fourth); it stays up through a relock's ALIGN, so
+    // that the deck's lines stay the logic's
+    reg        started;
     always @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) rsync <= 2'b00;
-        else        rsync <= {rsync[0], 1'b1};
+        if (!rst_n)    started <= 1'b0;
+        else if (!hold) started <= 1'b1;
     end
-    reg  run;
-    wire load = ~run;
-    always @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) run <= 1'b0;
-        else            run <= 1'b1;
-    end
-
-    wire        walk_up, walk_dn;
-    wire [11:0] fine_next, fine, held;
-    wire [15:0] integ;
-    wire [5:0]  coarse_state;
-    wire [7:0]  walk_count;
-    wire        wstart;                // unused: no divider state in the bit map (fmatch tied 1)
-
-    pi_filter u_pi (
-        .clk(ref_clk), .rst_n(ref_rst_n), .load(load), .preset_fine(din[17:10]), .bb(bb),
-        .kp0(3'(KP0)), .kp1(3'(KP1)), .kp2(3'(KP2)), .ki0(4'(KI0)), .ki1(4'(KI1)), .ki2(4'(KI2)),
-        .gear0_cycles(10'(GEAR0_CYCLES)), .gear1_cycles(10'(GEAR1_CYCLES)),
-        .walk_up(walk_up), .walk_dn(walk_dn), .coarse_step(8'(COARSE_STEP)),
-        .gear(gear), .fine_next(fine_next), .fine(fine), .integ(integ)
-    );
-
-    lock_detect u_ld (
-        .clk(ref_clk), .rst_n(ref_rst_n), .load(load), .preset_coarse(din[9:4]), .bb(bb),
-        .gear(gear), .fine_int(fine[11:4]), .lock_window(9'(LOCK_WINDOW)),
-        .lock_thr(7'(LOCK_THR)), .lol_thr(8'(LOL_THR)), .lol_clear(1'b0), .lol_set(1'b0),
-        .fmatch(1'b1), .wstart(wstart),
-        .coarse(coarse), .coarse_state(coarse_state), .walk_up(walk_up), .walk_dn(walk_dn),
-        .lock(lock), .lol(lol), .cal_fail(cal_fail), .walk_count(walk_count)
-    );
-
-    dsm u_dsm (
-        .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .word_next(fine_next), .ck200(ck200),
-        .rst_n(rst_n), .div_rst_n(1'b1), .ft(ft), .fb(fb), .fd(fd), .held(held)
-    );
-    assign fine_int = fine[11:4];
 
     // ref_clk-domain outputs, copied on ck200 (see the header)
-    reg [18:0] ref_out;
+    reg [21:0] ref_out;
+    reg        loop_q;
     always @(posedge ck200 or negedge rst_n) begin
-        if (!rst_n) ref_out <= 19'd0;
-        else         ref_out <= {fine_int, gear, cal_fail, lol, lock, coarse};
+        if (!rst_n) begin
+            ref_out <= 22'd0; loop_q <= 1'b0;
+        end else begin
+            ref_out <= {started, fine_int, reg_rdata[3:0], cal_fail, lol, lock, coarse};
+            loop_q  <= ref_out[21];
+        end
     end
 
-    wire [NO-1:0] word = {ref_out[18:6], fd, fb, ft, ref_out[5:0]};
+    wire [NO-1:0] word = {loop_q, ref_out[20:9], ib, dco_en, bias_en, div_rst, ref_out[8:6], fd, fb, ft,
+                          ref_out[5:0]};
     assign dout    = word[31:0];
     assign dout_hi = word[NO-1:32];
 endmodule

@@ -9,7 +9,7 @@ with the run that made them.
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
 | R1 | div8 frozen or lost during band search; unused Johnson states never rejoin | `cells/div8.spice`: reset asserted asynchronously, released on its clock; self-correcting ring. `rtl/band_search.sv`: a divider count that does not move, or an illegal state, is 'no DCO'; `rtl/seq.sv` retries once with the current code raised by one, then cal_fail with cause 1 | `div8` bench: all 16 power-up states, rows `div8_self_correcting` (edges to the ring ≤ 4) and `div8_states_failed` (0) at every corner; `logic` bench cases ip_nodco_retry, ip_nodco_fail, ip_div_illegal, ip_nodco_ib7 | shown |
-| R2 | band-search error exceeds the fine range | `rtl/band_search.sv`: binary search, then the nearer of the two bands around 3.2 GHz; W and the settle count latched at the start | `logic` bench cases ip_search_nearer (six placements of 3.2 GHz between bands, the range ends included) and ip_w_mid (W written in mid-search); the model's band-search residual over seeds | logic part shown; the model's residual over seeds: pending `R2` |
+| R2 | band-search error exceeds the fine range | `rtl/band_search.sv`: binary search, then the nearer of the two bands around 3.2 GHz; W and the settle count latched at the start | `logic` bench cases ip_search_nearer (six placements of 3.2 GHz between bands, the range ends included) and ip_w_mid (W written in mid-search); the model's band-search residual over 20 seeds against the fine half-range, printed by the `loop` bench (`search_residual_mhz`, `fine_half_range_mhz`; `model/cases.py`, `tests/test_model_cases.py`): 6.26 against 18.48 MHz at tt, 1.48/18.55 at ss, 0.65/18.48 at ff in signoff sim runs of issue 6's work tree | logic part shown; the model's residual inside the half-range at every corner; open until a CI run prints it (pending `R2`) |
 | R3 | binary fine code against thermometer lines | `rtl/fine_dec.sv` (registered thermometer and binary lines) | `logic` bench case fine_dec (all 256 codes, 1024 checks); `dco` bench drives the bank through rtl/fine_dec.sv (Icarus) and the `fine_monotonic` row at every corner | shown |
 | R4 | a whole-LSB proportional step fixes the bandwidth near 11 MHz | `rtl/dsm.sv`: four fractional bits, first-order ΣΔ at 200 MHz on one unit; `dco_fine` has the ΣΔ unit | `logic` bench case sd_mean (mean against word over 1,000 cycles, every fraction); ΣΔ in the loop in `loop_tran` | built and in the loop; the bandwidth figure comes with the model: pending `R4` and the `loop_bandwidth` row |
 | R5 | tank DC level overstresses the fine bank and the pair | top-fed core, fine bank behind coupling MIMs at vbf, coarse plates pulled to vss | `device_voltage` row at every corner (every terminal pair, bulk included, highest current code) | see the README's table |
@@ -17,9 +17,9 @@ with the run that made them.
 | R7 | coarse range leaves no room for spread | coarse bank sized for about 2.89–3.52 GHz nominal | `coarse_inner_low`, `coarse_inner_high`, `coarse_overlap` at every corner | see the README's table |
 | R8 | a bare MOS unit steps too far at the top band | fine units behind the coupling MIM | `fine_step`, `fine_monotonic` at every corner, top, middle and bottom bands | see the README's table |
 | R9 | flags freeze when the reference stops | `cells/ref_rx.spice` has hysteresis; `rtl/ref_monitor.sv` drops lock within 4 ck200 cycles of a missing reference edge and sets ref lost (status); relock through ALIGN when it returns | a ref_rx run with no input that counts no edges (`ref_rx_no_edges`); `logic` bench cases ip_ref_stop (reference stopped for 1 µs in lock) and ip_ref_stop_search | shown |
-| R10 | drift in lock raises a false loss of lock | `rtl/lock_detect.sv`: walk near a rail with I moved by the coarse step in the same cycle, walks judged at every window end, locked or not; lol on \|Σe\| > lol_thr, where lol_thr is the bias the integral follows (N·slew/Ki; default 96 of 128), or an impossible walk | `logic` bench cases ramp_r10_ki2_1_32, ramp_loop_86k/225k, ramp_arch_86k/225k (−12 MHz in 100 µs at the smallest and largest fine steps) hold lock; ramp_beyond_86k (60 MHz in 100 µs) raises lol; ramp_r10_ki2_1_256 loses lock (a listed miss: the integral slews at most 5.5 MHz in 100 µs); the model's ramp | the model's ramp: pending `R10` |
+| R10 | drift in lock raises a false loss of lock | `rtl/lock_detect.sv`: walk near a rail with I moved by the coarse step in the same cycle, walks judged at every window end, locked or not; lol on \|Σe\| > lol_thr, where lol_thr is the bias the integral follows (N·slew/Ki; default 96 of 128), or an impossible walk | `logic` bench cases ramp_r10_ki2_1_32, ramp_loop_86k/225k, ramp_arch_86k/225k (−12 MHz in 100 µs at the smallest and largest fine steps) hold lock; ramp_beyond_86k (60 MHz in 100 µs) raises lol; ramp_r10_ki2_1_256 loses lock (a listed miss: the integral slews at most 5.5 MHz in 100 µs); the model's 12 MHz in 100 µs ramp from lock, both ways, printed by the `loop` bench (`drift_lock_held`, `drift_walks`, `drift_lol`): held, no lol at tt and ss | the model's ramp at ff waits for a seed that locks there (pending `R10`) |
 | S1 | the integer and fractional parts of the fine word reach the bank at different times | `rtl/dsm.sv`: the whole 12-bit word crosses into the ck200 domain through the toggle-qualified holding register (two alternate source buffers); ft, fb and fd switch on the same ck200 edge, 10–15 ns after the ref_clk edge, so the loop latency is two reference cycles (D = 2), not one | `logic` bench case crossing (six ck200 phases, 3,702 checks); `loop_tran` runs with it ; `model/lock.py` and `model/linear.py` carry D = 2 and the 10–15 ns capture (tests/test_model.py) | shown |
-| S2 | a coarse walk in LOCKED makes a step the last gear cannot hold | `rtl/pi_filter.sv`, `rtl/lock_detect.sv`: on the walk's edge the gear goes up to one whose Kp exceeds the ~8-code step error (gear 1 when Kp1 ≥ 16 LSB, else gear 0), is held for its gear time and gears down; the Σe window restarts, and the first window back is not judged for lol | `logic` bench case walk (40 checks) | fixed in the logic; the walk at every corner in the model: pending `S2-model` |
+| S2 | a coarse walk in LOCKED makes a step the last gear cannot hold | `rtl/pi_filter.sv`, `rtl/lock_detect.sv`: on the walk's edge the gear goes up to one whose Kp exceeds the ~8-code step error (gear 1 when Kp1 ≥ 16 LSB, else gear 0), is held for its gear time and gears down; the Σe window restarts, and the first window back is not judged for lol | `logic` bench case walk (40 checks); the model's 24 MHz in 100 µs walk, both ways, printed by the `loop` bench (`walk24_*`): held at ss, lol at tt (failures 62) | fixed in the logic; the model's walk loses lock at tt and is not run at ff (pending `S2-model`) |
 
 Cases S1 and S2 were found by reading the plan and the specification; both held for the plan as written
 (S1: the plan let the integer lines switch one tcq after the reference edge and the fraction 10–15 ns
@@ -33,14 +33,24 @@ shows it fixed.
 
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
-| A | the last gear collapses the damping and gets too little time; `locked` accepted ±50 ps | `benches/loop_tran.py`: `locked` needs the flag held with lol 0 for three lock windows inside ±15 ps, and the run ends three windows after the flag; `model/gears.py` picks gears from the measured blocks (damping across each shift, the last gear's bandwidth and phase margin, R10's slew, 20 seeds); `rtl/regs.sv`: the register defaults are the model's pick on the loop bench's tt and ss measurements | `loop_tran` at tt, ss and ff (`locked`, `final_phase_error_ps`); the `loop` bench (the model from reset at the register defaults) | partly: loop_tran does not yet run the model's gears through the register port (pending `A`) |
+| A | the last gear collapses the damping and gets too little time; `locked` accepted ±50 ps | `benches/loop_tran.py`: `locked` needs the flag held with lol 0 for three lock windows inside ±15 ps, and the run ends three windows after the flag; `model/gears.py` picks gears from the measured blocks (damping across each shift, the last gear's bandwidth and phase margin, R10's slew, 20 seeds); `rtl/regs.sv`: the register defaults are the model's pick on the loop bench's tt and ss measurements | `loop_tran` at tt, ss and ff (`locked`, `final_phase_error_ps`), now on the product's logic (`baoret_logic` in d_cosim) with the register-default gears, presets and window written through the register port (`benches/cosim/baoret_cosim.sv`); the `loop` bench (the model from reset at the register defaults) | partly: the lock window 32 and the other stand-ins of pending `loop_tran-standins` |
 | B | the fine bank's slow memory | `cells/dco_fine.spice`: the bias resistors at the architecture's least (59 kΩ) | `dco_step` bench: fine by 1 and 16, the ΣΔ duty by 1/4, coarse by one band, from fine 128, with v(fp) and v(vbf); own row `fine_late_frac` (≤ 0.1) at every corner | partly: from fine 224 at ss the share sits at the limit (pending `B`) |
 | C | the loop bench restores voltages, not charge; K_DCO read inside B's tail | `benches/loop_tran.py`: the loop restarts (uic) from the full stored state of a DCO settled 0.8 µs at fine 128 (node voltages and the coil's currents), then held 0.3 µs at its presets; K_DCO read 0.4 µs after a 32-code step | `loop_tran` figures `k_dco_khz` beside `k_dco_early_khz`, `settle_drift_khz`, `preset_drift_khz` at every corner | shown |
 | D | the start-up margin leaves out the pair's gds | `benches/dco.py`: (gm/2) ÷ (G_tank + gds/2) at the same operating point; `cells/dco_core.spice`: the DAC's base 124 units (3.1 mA), steps 2, 4, 8 units (code 7 at 3.45 mA) | `startup_margin` at every corner | shown |
 | E | the current DAC's filter passes its noise | — (measured; the fix is open) | `noise` bench: the tail current's share j_tail_fs, with df/dI measured in the same run, at tt, ss and ff | measured, over the DCO's 0.5 ps budget at tt and ff: pending `E` |
 | F | the detector is slow at ss; its offset has no row; the receiver's coupling moves the reference edge | `cells/bbpd.spice`: LVT latch nfets, tail 4 µm, pair 2 µm, shorting device 4 µm, front inverters 3/6 µm at L 0.29, the latch's outputs buffered into a NOR SR latch (no hysteresis); `benches/offset.py`; `benches/loop_tran.py`: the receiver starts settled for the shifted reference | `bbpd_tau` at ss, `bbpd_decides` and the threshold (`bbpd_threshold_ps`, within 1.5 ps of the first cut's over corners) and `bbpd_hysteresis_ps` in the blocks bench; own row `bbpd_offset` (σ over 30 mismatch samples ≤ 5 mV); `loop_tran` figure `rx_drift_fs_per_cycle` | shown |
-| G | the whole-loop bench is too slow | `benches/loop_tran.py`: a restart from a stored state in place of the 1.5 µs settling runs, a 10 ps step (at tt against 6.25 ps: lock time one window apart, the largest phase error after the flag 0.4 ps apart), no reference ramp, hold or re-alignment | the bench's minutes in the CI run | partly: ff over 25 minutes (pending `loop_tran-time`) |
+| G | the whole-loop bench is too slow | `benches/loop_tran.py`: a restart from a stored state in place of the 1.5 µs settling runs, a 10 ps step (at tt against 6.25 ps: lock time one window apart, the largest phase error after the flag 0.4 ps apart), no reference ramp, hold or re-alignment | the bench's minutes in the CI run (`.ci/run` prints each bench's core-minutes, `tools/bench_minutes.py`); KLU (same waveforms within 40 nV on a 76 ns piece at tt), the preset run folded into the loop run, no align0 run | partly: 24-36 minutes a corner at the product's gears (pending `loop_tran-time`, `bench-time`) |
 | H | a walk's recovery gear is chosen by Kp, its error is in I | `rtl/pi_filter.sv`: on a walk, gear 1 if Kp1 ≥ 8 codes, else gear 0, held max(gear time, (3·Kp + 8 codes)/Ki) decisions (128 at the loop bench's gears) | `logic` bench cases walk and ramp_* at the loop bench's gears: the integral's error after the recovery 0.03–0.42 codes (0.90–1.93 with the first loop's rule, in a run of the same cases before the change, run folder not kept) | shown |
 | I | lol fires on slow drift; no walk before lock | `rtl/lock_detect.sv`: walks judged out of lock too (a failed walk sets cal_fail, and lol only if locked); lol_thr is the bias the integral follows | `logic` bench cases lock (preset near a rail: one walk out of lock, then lock), ramp_loop_86k/225k, ramp_arch_86k/225k, ramp_beyond_86k | shown; ramp_r10_ki2_1_256 stays a listed miss (no drift path) |
 | J | the fine-word crossing tears after ck200 stops | `rtl/dsm.sv`: the ck200 synchroniser, accumulator and fd clear on rst_n & div_rst_n through a ck200 reset synchroniser, and a capture needs two samples taken since the restart (arming); the held word and fine_dec's lines keep their codes (clearing them would step the bank by up to 128 codes in ALIGN) | `logic` bench case div_stop (ck200 stopped at 4 points × 7 restart phases: no torn capture; the first loop's dsm gave 2 torn captures and the clear without arming 5, in runs of the same case before the change) | shown |
 | K | coverage says more than it checks | the rules written as `always_comb` blocks, which Verilator's `--coverage-expr` counts; `coverage_pct` stays lines and branches | `logic` bench figure `coverage_expr_pct` (own row `logic_coverage_expr`, ≥ 90 %); walk and ramp cases at the loop bench's gears | shown |
+
+## Review of the loop at every corner (T1 to T13): what issue 6 built of it
+
+The findings are filed with their own issue (issue 13); each stays in `signoff/pending` under its key.
+Two of them were built with issue 6's loop benches:
+
+| id | finding (short) | fixed in | shown by | state |
+|---|---|---|---|---|
+| T6 | `lock_time_us` printed the run's length for a seed that never locked | `benches/loop.py`: a figure only when all 20 seeds lock (`model/lock.py` seed_run); `seeds_locked`, `lock_time_locked_max_us`, and each failing seed's reason in the log | `loop` at tt (19 of 20), ss (20 of 20: 15.14 µs) and ff (0 of 20) in signoff sim runs of issue 6's work tree | fixed; open until a CI run prints it (pending `T6`) |
+| T10 | `model_agreement` can't discriminate (a hand-wired logic subset) | `benches/loop_tran.py`, `benches/cosim/baoret_cosim.sv`: `baoret_logic` itself, presets and window through the register port, div_count on div8's state, the logic's div_rst on div8; `lock_windows`, `lock_windows_model`, `fine_rms_diff_codes` printed | `loop_tran` own runs at tt, ss, ff (windows to lock 1.97 against 2.00 at tt) | partly: no model figure at ff (pending `model-ff`) and the stand-ins (`loop_tran-standins`) |

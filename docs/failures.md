@@ -249,3 +249,33 @@ seen. Runs named here were made in the designers' own run folders with the bench
     a loop_tran run at tt in a run folder). Cause: the tail current was still moving through the slow
     pole, and the fast charge ended inside the loop's runs. Fix: open (pending `E`); the change was
     taken out.
+55. **The offset bench spent its time in DC sweeps, not in loading the kit.** Each of its 15 ngspice
+    runs a sample repeated two 2401-point trip sweeps (about 5 ms a point) as its same-sample check;
+    the models load in under a second. Fix: one run a sample, the search in its control section
+    (alter), the sweep windowed to ±20 mV on the same grid, 4 ns decisions: 155 s to about 10 s a
+    sample, the same figures on samples 1-3 (own runs of issue 6).
+56. **A control block in an `.include`d file lost its `$&` substitutions.** ngspice reads `$` there
+    as the start of an inline comment, so `echo X $&vec` printed only `X` (the gm_op run, when the
+    DCO bench's decks moved into `benches/dco.sp`). Fix: `let` and `print` in included control
+    blocks.
+57. **A deck run by hand without the sign-off's start-up file reads the kit's models differently.**
+    The gm_op deck at tt gave the pair's gm as 27.96 mS against 27.39 with `ngbehavior=hsa`. Fix:
+    `SPICE_USERINIT_DIR` set to the run's `spice/` folder, as `benches/dco.sp` says.
+58. **A reset that started high and fell 0.1 ns later was no edge to d_cosim.** The co-simulation
+    wrapper's loop flag rose from the flops' zero values. Fix: rst_n low from t = 0 over two clock
+    edges.
+59. **loop_tran's hand-over check failed on the bank's preset word**, which reaches the lines only
+    12.5 ns after the load edge (the ck200 crossing). Fix: the loop flag held one more ck200 cycle
+    and the check made 1 ns after the hand-over. The same crossing leaves the product's bank at
+    fine 0 through ALIGN after a preset start (pending `preset-bank`).
+60. **KLU refused an `.ic` on nodes touched only by sources** ("KLU mode cannot create a new
+    element"). Fix in loop_tran: 1 aF to ground on each such node; the spur bench's restarts run
+    without KLU (it was no faster there).
+61. **loop_tran's preset drift was read across the bench clock's switch**, where the extra
+    breakpoints make the DCO read about 0.5 MHz faster (−543 and −562 kHz at tt and ss). Fix: both
+    windows after the switch (tt then read +61.5 kHz on a rerun of its first 220 ns).
+62. **The model's 24 MHz walk (second review, case 2) loses lock at tt.** Tracking the ramp biases
+    |Σe| by 128·slew/Ki2 ≈ 67 of lol_thr 96, and the DCO's walk from the tail noise (review E,
+    1.18 ps a cycle) adds to it: lol fires about 1000 cycles into the ramp; the same run with that
+    walk set to 0 holds (one walk, no lol). Fix: E's fix (issue 13); otherwise a larger Ki2 or
+    lol_thr, judged against R10 (pending `S2-model`).
