@@ -164,30 +164,38 @@ CORNER=ss` (the loop bench), `make logic`, `make model`, `make behavioural`.
 | `rtl/` | the logic, one module a file: the top `baoret_logic` (the IP's logic ports), `regs`, `seq`, `band_search`, `div_count`, `ref_monitor`, `freq_check`, `loop_core` (filter, lock detector and ΣΔ, as the co-simulation runs them), `pi_filter`, `lock_detect`, `dsm`, `fine_dec` |
 | `tb/` | the logic's Verilator bench; `band_tables.py` and the file it generates, `band_tables.svh` (each corner's band table for the band-search cases) |
 | `model/` | the phase-domain model (see The model) |
-| `benches/` | `dco.py`, `loop.py`, `loop_tran.py`, `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
+| `benches/` | `dco.py` (its plain decks `dco.sp`, `dco_tank.sp`, `dco_coil.sp`), `loop.py`, `loop_tran.py`, `spur.py` (its main deck `spur.sp`), `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
 | `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `pending` |
-| `docs/` | `design-review.md` (R1–R10, the second review's cases and the first loop's review A–K), `failures.md` (design failures, cause and fix), `plots/` |
-| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
+| `docs/` | `design-review.md` (R1–R10, the second review's cases, the first loop's review A–K, and T6 and T10 of the review at every corner), `failures.md` (design failures, cause and fix), `plots/` |
+| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `bench_minutes.py`, each bench's core-minutes in a sign-off run (CI prints it); `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
 
 ## How the whole loop is run
 
 `benches/loop_tran.py` (its docstring gives every step and figure) works in the sign-off's run folder on
-the corner's models and the cells' netlist. It builds the logic with Verilator through `ngspice
-vlnggen`; picks the band nearest 3.2 GHz on the transistor DCO; settles the DCO there at fine 128 for
-0.8 µs and stores the whole circuit's state at one instant (every node's voltage and the coil's
-currents; the first loop's review, C); reads the fine gain 0.4 µs after a 32-code step, past the fine
-bank's slow memory (review B); holds the DCO at the presets; then restarts the whole deck (every block in
-transistors, the spine replaced by its input load, the logic in d_cosim) from that state with the
-divider edge 1 ns early, the receiver started settled for the shifted reference (review F). It prints
-`locked` (the flag up, then held with lol 0 for three lock windows, the phase error within ±15 ps over
-them; review A), `lock_time_us`, `power_mw`, `k_dco_khz`, and `lock_time_error_pct`: the model's lock
-time (`model/lock.py`) for the same start from this run's own measurements, against this run's.
+the corner's models and the cells' netlist. It builds the product's logic (`rtl/baoret_logic.sv` and its
+modules, behind `benches/cosim/baoret_cosim.sv`) with Verilator through `ngspice vlnggen`; picks the band
+nearest 3.2 GHz on the transistor DCO; settles the DCO there at fine 128 for 0.8 µs and stores the whole
+circuit's state at one instant (every node's voltage and the coil's currents; the first loop's review,
+C); reads the fine gain 0.4 µs after a 32-code step, past the fine bank's slow memory (review B); then
+restarts the whole deck (every block in transistors, the spine replaced by its input load, the logic in
+d_cosim) from that state. The logic starts from rst_n; a register writer of the bench's (in the wrapper,
+not the product) writes through the register port the presets (MCOARSE, MFINE), the lock window and
+CTRL with preset_start; the gears are the register defaults. The sequencer runs BIAS, DCO_START and
+ALIGN (div8 held by the logic's div_rst and released on a reference edge), so the phase error the loop
+starts from is the one the product's ALIGN leaves (about 1.2 ns, the divider late), then GEAR0 to
+GEAR2. It prints `locked` (the flag up, then held with lol 0 for three lock windows, the phase error
+within ±15 ps over them; review A), `lock_time_us`, `power_mw`, `k_dco_khz`, and
+`lock_time_error_pct`: the model's lock time (`model/lock.py`, the logic mirrored by `model/logic.py`)
+for the same start from this run's own measurements, against this run's, with the lock windows to lock
+of both and the rms difference of their fine-code traces beside it (review T10).
 
-The lock window is shortened from 128 decisions to 32, with its thresholds scaled by the square root of
-the window (24 → 12, 48 → 24), to keep the run short; every run is at a 10 ps step (against 6.25 ps at
-tt, the lock time moved by one window and the phase error after the flag by 0.4 ps). The gears for this
-run are in `benches/loop_tran.py` (GEARS); the product's gears are the register defaults
-(`rtl/regs.sv`), which the `loop` bench runs through the model.
+Stand-ins, each in `signoff/pending` (`loop_tran-standins`): the lock window is written as 32 decisions
+in place of 128, with its thresholds scaled by the square root of the window (24 → 12, 96 → 48), to keep
+the run short; the bias and DCO enables are held on by the deck, which starts from the stored
+oscillating state; the code lines are held at the presets until the loop starts; the logic's first 88
+edges come from a 1 GHz bench clock (the register writes, BIAS and most of DCO_START in 88 ns). Every
+run is at a 10 ps step with KLU (a coarser step gained nothing: the error control keeps steps near
+10 ps).
 
 ## The model
 
@@ -197,7 +205,9 @@ run are in `benches/loop_tran.py` (GEARS); the product's gears are the register 
 jitter by source), `logic.py` (the logic mirrored register for register), `lock.py` (the loop per
 reference cycle from reset: band search, align, gears, the detector's sign with offset and noise, two
 cycles of latency, the ΣΔ, the fine bank's slow part), `gears.py` (picks gears from a measured band
-table and noise sources) and `mirror.py` (compares the logic bench's decision traces with the mirror).
+table and noise sources), `mirror.py` (compares the logic bench's decision traces with the mirror; the
+`logic` bench runs it, own row `logic_mirror`) and `cases.py` (the design review's cases in the model:
+R2's band-search residual, R10's drift and the second review's walk, printed by the `loop` bench).
 
 ## Plots
 

@@ -33,7 +33,7 @@ shows it fixed.
 
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
-| A | the last gear collapses the damping and gets too little time; `locked` accepted ±50 ps | `benches/loop_tran.py`: `locked` needs the flag held with lol 0 for three lock windows inside ±15 ps, and the run ends three windows after the flag; `model/gears.py` picks gears from the measured blocks (damping across each shift, the last gear's bandwidth and phase margin, R10's slew, 20 seeds); `rtl/regs.sv`: the register defaults are the model's pick on the loop bench's tt and ss measurements | `loop_tran` at tt, ss and ff (`locked`, `final_phase_error_ps`), now on the product's logic (`baoret_logic` in d_cosim) with the register-default gears, presets and window written through the register port (`benches/cosim/baoret_cosim.sv`); the `loop` bench (the model from reset at the register defaults) | partly: the lock window 32 and the other stand-ins of pending `loop_tran-standins` |
+| A | the last gear collapses the damping and gets too little time; `locked` accepted ±50 ps | `benches/loop_tran.py`: `locked` needs the flag held with lol 0 for three lock windows inside ±15 ps, and the run ends three windows after the flag; `model/gears.py` picks gears from the measured blocks (damping across each shift, the last gear's bandwidth and phase margin, R10's slew, 20 seeds); `rtl/regs.sv`: the register defaults are the model's pick on the loop bench's tt and ss measurements | `loop_tran` at tt, ss and ff (`locked`, `final_phase_error_ps`), now on the product's logic (`baoret_logic` in d_cosim) with the register-default gears, presets and window written through the register port (`benches/cosim/baoret_cosim.sv`); the `loop` bench (the model from reset at the register defaults) | open: locked in own runs from ALIGN errors near 1.2 ns, not in the CI run of bbbe744 from 1.99, 1.30 and 1.24 ns (gear 0's swing, failures 63; pending `baoret:spec:loop_locks`); the lock window 32 and the other stand-ins of pending `loop_tran-standins` |
 | B | the fine bank's slow memory | `cells/dco_fine.spice`: the bias resistors at the architecture's least (59 kΩ) | `dco_step` bench: fine by 1 and 16, the ΣΔ duty by 1/4, coarse by one band, from fine 128, with v(fp) and v(vbf); own row `fine_late_frac` (≤ 0.1) at every corner | partly: from fine 224 at ss the share sits at the limit (pending `B`) |
 | C | the loop bench restores voltages, not charge; K_DCO read inside B's tail | `benches/loop_tran.py`: the loop restarts (uic) from the full stored state of a DCO settled 0.8 µs at fine 128 (node voltages and the coil's currents), then held 0.3 µs at its presets; K_DCO read 0.4 µs after a 32-code step | `loop_tran` figures `k_dco_khz` beside `k_dco_early_khz`, `settle_drift_khz`, `preset_drift_khz` at every corner | shown |
 | D | the start-up margin leaves out the pair's gds | `benches/dco.py`: (gm/2) ÷ (G_tank + gds/2) at the same operating point; `cells/dco_core.spice`: the DAC's base 124 units (3.1 mA), steps 2, 4, 8 units (code 7 at 3.45 mA) | `startup_margin` at every corner | shown |

@@ -279,3 +279,13 @@ seen. Runs named here were made in the designers' own run folders with the bench
     1.18 ps a cycle) adds to it: lol fires about 1000 cycles into the ramp; the same run with that
     walk set to 0 holds (one walk, no lol). Fix: E's fix (issue 13); otherwise a larger Ki2 or
     lol_thr, judged against R10 (pending `S2-model`).
+63. **The transistor loop at the product's gears did not lock from ALIGN's own phase error** (the CI
+    run of bbbe744, loop_tran at tt, ss and ff). ALIGN restarts div8 on a reference edge, but div8's
+    release follows the 800 MHz clock, so the divider edge came 1.99 ns (tt), 1.30 (ss) and 1.24 ns
+    (ff) late, against 1.05-1.21 ns in the own runs that locked. Cause: gear 0 (Kp 32, Ki 4 LSB,
+    Kp/Ki 8) pulls such an error in with a swing that winds the integral to a rail (tt: fine 0 after
+    40 decisions, 164 after 80) and hands gear 2 (Ki 1/32) an integral about 13 codes off, which it
+    needs some 400 decisions to remove; the model from the same start locks in two windows (it misses
+    the swing: fine-code traces 24.7 codes rms apart at tt). Fix: open (pending
+    `baoret:spec:loop_locks`): the model's ALIGN error over the divider's release range, its swing
+    checked against these traces, then gears re-picked (issue 13, T8).
