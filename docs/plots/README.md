@@ -1,14 +1,15 @@
 # Plots
 
 Made by `tools/plots.py` from the run folders that the sign-off's benches leave under
-`build/signoff/baoret/spec/` (not committed). Both come from the CI run of commit a6381fb (2026-12-22,
+`build/signoff/baoret/spec/` (not committed). Both come from the CI run of commit 4ed07fc (2026-12-23,
 `bash .ci/run` on a clean clone).
 
 - `tuning.png` — `tools/plots.py tuning <run>/dco/tt <run>/dco/ss <run>/dco/ff docs/plots/tuning.png`:
   every coarse band at fine 0 and 255, and the step from each fine code to the next in the highest,
   middle and lowest band, at tt, ss and ff (the `dco` bench's bands.csv and fine_*.csv).
 - `lock_tt.png` — `tools/plots.py lock <run>/loop_tran/tt docs/plots/lock_tt.png "..."`: the whole
-  transistor loop at tt from its presets and the 1 ns phase error: the divider's edge less the
-  reference's at each reference edge (whole, and zoomed to ±40 ps with the bench's 15 ps rule shaded),
-  the integer fine code and the lock flag (`loop_tran`'s trace.csv). The flag rises 2.71 µs after the
-  loop starts.
+  transistor loop at tt on the product's logic and register-default gears, from the phase error the
+  product's ALIGN left (the divider 1.99 ns late): the divider's edge less the reference's at each
+  reference edge (whole, and zoomed to ±40 ps with the bench's 15 ps rule shaded), the integer fine code
+  and the lock flag (`loop_tran`'s trace.csv). In this run the flag does not rise: gear 0's swing winds
+  the fine code to both rails and leaves gear 2 an integral it cannot remove in time (failures 63).
