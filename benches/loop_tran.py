@@ -40,8 +40,8 @@ fixed step (STEP) with the KLU solver:
 
 The lock window is a register setting of the bench, not the product's default: WIN = LOCK_WINDOW = 32
 decisions in place of 128, with LTHR and LOLTHR scaled by the square root of the window (24 -> 12,
-96 -> 48), to keep the run short (a stand-in for the pending list). The product's gears take 160 + 96
-decisions before gear 2, so the flag cannot rise before 320 decisions after the load edge.
+96 -> 48), to keep the run short (a stand-in for the pending list). The product's gears take 255 + 160
+decisions before gear 2, so the flag cannot rise before 479 decisions after the load edge.
 
 It prints `locked` (1 when the lock flag rises and then stays up with lol 0 for three lock windows, the
 phase error over them within LOCK_WINDOW_PS: the first loop's review, A), `lock_time_us` (from the load
@@ -118,10 +118,12 @@ N_FAST = 88                # the writes, BIAS and most of DCO_START on it (DCO_S
 T_FAST0 = 0.5e-9           # its first rising edge
 T_SW = 89e-9               # from here the logic takes the receiver's ref_clk (the fast clock ended at 88 ns;
                            # ref_clk is low here, its edges follow the reference's rising zero crossings)
-STOP_CYCLES = 480          # the run ends three lock windows after the flag rises, or this many reference
+STOP_CYCLES = 740          # the run ends three lock windows after the flag rises, or this many reference
                            # cycles after T_SW if it has not risen by then: the loop starts about 15 cycles
-                           # after T_SW, and the gears' earliest flag is 160 + 96 + 2 x 32 = 320 decisions
-                           # after that; 480 leaves it about four windows more
+                           # after T_SW, and the gears' earliest flag is 255 + 160 + 2 x 32 = 479 decisions
+                           # after that; the model's latest from ALIGN's range at this bench's corners was
+                           # 607 (its runs from presets at the CI run of 4ed07fc's measurements), and 740
+                           # leaves the three held windows and one more
 HELD_WINDOWS = 3           # the flag held with lol 0 and the phase inside LOCK_WINDOW_PS this many windows
 RX_EDGES = 16              # reference edges over which the receiver's drift is read, from the loop's start
 LOCK_WINDOW = 32           # decisions, written to WIN (the register's default is 128; see below)

@@ -44,6 +44,14 @@ F_OUT = N_DIV * F_REF
 T_CK200 = T_REF / 2
 LOCK_WINDOW_PS = 15.0
 HELD_WINDOWS = 3
+# ALIGN's phase error (design review of the first loop, A; failures 63): div8 restarts on a reference edge
+# but its reset is released on its 800 MHz clock, so its first edge comes late by the release's latency
+# plus up to one 800 MHz period (1.25 ns). The transistor loop measured 1.05 to 1.99 ns late (loop_tran at
+# tt, ss and ff, own runs and the CI run of bbbe744); the model takes -1.0 to +2.5 ns, that range widened
+# by 1 ns on the early side (the receiver's and the detector's delays over corners, not measured there)
+# and by 0.25 ns on the late side (the rest of the 800 MHz period).
+ALIGN_E0_MIN_S = -1.0e-9
+ALIGN_E0_MAX_S = 2.5e-9
 
 
 def wrap(e):
@@ -82,7 +90,11 @@ class Dco:
 
     @classmethod
     def from_json(cls, path, **kw):
+        """A table written by the loop bench (loop_dco.json), with its slow part when the file has it."""
         d = json.load(open(path))
+        for k in ("slow_frac", "slow_tau_s"):
+            if k in d and k not in kw:
+                kw[k] = float(d[k])
         return cls(d["f_fine0_hz"], d["f_fine255_hz"], source=str(path), **kw)
 
     @classmethod
@@ -277,18 +289,24 @@ def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1
 
 def lock_times(dco, settings, seeds=range(1, 21), detector=Detector(), start="reset", e0=None, **kw):
     """The lock time of each seed (nan where it did not lock). Each seed draws its own noise, its band
-    search's start phase and read errors, and its capture delay (10 to 15 ns); odd seeds start 1 ns early,
-    even seeds 1 ns late (e0 None), or all from e0."""
+    search's start phase and read errors, and its capture delay (10 to 15 ns); its ALIGN error is
+    align_e0(seed) (e0 None), or all start from e0."""
     return np.array([seed_run(dco, settings, sd, detector, start, e0, keep_trace=False, **kw).lock_time_s
                      for sd in seeds])
 
 
+def align_e0(seed, n=20):
+    """Seed's ALIGN error: seeds 1..n spread evenly over ALIGN_E0_MIN_S .. ALIGN_E0_MAX_S, both ends
+    included (seed n + 1 starts again at the early end)."""
+    return ALIGN_E0_MIN_S + (ALIGN_E0_MAX_S - ALIGN_E0_MIN_S) * ((seed - 1) % n) / (n - 1)
+
+
 def seed_run(dco, settings, seed, detector=Detector(), start="reset", e0=None, **kw):
     """One seed's run as lock_times makes it (its capture delay drawn from seed 10000 + seed, its start
-    error 1 ns early for an odd seed and late for an even one, unless e0 is given): the whole Run, with
-    its trace unless keep_trace=False, and why it did not lock."""
+    error align_e0(seed) unless e0 is given): the whole Run, with its trace unless keep_trace=False, and
+    why it did not lock."""
     t_cap = float(np.random.default_rng(10_000 + seed).uniform(10e-9, 15e-9))
-    e_start = (-1e-9 if seed % 2 else 1e-9) if e0 is None else e0
+    e_start = align_e0(seed) if e0 is None else e0
     return simulate(dco, settings, detector, e0=e_start, seed=seed, t_capture=t_cap, start=start, **kw)
 
 

@@ -10,11 +10,14 @@
 //   0x2 GEAR0   [2:0] kp0 (7: Kp 32 LSB)   [7:4] ki0 (10: Ki 4 LSB)
 //   0x3 GEAR1   [2:0] kp1 (6: 16 LSB)      [7:4] ki1 (7: 1/2 LSB)
 //   0x4 GEAR2   [2:0] kp2 (2: 1 LSB)       [7:4] ki2 (3: 1/32 LSB)
-//               (Kp = 2^kp / 4 LSB, Ki = 2^ki / 256 LSB; the defaults are the model's pick (model/gears.py
-//               and model/lock.py) on the band tables and noise measured by the loop bench at tt and
-//               ss: 20 seeds from reset lock within 17.7 us (tt) and 15.1 us (ss) with WIN 128)
-//   0x5 T0      gear 0 time, reference cycles (160)
-//   0x6 T1      gear 1 time (96)
+//               (Kp = 2^kp / 4 LSB, Ki = 2^ki / 256 LSB; the gears and T0, T1 are the model's pick
+//               (python3 -m model.gears, model/lock.py) on the band tables, noise and detector measured
+//               by the loop bench at tt, ss and ff in the CI run of 4ed07fc, with ALIGN's error over
+//               -1.0 to +2.5 ns and the margin runs: the worst of 20 seeds, 8 residual and 48 margin
+//               runs a corner 16.73 us with WIN 128 (the model's figure, no DCO walk; the loop bench's
+//               lock_time row is the product's figure))
+//   0x5 T0      gear 0 time, reference cycles (255)
+//   0x6 T1      gear 1 time (160)
 //   0x7 WIN     lock window, decisions; 0 is 256 (128)
 //   0x8 LTHR    [6:0] lock threshold on |sum e| (24)
 //   0x9 LOLTHR  lol threshold on |sum e| (96: lock_detect's drift rule for a window of 128)
@@ -68,7 +71,7 @@ module regs (
     reg [3:0] addr_q;
 
     localparam [7:0] D_CTRL = 8'h03, D_SEARCH = 8'h11, D_GEAR0 = 8'hA7, D_GEAR1 = 8'h76,
-                     D_GEAR2 = 8'h32, D_T0 = 8'd160, D_T1 = 8'd96, D_WIN = 8'd128, D_LTHR = 8'd24,
+                     D_GEAR2 = 8'h32, D_T0 = 8'd255, D_T1 = 8'd160, D_WIN = 8'd128, D_LTHR = 8'd24,
                      D_LOLTHR = 8'd96, D_CSTEP = 8'd72, D_MCOARSE = 8'd32, D_MFINE = 8'd128;
 
     logic       rd;

@@ -1242,7 +1242,7 @@ module tb_logic;
             // ------------------------------------------------ register writes in lock
             begin_case("ip_regs_lock");
             begin
-                automatic logic [7:0] defs[13] = '{8'h03, 8'h11, 8'hA7, 8'h76, 8'h32, 8'd160, 8'd96, 8'd128,
+                automatic logic [7:0] defs[13] = '{8'h03, 8'h11, 8'hA7, 8'h76, 8'h32, 8'd255, 8'd160, 8'd128,
                                                    8'd24, 8'd96, 8'd72, 8'd32, 8'd128};
                 automatic logic [7:0] news[13] = '{8'h03, 8'h12, 8'h37, 8'h65, 8'h32, 8'd90, 8'd40, 8'd128,
                                                    8'd20, 8'd100, 8'd70, 8'd5, 8'd7};

@@ -13,10 +13,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 # A listed miss (signoff/pending, behavioural-loop): since the bench's lock rule needs the phase error
 # within 15 ps over three lock windows after the flag (the first loop's review, A), this case reads
-# locked = 0: with the product's logic and gears the flag rises 3.52 us after the load edge and the phase
-# error reaches 17.76 ps over the three windows (a run of tests/run_behavioural_loop.py on the work tree
-# of 23 Dec 2026; with the bench's own gears of before, 2.07 us and 20.6 ps), because the stand-in
-# detector's track-and-hold sits the loop about 12 ps early. It stays in, and is reported as an expected
+# locked = 0: with the product's logic and gears (T0 255, T1 160) the flag rises 5.11 us after the load
+# edge and the phase error reaches 19.05 ps over the three windows (a run of tests/run_behavioural_loop.py
+# on the work tree of 23 Dec 2026, issue 6's second attempt; 3.52 us and 17.76 ps at T0 160, T1 96), because
+# the stand-in detector's track-and-hold sits the loop about 12 ps early. It stays in, and is reported as an expected
 # failure until the stand-in is fixed.
 @pytest.mark.xfail(reason="listed miss behavioural-loop: the stand-in detector's ~12 ps offset puts the "
                           "phase error past 15 ps over the three windows after the flag", strict=True)
@@ -32,5 +32,5 @@ def test_behavioural_loop_locks(tmp_path):
     # locked = 1 includes the phase error within 15 ps over the window after the flag; the stand-in
     # detector's track-and-hold (10 ps time constant) sits the loop about 12 ps early, so this case has
     # no margin there (14.95 ps in this test's runs with the bench's gears of 22 Dec 2026, 17.76 ps with
-    # the product's)
+    # the product's at T0 160, T1 96, 19.05 ps at T0 255, T1 160)
     assert float(figs["final_phase_error_ps"]) <= 15.0

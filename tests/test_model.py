@@ -249,3 +249,22 @@ def test_drift_of_design_review_r10_holds_lock_with_a_walk():
     tr = run.trace
     assert tr["lock"][3000:].all() and not tr["lol"][3000:].any()
     assert abs(tr["walk"][3000:]).sum() == 1
+
+
+# ---- ALIGN's error range and the gear picker's margin tables (model.lock, model.gears) ----
+def test_align_error_spreads_the_seeds_over_the_range():
+    # seeds 1..20 start from ALIGN errors evenly spread over the range, both ends included
+    e = [lock.align_e0(sd) for sd in range(1, 21)]
+    assert e[0] == pytest.approx(lock.ALIGN_E0_MIN_S)
+    assert e[-1] == pytest.approx(lock.ALIGN_E0_MAX_S)
+    assert np.all(np.diff(e) > 0)
+    assert lock.align_e0(21) == pytest.approx(lock.ALIGN_E0_MIN_S)
+
+
+def test_a_scaled_table_keeps_each_band_at_mid_code():
+    # the margin runs scale the fine gain about fine 128: every band's frequency there is kept
+    from model import gears
+    dco = lock.Dco.linear(k_fine_hz=140e3)
+    s = gears.scaled(dco, 1.33)
+    assert np.allclose(s.freq(np.arange(64), 128), dco.freq(np.arange(64), 128))
+    assert np.allclose(s.k_fine, 1.33 * dco.k_fine)

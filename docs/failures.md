@@ -289,3 +289,20 @@ seen. Runs named here were made in the designers' own run folders with the bench
     the swing: fine-code traces 24.7 codes rms apart at tt). Fix: open (pending
     `baoret:spec:loop_locks`): the model's ALIGN error over the divider's release range, its swing
     checked against these traces, then gears re-picked (issue 13, T8).
+64. **The gear picker started every lock run from a 1 ns error, and its gear 0 time of 256 did not fit
+    the register.** `model/gears.py` judged each set from ALIGN errors of ±1 ns, while ALIGN leaves
+    the divider 1.05-1.99 ns late in transistors (item 63); and T0 is an 8-bit register, so the grid's
+    256 could not be written. At gear 0's Kp/Ki of 8 the product's gears (T0 160, T1 96) lock or not on
+    small changes of gain, start and capture delay: the model from loop_tran's presets at the three
+    corners' measurements of the CI run of 4ed07fc did not lock in 23 of 435 runs over ALIGN errors of
+    -1 to +2.5 ns and fine gains of 0.75-1.33 (runs of a script on the model, not kept), and its trace at
+    tt from the CI run's 1.99 ns follows the transistors' over gear 0 only to 104-157 ps rms (capture 11
+    to 15 ns, gain 1 to 1.1), locking at some of these neighbours and not at others. Fix: ALIGN's error
+    range in the model (`model/lock.py`: -1.0 to +2.5 ns; the loop bench's 20 seeds spread over it), the
+    picker's residual runs from both ends of it and 48 margin runs a table (fine gain x0.75, 1 and 1.33,
+    eight ALIGN errors, captures of 10 and 15 ns), one set judged on all three corners' tables, gear
+    times of at most 255. On the loop bench's tables of that CI run it keeps the gears and lengthens T0
+    to 255 and T1 to 160 (worst 16.73 us over each corner's 20 seeds, 8 residual and 48 margin runs, WIN
+    128; 7 of 918 candidates locked in every run, all of them at T0 255 and T1 160); from loop_tran's
+    presets at the three corners those gear times locked in all of 1824 model runs (fine gain 0.7-1.4,
+    capture 10-15 ns, ALIGN error -1.5 to +3 ns).
