@@ -32,65 +32,65 @@ or polished yet; what is not met or not built is listed in `signoff/pending`, wh
 
 ## Results
 
-Every figure below comes from one sign-off run: the CI run of 4ed07fc on 2026-12-23 (`bash .ci/run` on a clean clone with a read-only copy of the shared documents beside it, an empty HOME and CI=true, 8 cores; 03:38–04:40 UTC; it ended in SIGNOFF OPEN, 39 passed unit tests and 1 expected failure (a listed miss), exit 0; the benches took 274.2 core-minutes). The table is made by `tools/results_table.py` from that run's report (a stretch row gates nothing).
+Every figure below comes from one sign-off run: the CI run of 7cb80a1 on 2026-12-23 (`bash .ci/run` on a clean clone with a read-only copy of the shared documents beside it, an empty HOME and CI=true, 8 cores; 07:27–08:37 UTC; it ended in SIGNOFF OPEN, 41 passed unit tests and 1 expected failure (a listed miss), exit 0; the benches took 282.1 core-minutes). The table is made by `tools/results_table.py` from that run's report (a stretch row gates nothing). A row whose figure one corner did not print has no value at any corner in the report: `lock_time` printed 16.73 µs at ss in that run (the `loop` bench's log), none at tt and ff.
 
 | row | figure | limit | tt | ss | ff | state | run |
 |---|---|---|---|---|---|---|---|
-| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.876 | 2.711 | 2.973 | met | CI run of 4ed07fc |
-| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.535 | 3.418 | 3.571 | met | CI run of 4ed07fc |
-| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 61.55 | 45.63 | 75.29 | met | CI run of 4ed07fc |
-| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 204 | 185.4 | 222.7 | met | CI run of 4ed07fc |
-| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 98.51 | 86.01 | 105.1 | met | CI run of 4ed07fc |
-| startup_margin | dco.gm_margin | ≥ 2.0 | 3.525 | 2.136 | 5.021 | met | CI run of 4ed07fc |
-| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.814 | 1.725 | 1.911 | met | CI run of 4ed07fc |
-| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of 4ed07fc |
-| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -66.16 | -66.54 | -65.91 | met | CI run of 4ed07fc |
-| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.2 (30 samples) | — | met | CI run of 4ed07fc |
-| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.2 (30 samples) | — | stretch (gates nothing) | CI run of 4ed07fc |
-| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of 4ed07fc |
-| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.7 (30 samples) | 50.61 (30 samples) | met | CI run of 4ed07fc |
-| spine_power | spine.power_mw (mW) | reported | 3.171 | 3.064 | 3.322 | stretch (gates nothing) | CI run of 4ed07fc |
-| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of 4ed07fc |
-| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 2.083 | 0.8068 | 30.17 | pending | CI run of 4ed07fc |
-| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 2.083 | 0.8068 | 30.17 | stretch (gates nothing) | CI run of 4ed07fc |
-| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 6.021 | 12.73 | 0.5262 | pending | CI run of 4ed07fc |
-| loop_locks | loop_tran.locked | ≥ 1 | 0 | 0 | 0 | pending | CI run of 4ed07fc |
-| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | — | — | — | pending | CI run of 4ed07fc |
-| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | — | — | — | pending | CI run of 4ed07fc |
-| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of 4ed07fc |
-| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of 4ed07fc |
-| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of 4ed07fc |
-| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.49 | — | — | met | CI run of 4ed07fc |
-| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 4ed07fc |
-| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 4ed07fc |
-| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of 4ed07fc |
-| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of 4ed07fc |
-| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of 4ed07fc |
-| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of 4ed07fc |
-| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of 4ed07fc |
-| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of 4ed07fc |
-| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of 4ed07fc |
-| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of 4ed07fc |
-| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of 4ed07fc |
-| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of 4ed07fc |
-| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of 4ed07fc |
-| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of 4ed07fc |
-| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.21 | — | met | CI run of 4ed07fc |
-| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of 4ed07fc |
-| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of 4ed07fc |
-| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of 4ed07fc |
-| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of 4ed07fc |
-| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of 4ed07fc |
-| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of 4ed07fc |
-| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of 4ed07fc |
-| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of 4ed07fc |
-| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of 4ed07fc |
-| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of 4ed07fc |
-| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0657 | 0.0704 | 0.0627 | met | CI run of 4ed07fc |
-| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.57 | — | — | met | CI run of 4ed07fc |
-| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of 4ed07fc |
-| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of 4ed07fc |
-| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of 4ed07fc |
+| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.876 | 2.711 | 2.973 | met | CI run of 7cb80a1 |
+| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.535 | 3.418 | 3.571 | met | CI run of 7cb80a1 |
+| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 61.55 | 45.63 | 75.29 | met | CI run of 7cb80a1 |
+| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 204 | 185.4 | 222.7 | met | CI run of 7cb80a1 |
+| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 98.51 | 86.01 | 105.1 | met | CI run of 7cb80a1 |
+| startup_margin | dco.gm_margin | ≥ 2.0 | 3.525 | 2.136 | 5.021 | met | CI run of 7cb80a1 |
+| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.814 | 1.725 | 1.911 | met | CI run of 7cb80a1 |
+| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of 7cb80a1 |
+| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -66.24 | -66.58 | -66.04 | met | CI run of 7cb80a1 |
+| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.2 (30 samples) | — | met | CI run of 7cb80a1 |
+| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.2 (30 samples) | — | stretch (gates nothing) | CI run of 7cb80a1 |
+| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of 7cb80a1 |
+| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.7 (30 samples) | 50.61 (30 samples) | met | CI run of 7cb80a1 |
+| spine_power | spine.power_mw (mW) | reported | 3.171 | 3.064 | 3.322 | stretch (gates nothing) | CI run of 7cb80a1 |
+| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of 7cb80a1 |
+| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 2.083 | 0.8068 | 30.17 | pending | CI run of 7cb80a1 |
+| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 2.083 | 0.8068 | 30.17 | stretch (gates nothing) | CI run of 7cb80a1 |
+| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 6.021 | 12.73 | 0.5262 | pending | CI run of 7cb80a1 |
+| loop_locks | loop_tran.locked | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
+| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | 6.2 | 0 | 6.3 | met | CI run of 7cb80a1 |
+| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.79 | — | — | met | CI run of 7cb80a1 |
+| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of 7cb80a1 |
+| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of 7cb80a1 |
+| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of 7cb80a1 |
+| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.49 | — | — | met | CI run of 7cb80a1 |
+| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7cb80a1 |
+| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7cb80a1 |
+| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of 7cb80a1 |
+| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of 7cb80a1 |
+| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of 7cb80a1 |
+| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of 7cb80a1 |
+| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
+| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of 7cb80a1 |
+| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of 7cb80a1 |
+| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of 7cb80a1 |
+| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of 7cb80a1 |
+| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of 7cb80a1 |
+| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of 7cb80a1 |
+| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
+| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.21 | — | met | CI run of 7cb80a1 |
+| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of 7cb80a1 |
+| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of 7cb80a1 |
+| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of 7cb80a1 |
+| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of 7cb80a1 |
+| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
+| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of 7cb80a1 |
+| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of 7cb80a1 |
+| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of 7cb80a1 |
+| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of 7cb80a1 |
+| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of 7cb80a1 |
+| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0657 | 0.0704 | 0.0627 | met | CI run of 7cb80a1 |
+| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.13 | — | — | met | CI run of 7cb80a1 |
+| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of 7cb80a1 |
+| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of 7cb80a1 |
+| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of 7cb80a1 |
 
 State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
 way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
@@ -106,27 +106,32 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   (design review R1), the blocks' own budget rows, the detector's time constant at ss and its offset over
   30 mismatch samples (review F), and the logic bench (one listed miss) with its line, branch and
   expression coverage (review K) and the model's mirror of its decision traces (`logic_mirror`).
-- The whole transistor loop now runs the product's logic (`baoret_logic` in d_cosim) with the
-  register-default gears, its presets and window written through the register port, and starts from the
-  phase error that the product's ALIGN leaves. In this run it does not lock at any corner
-  (`loop_locks` 0 at tt, ss and ff; so `loop_power` and `model_agreement` have no figure): ALIGN left the
-  divider 1.2–2.0 ns late, and gear 0 (Kp 32, Ki 4 LSB) pulls that in with a swing that hands gear 2 an
-  integral about 13 codes off at tt (`docs/failures.md`, 63). The same bench had locked at all three
-  corners in own runs from errors near 1.2 ns, and the model from the same starts locks: the model misses
-  the swing. Before this issue the bench ran its own gears and locked at every corner (the CI run of
-  a6381fb); the product's gears are re-picked with the review of the loop at every corner (T8).
+- The whole transistor loop runs the product's logic (`baoret_logic` in d_cosim) with the register-default
+  gears, its presets and window written through the register port, and starts from the phase error that
+  the product's ALIGN leaves (the divider 1.99, 1.30 and 1.24 ns late at tt, ss and ff). It locks at
+  every corner (`loop_locks`): the flag rises 5.11, 4.79 and 5.11 µs after the load edge and the error
+  stays within 6.86, 6.07 and 7.26 ps over the three windows after it; 11.79 mW at tt (`loop_power`);
+  the model from the run's own measurements is 6.2, 0.0 and 6.3 % off its lock time
+  (`model_agreement`). In the CI run of bbbe744 the same bench did not lock from the same errors: gear 0
+  (Kp 32, Ki 4 LSB) pulls them in with a swing that its 160 decisions did not let settle
+  (`docs/failures.md`, 63). The model now draws ALIGN's error over the divider's release range and the
+  gear picker (`model/gears.py`) judges one set on all three corners' tables with margin runs of fine
+  gain, start and capture delay; its pick keeps the gears and lengthens gear 0 to 255 decisions and
+  gear 1 to 160 (failures 64).
 - The loop bench (blocks measured at the corner, then the model from reset with band search, over 20
-  seeds, at the register defaults) prints a lock time only when every seed locks (review T6): 15.14 µs at
-  ss (20 of 20); at tt 19 of 20 lock (seed 13's flag rose, then its error reached 15.4 ps within the
-  three windows) and at ff none, so `lock_time` has no figure there; `jitter` misses at tt and ff and
-  `loop_bandwidth` at ss. The cause at tt and ff is the DCO's tail-current noise (review E: the core is
-  over-driven at tt and ff, so the frequency follows the tail current). It also prints the model's
+  seeds, at the register defaults) prints a lock time only when every seed locks (review T6): 16.73 µs at
+  ss (20 of 20); at tt 18 of 20 lock (seeds 13 and 15 rose, then their errors reached 15.9 and 16.9 ps
+  within the three windows) and at ff none, so `lock_time` has no figure there; `jitter` misses at tt and
+  ff and `loop_bandwidth` at ss. The cause at tt and ff is the DCO's tail-current noise (review E: the
+  core is over-driven at tt and ff, so the frequency follows the tail current); the longer gear times add
+  1.6 µs to every lock, for issue 13's shorter search to win back. It also prints the model's
   design-review cases: R2's band-search residual (at most 6.26 MHz against the fine half-range of
   18.5 MHz), R10's 12 MHz drift (held at tt and ss) and the second review's 24 MHz walk (held at ss, lol
   at tt).
-- CI's benches took 274.2 core-minutes in this run (loop_tran 111.0) (`.ci/run` prints each bench's and the
-  sum): over the 200 that a two-core machine needs; offset, spine and the loop bench are quicker, the
-  DCO benches and the whole loop are not yet (pending `bench-time`).
+- CI's benches took 282.1 core-minutes in this run (loop_tran 121.6) (`.ci/run` prints each bench's and the
+  sum), and the run 70 minutes on 8 cores: over the 200 core-minutes that a two-core machine needs and
+  the 60 minutes of review G; offset, spine and the loop bench are quicker, the DCO benches are not yet
+  and the whole loop is slower at the longer gear times (pending `bench-time`).
 - Not built yet: the DCO's layout, the logic's OpenROAD flow, the planted faults, and the review of the
   loop at every corner (T1–T13, but T6 and part of T10), with its amplitude calibration (`amp_det`).
 - The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
@@ -135,20 +140,19 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
 
 ## Power at tt, by block
 
-Each block's supply over the last 32 reference cycles of `loop_tran` at tt (made by
-`tools/results_table.py --power`), against the architecture's budgets (Budgets). In this run the loop did
-not lock, so these are the supplies over the run's last window, not in lock.
+Each block's supply over the last 32 reference cycles of `loop_tran` at tt, in lock (made by
+`tools/results_table.py --power`), against the architecture's budgets (Budgets).
 
 | block | power at tt (mW) | budget (mW) | run |
 |---|---|---|---|
-| DCO core (dco_core) | 5.58 | 6.3 | CI run of 4ed07fc |
-| dco_buf | 0.50 | 1.8 | CI run of 4ed07fc |
-| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of 4ed07fc |
-| div8 | 0.18 | 0.5 | CI run of 4ed07fc |
-| bbpd + ref_rx | 0.47 | 0.9 | CI run of 4ed07fc |
-| bias | 0.21 | 0.5 | CI run of 4ed07fc |
-| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 4ed07fc |
-| all blocks (loop_tran power_mw: nan) | 11.79 | 16.1 (row: 18.5) | CI run of 4ed07fc |
+| DCO core (dco_core) | 5.58 | 6.3 | CI run of 7cb80a1 |
+| dco_buf | 0.50 | 1.8 | CI run of 7cb80a1 |
+| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of 7cb80a1 |
+| div8 | 0.18 | 0.5 | CI run of 7cb80a1 |
+| bbpd + ref_rx | 0.47 | 0.9 | CI run of 7cb80a1 |
+| bias | 0.21 | 0.5 | CI run of 7cb80a1 |
+| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 7cb80a1 |
+| all blocks (loop_tran power_mw: 11.79) | 11.79 | 16.1 (row: 18.5) | CI run of 7cb80a1 |
 
 ## Tools the project needs
 
@@ -162,9 +166,9 @@ not lock, so these are the supplies over the run's last window, not in lock.
 
 - `make loop` — the main job: the whole transistor loop at tt from preset codes, with the logic in
   co-simulation; prints `locked`, `lock_time_us` and `power_mw` (and the preset, the phase error it
-  started from and each block's power). About 30 minutes on one core (the CI run's tt).
+  started from and each block's power). About 39 minutes on one core (the CI run of 7cb80a1 at tt).
 - `make test` — the tests: the sign-off run (`signoff run signoff/baoret.toml`, every bench at every
-  corner, in parallel; about 62 minutes on 8 cores in the CI run of 4ed07fc), then the unit tests (`pytest tests`: the benches'
+  corner, in parallel; about 70 minutes on 8 cores in the CI run of 7cb80a1), then the unit tests (`pytest tests`: the benches'
   helpers and the loop closed on behavioural blocks). `.ci/run` installs the Python packages, prints the
   pending list and runs `make test`; it fails on `SIGNOFF FAIL` or `ERROR` or a failed test.
 
@@ -197,7 +201,7 @@ d_cosim) from that state. The logic starts from rst_n; a register writer of the 
 not the product) writes through the register port the presets (MCOARSE, MFINE), the lock window and
 CTRL with preset_start; the gears are the register defaults. The sequencer runs BIAS, DCO_START and
 ALIGN (div8 held by the logic's div_rst and released on a reference edge), so the phase error the loop
-starts from is the one the product's ALIGN leaves (about 1.2 ns, the divider late), then GEAR0 to
+starts from is the one the product's ALIGN leaves (1.24–1.99 ns, the divider late), then GEAR0 to
 GEAR2. It prints `locked` (the flag up, then held with lol 0 for three lock windows, the phase error
 within ±15 ps over them; review A), `lock_time_us`, `power_mw`, `k_dco_khz`, and
 `lock_time_error_pct`: the model's lock time (`model/lock.py`, the logic mirrored by `model/logic.py`)
@@ -218,9 +222,9 @@ run is at a 10 ps step with KLU (a coarser step gained nothing: the error contro
 `noise.py` (jitter integration, FoM), `worked.py` (the specification's worked answers), `linear.py`
 (K_bb = √(2/π)/σ with σ solved with the limit cycle and ΣΔ in it, the open and closed loops, bandwidth,
 jitter by source), `logic.py` (the logic mirrored register for register), `lock.py` (the loop per
-reference cycle from reset: band search, align, gears, the detector's sign with offset and noise, two
-cycles of latency, the ΣΔ, the fine bank's slow part), `gears.py` (picks gears from a measured band
-table and noise sources), `mirror.py` (compares the logic bench's decision traces with the mirror; the
+reference cycle from reset: band search, align with its error over the divider's release range, gears, the detector's sign with offset and noise, two
+cycles of latency, the ΣΔ, the fine bank's slow part), `gears.py` (picks one set of gears for the measured band
+tables and noise sources of every corner, with residual and margin runs), `mirror.py` (compares the logic bench's decision traces with the mirror; the
 `logic` bench runs it, own row `logic_mirror`) and `cases.py` (the design review's cases in the model:
 R2's band-search residual, R10's drift and the second review's walk, printed by the `loop` bench).
 
@@ -230,5 +234,5 @@ Made by `tools/plots.py` from the same run (docs/plots/README.md gives the comma
 
 ![coarse bands and fine steps at tt, ss and ff](docs/plots/tuning.png)
 
-![the whole transistor loop at tt at the product's gears (not locked in this run)](docs/plots/lock_tt.png)
+![the whole transistor loop at tt at the product's gears, locked](docs/plots/lock_tt.png)
 

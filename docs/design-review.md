@@ -9,7 +9,7 @@ with the run that made them.
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
 | R1 | div8 frozen or lost during band search; unused Johnson states never rejoin | `cells/div8.spice`: reset asserted asynchronously, released on its clock; self-correcting ring. `rtl/band_search.sv`: a divider count that does not move, or an illegal state, is 'no DCO'; `rtl/seq.sv` retries once with the current code raised by one, then cal_fail with cause 1 | `div8` bench: all 16 power-up states, rows `div8_self_correcting` (edges to the ring ≤ 4) and `div8_states_failed` (0) at every corner; `logic` bench cases ip_nodco_retry, ip_nodco_fail, ip_div_illegal, ip_nodco_ib7 | shown |
-| R2 | band-search error exceeds the fine range | `rtl/band_search.sv`: binary search, then the nearer of the two bands around 3.2 GHz; W and the settle count latched at the start | `logic` bench cases ip_search_nearer (six placements of 3.2 GHz between bands, the range ends included) and ip_w_mid (W written in mid-search); the model's band-search residual over 20 seeds against the fine half-range, printed by the `loop` bench (`search_residual_mhz`, `fine_half_range_mhz`; `model/cases.py`, `tests/test_model_cases.py`): 6.26 against 18.48 MHz at tt, 1.48/18.55 at ss, 0.65/18.48 at ff in signoff sim runs of issue 6's work tree | logic part shown; the model's residual inside the half-range at every corner; open until a CI run prints it (pending `R2`) |
+| R2 | band-search error exceeds the fine range | `rtl/band_search.sv`: binary search, then the nearer of the two bands around 3.2 GHz; W and the settle count latched at the start | `logic` bench cases ip_search_nearer (six placements of 3.2 GHz between bands, the range ends included) and ip_w_mid (W written in mid-search); the model's band-search residual over 20 seeds against the fine half-range, printed by the `loop` bench (`search_residual_mhz`, `fine_half_range_mhz`; `model/cases.py`, `tests/test_model_cases.py`): 6.26 against 18.48 MHz at tt, 1.48/18.55 at ss, 0.65/18.48 at ff in the CI run of 7cb80a1 (23 Dec) | shown: the model's residual inside the half-range at every corner |
 | R3 | binary fine code against thermometer lines | `rtl/fine_dec.sv` (registered thermometer and binary lines) | `logic` bench case fine_dec (all 256 codes, 1024 checks); `dco` bench drives the bank through rtl/fine_dec.sv (Icarus) and the `fine_monotonic` row at every corner | shown |
 | R4 | a whole-LSB proportional step fixes the bandwidth near 11 MHz | `rtl/dsm.sv`: four fractional bits, first-order ΣΔ at 200 MHz on one unit; `dco_fine` has the ΣΔ unit | `logic` bench case sd_mean (mean against word over 1,000 cycles, every fraction); ΣΔ in the loop in `loop_tran` | built and in the loop; the bandwidth figure comes with the model: pending `R4` and the `loop_bandwidth` row |
 | R5 | tank DC level overstresses the fine bank and the pair | top-fed core, fine bank behind coupling MIMs at vbf, coarse plates pulled to vss | `device_voltage` row at every corner (every terminal pair, bulk included, highest current code) | see the README's table |
@@ -33,13 +33,13 @@ shows it fixed.
 
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
-| A | the last gear collapses the damping and gets too little time; `locked` accepted ±50 ps | `benches/loop_tran.py`: `locked` needs the flag held with lol 0 for three lock windows inside ±15 ps, and the run ends three windows after the flag; `model/gears.py` picks gears from the measured blocks (damping across each shift, the last gear's bandwidth and phase margin, R10's slew, 20 seeds); `rtl/regs.sv`: the register defaults are the model's pick on the loop bench's tt and ss measurements | `loop_tran` at tt, ss and ff (`locked`, `final_phase_error_ps`), now on the product's logic (`baoret_logic` in d_cosim) with the register-default gears, presets and window written through the register port (`benches/cosim/baoret_cosim.sv`); the `loop` bench (the model from reset at the register defaults) | open: locked in own runs from ALIGN errors near 1.2 ns, not in the CI run of bbbe744 from 1.99, 1.30 and 1.24 ns (gear 0's swing, failures 63; pending `baoret:spec:loop_locks`); the lock window 32 and the other stand-ins of pending `loop_tran-standins` |
+| A | the last gear collapses the damping and gets too little time; `locked` accepted ±50 ps | `benches/loop_tran.py`: `locked` needs the flag held with lol 0 for three lock windows inside ±15 ps, and the run ends three windows after the flag; `model/lock.py`: ALIGN's error over the divider's release range (−1.0 to +2.5 ns); `model/gears.py` picks one set from the three corners' measured tables (damping across each shift, the last gear's bandwidth and phase margin, R10's slew, 20 seeds, residual runs from both ends of ALIGN's range, 48 margin runs of fine gain, start and capture delay); `rtl/regs.sv`: the register defaults are its pick (the gears kept, T0 160 → 255, T1 96 → 160; failures 64) | `loop_tran` at tt, ss and ff (`locked`, `final_phase_error_ps`) on the product's logic (`baoret_logic` in d_cosim) with the register-default gears, presets and window written through the register port; the `loop` bench (the model from reset at the register defaults) | shown: locked at tt, ss and ff in the CI run of 7cb80a1 from ALIGN's 1.99, 1.30 and 1.24 ns (lock 5.11, 4.79 and 5.11 µs; the largest error over the three held windows 6.86, 6.07 and 7.26 ps); at T0 160, T1 96 not locked from the same errors (CI run of bbbe744, failures 63); the lock window 32 and the other stand-ins of pending `loop_tran-standins` |
 | B | the fine bank's slow memory | `cells/dco_fine.spice`: the bias resistors at the architecture's least (59 kΩ) | `dco_step` bench: fine by 1 and 16, the ΣΔ duty by 1/4, coarse by one band, from fine 128, with v(fp) and v(vbf); own row `fine_late_frac` (≤ 0.1) at every corner | partly: from fine 224 at ss the share sits at the limit (pending `B`) |
 | C | the loop bench restores voltages, not charge; K_DCO read inside B's tail | `benches/loop_tran.py`: the loop restarts (uic) from the full stored state of a DCO settled 0.8 µs at fine 128 (node voltages and the coil's currents), then held 0.3 µs at its presets; K_DCO read 0.4 µs after a 32-code step | `loop_tran` figures `k_dco_khz` beside `k_dco_early_khz`, `settle_drift_khz`, `preset_drift_khz` at every corner | shown |
 | D | the start-up margin leaves out the pair's gds | `benches/dco.py`: (gm/2) ÷ (G_tank + gds/2) at the same operating point; `cells/dco_core.spice`: the DAC's base 124 units (3.1 mA), steps 2, 4, 8 units (code 7 at 3.45 mA) | `startup_margin` at every corner | shown |
 | E | the current DAC's filter passes its noise | — (measured; the fix is open) | `noise` bench: the tail current's share j_tail_fs, with df/dI measured in the same run, at tt, ss and ff | measured, over the DCO's 0.5 ps budget at tt and ff: pending `E` |
 | F | the detector is slow at ss; its offset has no row; the receiver's coupling moves the reference edge | `cells/bbpd.spice`: LVT latch nfets, tail 4 µm, pair 2 µm, shorting device 4 µm, front inverters 3/6 µm at L 0.29, the latch's outputs buffered into a NOR SR latch (no hysteresis); `benches/offset.py`; `benches/loop_tran.py`: the receiver starts settled for the shifted reference | `bbpd_tau` at ss, `bbpd_decides` and the threshold (`bbpd_threshold_ps`, within 1.5 ps of the first cut's over corners) and `bbpd_hysteresis_ps` in the blocks bench; own row `bbpd_offset` (σ over 30 mismatch samples ≤ 5 mV); `loop_tran` figure `rx_drift_fs_per_cycle` | shown |
-| G | the whole-loop bench is too slow | `benches/loop_tran.py`: a restart from a stored state in place of the 1.5 µs settling runs, a 10 ps step (at tt against 6.25 ps: lock time one window apart, the largest phase error after the flag 0.4 ps apart), no reference ramp, hold or re-alignment | the bench's minutes in the CI run (`.ci/run` prints each bench's core-minutes, `tools/bench_minutes.py`); KLU (same waveforms within 40 nV on a 76 ns piece at tt), the preset run folded into the loop run, no align0 run | partly: 24-36 minutes a corner at the product's gears (pending `loop_tran-time`, `bench-time`) |
+| G | the whole-loop bench is too slow | `benches/loop_tran.py`: a restart from a stored state in place of the 1.5 µs settling runs, a 10 ps step (at tt against 6.25 ps: lock time one window apart, the largest phase error after the flag 0.4 ps apart), no reference ramp, hold or re-alignment | the bench's minutes in the CI run (`.ci/run` prints each bench's core-minutes, `tools/bench_minutes.py`); KLU (same waveforms within 40 nV on a 76 ns piece at tt), the preset run folded into the loop run, no align0 run | partly: 38–66 minutes a corner at the product's gear times T0 255, T1 160 (pending `loop_tran-time`, `bench-time`) |
 | H | a walk's recovery gear is chosen by Kp, its error is in I | `rtl/pi_filter.sv`: on a walk, gear 1 if Kp1 ≥ 8 codes, else gear 0, held max(gear time, (3·Kp + 8 codes)/Ki) decisions (128 at the loop bench's gears) | `logic` bench cases walk and ramp_* at the loop bench's gears: the integral's error after the recovery 0.03–0.42 codes (0.90–1.93 with the first loop's rule, in a run of the same cases before the change, run folder not kept) | shown |
 | I | lol fires on slow drift; no walk before lock | `rtl/lock_detect.sv`: walks judged out of lock too (a failed walk sets cal_fail, and lol only if locked); lol_thr is the bias the integral follows | `logic` bench cases lock (preset near a rail: one walk out of lock, then lock), ramp_loop_86k/225k, ramp_arch_86k/225k, ramp_beyond_86k | shown; ramp_r10_ki2_1_256 stays a listed miss (no drift path) |
 | J | the fine-word crossing tears after ck200 stops | `rtl/dsm.sv`: the ck200 synchroniser, accumulator and fd clear on rst_n & div_rst_n through a ck200 reset synchroniser, and a capture needs two samples taken since the restart (arming); the held word and fine_dec's lines keep their codes (clearing them would step the bank by up to 128 codes in ALIGN) | `logic` bench case div_stop (ck200 stopped at 4 points × 7 restart phases: no torn capture; the first loop's dsm gave 2 torn captures and the clear without arming 5, in runs of the same case before the change) | shown |
@@ -52,5 +52,5 @@ Two of them were built with issue 6's loop benches:
 
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
-| T6 | `lock_time_us` printed the run's length for a seed that never locked | `benches/loop.py`: a figure only when all 20 seeds lock (`model/lock.py` seed_run); `seeds_locked`, `lock_time_locked_max_us`, and each failing seed's reason in the log | `loop` at tt (19 of 20), ss (20 of 20: 15.14 µs) and ff (0 of 20) in signoff sim runs of issue 6's work tree | fixed; open until a CI run prints it (pending `T6`) |
-| T10 | `model_agreement` can't discriminate (a hand-wired logic subset) | `benches/loop_tran.py`, `benches/cosim/baoret_cosim.sv`: `baoret_logic` itself, presets and window through the register port, div_count on div8's state, the logic's div_rst on div8; `lock_windows`, `lock_windows_model`, `fine_rms_diff_codes` printed | `loop_tran` own runs at tt, ss, ff (windows to lock 1.97 against 2.00 at tt) | partly: no model figure at ff (pending `model-ff`) and the stand-ins (`loop_tran-standins`) |
+| T6 | `lock_time_us` printed the run's length for a seed that never locked | `benches/loop.py`: a figure only when all 20 seeds lock (`model/lock.py` seed_run); `seeds_locked`, `lock_time_locked_max_us`, and each failing seed's reason in the log | `loop` in the CI run of 7cb80a1 (23 Dec): no `lock_time_us` at tt (18 of 20 seeds) and ff (0 of 20), 16.73 µs at ss (20 of 20), each failing seed's reason in the log | shown |
+| T10 | `model_agreement` can't discriminate (a hand-wired logic subset) | `benches/loop_tran.py`, `benches/cosim/baoret_cosim.sv`: `baoret_logic` itself, presets and window through the register port, div_count on div8's state, the logic's div_rst on div8; `lock_windows`, `lock_windows_model`, `fine_rms_diff_codes` printed | `loop_tran` at tt, ss and ff in the CI run of 7cb80a1: `lock_time_error_pct` 6.2, 0.0 and 6.3 %; windows to lock 2.97 against the model's 4.00 at tt, 1.97/2.00 at ss, 2.97/2.00 at ff | partly: the stand-ins (`loop_tran-standins`) |

@@ -286,9 +286,8 @@ seen. Runs named here were made in the designers' own run folders with the bench
     Kp/Ki 8) pulls such an error in with a swing that winds the integral to a rail (tt: fine 0 after
     40 decisions, 164 after 80) and hands gear 2 (Ki 1/32) an integral about 13 codes off, which it
     needs some 400 decisions to remove; the model from the same start locks in two windows (it misses
-    the swing: fine-code traces 24.7 codes rms apart at tt). Fix: open (pending
-    `baoret:spec:loop_locks`): the model's ALIGN error over the divider's release range, its swing
-    checked against these traces, then gears re-picked (issue 13, T8).
+    the swing: fine-code traces 24.7 codes rms apart at tt). Fix: item 64 (gear 0 held 255
+    decisions and gear 1 160, so the swing settles before the shift).
 64. **The gear picker started every lock run from a 1 ns error, and its gear 0 time of 256 did not fit
     the register.** `model/gears.py` judged each set from ALIGN errors of ±1 ns, while ALIGN leaves
     the divider 1.05-1.99 ns late in transistors (item 63); and T0 is an 8-bit register, so the grid's
@@ -305,4 +304,8 @@ seen. Runs named here were made in the designers' own run folders with the bench
     to 255 and T1 to 160 (worst 16.73 us over each corner's 20 seeds, 8 residual and 48 margin runs, WIN
     128; 7 of 918 candidates locked in every run, all of them at T0 255 and T1 160); from loop_tran's
     presets at the three corners those gear times locked in all of 1824 model runs (fine gain 0.7-1.4,
-    capture 10-15 ns, ALIGN error -1.5 to +3 ns).
+    capture 10-15 ns, ALIGN error -1.5 to +3 ns). In transistors (loop_tran, the CI run of 7cb80a1)
+    the loop then locked at tt, ss and ff from ALIGN's 1.99, 1.30 and 1.24 ns: the flag 5.11, 4.79 and
+    5.11 us after the load edge, the error within 6.86, 6.07 and 7.26 ps over the three windows after
+    it. Cost: 1.6 us more on every lock from reset (the loop bench at ss: 16.73 us against 15.14) and a
+    longer whole-loop bench (pending `bench-time`).

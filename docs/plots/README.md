@@ -1,7 +1,7 @@
 # Plots
 
 Made by `tools/plots.py` from the run folders that the sign-off's benches leave under
-`build/signoff/baoret/spec/` (not committed). Both come from the CI run of commit 4ed07fc (2026-12-23,
+`build/signoff/baoret/spec/` (not committed). Both come from the CI run of commit 7cb80a1 (2026-12-23,
 `bash .ci/run` on a clean clone).
 
 - `tuning.png` — `tools/plots.py tuning <run>/dco/tt <run>/dco/ss <run>/dco/ff docs/plots/tuning.png`:
@@ -11,5 +11,6 @@ Made by `tools/plots.py` from the run folders that the sign-off's benches leave 
   transistor loop at tt on the product's logic and register-default gears, from the phase error the
   product's ALIGN left (the divider 1.99 ns late): the divider's edge less the reference's at each
   reference edge (whole, and zoomed to ±40 ps with the bench's 15 ps rule shaded), the integer fine code
-  and the lock flag (`loop_tran`'s trace.csv). In this run the flag does not rise: gear 0's swing winds
-  the fine code to both rails and leaves gear 2 an integral it cannot remove in time (failures 63).
+  and the lock flag (`loop_tran`'s trace.csv). Gear 0 (255 decisions) pulls the error in with a swing
+  that settles before gear 1; the flag rises 5.11 µs after the load edge and the error stays within
+  6.86 ps over the three windows after it.
