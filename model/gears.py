@@ -247,9 +247,10 @@ def _evaluate_all(job):
 def pick(dcos, lock_settings, detectors=lock.Detector(), seeds=range(1, 21), log=None, sources=None,
          step_min_hz=None, jobs=1):
     """dcos, lock_settings, detectors, sources: one a corner (or a single table, dict, Detector and source
-    list). -> (gears, their linear figures on the first table, worst lock time over the tables, the seed
-    lock times a table, every candidate with its worst lock time). A candidate is a set that criteria 1-4
-    accept on every table; the linear figures use the corner's sources if given, else its detector's
+    list). -> (gears, their linear figures on the first table that has candidates, worst lock time over
+    the tables, the seed lock times a table, every candidate with its worst lock time). A candidate is a
+    set that criteria 1-4 accept on every table where any set meets them (a table where none does is
+    logged and judges the lock runs only); the linear figures use the corner's sources if given, else its detector's
     sigma; the lock runs use the corner's detector (white noise at its input). jobs: worker processes."""
     if isinstance(dcos, lock.Dco):
         dcos, lock_settings, detectors, sources = [dcos], [lock_settings], [detectors], [sources]
