@@ -36,8 +36,8 @@ log in $SIGNOFF_DIR, one ngspice at a time, one thread each. In order:
     beside it).
  4. The model: model.lock.seed_run for each of SEEDS, fixed seeds, from reset (BIAS, DCO_START, the band
     search on the measured table, ALIGN with its phase error, the seeds spread over model.lock's ALIGN
-    range of -1.0 to +2.5 ns, the gears), N_CYCLES reference cycles after the load edge. A lock time over seeds is a figure only when
-    every seed locks (design review of the loop at every corner, T6): lock_time_us, the worst seed, is
+    range of -1.0 to +2.5 ns, the gears), N_CYCLES reference cycles after the load edge. A lock time over
+    seeds is a figure only when every seed locks (design review of the loop at every corner, T6): lock_time_us, the worst seed, is
     printed only then. Otherwise it is not printed, so the row fails; stderr gives each failing seed,
     its band and where it stood (the held-lock rule's failed test, or no rise; the flag, gear, lol,
     cal_fail, coarse state and fine word at the run's last cycle), and lock_time_locked_max_us gives

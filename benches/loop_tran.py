@@ -122,8 +122,8 @@ STOP_CYCLES = 740          # the run ends three lock windows after the flag rise
                            # cycles after T_SW if it has not risen by then: the loop starts about 15 cycles
                            # after T_SW, and the gears' earliest flag is 255 + 160 + 2 x 32 = 479 decisions
                            # after that; the model's latest from ALIGN's range at this bench's corners was
-                           # 607 (its runs from presets at the CI run of 4ed07fc's measurements), and 740
-                           # leaves the three held windows and one more
+                           # 607 (its runs from presets at the CI run of 4ed07fc's measurements, by a script
+                           # on the model that is not kept), and 740 leaves the three held windows and one more
 HELD_WINDOWS = 3           # the flag held with lol 0 and the phase inside LOCK_WINDOW_PS this many windows
 RX_EDGES = 16              # reference edges over which the receiver's drift is read, from the loop's start
 LOCK_WINDOW = 32           # decisions, written to WIN (the register's default is 128; see below)
