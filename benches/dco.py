@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """DCO bench (specification, The check: rows coarse_inner_low .. coil_budget).
 
-The DCO in transistors (coil_pi, dco_core, dco_coarse, dco_fine) with its real loads (bias, dco_buf with
+The DCO in transistors (coil_pi and the drawn block dco) with its real loads (bias, dco_buf with
 its dummy, cml_buf into 200 fF a side) and the cells' wire loads, from $SIGNOFF_NETLIST, with the models
 of $SIGNOFF_HEADER, in $SIGNOFF_DIR. The decks are plain ngspice decks beside this script:
-benches/dco.sp (the DCO and its loads), dco_tank.sp (the same with the pair left out) and dco_coil.sp (the
-coil alone). Each run is made in a folder of its own in $SIGNOFF_DIR, named after the run, where the deck
+benches/dco.sp (the DCO and its loads), dco_tank.sp (the same for an .ac) and dco_coil.sp (the coil
+alone). Each run is made in a folder of its own in $SIGNOFF_DIR, named after the run, where the deck
 is copied with the files it includes: the corner's models and the cells' netlist (dco_env.inc), the code
 lines (dco_codes.inc) and the control block (dco_ctl.inc), all written here; a designer runs that folder's
 copy by hand with the sign-off's start-up file (benches/dco.sp says how). Every figure comes from an
@@ -14,19 +14,20 @@ ngspice run made here:
   run "bands" (dco.sp, transient, trap, one fixed step of 1/50 of the fastest cycle): every coarse band at
       fine code 0 and at fine code 255, the code lines stepping every few ns (PWL) in one long run; the
       frequency of each segment is fitted over a fixed window after its switch. The same run gives
-      device_v_max: every terminal pair, bulk included, of every MOS device of dco_core, dco_coarse and
-      dco_fine, over each window, at the highest current code.
+      device_v_max: every terminal pair, bulk included, of every MOS device of the drawn block (its parts
+      dco_core, dco_coarse and dco_fine), over each window, at the highest current code.
   run "fine" (dco.sp, transient, the same method): all 256 fine codes in the highest, middle and lowest
       band (bands sorted by frequency), the fine lines driven through the logic's fine_dec: a testbench
       (benches/dco/fine_dec_table.sv) clocks every code through rtl/fine_dec.sv in Icarus Verilog and
       the table it prints is what drives ft/fb here.
-  runs "gm_op" (dco.sp, .op) and "gm_ac" (dco_tank.sp, .ac): gm and gds of one pair device at the lowest
-      current code (the same operating point), and the loaded tank's differential loss conductance
-      G_tank from an .ac of coil, banks and loads (the pair left out, the centre tap held at its
-      operating-point voltage) at every band's frequency, fine 0 and 255. The pair's own output
-      conductance loads the tank too: seen differentially the two devices' gds are in series, gds/2, so
-      the margin is (gm/2) / (G_tank + gds/2) (architecture, dco_core; design review, Review of the first
-      loop, D), taken at the band of largest loss.
+  runs "gm_op" (dco.sp, .op) and "gm_ac" (dco_tank.sp, .ac): gm and gds of one side of the pair at the
+      lowest current code (one schematic device, or the extraction's fingers of it, summed), and the
+      differential admittance across the tank, Y, from an .ac of the whole DCO at that operating point at
+      every band's frequency, fine 0 and 255. The drawn block holds the pair, so it stays in: Re(Y) =
+      G_tank + gds/2 - gm/2, where G_tank is the loaded tank's loss and gds/2 the pair's own output
+      conductance (the two devices' gds in series, seen differentially). The margin (gm/2) / (G_tank +
+      gds/2) (architecture, dco_core; design review, Review of the first loop, D) is then
+      (gm/2) / (Re(Y) + gm/2), taken at the band of largest Re(Y).
   run "coil" (dco_coil.sp, .ac): the coil model alone, differential Q at 3.2 GHz.
 
 The frequency sweeps run at the highest current code (ib = 7), the code at which device_voltage is
@@ -57,6 +58,8 @@ import numpy as np
 BENCH = "dco"
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import spicelib  # noqa: E402  (the netlist's subcircuits, flattened)
 FINE_DEC_SV = os.path.join(ROOT, "rtl", "fine_dec.sv")
 FINE_TABLE_SV = os.path.join(HERE, "dco", "fine_dec_table.sv")
 
@@ -108,31 +111,8 @@ def environment():
 
 
 def subckts(netlist_path):
-    """Parse the netlist's subcircuits: name -> (ports, list of (instance, nets, model))."""
-    text = open(netlist_path).read()
-    lines = []
-    for raw in text.splitlines():
-        s = raw.split("$")[0].rstrip()
-        if s.lstrip().startswith("+") and lines:
-            lines[-1] += " " + s.lstrip()[1:]
-        else:
-            lines.append(s)
-    cells, cur = {}, None
-    for s in lines:
-        t = s.split()
-        if not t or t[0].startswith("*"):
-            continue
-        k = t[0].lower()
-        if k == ".subckt":
-            cur = t[1].lower()
-            ports = [p.lower() for p in t[2:] if "=" not in p]
-            cells[cur] = (ports, [])
-        elif k == ".ends":
-            cur = None
-        elif cur and k.startswith("x"):
-            toks = [x for x in t[1:] if "=" not in x]
-            cells[cur][1].append((k, [x.lower() for x in toks[:-1]], toks[-1].lower()))
-    return cells
+    """The netlist's subcircuits: name -> (ports, [(instance, nets, model, params)])."""
+    return spicelib.parse_subckts(open(netlist_path).read())
 
 
 def fine_table(run_dir):
@@ -177,10 +157,11 @@ FT = [f"ft{k}" for k in range(15)]
 FB = [f"fb{k}" for k in range(4)]
 CC = [f"c{k}" for k in range(6)]
 IB = [f"ib{k}" for k in range(3)]
+DCO_PINS = ["tp", "tn", "ct", "en"] + IB + ["ibias"] + CC + FT + FB + ["fd", "vbf", "vdd", "vss"]  # cells/dco.spice
 
 
 DECK = "dco.sp"             # the DCO with its loads: bands, fine and gm_op runs
-DECK_TANK = "dco_tank.sp"   # the same, the pair left out: gm_ac
+DECK_TANK = "dco_tank.sp"   # the same at its operating point, an .ac across the tank: gm_ac
 DECK_COIL = "dco_coil.sp"   # the coil alone: coil
 
 
@@ -201,12 +182,10 @@ def deck_dut(deck):
     return "\n".join(lines[a + 1:b]) + "\n"
 
 
-def top(env, with_pair=True):
+def top(env):
     """The DCO and its loads, joined as in pll_top (vdda = vdd, vss = 0): the circuit of benches/dco.sp,
-    or with_pair=False that of benches/dco_tank.sp (the pair left out, the centre tap at .param vct),
     after the corner's models and the cells' netlist."""
-    return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n" +
-            deck_dut(DECK if with_pair else DECK_TANK))
+    return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n" + deck_dut(DECK))
 
 
 def pwl_sources(schedule, vdd, names, value_of):
@@ -268,10 +247,10 @@ def run_ngspice(deck, name, run_dir):
     return r.stdout
 
 
-def run_deck(env, name, deck, codes=None, ctl=None, params=""):
+def run_deck(env, name, deck, codes=None, ctl=None):
     """Run one of the bench's decks (benches/dco.sp, dco_tank.sp, dco_coil.sp) in the run folder's folder
-    `name`: the deck copied there with the files it includes, dco_env.inc (the corner's models, the
-    cells' netlist, then `params`), dco_codes.inc (codes) and dco_ctl.inc (ctl). Returns its stdout and
+    `name`: the deck copied there with the files it includes, dco_env.inc (the corner's models and the
+    cells' netlist), dco_codes.inc (codes) and dco_ctl.inc (ctl). Returns its stdout and
     the folder."""
     src = os.path.join(HERE, deck)
     if not os.path.isfile(src):
@@ -280,8 +259,7 @@ def run_deck(env, name, deck, codes=None, ctl=None, params=""):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, deck)
     shutil.copy(src, path)
-    files = {"dco_env.inc": f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-                            + (params + "\n" if params else ""),
+    files = {"dco_env.inc": f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n",
              "dco_codes.inc": codes, "dco_ctl.inc": ctl}
     for fname, text in files.items():
         if text is not None:
@@ -400,31 +378,30 @@ write dco_{title}.raw {' '.join(save)}
     return codes, ctl
 
 
+def block_devices(cells):
+    """Every kit device of the drawn block as benches/dco.sp joins it (instance xdco, vss on 0), flattened
+    through the schematic's parts or as the extraction has it: [(path, [nets], model, params)]."""
+    if "dco" not in cells:
+        die("the netlist has no subckt dco")
+    ports = cells["dco"][0]
+    nets = dict(zip(DCO_PINS, DCO_PINS))
+    nets["vss"] = "0"
+    if ports != DCO_PINS:
+        die(f"dco's ports are {' '.join(ports)}, not {' '.join(DCO_PINS)} as benches/dco.sp joins them")
+    return spicelib.flat_devices(cells, "dco", nets, "xdco.")
+
+
 def device_nodes(cells):
-    """Every MOS device of the DCO's own cells: (label, [hierarchical net of d, g, s, b])."""
-    inst = {"dco_core": ("xcore", {"tp": "tp", "tn": "tn", "ct": "ct", "en": "en", "ib0": "ib0",
-                                   "ib1": "ib1", "ib2": "ib2", "ibias": "ibias", "vdd": "vdd",
-                                   "vss": "0"}),
-            "dco_coarse": ("xcoarse", dict(zip(["tp", "tn"] + CC + ["vss"], ["tp", "tn"] + CC + ["0"]))),
-            "dco_fine": ("xfine", dict(zip(["tp", "tn"] + FT + FB + ["fd", "vbf", "vss"],
-                                           ["tp", "tn"] + FT + FB + ["fd", "vbf", "0"])))}
+    """Every MOS device of the drawn block: (label, [net of d, g, s, b])."""
     out = []
-    for cell, (xname, portmap) in inst.items():
-        if cell not in cells:
-            die(f"the netlist has no subckt {cell}")
-        ports, devs = cells[cell]
-        for name, nets, model in devs:
-            if "fet" not in model:
-                continue
-            if len(nets) != 4:
-                die(f"{cell}.{name}: expected 4 terminals")
-            hier = []
-            for n in nets:
-                if n in ports:
-                    hier.append(portmap[n])
-                else:
-                    hier.append(f"{xname}.{n}")
-            out.append((f"{xname}.{name}", hier))
+    for path, nets, model, _ in block_devices(cells):
+        if "fet" not in model:
+            continue
+        if len(nets) != 4:
+            die(f"{path}: expected 4 terminals")
+        out.append((path, nets))
+    if not out:
+        die("dco: no MOS device found")
     return out
 
 
@@ -473,7 +450,8 @@ def run_bands(env, fine_lines, devs):
                     if d > vmax:
                         vmax = d
                         vwhere = f"{label} terminals {'dgsb'[i]}{'dgsb'[j]}, band {band} fine {fine}"
-    log(f"device_v_max at {vwhere}")
+    if devs:
+        log(f"device_v_max at {vwhere}")
     return freq, vmax
 
 
@@ -510,59 +488,64 @@ def measure_fine(env, fine_lines, plan, fmax):
 
 
 def run_gm(env, cells, freq):
-    """gm of one pair device at the lowest current code; the loaded tank's loss at every band."""
-    ports, devs = cells["dco_core"]
-    pair = [(n, m) for n, nets, m in devs if "fet" in m and
-            ((nets[0], nets[1]) in (("tp", "tn"), ("tn", "tp")))]
-    if len(pair) != 2:
-        die("dco_core: did not find the cross-coupled pair (drain on one tank node, gate on the other)")
-    pname, pmodel = pair[0]
+    """The start-up margin at the lowest current code: the pair's gm and gds at the operating point, and
+    the differential admittance across the tank at every band's frequency (fine 0 and 255) with the pair
+    in it. The pair is one side's devices of the block that have the drain on one tank node and the gate on
+    the other (one schematic device, or the extraction's fingers, summed); ngspice's @m[gm] of a device
+    already counts its m. The .ac's Re(Y) = G_tank + gds/2 - gm/2, so the loaded tank's loss with the pair's
+    own is G_tank + gds/2 = Re(Y) + gm/2 and the margin is (gm/2) / (Re(Y) + gm/2)."""
+    pair = [(path, nets, model) for path, nets, model, _ in block_devices(cells)
+            if "nfet" in model and (nets[0], nets[1]) == ("tp", "tn")]
+    other = [path for path, nets, model, _ in block_devices(cells)
+             if "nfet" in model and (nets[0], nets[1]) == ("tn", "tp")]
+    if not pair or not other:
+        die("dco: did not find the cross-coupled pair (drain on one tank node, gate on the other)")
     vdd = env["vdd"]
     ibs = "\n".join(f"V{n} {n} 0 dc {vdd if (IB_START >> k) & 1 else 0}" for k, n in enumerate(IB))
     codes = "\n".join(f"V{n} {n} 0 dc 0" for n in FT + FB + CC)
-    gmvec = f"@m.xcore.{pname}.m{pmodel}[gm]"
+    vecs = {q: [f"@m.{path}.m{model}[{q}]" for path, _, model in pair] for q in ("gm", "gds", "id")}
     alters_hi = "\n".join(f"alter v{n} dc = {vdd if (IB_SWEEP >> k) & 1 else 0}"
                            for k, n in enumerate(IB))
+    prints = "\n".join(f"print {v}" for q in ("gm", "gds", "id") for v in vecs[q])
     ctl_op = f""".control
 set num_threads=1
 op
-print {gmvec} v(ct) @m.xcore.{pname}.m{pmodel}[id] @m.xcore.{pname}.m{pmodel}[gds]
+print v(ct)
+{prints}
+echo "code_hi"
 {alters_hi}
 op
-let idhi = @m.xcore.{pname}.m{pmodel}[id]
-print idhi
+{chr(10).join(f"print {v}" for v in vecs["id"])}
 .endc
 """
     out, _ = run_deck(env, "gm_op", DECK,
                       f"* DCO bench, run gm_op: current code {IB_START}, every code line at 0\n{ibs}\n{codes}\n",
                       ctl_op)
-    gm = vct = idd = gds = None
-    gdsvec = f"@m.xcore.{pname}.m{pmodel}[gds]"
-    for l in out.splitlines():
-        m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", l)
-        if not m:
-            continue
-        k = m.group(1).lower()
-        if k == gmvec.lower():
-            gm = float(m.group(2))
-        elif k == "v(ct)":
-            vct = float(m.group(2))
-        elif k.endswith("[id]") and k.startswith("@m.xcore."):
-            idd = float(m.group(2))
-        elif k == gdsvec.lower():
-            gds = float(m.group(2))
-    idhi = None
-    for l in out.splitlines():
-        m = re.match(r"\s*idhi\s*=\s*([-+0-9.eE]+)\s*$", l)
-        if m:
-            idhi = float(m.group(1))
-    if gm is None or vct is None or idd is None or idhi is None or gds is None:
-        die("gm_op: gm, gds, id or v(ct) not printed")
+    if "code_hi" not in out:
+        die("gm_op: the second operating point was not printed")
+    lo, hi = out.split("code_hi", 1)
+
+    def read(text, names):
+        got = {}
+        for l in text.splitlines():
+            m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", l)
+            if m and m.group(1).lower() in names:
+                got[m.group(1).lower()] = float(m.group(2))
+        if len(got) != len(names):
+            die(f"gm_op: {len(names) - len(got)} of {len(names)} values not printed")
+        return got
+
+    val = read(lo, {v.lower() for q in vecs for v in vecs[q]} | {"v(ct)"})
+    gm = sum(val[v.lower()] for v in vecs["gm"])
+    gds = sum(val[v.lower()] for v in vecs["gds"])
+    idd = sum(val[v.lower()] for v in vecs["id"])
+    vct = val["v(ct)"]
+    idhi = sum(read(hi, {v.lower() for v in vecs["id"]}).values())
     if not gds > 0.0:
-        die(f"gm_op: gds of the pair device is {gds!r}, not positive")
-    log(f"dc current of the pair (the DAC's): {2 * idd * 1e3:.3f} mA at ib code {IB_START}, "
-        f"{2 * idhi * 1e3:.3f} mA at ib code {IB_SWEEP}")
-    # .ac of coil, banks and loads, the pair left out: one line a band and fine code
+        die(f"gm_op: gds of the pair's side is {gds!r}, not positive")
+    log(f"pair: {len(pair)} device(s) a side; dc current of the pair (the DAC's): {2 * idd * 1e3:.3f} mA at "
+        f"ib code {IB_START}, {2 * idhi * 1e3:.3f} mA at ib code {IB_SWEEP}")
+    # .ac of the whole DCO at that operating point: one line a band and fine code
     lines = []
     for (band, fine), f in sorted(freq.items()):
         alters = []
@@ -579,8 +562,9 @@ set num_threads=1
 {chr(10).join(lines)}
 .endc
 """
-    out, _ = run_deck(env, "gm_ac", DECK_TANK, f"* DCO bench, run gm_ac: every code line at 0\n{codes}\n",
-                      ctl_ac, params=f".param vct={vct:.6g}")
+    out, _ = run_deck(env, "gm_ac", DECK_TANK,
+                      f"* DCO bench, run gm_ac: current code {IB_START}, every code line at 0\n{ibs}\n{codes}\n",
+                      ctl_ac)
     g = {}
     for l in out.splitlines():
         if not l.startswith("g_"):
@@ -592,10 +576,14 @@ set num_threads=1
     if set(g) != set(freq):
         die(f"gm_ac: {len(g)} of {len(freq)} conductances printed")
     worst = max(g, key=lambda k: g[k])
+    loss = g[worst] + gm / 2.0
     log(f"gm {gm * 1e3:.2f} mS, gds {gds * 1e3:.3f} mS at id {idd * 1e3:.3f} mA, v(ct) {vct:.3f} V "
-        f"(ib code {IB_START}); largest tank loss {g[worst] * 1e3:.3f} mS at band {worst[0]} fine "
-        f"{worst[1]}; loss with the pair's gds/2 {(g[worst] + gds / 2) * 1e3:.3f} mS")
-    return (gm / 2.0) / (g[worst] + gds / 2.0)
+        f"(ib code {IB_START}); Re(Y) across the tank {g[worst] * 1e3:.3f} mS at band {worst[0]} fine "
+        f"{worst[1]} (the largest); the loaded tank's loss with the pair's gds/2 {loss * 1e3:.3f} mS, "
+        f"of which the pair's gds/2 {gds / 2 * 1e3:.3f} mS")
+    if not loss > 0.0:
+        die(f"gm_ac: the tank's loss reads {loss!r} S, not positive")
+    return (gm / 2.0) / loss
 
 
 def run_coil(env):
@@ -607,22 +595,10 @@ def run_coil(env):
     die("coil: Q not printed")
 
 
-# ---------------------------------------------------------------- main
-def main():
-    t_all = time.time()
-    env = environment()
-    run_dir = env["SIGNOFF_DIR"]
-    cells = subckts(env["SIGNOFF_NETLIST"])
-    for c in ("coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco_buf", "cml_buf", "bias"):
-        if c not in cells:
-            die(f"the netlist has no subckt {c}")
-    fine_lines = fine_table(run_dir)
-    devs = device_nodes(cells)
-
-    coil_q = run_coil(env)
-    freq, vmax = run_bands(env, fine_lines, devs)
-
-    # band table, sorted by frequency (mid of each band's range)
+def band_table(freq, run_dir):
+    """The band table from the bands run: writes bands.csv; returns the bands (band, f at fine 0, f at fine
+    255), the same sorted by frequency (the middle of each band's range, highest first), and the inner
+    bands' (one spared at each end) lowest and highest frequency."""
     bands = []
     for b in range(64):
         f0, f255 = freq[(b, 0)], freq[(b, 255)]
@@ -636,8 +612,25 @@ def main():
             die(f"band {b}: fine code 255 ({f255:.6e} Hz) is not below fine code 0 ({f0:.6e} Hz)")
     srt = sorted(bands, key=lambda x: -(x[1] + x[2]) / 2)  # highest first
     inner = srt[1:-1]
-    inner_fmax = max(x[1] for x in inner)
-    inner_fmin = min(x[2] for x in inner)
+    return bands, srt, min(x[2] for x in inner), max(x[1] for x in inner)
+
+
+# ---------------------------------------------------------------- main
+def main():
+    t_all = time.time()
+    env = environment()
+    run_dir = env["SIGNOFF_DIR"]
+    cells = subckts(env["SIGNOFF_NETLIST"])
+    for c in ("coil_pi", "dco", "dco_buf", "cml_buf", "bias"):
+        if c not in cells:
+            die(f"the netlist has no subckt {c}")
+    fine_lines = fine_table(run_dir)
+    devs = device_nodes(cells)
+
+    coil_q = run_coil(env)
+    freq, vmax = run_bands(env, fine_lines, devs)
+
+    bands, srt, inner_fmin, inner_fmax = band_table(freq, run_dir)
     ovl = []
     for a, b in zip(srt[:-1], srt[1:]):
         shared = min(a[1], b[1]) - max(a[2], b[2])

@@ -1,5 +1,5 @@
 * dco: the DCO bench's deck (specification, The check: rows coarse_inner_low to device_voltage): the DCO
-* in transistors with its real loads and the cells' wire loads. benches/dco.py runs it three times, each
+* in transistors (the drawn block, from its extraction) with its real loads and the cells' wire loads. benches/dco.py runs it three times, each
 * in a folder of its own in the run folder ("bands", "fine", "gm_op"), with the three files it includes
 * written there, and reads what it prints or writes. To run one by hand, run that folder's copy with
 * the sign-off's start-up file, which sets ngbehavior=hsa for the kit's models (the gm_op folder's copy
@@ -19,9 +19,8 @@ Ven en 0 dc {vdd}
 Vfd fd 0 dc 0
 Xbias en ibias ibias_cml vbf vdd 0 bias
 Xcoil tp tn ct 0 coil_pi
-Xcore tp tn ct en ib0 ib1 ib2 ibias vdd 0 dco_core
-Xcoarse tp tn c0 c1 c2 c3 c4 c5 0 dco_coarse
-Xfine tp tn ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf 0 dco_fine
+Xdco tp tn ct en ib0 ib1 ib2 ibias c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11
++ ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf vdd 0 dco
 Xbuf tp tn ck vdd 0 dco_buf
 Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
 * the 3.2 GHz load: 200 fF on each output (specification, Conditions)

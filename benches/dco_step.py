@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """DCO code-step bench (design review, Review of the first loop, B: the fine bank's slow memory).
 
-The DCO in transistors with its real loads (coil_pi, dco_core, dco_coarse, dco_fine, bias, dco_buf with
+The DCO in transistors with its real loads (coil_pi, the drawn block dco, bias, dco_buf with
 its dummy, cml_buf into 200 fF a side), from $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER, in
 $SIGNOFF_DIR. One transient (trap, one fixed step) at the current code that the loop bench runs at, in
 segments (SEGMENTS below):
@@ -34,7 +34,7 @@ For each step X it prints (one `name = number` line each):
   X_t_settle_ns   the time after the step from which every 20 ns window is within 2 % of the settled
                   change (the end of the last window outside it; 0 if none is)
   X_late_frac     (settled change - change at 50 ns) / settled change: the share that arrives late
-  X_fp_mv, X_vbf_mv  how far v(xfine.fp) and v(vbf) stand, in the window ending at 50 ns, from their
+  X_fp_mv, X_vbf_mv  how far v(fp) (the fine bank's inner node) and v(vbf) stand, in the window ending at 50 ns, from their
                   levels before the step, in mV
   X_fp_set_mv, X_vbf_set_mv  the same over the settled window
 and fine_late_frac, the larger |X_late_frac| of the two fine-code steps (fine1, fine16), the figure of
@@ -136,10 +136,18 @@ def pwl_source(name, changes, vdd, tstop):
     return spicelib.pwl_bsource(name, changes, vdd, tstop, T_EDGE, 4)
 
 
-SAVE = ["v(tp)", "v(tn)", "v(xfine.fp)", "v(xfine.fn)", "v(vbf)"]
+def save_names(cells):
+    """The vectors the run writes: the tank, the fine bank's inner nodes as the netlist at hand names them
+    (the schematic's xdco.xfine.fp, an extraction's xdco.xfine_fp) and vbf; and the name of fp's."""
+    try:
+        fp = "xdco." + spicelib.inner_net(cells, "dco", "xfine.fp")
+        fn = "xdco." + spicelib.inner_net(cells, "dco", "xfine.fn")
+    except KeyError as e:
+        die(str(e))
+    return ["v(tp)", "v(tn)", f"v({fp})", f"v({fn})", "v(vbf)"], f"v({fp})"
 
 
-def deck(env, lines, tstop):
+def deck(env, lines, tstop, save):
     vdd = env["vdd"]
     ibs = "\n".join(f"V{n} {n} 0 dc {vdd if (IB_CODE >> k) & 1 else 0}" for k, n in enumerate(IB))
     src = "\n".join(pwl_source(n, ch, vdd, tstop) for n, ch in lines.items())
@@ -150,9 +158,7 @@ Vdd vdd 0 dc {{vdd}}
 Ven en 0 dc {{vdd}}
 Xbias en ibias ibias_cml vbf vdd 0 bias
 Xcoil tp tn ct 0 coil_pi
-Xcore tp tn ct en ib0 ib1 ib2 ibias vdd 0 dco_core
-Xcoarse tp tn {' '.join(CC)} 0 dco_coarse
-Xfine tp tn {' '.join(FT)} {' '.join(FB)} fd vbf 0 dco_fine
+Xdco tp tn ct en ib0 ib1 ib2 ibias {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd vbf vdd 0 dco
 Xbuf tp tn ck vdd 0 dco_buf
 Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
 Coutp outp 0 200f
@@ -169,26 +175,26 @@ Ikick tn tp pulse(0 1m 0.1n 10p 10p 100p 1)
 .control
 set num_threads=1
 set filetype=binary
-save {' '.join(SAVE)}
+save {' '.join(save)}
 tran {DT:.4e} {tstop:.6e} 0 {DT:.4e}
-write dco_step.raw {' '.join(SAVE)}
+write dco_step.raw {' '.join(save)}
 .endc
 .end
 """
 
 
-def window(raw, tc, t0, t1, what, regular=True):
+def window(raw, tc, t0, t1, what, regular=True, fixed=True):
     """The mean frequency over [t0, t1) and the means of v(fp) and v(vbf) over whole cycles in it.
     The frequency is the count of zero crossings of v(tp) - v(tn) between t0 and t1, each end
     interpolated between its two neighbouring crossings, over twice the time: with the window a whole
     number of Sigma-Delta periods this is the dithered mean, where a straight-line fit of the crossing
-    times would weight the dither's phase. The simulator's step must be the fixed one there, and with
-    `regular` every two successive half periods must agree within 5 % (the window that holds a step
+    times would weight the dither's phase. The simulator's step must be the fixed one there (with
+    `fixed`; the window that holds a code edge is let off), and with `regular` every two successive half periods must agree within 5 % (the window that holds a step
     holds its switching transient too: a coarse step's first half period at ff is 7 % long)."""
     t = raw["time"]
     m = (t >= t0) & (t < t1)
     d = np.diff(t[m])
-    if len(d) == 0 or np.max(np.abs(d - DT)) > 1e-3 * DT:
+    if len(d) == 0 or (fixed and np.max(np.abs(d - DT)) > 1e-3 * DT):
         die(f"{what}: time step not fixed at {DT:.3e} s in [{t0:.3e}, {t1:.3e})")
     c = tc[(tc >= t0) & (tc < t1)]
     if len(c) < 16:
@@ -207,7 +213,7 @@ def window(raw, tc, t0, t1, what, regular=True):
     # levels over whole cycles: from the first crossing to the last one of the same direction
     a, b = c[0], c[-1] if (len(c) - 1) % 2 == 0 else c[-2]
     mm = (t >= a) & (t <= b)
-    lv = [np.trapezoid(raw[v][mm], t[mm]) / (t[mm][-1] - t[mm][0]) for v in ("v(xfine.fp)", "v(vbf)")]
+    lv = [np.trapezoid(raw[v][mm], t[mm]) / (t[mm][-1] - t[mm][0]) for v in ("v(fp)", "v(vbf)")]
     return f, lv[0], lv[1]
 
 
@@ -231,7 +237,10 @@ def analyse(raw, starts, run_dir):
         fs = []
         for j in range(n_win):
             a = ts + j * W
-            fj, fpj, vbj = window(raw, tc, a, a + W, name, regular=j > 0)
+            # the first window holds the code edge itself: its crossings may be irregular, and on the
+            # drawn block's extraction the simulator shortens its step at a coarse edge (every plate's
+            # coupling moves at once); that window only draws the trace and t_settle, no row's figure
+            fj, fpj, vbj = window(raw, tc, a, a + W, name, regular=j > 0, fixed=j > 0)
             fs.append((a + W - ts, fj))
             trace.append(f"{name},{(a + W / 2 - ts) * 1e9:.1f},{fj:.3f},{fpj:.6f},{vbj:.6f}")
         f_s, fp_s, vb_s = window(raw, tc, ts + t_seg - T_GUARD - W_SET, ts + t_seg - T_GUARD, name)
@@ -267,22 +276,24 @@ def main():
     env = spicelib.signoff_env(BENCH)
     run_dir = env["dir"]
     text = open(env["netlist"]).read()
-    cells = spicelib.subckts(text)
-    for c in ("coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco_buf", "cml_buf", "bias"):
+    cells = spicelib.parse_subckts(text)
+    for c in ("coil_pi", "dco", "dco_buf", "cml_buf", "bias"):
         if c not in cells:
             die(f"the netlist has no subckt {c}")
+    save, fp_vec = save_names(cells)
     fine_lines = dco.fine_table(run_dir)
     lines, starts, tstop = line_levels(fine_lines)
     path = os.path.join(run_dir, "dco_step.sp")
     with open(path, "w") as f:
-        f.write(deck(env, lines, tstop))
+        f.write(deck(env, lines, tstop, save))
     t0 = time.time()
     spicelib.run_ngspice(BENCH, path, os.path.join(run_dir, "dco_step.log"))
     log(f"transient of {tstop * 1e9:.0f} ns: {time.time() - t0:.0f} s")
     raw = spicelib.read_raw(BENCH, os.path.join(run_dir, "dco_step.raw"))
-    for v in ["time"] + SAVE:
+    for v in ["time"] + save:
         if v not in raw:
             die(f"vector {v} missing from the raw file")
+    raw["v(fp)"] = raw[fp_vec]
     for name, v, fmt in analyse(raw, starts, run_dir):
         print(f"{name} = {fmt.format(v)}")
     log(f"done in {time.time() - t_all:.0f} s (corner {env['corner']})")

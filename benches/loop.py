@@ -392,8 +392,7 @@ def main():
     dcob = load_bench("dco_bench", "dco.py")
     env = dcob.environment()
     cells = dcob.subckts(env["SIGNOFF_NETLIST"])
-    for c in ("coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco_buf", "cml_buf", "bias", "ref_rx",
-              "div2_tspc", "div8", "bbpd"):
+    for c in ("coil_pi", "dco", "dco_buf", "cml_buf", "bias", "ref_rx", "div2_tspc", "div8", "bbpd"):
         if c not in cells:
             die(f"the netlist has no subckt {c}")
     fine_lines = dcob.fine_table(env["SIGNOFF_DIR"])

@@ -139,7 +139,9 @@ SPINE_CIN = 20e-15         # the spine's input load on ck800 in place of the spi
 # lock the decisions are noise-like, so |sum e| over a window grows as its square root: LTHR and LOLTHR
 # are written as their defaults scaled by sqrt(LOCK_WINDOW / 128) (24 -> 12, 96 -> 48: the same sigmas
 # of random decisions over the shorter window).
-# the blocks' supply sense sources in pll_top, and the budget names they are printed under
+# the blocks' supply sense sources in pll_top, and the budget names they are printed under: vs_core feeds
+# the dco block's vdd, which only the core's DAC and drivers take (the pair's current comes through the
+# DAC), so the DCO core's power is still read there and printed as dco_core's
 BLOCKS = {"core": "dco_core", "buf": "dco_buf", "d2a": "div2a", "d2b": "div2b", "d8": "div8", "rx": "ref_rx",
           "pd": "bbpd", "bias": "bias", "cml": "cml_buf"}
 

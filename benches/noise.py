@@ -8,8 +8,8 @@ and log is written in $SIGNOFF_DIR. Every figure comes from an ngspice run made 
 missing vector, a missing node or an unparsed line exits non-zero with the reason on stderr. Every
 loop is bounded by a count. One ngspice process at a time, one thread each.
 
-The DCO (coil_pi, dco_core, dco_coarse, dco_fine with the bias, dco_buf and cml_buf into 200 fF a side,
-as in the DCO bench) at coarse code 32 (the middle code) and fine code 128, the current code 0:
+The DCO (coil_pi and the dco block, its active part: the pair with its DAC, the coarse and the fine bank;
+with the bias, dco_buf and cml_buf into 200 fF a side, as in the DCO bench) at coarse code 32 (the middle code) and fine code 128, the current code 0:
 
   run "pre" (transient, one DCO, 80 ns): the frequency f_est and the tank amplitude.
   run "isf" (transient, trap, one fixed step of 1/100 of a period): three identical DCOs in one deck, A,
@@ -30,8 +30,11 @@ as in the DCO bench) at coarse code 32 (the middle code) and fine code 128, the 
       before it). Every transient of this bench runs with KLU (`.option klu`; its .noise runs keep the
       default solver, which KLU breaks).
       B gives the cycle's bias points (one period before the first kick, N_PHASE samples), the time
-      averages of tp, tn, ct, and dco_core's supply current (P_DCO = vdd x that current).
-  run "pair" (.op and .noise, N_PHASE bias points): one pair device (copied from dco_core with its sizes)
+      averages of tp, tn, ct, and the dco block's supply current (its vdd feeds only the core's DAC and
+      drivers, here from its own source: P_DCO = vdd x that current).
+  run "pair" (.op and .noise, N_PHASE bias points): one pair device, copied from the dco block with its
+      sizes: every device of the tp side (drain on tp, gate on tn) in parallel, each with its own sizes as
+      the netlist gives them (the schematic's one instance with its m; an extraction's single fingers),
       with ideal sources at the terminal voltages of the cycle's phase j; its drain-current noise S_j(f)
       through a noiseless current-controlled source. Cyclostationary (Hajimiri and Lee):
         white:    W = mean_j Gamma(phi_j)^2 S_j(f0) / q_max^2
@@ -40,15 +43,20 @@ as in the DCO bench) at coarse code 32 (the middle code) and fine code 128, the 
         L_pair(f) = 2 (W + F(f)) / (2 (2 pi f)^2)     (the two devices; tn's ISF is tp's shifted by pi)
   run "tank" (.op and .noise at f0): the whole DCO held at the cycle's mean voltages on tp, tn and ct by
       ideal sources; the short-circuit noise currents i_d = i_tp - i_tn and i_c = i_tp + i_tn, split by
-      device into the coil, the coarse bank, the fine bank and the loads (dco_buf, cml_buf). These are
+      device into the coil, the coarse bank, the fine bank and the loads (dco_buf, cml_buf). The dco block
+      is run whole and its devices are grouped by part (spicelib.dco_part; the pair apart): with tp, tn
+      and ct held by ideal sources the parts' short-circuit noise currents add, so a part kept in but not
+      counted here (the pair, counted in run "pair"; the DAC, whose current goes into the held ct)
+      changes no other part's share. These are
       white near f0 and enter through the odd and even parts of the ISF, g = Gamma / q_max (the even part
       without its dc term, which would take noise near dc):
         L(f) = (g_odd,rms^2 S_d(f0) + g_even,ac,rms^2 S_c(f0)) / (2 (2 pi f)^2)
       (their low-frequency noise reaches the tank only through the MIMs or a coil that shorts it, and is
       left out here; the fine bank's low-frequency path is the one below).
   run "lf" (.op and .noise, 10 kHz to 50 MHz): the DAC's output current into ct (ct, tp and tn held, no
-      coil: the tail current is the DAC's), and the fine bank's inner nodes' common level (v(fp) + v(fn))/2;
-      split by device into the DAC (dco_core's devices, its diode and the mirror-gate filter), the bias
+      coil: the tail current is the DAC's; the dco block whole, its coarse bank's noise going into the held
+      tp and tn), and the fine bank's inner nodes' common level (v(fp) + v(fn))/2;
+      split by device into the DAC (the core's devices, its diode and the mirror-gate filter), the bias
       cell (its ibias_dco and vbf) and the fine bank's own resistors. These move the frequency:
         S_f(f) = |K(f)|^2 S_x(f),  L(f) = S_f(f) / (2 f^2),
         K_I(f) = K_slow + (K_fast - K_slow) j2pi f tau / (1 + j2pi f tau) for the DAC's current,
@@ -188,30 +196,11 @@ def need(r, key, what):
 
 # ---------------------------------------------------------------- netlist
 def parse_cells(text):
-    """name -> (ports, [(instance, nets, model, full line)]) from the netlist (continuations joined)."""
-    lines = []
-    for raw_line in text.splitlines():
-        s = raw_line.split("$")[0].rstrip()
-        if s.lstrip().startswith("+") and lines:
-            lines[-1] += " " + s.lstrip()[1:]
-        else:
-            lines.append(s)
-    cells, cur = {}, None
-    for s in lines:
-        t = s.split()
-        if not t or t[0].startswith("*"):
-            continue
-        k = t[0].lower()
-        if k == ".subckt":
-            cur = t[1].lower()
-            cells[cur] = ([p.lower() for p in t[2:] if "=" not in p], [])
-        elif k.startswith(".ends"):
-            cur = None
-        elif cur and k.startswith("x"):
-            toks = [x for x in t[1:] if "=" not in x]
-            params = " ".join(x for x in t[1:] if "=" in x)
-            cells[cur][1].append((k, [x.lower() for x in toks[:-1]], toks[-1].lower(), params))
-    return cells
+    """name -> (ports, [(instance, nets, model, parameters as one string)]) from the netlist
+    (spicelib.parse_subckts, its parameters written back as name=value words)."""
+    return {name: (ports, [(inst, nets, model, " ".join(f"{k}={v}" for k, v in params.items()))
+                           for inst, nets, model, params in devs])
+            for name, (ports, devs) in spicelib.parse_subckts(text).items()}
 
 
 def mos_devices(cells, cell):
@@ -242,16 +231,20 @@ def code_sources(vdd):
     return "\n".join(out)
 
 
+# the dco block's nets in the tank and lf runs (its ports' order, vdd the common supply, vss ground)
+DCO_NETS = ["tp", "tn", "ct", "en"] + IB + ["ibias"] + CC + FT + FB + ["fd", "vbf", "vdd", "0"]
+
+
 def dco(p):
     """One DCO with its loads (as pll_top joins them), its top nets prefixed p; code lines shared.
-    dco_core has its own supply {p}vddc; vbf reaches the fine bank through V{p}vbf (0 V, or a step)."""
+    The dco block's vdd (the core's DAC and drivers only) is its own supply {p}vddc; vbf reaches the fine
+    bank through V{p}vbf (0 V, or a step)."""
     return f"""\
 V{p}vddc {p}vddc 0 dc {{vdd}}
 X{p}bias en {p}ibias {p}ibias_cml {p}vbfo vdd 0 bias
 X{p}coil {p}tp {p}tn {p}ct 0 coil_pi
-X{p}core {p}tp {p}tn {p}ct en ib0 ib1 ib2 {p}ibias {p}vddc 0 dco_core
-X{p}coarse {p}tp {p}tn {' '.join(CC)} 0 dco_coarse
-X{p}fine {p}tp {p}tn {' '.join(FT)} {' '.join(FB)} fd {p}vbf 0 dco_fine
+X{p}dco {p}tp {p}tn {p}ct en ib0 ib1 ib2 {p}ibias {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd {p}vbf
++ {p}vddc 0 dco
 X{p}buf {p}tp {p}tn {p}ck vdd 0 dco_buf
 X{p}cml {p}tp {p}tn {p}outp {p}outn {p}ibias_cml vdd 0 cml_buf
 C{p}outp {p}outp 0 200f
@@ -486,8 +479,34 @@ def step_fit(cb, d, f0, t_s, what, size, t_watch):
 SUFFIXES = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$")
 
 
-def group_noise(r, what):
-    """{top-level instance: summed PSD (V^2/Hz at the output)} from a noise1 plot's per-device vectors."""
+DCO_PORTS = ["tp", "tn", "ct", "en"] + IB + ["ibias"] + CC + FT + FB + ["fd", "vbf", "vdd", "vss"]
+
+
+def dco_parts(cells, inst, portmap):
+    """{device path in the deck (inst.x...): part} for the dco block instance `inst` whose ports meet the
+    deck's nets `portmap`, for the schematic and an extraction alike: the part from the device's nets
+    (spicelib.dco_part: xcore, xcoarse, xfine); of the devices that touch only tp, tn and vss, the pair's
+    transistors are "pair" and the fixed capacitor the coarse bank's."""
+    if "dco" not in cells:
+        die("the netlist has no subckt dco")
+    if cells["dco"][0] != DCO_PORTS:
+        die(f"the dco block's ports are {' '.join(cells['dco'][0])}, not {' '.join(DCO_PORTS)}")
+    out = {}
+    for path, nets, model, _ in spicelib.flat_devices(cells, "dco", portmap, inst + "."):
+        part = spicelib.dco_part(nets, portmap)
+        if part is None:
+            part = "pair" if "fet" in model else "xcoarse"
+        out[path] = part
+    if "pair" not in out.values():
+        die("the dco block: no pair device (touching only tp, tn and vss)")
+    return out
+
+
+def group_noise(r, what, parts=None):
+    """{top-level instance: summed PSD (V^2/Hz at the output)} from a noise1 plot's per-device vectors;
+    `parts` ({device path: part}, dco_parts) puts a block's devices under their part's name in place of
+    the block's instance (a device of the block not in it stays under the instance's name)."""
+    parts = parts or {}
     names = [k for k in r if (k.startswith("onoise.") or k.startswith("onoise_")) and k != "onoise_spectrum"]
     totals = [k for k in names if not SUFFIXES.search(k)]
     if not totals:
@@ -495,8 +514,13 @@ def group_noise(r, what):
     out = {}
     for k in totals:
         body = k[len("onoise") + 1:]
-        parts = body.split(".")
-        key = parts[1] if len(parts) > 2 else "top"
+        names = body.split(".")
+        key = names[1] if len(names) > 2 else "top"
+        for n in range(len(names), 1, -1):
+            path = ".".join(names[1:n])
+            if path in parts:
+                key = parts[path]
+                break
         out[key] = out.get(key, 0.0) + r[k] ** 2
     s = need(r, "onoise_spectrum", what) ** 2
     tot = sum(out.values())
@@ -515,13 +539,23 @@ def on_grid(f, s, grid):
 
 
 def run_pair(env, cells, isf):
-    devs = mos_devices(cells, "dco_core")
-    pair = [(n, nets, m, p) for n, nets, m, p in devs if (nets[0], nets[1]) in (("tp", "tn"), ("tn", "tp"))]
-    if len(pair) != 2:
-        die("dco_core: did not find the cross-coupled pair (drain on one tank node, gate on the other)")
-    name, nets, model, params = [x for x in pair if x[1][0] == "tp"][0]
-    if nets[2] != "vss" or nets[3] != "vss":
-        die("dco_core: the pair's source and bulk are not on vss")
+    """One pair device: every transistor of the dco block with its drain on tp and its gate on tn, in
+    parallel, each with its own sizes (the schematic's one instance and its m; an extraction's single
+    fingers, which together are the same device as drawn)."""
+    ports = cells["dco"][0]
+    devs = [d for d in spicelib.flat_devices(cells, "dco", dict(zip(ports, ports)), "")
+            if "fet" in d[2] and len(d[1]) == 4]
+    side = {s: [d for d in devs if (d[1][0], d[1][1]) == s] for s in (("tp", "tn"), ("tn", "tp"))}
+    if not side[("tp", "tn")] or len(side[("tp", "tn")]) != len(side[("tn", "tp")]):
+        die("dco: did not find the cross-coupled pair (drain on one tank node, gate on the other, "
+            f"{len(side[('tp', 'tn')])} and {len(side[('tn', 'tp')])} devices)")
+    pair = side[("tp", "tn")]
+    if any(n[2] != "vss" or n[3] != "vss" for _, n, _, _ in pair):
+        die("dco: the pair's source and bulk are not on vss")
+    xm = "\n".join(f"XM{i} d g 0 0 {model} " + " ".join(f"{k}={v}" for k, v in params.items())
+                   for i, (_, _, model, params) in enumerate(pair))
+    log(f"pair: {len(pair)} device(s) on the tp side: {pair[0][2]} "
+        + " ".join(f"{k}={v}" for k, v in pair[0][3].items()))
     bp = isf["bias"]
     alters = []
     for j in range(N_PHASE):
@@ -539,7 +573,7 @@ Vsense dd d 0
 Hn inoise 0 Vsense 1
 Vin nin 0 dc 0 ac 1
 Rin nin 0 1k
-XM d g 0 0 {model} {params}
+{xm}
 .control
 set num_threads=1
 set filetype=binary
@@ -589,8 +623,9 @@ set filetype=binary
 """
 
 
-def run_tank(env, isf):
-    """White noise currents into the tank at f0 from the coil, the banks and the loads."""
+def run_tank(env, isf, cells):
+    """White noise currents into the tank at f0 from the coil, the banks and the loads (the dco block
+    whole, its devices grouped by part; the pair and the core's DAC kept in but not counted here)."""
     a = isf["avg"]
     f0 = isf["f0"]
     body = f"""Vtp tpx 0 dc {a['vtp']:.6f}
@@ -602,19 +637,19 @@ Bd id 0 v = i(Vstp) - i(Vstn)
 Bc ic 0 v = i(Vstp) + i(Vstn)
 Xbias en ibias ibias_cml vbf vdd 0 bias
 Xcoil tp tn ct 0 coil_pi
-Xcoarse tp tn {' '.join(CC)} 0 dco_coarse
-Xfine tp tn {' '.join(FT)} {' '.join(FB)} fd vbf 0 dco_fine
+Xdco {' '.join(DCO_NETS)}
++ dco
 Xbuf tp tn ck vdd 0 dco_buf
 Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
 Coutp outp 0 200f
 Coutn outn 0 200f
-XMld ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=2 mult=2
 """
+    parts = dco_parts(cells, "xdco", dict(zip(DCO_PORTS, DCO_NETS)))
     control = (f"op\nnoise v(id) vin lin 1 {f0:.6e} {f0:.6e} 1\nsetplot noise1\nwrite noise_tank_d.raw all\n"
                f"destroy all\nnoise v(ic) vin lin 1 {f0:.6e} {f0:.6e} 1\nsetplot noise1\nwrite noise_tank_c.raw all")
     run(env, "tank", dco_dc_deck(env, "white noise currents into the tank at f0", body, control))
-    gd, sd = group_noise(raw(env, "noise_tank_d.raw"), "tank i_d")
-    gc, sc = group_noise(raw(env, "noise_tank_c.raw"), "tank i_c")
+    gd, sd = group_noise(raw(env, "noise_tank_d.raw"), "tank i_d", parts)
+    gc, sc = group_noise(raw(env, "noise_tank_c.raw"), "tank i_c", parts)
     _, g_odd, g_even, g_dc = fourier_parts(isf["fit"])
     g_even_ac = math.sqrt(max(g_even ** 2 - g_dc ** 2, 0.0))   # noise near the harmonics, not near dc
     grid = lf_grid()
@@ -627,16 +662,25 @@ XMld ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=2 mult=2
         s_phi = (g_odd ** 2 * s_d + g_even_ac ** 2 * s_c) / (2 * math.pi * grid) ** 2
         out[src] = 10 * np.log10(s_phi / 2)
         log(f"tank: {src}: differential {math.sqrt(s_d):.3e} A/rtHz, common {math.sqrt(s_c):.3e} A/rtHz at f0")
-    known = set(k for ks in groups.values() for k in ks) | {"top"}
+    for k in ("xcore", "pair"):
+        log(f"tank: {k} (kept in, not counted here): differential {math.sqrt(float(gd.get(k, [0.0])[0])):.3e} "
+            f"A/rtHz, common {math.sqrt(float(gc.get(k, [0.0])[0])):.3e} A/rtHz at f0")
+    known = set(k for ks in groups.values() for k in ks) | {"top", "xcore", "pair"}
     other = [k for k in gd if k not in known and float(np.max(gd[k])) > 1e-3 * float(sd[0])]
     if other:
         die(f"tank: noise from instances not in any source: {other}")
     return out
 
 
-def run_lf(env, isf):
-    """Low-frequency noise of the DAC's output current and of the fine bank's inner nodes."""
+def run_lf(env, isf, cells):
+    """Low-frequency noise of the DAC's output current and of the fine bank's inner nodes (the dco block
+    whole, its devices grouped by part: the core's (the pair's noise goes into the held tp and tn), the
+    fine bank's; the coarse bank's, kept in, reaches neither output)."""
     a = isf["avg"]
+    try:
+        fp, fn = (spicelib.inner_net(cells, "dco", f"xfine.{n}") for n in ("fp", "fn"))
+    except KeyError as e:
+        die(f"lf: the netlist's dco block: {e}")
     grid = lf_grid()
     body = f"""Vtp tp 0 dc {a['vtp']:.6f}
 Vtn tn 0 dc {a['vtn']:.6f}
@@ -644,13 +688,14 @@ Vct ctx 0 dc {a['vct']:.6f}
 Vsct ct ctx 0
 Hct ict 0 Vsct 1
 Xbias en ibias ibias_cml vbf vdd 0 bias
-Xcore tp tn ct en ib0 ib1 ib2 ibias vdd 0 dco_core
-Xfine tp tn {' '.join(FT)} {' '.join(FB)} fd vbf 0 dco_fine
+Xdco {' '.join(DCO_NETS)}
++ dco
 Xcml tpc tnc outp outn ibias_cml vdd 0 cml_buf
 Vtpc tpc 0 dc {a['vtp']:.6f}
 Vtnc tnc 0 dc {a['vtn']:.6f}
-Bs vs 0 v = 0.5 * (v(xfine.fp) + v(xfine.fn))
+Bs vs 0 v = 0.5 * (v(xdco.{fp}) + v(xdco.{fn}))
 """
+    parts = dco_parts(cells, "xdco", dict(zip(DCO_PORTS, DCO_NETS)))
     control = ("op\nprint i(vsct)\n"
                "noise v(ict) vin dec 20 3e3 1e8 1\nsetplot noise1\nwrite noise_lf_i.raw all\ndestroy all\n"
                "noise v(vs) vin dec 20 3e3 1e8 1\nsetplot noise1\nwrite noise_lf_v.raw all")
@@ -662,8 +707,8 @@ Bs vs 0 v = 0.5 * (v(xfine.fp) + v(xfine.fn))
     i_dac = -float(m.group(1))
     ri = raw(env, "noise_lf_i.raw")
     rv = raw(env, "noise_lf_v.raw")
-    gi, si = group_noise(ri, "lf tail current")
-    gv, sv = group_noise(rv, "lf fine level")
+    gi, si = group_noise(ri, "lf tail current", parts)
+    gv, sv = group_noise(rv, "lf fine level", parts)
     fi = need(ri, "frequency", "lf")
     fv = need(rv, "frequency", "lf")
     ki = isf["k_i"]
@@ -671,9 +716,9 @@ Bs vs 0 v = 0.5 * (v(xfine.fp) + v(xfine.fn))
     k_i2 = np.abs(ki["slow"] + (ki["fast"] - ki["slow"]) * (1j * w) / (1 + 1j * w)) ** 2
     k_v2 = isf["k_v"]["slow"] ** 2
     out = {}
-    parts = {"dac": (gi, fi, ["xcore"], k_i2), "bias_tail": (gi, fi, ["xbias"], k_i2),
+    groups = {"dac": (gi, fi, ["xcore", "pair"], k_i2), "bias_tail": (gi, fi, ["xbias"], k_i2),
              "fine_level": (gv, fv, ["xfine"], k_v2), "bias_vbf": (gv, fv, ["xbias"], k_v2)}
-    for src, (gr, f, keys, k2) in parts.items():
+    for src, (gr, f, keys, k2) in groups.items():
         s = sum(on_grid(f, gr[k], grid) for k in keys if k in gr)
         if np.isscalar(s):
             die(f"lf: no noise from {keys}")
@@ -1037,8 +1082,8 @@ def main():
     env = spicelib.signoff_env(BENCH)
     text = open(env["netlist"]).read()
     cells = parse_cells(text)
-    for c in ("coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco_buf", "cml_buf", "bias", "ref_rx",
-              "div2_tspc", "div8", "bbpd"):
+    dcells = spicelib.parse_subckts(text)
+    for c in ("coil_pi", "dco", "dco_buf", "cml_buf", "bias", "ref_rx", "div2_tspc", "div8", "bbpd"):
         if c not in cells:
             die(f"the netlist has no subckt {c}")
     f_est, amp = run_pre(env)
@@ -1050,9 +1095,9 @@ def main():
         f"odd {g_odd * q:.4f}, even {g_even * q:.4f}; fit residual {isf['fit']['resid_rms'] * q:.4f}")
     grid = lf_grid()
     ls = {}
-    ls.update(run_pair(env, cells, isf))
-    ls.update(run_tank(env, isf))
-    lf, i_dac = run_lf(env, isf)
+    ls.update(run_pair(env, dcells, isf))
+    ls.update(run_tank(env, isf, dcells))
+    lf, i_dac = run_lf(env, isf, dcells)
     ls.update(lf)
     sources = {
         "pair": ls["pair"],

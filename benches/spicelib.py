@@ -58,6 +58,97 @@ def subckts(text):
     return out
 
 
+
+def parse_subckts(text):
+    """Every subcircuit of a netlist: name -> (ports, [(instance, nets, model, params)]), names lower-case.
+    X lines only (the kit's devices are subcircuits); continuation lines joined, comments dropped; the
+    extraction's capacitors and resistors (C, R lines) are left out."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.split("$")[0].rstrip()
+        if s.lstrip().startswith("+") and lines:
+            lines[-1] += " " + s.lstrip()[1:]
+        else:
+            lines.append(s)
+    cells, cur = {}, None
+    for s in lines:
+        t = s.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = t[1].lower()
+            cells[cur] = ([p.lower() for p in t[2:] if "=" not in p], [])
+        elif k == ".ends":
+            cur = None
+        elif cur and k.startswith("x"):
+            toks = [x for x in t[1:] if "=" not in x]
+            params = dict(x.lower().split("=", 1) for x in t[1:] if "=" in x)
+            cells[cur][1].append((k, [x.lower() for x in toks[:-1]], toks[-1].lower(), params))
+    return cells
+
+
+def flat_devices(cells, cell, portmap, prefix):
+    """The kit devices under `cell`, flattened: [(path, nets, model, params)]. `portmap` maps the cell's
+    ports to the nets they meet at the level above; an inner net becomes prefix + its hierarchical name
+    (ngspice's x1.x2.n), a device's path prefix + its instance names joined by dots. An extracted cell is
+    flat already; a schematic cell's parts (its subcircuits in the same netlist) are walked down."""
+    ports, insts = cells[cell]
+    out = []
+    for name, nets, model, params in insts:
+        mapped = [portmap[n] if n in portmap else (n if n == "0" else prefix + n) for n in nets]
+        if model in cells:
+            sub_ports = cells[model][0]
+            out += flat_devices(cells, model, dict(zip(sub_ports, mapped)), f"{prefix}{name}.")
+        else:
+            out.append((prefix + name, mapped, model, params))
+    return out
+
+
+def inner_net(cells, cell, hier):
+    """An inner net of `cell` named as in its schematic (e.g. "xfine.fp"), as the netlist at hand names it:
+    the schematic keeps the dots (ngspice's hierarchical name), an extraction is flat and the sign-off
+    names the net with underscores (x1/n becomes x1_n). Fails if neither is there."""
+    if cell not in cells:
+        raise KeyError(f"the netlist has no subckt {cell}")
+    nets = {n for _, ns, _, _ in cells[cell][1] for n in ns}
+    flat = hier.replace(".", "_")
+    if flat in nets:
+        return flat
+    parts = hier.split(".")
+    if len(parts) > 1:
+        sub = {name: model for name, _, model, _ in cells[cell][1]}.get(parts[0])
+        if sub in cells:
+            return parts[0] + "." + inner_net(cells, sub, ".".join(parts[1:]))
+    elif hier in nets:
+        return hier
+    raise KeyError(f"{cell} has no net {hier} (nor {flat})")
+
+
+
+DCO_PART_PORTS = {"xcore": {"ct", "en", "ib0", "ib1", "ib2", "ibias", "vdd"},
+                  "xcoarse": {f"c{k}" for k in range(6)},
+                  "xfine": {f"ft{k}" for k in range(15)} | {f"fb{k}" for k in range(4)} | {"fd", "vbf"}}
+
+
+def dco_part(nets, portmap):
+    """Which part of the DCO block (xcore, xcoarse, xfine) a device of it belongs to, from its nets, for
+    the schematic's hierarchy and the extraction's flat netlist alike: an inner net names its part
+    (x1.n or x1_n), a block port belongs to one part's side (ct, ibias ... the core's; c0-c5 the coarse
+    bank's; the fine lines and vbf the fine bank's); what touches only tp, tn and vss is the pair (core)
+    or the fixed tank capacitor (coarse, the MIM). `portmap`: the block's ports -> the nets given."""
+    inv = {v: k for k, v in portmap.items()}
+    for n in nets:
+        m = re.search(r"(?:^|\.)(xcore|xcoarse|xfine)[._]", n)
+        if m:
+            return m.group(1)
+        port = inv.get(n)
+        for part, ports in DCO_PART_PORTS.items():
+            if port in ports:
+                return part
+    return None
+
+
 DEFAULT_BAD = re.compile(r"\berror\b|simulation interrupted|failed!|timestep too small|failed to load|cannot open",
                          re.I)
 

@@ -231,6 +231,17 @@ def code_sources(env, schedule, fine_lines, tstop, ib):
     return "\n".join(out) + "\n"
 
 
+def fine_nodes(env):
+    """The fine bank's inner nodes (xfine.fp, xfine.fn of the dco block) as pll_dco's instance xt names them,
+    from whichever netlist the sign-off gives: the schematic's xt.xdco.xfine.fp or the extraction's
+    xt.xdco.xfine_fp (spicelib.inner_net)."""
+    cells = spicelib.parse_subckts(open(env["netlist"]).read())
+    try:
+        return tuple("xt.xdco." + spicelib.inner_net(cells, "dco", f"xfine.{n}") for n in ("fp", "fn"))
+    except KeyError as e:
+        die(f"the netlist's dco block: {e}")
+
+
 def env_include(env):
     return (f".include {env['header']}\n.include {env['netlist']}\n"
             f".include {os.path.join(ROOT, 'cells', 'pll_top.spice')}\n")
@@ -271,12 +282,13 @@ def dco_deck(env, name, schedule, fine_lines, tstop, ib, step, hold=False, state
         ics, alters = ic_text(env, state, schedule[0][1:3], fine_lines, ib)
         lines.append(ics)
     if hold:
+        fp, fn = fine_nodes(env)
         g = f"pwl(time, 0, 1, {T_HOLD:.6e}, 1, {T_HOLD + 1e-9:.6e}, 0, {tstop + 1e-6:.6e}, 0)"
         lines.append("* settling aids, let go over 1 ns at T_HOLD: vbf held at its operating-point level (Chold\n"
                      "* charges to it in the operating point), and the fine bank's inner nodes tied to vbf\n"
                      f"Bhold xt.vbf vhold I = {G_HOLD} * {g} * (v(xt.vbf) - v(vhold))\nChold vhold 0 {C_HOLD}\n"
-                     f"Btiep xt.xfine.fp xt.vbf I = {G_TIE} * {g} * (v(xt.xfine.fp) - v(xt.vbf))\n"
-                     f"Btien xt.xfine.fn xt.vbf I = {G_TIE} * {g} * (v(xt.xfine.fn) - v(xt.vbf))")
+                     f"Btiep {fp} xt.vbf I = {G_TIE} * {g} * (v({fp}) - v(xt.vbf))\n"
+                     f"Btien {fn} xt.vbf I = {G_TIE} * {g} * (v({fn}) - v(xt.vbf))")
     raw = f"{name}.raw"
     vecs = "all" if save == "all" else "v(xt.tp) v(xt.tn) v(ref_clk)"
     uic = " uic" if state is not None else ""
@@ -304,7 +316,7 @@ write {raw}
     return d
 
 
-def state_of(d, what):
+def state_of(d, what, fp):
     """The circuit's state at the run's last point: node voltages (no device-internal nodes, none held by
     sources, none of the idle digital nets) and inductor currents."""
     nodes, inductors = {}, {}
@@ -316,7 +328,7 @@ def state_of(d, what):
             if n in DRIVEN or n in IDLE:
                 continue
             nodes[n] = float(a[-1])
-    if not inductors or "xt.tp" not in nodes or "xt.xfine.fp" not in nodes:
+    if not inductors or "xt.tp" not in nodes or fp not in nodes:
         die(f"{what}: the stored state has no tank, no fine bank or no inductor current")
     return nodes, inductors
 
@@ -448,8 +460,7 @@ def main():
     env = spicelib.signoff_env(BENCH)
     run_dir = env["dir"]
     cells = spicelib.subckts(open(env["netlist"]).read())
-    for c in ("coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco_buf", "cml_buf", "bias", "ref_rx",
-              "div2_tspc", "div8", "bbpd"):
+    for c in ("coil_pi", "dco", "dco_buf", "cml_buf", "bias", "ref_rx", "div2_tspc", "div8", "bbpd"):
         if c not in cells:
             die(f"the netlist has no subckt {c}")
     _st, _seq, ib = loop.settings_from_regs(loop.read_regs())
@@ -485,7 +496,7 @@ def main():
     if len(rck) < 2:
         die("settle: no reference-clock edges in the run's last 45 ns")
     theta = float(rck[-1] % T_REF)
-    settled = state_of(d, "settle")
+    settled = state_of(d, "settle", fine_nodes(env)[0])
     os.remove(os.path.join(run_dir, "spur_settle.raw"))
     log(f"settled at band {pc} fine 128: {f128 / 1e9:.6f} GHz ({(f128 - f128_b) / 1e3:+.2f} kHz over the last "
         f"20 ns); the receiver's rising edges {theta * 1e9:.3f} ns into each reference period")
@@ -505,7 +516,7 @@ def main():
                  state=settled, save="all", t_from=T_GAIN - F_WIN - 5e-9)
     f_x = freq(d, T_GAIN - F_WIN - T_END, T_GAIN - T_END, step, "gain")
     k_fine = (f128 - f_x) / (x - 128)
-    at_x = state_of(d, "gain")
+    at_x = state_of(d, "gain", fine_nodes(env)[0])
     os.remove(os.path.join(run_dir, "spur_gain.raw"))
     if not k_fine > 0:
         die(f"gain: the fine bank does not lower the frequency: {f128} Hz at 128, {f_x} Hz at {x}")

@@ -53,7 +53,6 @@ XAP3 g3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 XBP3 g3 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 XAN3 g3 en x3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
 XBN3 x3 ib2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 m=1
-* -- estimated wire loads of the tank nodes until the block is drawn (60 fF each)
-Cw_tp tp vss 60f
-Cw_tn tn vss 60f
+* -- no wire loads: the block is drawn (layout/dco_core.tcl), and its extraction now gives the tank's
+*    wiring capacitance
 .ends dco_core

@@ -23,17 +23,24 @@
 * inner node swinging ~0.8 of the tank amplitude about vbf
 XCCP tp fp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
 XCCN tn fn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
-* inner-node bias: res_high_po 0.35 x 60 um, ~59 kOhm (scaled from 69 kOhm at 70 um, and so ~50 kOhm at
-* the low-resistance corner, the architecture's least; a linear model, where res_xhigh_po's
-* voltage-dependent one doubled the bench's run time); costs the tank ~5.5 uS differential. As low as
-* allowed so that a code step's charge leaves the inner nodes soon: from fine 224 at ss, 10.2 % of a
-* 16-code step arrived after 50 ns with 70 um, 9.7 % with 60 um (scratch copies of the dco_step bench)
-XRBP fp vbf vss sky130_fd_pr__res_high_po w=0.35 l=60 mult=1 m=1
-XRBN fn vbf vss sky130_fd_pr__res_high_po w=0.35 l=60 mult=1 m=1
+* inner-node bias: res_high_po 0.35 wide (a linear model, where res_xhigh_po's voltage-dependent one
+* doubled the bench's run time); costs the tank ~5.5 uS differential. As low as allowed so that a code
+* step's charge leaves the inner nodes soon: from fine 224 at ss, 10.2 % of a 16-code step arrived after
+* 50 ns with 70 um, 9.7 % with 60 um (scratch copies of the dco_step bench, with the generic model).
+* Drawn (issue 7): a 0.35 um res_high_po is the kit's fixed-width device res_high_po_0p35, which Magic
+* extracts under that name with its own model, 13.7 % above the generic res_high_po w=0.35 at the same
+* length (67.4 against 59.3 kOhm at 60 um, tt, 27 C; a scratch ngspice comparison of the two kit
+* models). So the schematic names the drawn device, at the length that keeps the architecture's least of
+* 50 kOhm at the low-resistance corner as the 60 um did: 54.4 um gives 50.2 kOhm at ff (res low, -40 C;
+* generic 60 um: 50.4), 61.2 at tt (59.3) and 74.9 at ss (res high, 125 C; 70.8), the same comparison.
+XRBP fp vbf vss sky130_fd_pr__res_high_po_0p35 l=54.4 mult=1 m=1
+XRBN fn vbf vss sky130_fd_pr__res_high_po_0p35 l=54.4 mult=1 m=1
 * unit: nfet_01v8_lvt 0.47/0.15 (~0.38 fF on-off at tt); LVT because the unit's channel sits at vbf over
 * a grounded bulk, so VGS = 0.9 V meets a body-raised threshold: the regular nfet lost a quarter of
 * its step at ss (0.25 against 0.35 fF at tt) and 12 % more at 0.4 V of swing, the LVT 13 % and 4 %;
-* junctions drawn as a minimum diffusion
+* junctions drawn as a minimum diffusion (drawn, issue 7: each group is one multi-finger device of 0.47 um
+* fingers whose neighbours share their diffusion: 63.6 um2 and 660 um of junction a side in the signoff
+* extract of the drawn cell, against 69.6 and 778 here)
 * units on fp
 XTP0 fp ft0 fp vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52 mult=16 m=16
 XTP1 fp ft1 fp vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52 mult=16 m=16
@@ -76,25 +83,4 @@ XBN1 fn fb1 fn vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 nf=1 ad=0.136 as=0.
 XBN2 fn fb2 fn vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52 mult=4 m=4
 XBN3 fn fb3 fn vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52 mult=8 m=8
 XDN fn fd fn vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52 mult=1 m=1
-* estimated wire loads of the code lines until the block is drawn (5 fF each)
-Cw_ft0 ft0 vss 5f
-Cw_ft1 ft1 vss 5f
-Cw_ft2 ft2 vss 5f
-Cw_ft3 ft3 vss 5f
-Cw_ft4 ft4 vss 5f
-Cw_ft5 ft5 vss 5f
-Cw_ft6 ft6 vss 5f
-Cw_ft7 ft7 vss 5f
-Cw_ft8 ft8 vss 5f
-Cw_ft9 ft9 vss 5f
-Cw_ft10 ft10 vss 5f
-Cw_ft11 ft11 vss 5f
-Cw_ft12 ft12 vss 5f
-Cw_ft13 ft13 vss 5f
-Cw_ft14 ft14 vss 5f
-Cw_fb0 fb0 vss 5f
-Cw_fb1 fb1 vss 5f
-Cw_fb2 fb2 vss 5f
-Cw_fb3 fb3 vss 5f
-Cw_fd fd vss 5f
 .ends dco_fine

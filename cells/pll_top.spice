@@ -10,13 +10,12 @@
 * bias: 50 uA references for the DCO's current DAC and the CML tail, and the fine bank's vbf
 Vs_bias vdda va_bias 0
 Xbias en ibias_dco ibias_cml vbf va_bias vss bias
-* the tank: the coil's pi model, the top-fed NMOS pair, the coarse and fine banks
+* the tank: the coil's pi model and the drawn DCO block (the top-fed NMOS pair with its DAC, the coarse
+* and fine banks); the block's supply (vs_core) feeds only its DAC and switch drivers
 Xcoil tp tn ct vss coil_pi
 Vs_core vdda va_core 0
-Xcore tp tn ct en ib0 ib1 ib2 ibias_dco va_core vss dco_core
-Xcoarse tp tn c0 c1 c2 c3 c4 c5 vss dco_coarse
-Xfine tp tn ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd
-+ vbf vss dco_fine
+Xdco tp tn ct en ib0 ib1 ib2 ibias_dco c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10
++ ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf va_core vss dco
 * 3.2 GHz out: the CML buffer (its 200 fF loads are the bench's)
 Vs_cml vdda va_cml 0
 Xcml tp tn out_p out_n ibias_cml va_cml vss cml_buf

@@ -11,7 +11,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco_buf", "div2_tspc", "div8", "bbpd",
+# the dco block's stand-in (benches/behavioural/dco.spice) joins its parts' stand-ins, listed before it
+CELLS = ["coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco", "dco_buf", "div2_tspc", "div8", "bbpd",
          "ref_rx", "bias", "cml_buf"]
 
 

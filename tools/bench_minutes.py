@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Each bench's run time in a sign-off run, and their sum, in core-minutes.
 
-    python3 tools/bench_minutes.py [RUN_DIR]      (default build/signoff/baoret)
+    python3 tools/bench_minutes.py [RUN_DIR ...]      (default build/signoff/baoret)
 
 The sign-off runs a command bench once for each corner (and each mismatch sample) in a run folder of its
 own under RUN_DIR/spec/BENCH/: the folder holds `command.log.cmd`, written when the command starts, and
@@ -11,7 +11,8 @@ its core-minutes. Prints one line a bench (`bench NAME: runs N, minutes M`) and 
 `bench_minutes_total = T` with the budget beside it: CI must end within 120 minutes on a two-core machine,
 so the benches' sum is kept under 200 core-minutes.
 
-Exits 1 when RUN_DIR has no bench folder, or a run folder has no `command.log` (a run that did not end):
+With several RUN_DIRs (the loop's sign-off and the drawn block's) the benches of each are listed under
+their run's name and summed together. Exits 1 when a RUN_DIR has no bench folder, or a run folder has no `command.log` (a run that did not end):
 a sum that left a run out is no figure.
 """
 import os
@@ -41,30 +42,34 @@ def span_minutes(folder):
 
 
 def main():
-    run_dir = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "baoret")
-    spec = os.path.join(run_dir, "spec")
-    if not os.path.isdir(spec):
-        print(f"bench_minutes: no {spec}: the sign-off run left no bench folders", file=sys.stderr)
-        return 1
+    run_dirs = sys.argv[1:] or [os.path.join("build", "signoff", "baoret")]
     total, rows, bad = 0.0, [], []
-    for bench in sorted(os.listdir(spec)):
-        bench_dir = os.path.join(spec, bench)
-        if not os.path.isdir(bench_dir):
-            continue
-        runs = list(run_folders(bench_dir))
-        if not runs:
-            continue
-        minutes = 0.0
-        for folder in runs:
-            if not os.path.exists(os.path.join(folder, "command.log")):
-                bad.append(folder)
+    for run_dir in run_dirs:
+        spec = os.path.join(run_dir, "spec")
+        if not os.path.isdir(spec):
+            print(f"bench_minutes: no {spec}: the sign-off run left no bench folders", file=sys.stderr)
+            return 1
+        name = os.path.basename(os.path.normpath(run_dir))
+        found = False
+        for bench in sorted(os.listdir(spec)):
+            bench_dir = os.path.join(spec, bench)
+            if not os.path.isdir(bench_dir):
                 continue
-            minutes += span_minutes(folder)
-        rows.append((bench, len(runs), minutes))
-        total += minutes
-    if not rows:
-        print(f"bench_minutes: no run folders under {spec}", file=sys.stderr)
-        return 1
+            runs = list(run_folders(bench_dir))
+            if not runs:
+                continue
+            found = True
+            minutes = 0.0
+            for folder in runs:
+                if not os.path.exists(os.path.join(folder, "command.log")):
+                    bad.append(folder)
+                    continue
+                minutes += span_minutes(folder)
+            rows.append((bench if len(run_dirs) == 1 else f"{name}.{bench}", len(runs), minutes))
+            total += minutes
+        if not found:
+            print(f"bench_minutes: no run folders under {spec}", file=sys.stderr)
+            return 1
     for bench, n, minutes in sorted(rows, key=lambda r: -r[2]):
         print(f"bench {bench}: runs {n}, minutes {minutes:.1f}")
     for folder in bad:

@@ -31,7 +31,8 @@ def limits(paths):
 
 
 # the architecture's power budgets at tt (Budgets), in mW, and the loop_tran figures that fill them
-BUDGETS = [("DCO core (dco_core)", 6.3, ["p_dco_core_mw"]),
+# (the DCO core's power is read on the dco block's vdd, which feeds only the core's DAC and drivers)
+BUDGETS = [("DCO core (dco block's vdd)", 6.3, ["p_dco_core_mw"]),
            ("dco_buf", 1.8, ["p_dco_buf_mw"]),
            ("TSPC /2 x 2 (div2_tspc)", 1.6, ["p_div2a_mw", "p_div2b_mw"]),
            ("div8", 0.5, ["p_div8_mw"]),

@@ -1,0 +1,357 @@
+# dco_core drawn: the NMOS cross-coupled pair in its guard ring, with the PMOS current DAC, its branch
+# switches and their drivers above it (architecture, Blocks: dco_core). Called by layout/dco.tcl with an
+# empty cell dco_core loaded as the edit cell; draws into it and returns {height ports}.
+#
+# Coordinates in um, x = 0 the block's axis, y = 0 the cell's bottom edge. Devices are the kit's Magic
+# generators (magic::gencell sky130::...), placed at hand-chosen centres; each device's source/drain stripes rise on
+# met2 to a met3 track of their net above the device row (supply stripes fall to a met2 bus over a tap
+# strip below it), the gates join on met1 straps above and below the fingers; tracks of one net in
+# different rows join on a met4 column at the cell's side. The tank trunks tp/tn are met4 at
+# x in [-11, -5] and [5, 11] from bottom to top edge, widened over the pair's drain tracks.
+
+# paint one rectangle (um)
+proc dco_core_r {x1 y1 x2 y2 layer} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# tap strip over [x1,x2] x [y1,y2] (about 0.45 um tall): diffusion, contact, li, mcon, met1
+proc dco_core_tap {x1 y1 x2 y2 diff cont} {
+    dco_core_r $x1 $y1 $x2 $y2 $diff
+    dco_core_r [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}] $cont
+    dco_core_r [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}] locali
+    dco_core_r [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}] mcon
+    dco_core_r $x1 $y1 $x2 $y2 metal1
+}
+
+# supply bus of a device row: tap strip at [y, y+0.45], met1 up to y+1.0, via1, met2 bus [y+0.45, y+1.0]
+proc dco_core_tapbus {x1 x2 y diff cont} {
+    dco_core_tap $x1 $y $x2 [expr {$y + 0.45}] $diff $cont
+    dco_core_r $x1 $y $x2 [expr {$y + 1.0}] metal1
+    dco_core_r [expr {$x1 + 0.1}] [expr {$y + 0.55}] [expr {$x2 - 0.1}] [expr {$y + 0.85}] via1
+    dco_core_r $x1 [expr {$y + 0.45}] $x2 [expr {$y + 1.0}] metal2
+}
+
+# a via stack at a point from met2 (or met1 with from=1) up to met4, w x h um
+proc dco_core_stack {xc yc w h from} {
+    set x1 [expr {$xc - $w / 2.0}]; set x2 [expr {$xc + $w / 2.0}]
+    set y1 [expr {$yc - $h / 2.0}]; set y2 [expr {$yc + $h / 2.0}]
+    if {$from == 1} {
+        dco_core_r [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}] metal1
+        dco_core_r $x1 $y1 $x2 $y2 via1
+    }
+    dco_core_r [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}] metal2
+    dco_core_r $x1 $y1 $x2 $y2 via2
+    dco_core_r [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}] metal3
+    dco_core_r $x1 $y1 $x2 $y2 via3
+    dco_core_r [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}] metal4
+}
+
+# One transistor from the kit's generator, centred at (xc, yc): w a finger, nf fingers, no guard ring.
+# Returns {stripe-x list, gate-bar x centre, top of the gate strap}. The generator puts the diffusion
+# contacts (li, mcon, met1) on every stripe and the gate contacts on poly pads above and below; here the
+# pads are joined by met1 straps above and below and a met1 bar at one end (side l or r).
+proc dco_core_dev {model w l nf xc yc side {split 0}} {
+    global dco_core_ndev
+    incr dco_core_ndev
+    set inst dco_core_m$dco_core_ndev
+    box values ${xc}um ${yc}um ${xc}um ${yc}um
+    magic::gencell sky130::$model $inst w $w l $l nf $nf m 1 guard 0
+    # the generator puts the instance's lower-left corner at the box; centre it on (xc, yc)
+    select cell $inst
+    lassign [box values] bx1 by1 bx2 by2
+    move w [expr {($bx2 - $bx1) * 0.0025}]um
+    move s [expr {($by2 - $by1) * 0.0025}]um
+    select clear
+    if {$nf == 1} {set pitch [expr {$l + 0.29}]} else {set pitch [expr {max($l, 0.19) + 0.29}]}
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend xs [expr {$xc + ($i - $nf / 2.0) * $pitch}]
+    }
+    set x0 [lindex $xs 0]; set xn [lindex $xs end]
+    set hw [expr {$w / 2.0}]
+    if {$side eq "l"} {
+        set b1 [expr {$x0 - 0.66}]; set b2 [expr {$x0 - 0.33}]; set s1 $b1; set s2 $xn
+    } else {
+        set b1 [expr {$xn + 0.33}]; set b2 [expr {$xn + 0.66}]; set s1 $x0; set s2 $b2
+    }
+    set yt1 [expr {$yc + $hw + 0.16}]; set yt2 [expr {$yc + $hw + 0.44}]
+    set yb1 [expr {$yc - $hw - 0.44}]; set yb2 [expr {$yc - $hw - 0.16}]
+    dco_core_r $s1 $yt1 $s2 $yt2 metal1
+    dco_core_r $s1 $yb1 $s2 $yb2 metal1
+    dco_core_r $b1 $yb1 $b2 $yt2 metal1
+    # gate via at the top of the bar
+    dco_core_r [expr {$b1 + 0.035}] $yt1 [expr {$b2 - 0.035}] $yt2 via1
+    dco_core_r $b1 [expr {$yt1 - 0.06}] $b2 $yt2 metal2
+    # source/drain vias on every stripe
+    # (split 1, the pair: the even stripes' vias only at the bottom end, the odd stripes' at the top
+    #  end, so that source and drain met2 never run side by side over the fingers)
+    set hv [expr {max(0.13, $hw - 0.2)}]
+    set i 0
+    foreach x $xs {
+        set v1 [expr {$yc - $hv}]; set v2 [expr {$yc + $hv}]
+        if {$split} {
+            if {$i % 2 == 0} {set v2 [expr {$v1 + 0.8}]} else {set v1 [expr {$v2 - 0.8}]}
+        }
+        dco_core_r [expr {$x - 0.13}] $v1 [expr {$x + 0.13}] $v2 via1
+        dco_core_r [expr {$x - 0.13}] [expr {$v1 - 0.06}] [expr {$x + 0.13}] [expr {$v2 + 0.06}] metal1
+        dco_core_r [expr {$x - 0.13}] [expr {$v1 - 0.06}] [expr {$x + 0.13}] [expr {$v2 + 0.06}] metal2
+        incr i
+    }
+    return [list $xs [expr {($b1 + $b2) / 2.0}] $yt2 [expr {$yc - $hv - 0.06}] [expr {$yc + $hv + 0.06}]]
+}
+
+# a met2 riser at x from y1 up to a met3 track [ty1, ty2], with its via2
+proc dco_core_rise {x y1 ty1 ty2 {hw 0.13}} {
+    dco_core_r [expr {$x - $hw}] $y1 [expr {$x + $hw}] [expr {$ty2 - 0.05}] metal2
+    dco_core_r [expr {$x - 0.15}] [expr {$ty1 + 0.05}] [expr {$x + 0.15}] [expr {$ty2 - 0.05}] metal2
+    dco_core_r [expr {$x - 0.14}] [expr {$ty1 + 0.1}] [expr {$x + 0.14}] [expr {$ty2 - 0.1}] via2
+}
+
+# Wire one device: its stripes' nets (list, one a stripe) and gate net. A stripe on a supply net (in
+# supplies) falls on met2 to that row's bus at y bus_top; any other rises to its track (dict net ->
+# {y1 y2}); each track's x extent is collected in the array named by xsv.
+proc dco_core_wire {dev snets gnet supplies bus_top tracks xsv} {
+    upvar $xsv ext
+    lassign $dev xs bx yt ylo yhi
+    foreach x $xs n $snets {
+        if {$n in $supplies} {
+            dco_core_r [expr {$x - 0.13}] [expr {$bus_top - 0.1}] [expr {$x + 0.13}] $yhi metal2
+        } else {
+            lassign [dict get $tracks $n] ty1 ty2
+            dco_core_rise $x $ylo $ty1 $ty2
+            lappend ext($n) $x
+        }
+    }
+    lassign [dict get $tracks $gnet] ty1 ty2
+    dco_core_rise $bx [expr {$yt - 0.3}] $ty1 $ty2
+    lappend ext($gnet) $bx
+}
+
+# draw the met3 tracks of a row; a net that joins a side column (dict cols net -> x) runs to it
+proc dco_core_tracks {tracks xsv cols} {
+    upvar $xsv ext
+    foreach n [dict keys $tracks] {
+        if {![info exists ext($n)]} continue
+        lassign [dict get $tracks $n] ty1 ty2
+        set xl [expr {[tcl::mathfunc::min {*}$ext($n)] - 0.4}]
+        set xr [expr {[tcl::mathfunc::max {*}$ext($n)] + 0.4}]
+        if {[dict exists $cols $n]} {
+            set cx [dict get $cols $n]
+            set xl [expr {min($xl, $cx - 0.5)}]
+            set xr [expr {max($xr, $cx + 0.5)}]
+            dco_core_r [expr {$cx - 0.3}] [expr {$ty1 + 0.08}] [expr {$cx + 0.3}] [expr {$ty2 - 0.08}] via3
+        }
+        dco_core_r $xl $ty1 $xr $ty2 metal3
+    }
+}
+
+proc dco_core_draw {} {
+    global dco_core_ndev
+    set dco_core_ndev 0
+    set W 92.0
+    set H 92.0
+    set xl [expr {-$W / 2.0}]; set xr [expr {$W / 2.0}]
+    set ports {}
+
+    # side columns (met4) joining one net's tracks across rows and reaching the port pads at the top
+    set cols [dict create vdd -44.0 ibias -41.6 s0 -39.6 s1 -37.6 s2 -36.0 s3 -34.4 \
+                  ct 0.0 vss 44.0 g0 41.6 g1 40.0 g2 38.4 g3 36.8 en 35.2 ib0 33.6 ib1 32.0 ib2 30.4]
+
+    # ---- bottom vss strip and the pair's source plate (met1)
+    dco_core_r $xl 0 $xr 1.0 metal1
+    dco_core_r -38.85 0 38.85 4.7 metal1
+
+    # ---- cross-coupled pair: each side one 68-finger LVT device of 5 um fingers (340/0.15), drains
+    #      on the odd stripes (34 stripes, 68 finger sides), sources on the even ones (35); drain vias
+    #      at the fingers' top end, source vias at the bottom end (split): with vias along the whole
+    #      stripes the extracted wiring on tp was 175 fF, split 142 fF (signoff extract of issue 7's
+    #      scratch core project on this work tree)
+    set yp 8.0
+    set nf 68
+    set pitch 0.48
+    set xc1 [expr {-5.0 - $nf * $pitch / 2.0}]
+    set d1 [dco_core_dev sky130_fd_pr__nfet_01v8_lvt 5.0 0.15 $nf $xc1 $yp r 1]
+    set d2 [dco_core_dev sky130_fd_pr__nfet_01v8_lvt 5.0 0.15 $nf [expr {-$xc1}] $yp l 1]
+    # source bus (met2 over met1 plate, via1 across) and guard ring
+    dco_core_r -38.4 3.2 38.4 4.6 metal2
+    dco_core_r -38.2 3.35 38.2 4.45 via1
+    dco_core_tap -38.85 1.6 38.85 2.05 psd psc
+    dco_core_tap -38.85 11.4 38.85 11.85 psd psc
+    dco_core_tap -38.85 1.6 -38.4 11.85 psd psc
+    dco_core_tap 38.4 1.6 38.85 11.85 psd psc
+    # drain tracks and gate crossings
+    set tpy1 12.3; set tpy2 15.3
+    foreach dev [list $d1 $d2] sgn {-1 1} net {tp tn} {
+        lassign $dev xs bx yt ylo yhi
+        set i 0
+        foreach x $xs {
+            if {$i % 2 == 0} {
+                dco_core_r [expr {$x - 0.13}] 4.4 [expr {$x + 0.13}] [expr {$yp - 1.54}] metal2
+            } else {
+                dco_core_rise $x [expr {$yp + 1.54}] $tpy1 $tpy2
+            }
+            incr i
+        }
+        set xa [expr {$sgn * 37.6}]; set xb [expr {$sgn * 5.2}]
+        dco_core_r [expr {min($xa,$xb)}] $tpy1 [expr {max($xa,$xb)}] $tpy2 metal3
+        dco_core_r [expr {min($xa,$xb) + 0.2}] [expr {$tpy1 + 0.2}] [expr {max($xa,$xb) - 0.2}] [expr {$tpy2 - 0.2}] via3
+        set xa [expr {$sgn * 37.8}]; set xb [expr {$sgn * 5.0}]
+        dco_core_r [expr {min($xa,$xb)}] $tpy1 [expr {max($xa,$xb)}] $tpy2 metal4
+    }
+    # XM1's gate (left device, net tn) crosses to the tn trunk on met3 at y 15.9..16.5, XM2's gate (tp)
+    # to the tp trunk at y 17.1..17.7: the same length each, mirrored
+    set bx1 [lindex $d1 1]; set bx2 [lindex $d2 1]
+    dco_core_rise $bx1 [expr {[lindex $d1 2] - 0.3}] 15.9 16.5
+    dco_core_r [expr {$bx1 - 0.4}] 15.9 8.5 16.5 metal3
+    dco_core_r 7.6 16.0 8.4 16.4 via3
+    dco_core_rise $bx2 [expr {[lindex $d2 2] - 0.3}] 17.1 17.7
+    dco_core_r -8.5 17.1 [expr {$bx2 + 0.4}] 17.7 metal3
+    dco_core_r -8.4 17.2 -7.6 17.6 via3
+    # trunks, bottom to top edge
+    dco_core_r -11.0 0 -5.0 $H metal4
+    dco_core_r 5.0 0 11.0 $H metal4
+
+    # ---- PMOS region: n-well over the DAC rows and the switch row
+    dco_core_r -32.0 19.6 31.0 55.0 nwell
+
+    set sup {vdd}
+    # DAC row A (y 24) and row B (y 35): 70 fingers of 4/0.5 each, one continuous device a row, drains
+    # on the odd stripes: A = 15 s0, s1, the diode, 2 s2, 16 s0; B = 15 s0, 4 s3, 16 s0 (s0 124
+    # fingers, s1 2, diode 2, s2 4, s3 8); the diode's drain rises to the ibias track with the gates
+    foreach yc {24.0 35.0} row {A B} {
+        if {$row eq "A"} {
+            set dn [concat [lrepeat 15 s0] s1 ibias s2 s2 [lrepeat 16 s0]]
+            set tr [dict create ibias [list [expr {$yc + 2.9}] [expr {$yc + 3.4}]] \
+                        s0 [list [expr {$yc + 3.9}] [expr {$yc + 4.9}]] \
+                        s1 [list [expr {$yc + 5.4}] [expr {$yc + 5.9}]] \
+                        s2 [list [expr {$yc + 6.4}] [expr {$yc + 6.9}]]]
+        } else {
+            set dn [concat [lrepeat 15 s0] s3 s3 s3 s3 [lrepeat 16 s0]]
+            set tr [dict create ibias [list [expr {$yc + 2.9}] [expr {$yc + 3.4}]] \
+                        s0 [list [expr {$yc + 3.9}] [expr {$yc + 4.9}]] \
+                        s3 [list [expr {$yc + 5.4}] [expr {$yc + 5.9}]]]
+        }
+        set sn {}
+        for {set i 0} {$i < 35} {incr i} {lappend sn vdd [lindex $dn $i]}
+        lappend sn vdd
+        set d [dco_core_dev sky130_fd_pr__pfet_01v8 4.0 0.5 70 0.0 $yc l]
+        dco_core_tapbus -30.0 29.0 [expr {$yc - 3.6}] nsd nsc
+        array unset ext
+        dco_core_wire $d $sn ibias $sup [expr {$yc - 2.6}] $tr ext
+        dco_core_tracks $tr ext $cols
+        # vdd bus to the vdd column
+        dco_core_r -44.5 [expr {$yc - 3.15}] -30.0 [expr {$yc - 2.6}] metal2
+        dco_core_stack -44.0 [expr {$yc - 2.875}] 0.4 0.4 0
+    }
+    set ycC 48.0
+    set trC [dict create ct {54.0 56.0} s0 {56.5 57.5} s1 {58.0 58.5} s2 {59.0 59.5} s3 {60.0 60.5} \
+                 g0 {61.0 61.5} g1 {62.0 62.5} g2 {63.0 63.5} g3 {64.0 64.5} en {65.0 65.5} \
+                 ib0 {66.0 66.5} ib1 {67.0 67.5} ib2 {68.0 68.5} ibias {69.0 69.5}]
+    array unset ext
+    dco_core_tapbus -30.0 29.0 [expr {$ycC - 6.6}] nsd nsc
+    # switches: XMW0 16 fingers of 5 um at 0.15 (80 um), XMW1..3 4/0.15 into ct
+    set x -28.0
+    set devs {}
+    lappend devs [list sky130_fd_pr__pfet_01v8 5.0 0.15 16 [concat {*}[lrepeat 8 {s0 ct}] s0] g0]
+    foreach k {1 2 3} {
+        lappend devs [list sky130_fd_pr__pfet_01v8 4.0 0.15 1 [list s$k ct] g$k]
+    }
+    # drivers (pfet side): g0 = not en; gk = nand(en, ib(k-1))
+    lappend devs [list sky130_fd_pr__pfet_01v8 1.0 0.15 1 {vdd g0} en]
+    foreach k {1 2 3} {
+        lappend devs [list sky130_fd_pr__pfet_01v8 1.0 0.15 1 [list vdd g$k] en]
+        lappend devs [list sky130_fd_pr__pfet_01v8 1.0 0.15 1 [list vdd g$k] ib[expr {$k - 1}]]
+    }
+    # mirror-gate filter capacitor 10/10 to vdd
+    lappend devs [list sky130_fd_pr__pfet_01v8 10.0 10.0 1 {vdd vdd} ibias]
+    foreach dv $devs {
+        lassign $dv model w l nf sn gn
+        if {$nf == 1} {set pitch [expr {$l + 0.29}]} else {set pitch [expr {max($l, 0.19) + 0.29}]}
+        set half [expr {$nf * $pitch / 2.0}]
+        set xc [expr {$x + 0.6 + $half}]
+        set d [dco_core_dev $model $w $l $nf $xc $ycC l]
+        dco_core_wire $d $sn $gn $sup [expr {$ycC - 5.6}] $trC ext
+        set x [expr {$xc + $half + 1.4}]
+    }
+    dco_core_tracks $trC ext $cols
+    dco_core_r -44.5 [expr {$ycC - 6.15}] -30.0 [expr {$ycC - 5.6}] metal2
+    dco_core_stack -44.0 [expr {$ycC - 5.875}] 0.4 0.4 0
+
+    # ---- NMOS drivers (row D, y 74) over a p-tap bus on vss
+    set ycD 74.0
+    set trD [dict create g0 {76.0 76.5} g1 {77.0 77.5} g2 {78.0 78.5} g3 {79.0 79.5} \
+                 x1 {80.0 80.5} x2 {81.0 81.5} x3 {82.0 82.5} en {83.0 83.5} \
+                 ib0 {84.0 84.5} ib1 {85.0 85.5} ib2 {86.0 86.5}]
+    array unset ext
+    dco_core_tapbus -20.0 29.0 [expr {$ycD - 2.6}] psd psc
+    set devs {}
+    lappend devs [list 0.5 {g0 vss} en]
+    foreach k {1 2 3} {
+        lappend devs [list 1.0 [list g$k x$k] en]
+        lappend devs [list 1.0 [list x$k vss] ib[expr {$k - 1}]]
+    }
+    set x -18.0
+    foreach dv $devs {
+        lassign $dv w sn gn
+        set xc [expr {$x + 0.6 + 0.22}]
+        set d [dco_core_dev sky130_fd_pr__nfet_01v8 $w 0.15 1 $xc $ycD l]
+        dco_core_wire $d $sn $gn {vss} [expr {$ycD - 1.6}] $trD ext
+        set x [expr {$xc + 0.22 + 1.4}]
+    }
+    dco_core_tracks $trD ext $cols
+    dco_core_r 29.0 [expr {$ycD - 2.15}] 44.5 [expr {$ycD - 1.6}] metal2
+    dco_core_stack 44.0 [expr {$ycD - 1.875}] 0.4 0.4 0
+
+    # ---- side columns (met4) and the ports at the top edge
+    set ytop [expr {$H - 1.5}]
+    foreach n [dict keys $cols] {
+        if {$n eq "ct"} continue
+        set cx [dict get $cols $n]
+        set wd [expr {$n in {vdd s0 vss} ? 1.2 : 0.8}]
+        switch -- $n {
+            vss {set y1 2.0}
+            vdd {set y1 20.0}
+            default {set y1 20.0}
+        }
+        if {$n in {s0 s1 s2 s3}} {set y2 70.0} else {set y2 $ytop}
+        if {$n in {g0 g1 g2 g3}} {set y1 60.0; set y2 87.0}
+        if {$n in {en ib0 ib1 ib2}} {set y1 60.0}
+        if {$n eq "vss"} {set y2 73.0}
+        dco_core_r [expr {$cx - $wd / 2.0}] $y1 [expr {$cx + $wd / 2.0}] $y2 metal4
+    }
+    # vss column down to the pair's plate
+    dco_core_stack 44.0 2.5 0.4 0.4 1
+    dco_core_r 38.85 0 45.0 4.7 metal1
+    dco_core_r -45.0 0 -38.85 4.7 metal1
+    # ct: from its track up the axis on met4 to the top edge
+    dco_core_r -2.5 54.0 2.5 $ytop metal4
+    dco_core_r -2.3 54.2 2.3 55.8 via3
+    dco_core_r -2.5 54.0 2.5 56.0 metal3
+    set portnets {vdd ibias en ib0 ib1 ib2}
+    foreach n $portnets {
+        set cx [dict get $cols $n]
+        set x1 [expr {$cx - 0.4}]; set x2 [expr {$cx + 0.4}]
+        set y1 [expr {$ytop - 2.0}]
+        dco_core_r $x1 $y1 $x2 $ytop metal3
+        dco_core_r [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$ytop - 0.1}] via3
+        lappend ports [list $n metal3 $x1 $y1 $x2 $ytop]
+    }
+    dco_core_r -2.5 [expr {$ytop - 2.0}] 2.5 $ytop metal3
+    dco_core_r -2.3 [expr {$ytop - 1.9}] 2.3 [expr {$ytop - 0.1}] via3
+    lappend ports [list ct metal3 -2.5 [expr {$ytop - 2.0}] 2.5 $ytop]
+    lappend ports [list tp metal4 -11.0 0 -5.0 $H]
+    lappend ports [list tn metal4 5.0 0 11.0 $H]
+    lappend ports [list vss metal1 $xl 0 $xr 1.0]
+    set out {}
+    foreach pt $ports {
+        lassign $pt n layer x1 y1 x2 y2
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        label $n c $layer
+        select area label
+        setlabel sticky true
+        select clear
+        lappend out [list $n $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]]
+    }
+    return [dict create height $H ports $out]
+}

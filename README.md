@@ -11,8 +11,10 @@ a 6-bit MIM coarse bank and an 8-bit switched-MOS fine bank); the DCO is divided
 The work so far (specification, The requirement; architecture, Order of work, steps 1 and 2): every
 analog block in first-cut transistors; the whole logic in synthesisable SystemVerilog (sequencer, band
 search, register block, reference monitor, filter, lock detector, ΣΔ); the phase-domain model under
-`model/`; the whole loop closed in ngspice with the product's logic in co-simulation; the detector-and-bank spur bench. Nothing is drawn
-or polished yet; what is not met or not built is listed in `signoff/pending`, which CI prints.
+`model/`; the whole loop closed in ngspice with the product's logic in co-simulation; the detector-and-bank spur bench;
+and the one layout (step 3): the DCO's active part drawn as one block, `dco`, from whose extraction every
+bench simulates the oscillator (The drawn DCO, below). Nothing else is drawn or polished yet; what is not
+met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -157,36 +159,46 @@ Each block's supply over the last 32 reference cycles of `loop_tran` at tt, in l
 ## Tools the project needs
 
 - `signoff`, the machine's tested sign-off command: `signoff run signoff/baoret.toml` judges every row of
-  the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-  means everything that failed is on the pending list `signoff/pending`.
+  the specification at every corner, and `signoff run signoff/dco.toml` the drawn DCO (drc, lvs, pex and
+  its row). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed
+  is on the pending list `signoff/pending`.
 - ngspice 45 (with XSPICE d_cosim and its `vlnggen` script), Verilator 5, Icarus Verilog, Python 3 with
-  NumPy, SciPy, Matplotlib and pytest, GNU make. The kit is SKY130 under `$PDK_ROOT`.
+  NumPy, SciPy, Matplotlib and pytest, GNU make, Magic (the layout script and the kit's device
+  generators; the sign-off runs KLayout and netgen itself), and KLayout's Python module under
+  `$PYTHON_EXE` for the layout's picture. The kit is SKY130 under `$PDK_ROOT`.
 
 ## Set-up commands
 
 - `make loop` — the main job: the whole transistor loop at tt from preset codes, with the logic in
   co-simulation; prints `locked`, `lock_time_us` and `power_mw` (and the preset, the phase error it
   started from and each block's power). About 39 minutes on one core (the CI run of 7cb80a1 at tt).
-- `make test` — the tests: the sign-off run (`signoff run signoff/baoret.toml`, every bench at every
-  corner, in parallel; about 70 minutes on 8 cores in the CI run of 7cb80a1), then the unit tests (`pytest tests`: the benches'
-  helpers and the loop closed on behavioural blocks). `.ci/run` installs the Python packages, prints the
-  pending list and runs `make test`; it fails on `SIGNOFF FAIL` or `ERROR` or a failed test.
+- `make test` — the tests: the drawn DCO (`make layout`), the sign-off run (`signoff run
+  signoff/baoret.toml`, every bench at every corner, in parallel, the DCO from its extraction; about 70
+  minutes on 8 cores in the CI run of 7cb80a1), the drawn block's sign-off run (`signoff run
+  signoff/dco.toml`), then the unit tests (`pytest tests`: the benches' helpers and the loop closed on
+  behavioural blocks). `.ci/run` installs the Python packages, prints the pending list and runs `make
+  test`; it fails on `SIGNOFF FAIL` or `ERROR` in either sign-off run or a failed test.
+- `make layout` — the drawn DCO: Magic runs `layout/dco.tcl` into `build/dco.gds`; `signoff extract`
+  gives its extraction, whose parallel fingers `tools/merge_parallel.py` merges into
+  `build/dco_merged.spice`, the netlist the benches simulate (nothing of it is committed).
 
-While designing: `make dco CORNER=ss` (likewise `dco_step`, `spine`, `div8`, `offset`), `make loop_model
+While designing: `make dco CORNER=ss` (likewise `dco_step`, `spine`, `div8`, `offset`, and `tank`, the
+drawn block's own bench), `make loop_model
 CORNER=ss` (the loop bench), `make logic`, `make model`, `make behavioural`.
 
 ## Layout of the project
 
 | where | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE subcircuits with the reason for each size; `pll_top.spice` joins them (included by decks, not a cell) |
+| `cells/` | one block a file, hand-written SPICE subcircuits with the reason for each size; `dco.spice` is the drawn block, joining its parts `dco_core`, `dco_coarse` and `dco_fine`; `pll_top.spice` joins the blocks (included by decks, not a cell) |
+| `layout/` | the drawn DCO: `dco.tcl` (Magic) stacks its parts, each drawn by its own file (`dco_core.tcl`, `dco_coarse.tcl`, `dco_fine.tcl`) from the kit's device generators, placed in loops, wired at chosen coordinates |
 | `rtl/` | the logic, one module a file: the top `baoret_logic` (the IP's logic ports), `regs`, `seq`, `band_search`, `div_count`, `ref_monitor`, `freq_check`, `loop_core` (filter, lock detector and ΣΔ, as the co-simulation runs them), `pi_filter`, `lock_detect`, `dsm`, `fine_dec` |
 | `tb/` | the logic's Verilator bench; `band_tables.py` and the file it generates, `band_tables.svh` (each corner's band table for the band-search cases) |
 | `model/` | the phase-domain model (see The model) |
-| `benches/` | `dco.py` (its plain decks `dco.sp`, `dco_tank.sp`, `dco_coil.sp`), `loop.py`, `loop_tran.py`, `spur.py` (its main deck `spur.sp`), `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
-| `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `pending` |
+| `benches/` | `dco.py` (its plain decks `dco.sp`, `dco_tank.sp`, `dco_coil.sp`), `loop.py`, `loop_tran.py`, `spur.py` (its main deck `spur.sp`), `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `tank.py` (the drawn DCO's range, its own sign-off's bench); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
+| `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `dco.toml` (the drawn DCO: its layout, schematic and tank bench) with `dco.limits.toml` (its locked row, an exact copy), `pending` |
 | `docs/` | `design-review.md` (R1–R10, the second review's cases, the first loop's review A–K, and T6 and T10 of the review at every corner), `failures.md` (design failures, cause and fix), `plots/` |
-| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `bench_minutes.py`, each bench's core-minutes in a sign-off run (CI prints it); `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
+| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `layout_png.py`, the layout's picture (KLayout); `merge_parallel.py`, the generator of the merged extraction; `bench_minutes.py`, each bench's core-minutes in a sign-off run (CI prints it); `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
 
 ## How the whole loop is run
 
