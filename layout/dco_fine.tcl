@@ -19,7 +19,8 @@
 #                lie over the code lines
 #   y H-1..H     vss met1 strip. At the outer edges: the bias resistors (res_high_po_0p35, 54.4 um) from
 #                vbf up to the MIM's bottom plate, and the vss spines with the substrate taps.
-# Extracted (signoff extract of dco_fine alone in the scratch project of issue 7, on this work tree), each
+# Extracted (signoff extract of dco_fine alone in the scratch project of issue 7, with the MIMs 0.8 um further
+# in than now: see cx below), each
 # half alike: tp 38.1 fF of wiring (35.6 to fp beside the MIM itself, 2.4 to vss); fp 86.8 fF (35.6 to tp,
 # 20.8 to vss, 1.79-1.87 to each thermometer line, 0.21/0.31/0.53/0.97 to fb0..fb3, 0.41 to fd,
 # 0.19 to fn); a code line to tp at most 0.014 fF (fd).

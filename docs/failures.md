@@ -358,3 +358,9 @@ seen. Runs named here were made in the designers' own run folders with the bench
     it at the coarse code edge, where every plate's coupling moves at once. Fix: the window that holds a
     code edge (the first 20 ns of each step, which only draws the trace and the settling time) is let off
     the fixed-step check; every window that a figure comes from keeps it.
+74. **A switch layout looked better than it was** (issue 7, the coarse bank's second layout run). With
+    met1 over only half of each switch strip the extraction read the bank's all-off capacitance 526.5 fF,
+    but Magic's default "c" extraction has no li resistance: with it added by hand (about 3.3 Ohm a side
+    a unit) the same layout read 542.1 fF off and an all-on Q of 107.7 at tt. Fix: met1 over three
+    quarters of each strip (542.7 fF off; Q 133.4 with its ~0.4 Ohm a side added by hand); the benches'
+    extraction still leaves the li resistance out (pending `dco-rc`).
