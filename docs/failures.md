@@ -364,3 +364,12 @@ seen. Runs named here were made in the designers' own run folders with the bench
     a unit) the same layout read 542.1 fF off and an all-on Q of 107.7 at tt. Fix: met1 over three
     quarters of each strip (542.7 fF off; Q 133.4 with its ~0.4 Ohm a side added by hand); the benches'
     extraction still leaves the li resistance out (pending `dco-rc`).
+75. **The spur bench lost its band on the drawn block's extraction** (the CI run of f47cdc0, stopped: spur
+    at ss and ff). At ff its coarse sweep read band 0 85 MHz low, below band 16, 3-9.5 ns after the step
+    from 32 (every plate of bit 5 let go at once settles slower with the drawn wiring); at ss the band it
+    interpolated (9) settled 22 MHz above 3.2 GHz and needed fine code 320, because the drawn bank's bits
+    are not exactly binary and the interpolation between the swept codes missed by two bands. Fix: the
+    sweep reads 10-19.5 ns after each step, and a band whose lock code would be within 16 codes of a rail
+    is moved by the residual over the sweep's band step there and settled again, as the band search steps
+    the product's band (own signoff sim runs on the extraction: band 10 at ss, fine 232, -68.19 dBc; band
+    33 at ff, fine 163, -66.09 dBc).
