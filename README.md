@@ -156,6 +156,69 @@ Each block's supply over the last 32 reference cycles of `loop_tran` at tt, in l
 | CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 7cb80a1 |
 | all blocks (loop_tran power_mw: 11.79) | 11.79 | 16.1 (row: 18.5) | CI run of 7cb80a1 |
 
+## The drawn DCO
+
+The architecture's one layout (Order of work 3): the DCO's active part without its coil, drawn as one block,
+`dco` (`cells/dco.spice` joins its parts; `layout/dco.tcl` draws it with Magic, `make layout`). The coil
+stays the pi model outside the block and lands on the tank trunks at the block's top edge.
+
+![the drawn DCO: the core on top, the coarse bank down the axis, the fine bank at the bottom](docs/plots/layout_dco.png)
+
+- **Floor plan.** Three parts stacked on the tank's axis, each drawn by its own file from the kit's device
+  generators, placed in loops and wired at chosen coordinates: the core on top (the PMOS current DAC, its
+  switches and drivers in an n-well; below them the cross-coupled pair, each side one 68-finger LVT device,
+  in one p+ guard ring), the coarse bank's 63 units down the axis (MIM A under the tp trunk, the switch on
+  the axis, MIM B mirrored under the tn trunk, the plate resistors in columns at the sides), the fine bank
+  at the bottom (its 256 units a side in 20 rows, the coupling MIMs above them), where the code lines
+  enter. The tank runs on two met4 trunks 6 um wide beside the axis; every code line runs on met2 between
+  vss lines under a vss met3 shield (extracted coupling of a code line to tp or tn: at most 0.026 fF in
+  the coarse bank, 0.014 fF in the fine bank, in the parts' own extractions of issue 7).
+- **Checks.** `signoff run signoff/dco.toml`: the kit's KLayout deck and Magic's full rules (drc), Magic's
+  extraction against the schematic with netgen (lvs), and the tank bench (`benches/tank.py`: the block's
+  extraction with the coil model and the DCO's real loads; every band at fine 0 and 255) for the block's
+  one row, `drawn_range`: 122.06, 40.58 and 111.25 MHz at tt, ss and ff (own signoff sim runs of the tank bench on the committed layout; the inner bands 2.937-3.402, 2.792-3.321 and 3.009-3.397 GHz). The block is 92.0 x 454.1 um, 41,777 um² (`dco.area_um2`, own `signoff run --only drc,lvs`).
+- **The netlist the benches simulate.** The sign-off's extraction (Magic, capacitance only, the
+  schematic's net names) writes a device a finger: 1,519 device lines where the schematic has about 100,
+  and ngspice spends most of a transient on the devices. `tools/merge_parallel.py` merges the parallel
+  fingers into one device each with m = their count and their mean junction areas (the junction charge is
+  linear in area and perimeter at equal terminal voltages, so the sum is kept), every parasitic capacitor
+  kept: 100 device lines. Both sign-off configurations simulate that file (`extracted`), which the
+  sign-off checks against the schematic too. Wire resistance is not extracted (pending `dco-rc`).
+- **What drawing changed in the circuit** (`docs/failures.md`, 65-75). The drawn wiring adds to the tank
+  more than the schematic's 60 fF a node had estimated: the core's pair and trunks 142 fF on tp, the
+  coarse bank's plates about 7 fF each to ac ground. With it the inner bands' top fell to 3.180 GHz at tt
+  and 3.078 GHz at ss (own runs of the tank bench). The fixed tank capacitor (105 fF differential) came
+  out, the coarse bank's wiring was cut (its all-off differential capacitance 691 to 543 fF in an .ac of
+  its extraction at tt), and its unit MIM went from 3.65 to 3.4 um, which moves both ends of the range
+  up; the poly resistors are now named as drawn (res_high_po_0p35, same resistance).
+- **Rows moved by the extraction** (the CI run of 1a6a792 on the extraction, against the CI run of 7cb80a1
+  on the schematic; tt / ss / ff; every row still met):
+
+  | row | schematic | extraction |
+  |---|---|---|
+  | coarse_inner_low (GHz) | 2.876 / 2.711 / 2.973 | 2.937 / 2.792 / 3.009 |
+  | coarse_inner_high (GHz) | 3.535 / 3.418 / 3.571 | 3.402 / 3.321 / 3.397 |
+  | coarse_overlap (%) | 61.6 / 45.6 / 75.3 | 63.5 / 28.0 / 60.9 |
+  | fine_step (kHz, largest) | 204.0 / 185.4 / 222.7 | 171.2 / 162.6 / 180.7 |
+  | fine_monotonic (kHz, smallest) | 98.5 / 86.0 / 105.1 | 78.1 / 68.8 / 87.5 |
+  | startup_margin | 3.525 / 2.136 / 5.021 | 3.523 / 2.186 / 4.891 |
+  | device_voltage (V) | 1.814 / 1.725 / 1.911 | 1.807 / 1.717 / 1.905 |
+  | fine_late_frac | 0.066 / 0.070 / 0.063 | 0.091 / 0.099 / 0.087 |
+  | ref_spur (dBc) | -66.2 / -66.6 / -66.0 | -67.9 / -68.2 / -66.1 |
+  | loop_tran locked, flag (us) | 5.11 / 4.79 / 5.11 | 5.11 / 5.43 / ff still running when this was written |
+
+  The fine gain at 3.2 GHz fell from about 145 kHz a code to 134, 137 and 133 kHz
+  (`kdco_khz_per_code`). The bank's bits are less exactly binary once drawn, and the overlap at ss fell
+  to 28 %. The fine bank's late share rose to 0.099 at ss, against a limit of 0.1: the code lines'
+  drawn coupling to the inner nodes is about 1.85 fF a group. The start-up margin is now taken with the
+  pair inside the drawn block (benches/dco.py); on the schematic that method read 3.447 at tt, against
+  3.525 with the pair left out.
+- **The gears re-checked** in the model on the extracted tables (pending `gears-extracted`).
+  - The register-default gears lock all 20 seeds at each corner within 16.73 µs, and every margin run.
+  - At ss, the band search's worst residual (+11.16 MHz from ALIGN's −1 ns end) locks only after 55.45 µs.
+  - No set in the picker's grid locks within 20 µs in every run on all three tables.
+  - The gears stay as they are, and issue 13 re-picks them.
+
 ## Tools the project needs
 
 - `signoff`, the machine's tested sign-off command: `signoff run signoff/baoret.toml` judges every row of
