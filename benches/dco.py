@@ -157,7 +157,7 @@ FT = [f"ft{k}" for k in range(15)]
 FB = [f"fb{k}" for k in range(4)]
 CC = [f"c{k}" for k in range(6)]
 IB = [f"ib{k}" for k in range(3)]
-DCO_PINS = ["tp", "tn", "ct", "en"] + IB + ["ibias"] + CC + FT + FB + ["fd", "vbf", "vdd", "vss"]  # cells/dco.spice
+DCO_PINS = spicelib.DCO_PORTS  # cells/dco.spice
 
 
 DECK = "dco.sp"             # the DCO with its loads: bands, fine and gm_op runs

@@ -479,7 +479,7 @@ def step_fit(cb, d, f0, t_s, what, size, t_watch):
 SUFFIXES = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$")
 
 
-DCO_PORTS = ["tp", "tn", "ct", "en"] + IB + ["ibias"] + CC + FT + FB + ["fd", "vbf", "vdd", "vss"]
+DCO_PORTS = spicelib.DCO_PORTS
 
 
 def dco_parts(cells, inst, portmap):

@@ -126,6 +126,10 @@ def inner_net(cells, cell, hier):
 
 
 
+# the drawn DCO block's ports in cells/dco.spice's order
+DCO_PORTS = (["tp", "tn", "ct", "en", "ib0", "ib1", "ib2", "ibias"] + [f"c{k}" for k in range(6)]
+             + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)] + ["fd", "vbf", "vdd", "vss"])
+
 DCO_PART_PORTS = {"xcore": {"ct", "en", "ib0", "ib1", "ib2", "ibias", "vdd"},
                   "xcoarse": {f"c{k}" for k in range(6)},
                   "xfine": {f"ft{k}" for k in range(15)} | {f"fb{k}" for k in range(4)} | {"fd", "vbf"}}
