@@ -205,7 +205,7 @@ stays the pi model outside the block and lands on the tank trunks at the block's
   | device_voltage (V) | 1.814 / 1.725 / 1.911 | 1.807 / 1.717 / 1.905 |
   | fine_late_frac | 0.066 / 0.070 / 0.063 | 0.091 / 0.099 / 0.087 |
   | ref_spur (dBc) | -66.2 / -66.6 / -66.0 | -67.9 / -68.2 / -66.1 |
-  | loop_tran locked, flag (us) | 5.11 / 4.79 / 5.11 | 5.11 / 5.43 / ff still running when this was written |
+  | loop_tran locked, flag (us) | 5.11 / 4.79 / 5.11 | 5.11 / 5.43 / 5.43 |
 
   The fine gain at 3.2 GHz fell from about 145 kHz a code to 134, 137 and 133 kHz
   (`kdco_khz_per_code`). The bank's bits are less exactly binary once drawn, and the overlap at ss fell
