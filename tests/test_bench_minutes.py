@@ -44,3 +44,19 @@ def test_no_run_folders_fails(tmp_path):
     assert run(tmp_path).returncode == 1
     os.makedirs(tmp_path / "spec")
     assert run(tmp_path).returncode == 1
+
+
+def test_timeouts_over_sixty_minutes_fail(tmp_path):
+    make_run(tmp_path / "spec" / "dco" / "tt", 0.0, 60.0)
+    ok = tmp_path / "ok.toml"
+    ok.write_text('[[bench]]\nname = "dco"\nminutes = 30\n')
+    r = subprocess.run([sys.executable, TOOL, str(tmp_path), "--config", str(ok)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines()[0].startswith("timeout dco: 30 minutes")
+    long = tmp_path / "long.toml"
+    long.write_text('[[bench]]\nname = "loop_tran"\nminutes = 130\n[[bench]]\nname = "none"\n')
+    r = subprocess.run([sys.executable, TOOL, str(tmp_path), "--config", str(ok), str(long)],
+                       capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "bench loop_tran has time-out 130 minutes" in r.stderr
+    assert "bench none has time-out None minutes" in r.stderr
