@@ -19,10 +19,8 @@ loop and noise benches run it (dco_step and loop_tran still run code 4). In orde
  1. "bands": the DCO with its loads (cells/pll_top.spice less the dividers and the detector, dco_buf's
     output loaded with div2_tspc's clock input; the bias, the receiver and the reference running), from
     power-up at fine 128, the coarse code stepped through SWEEP (the first held 40 ns and read over its
-    last 20, each next one 20 ns, read 10-19.5 ns after its step). The band is the coarse code where 3.2 GHz
-    falls by interpolating 1/f^2 (linear in the bank's capacitance) between the swept codes either side;
-    where the settled band (2, 3's early read) would put the lock code within 16 codes of a rail, the band
-    moves by the residual over the sweep's band step there and settles again (three settles at most).
+    last 20, each next one 10 ns, read 3-9.5 ns after its step). The band is the coarse code where 3.2 GHz
+    falls by interpolating 1/f^2 (linear in the bank's capacitance) between the swept codes either side.
  2. "settle": from power-up at that band and fine 128 for T_SETTLE. Until T_HOLD two settling aids hold
     the fine bank's slow nodes (design review of the first loop, B) at the levels they settle to: vbf at
     its operating-point level (the dco_step bench's hold: in steady oscillation nothing draws dc from vbf)
@@ -122,11 +120,9 @@ STEP = 6.25e-12         # 1/1600 of the reference period; 50 steps a 3.2 GHz cyc
 # 1. bands
 SWEEP = [32, 0, 16, 48, 63]
 T_SWEEP0 = 40e-9
-T_SWEEPW = 20e-9        # each next code read 10-19.5 ns after its step: on the drawn block's extraction at ff
-                        # the step from 32 to 0 (every plate of bit 5 let go) read band 0 85 MHz low 3-9.5 ns
-                        # after it, below band 16 (the CI run of f47cdc0)
-T_SWEEPR = 10e-9
-N_REBAND = 3            # settles at most: a band whose lock code is within 16 of a rail is moved (below)
+T_SWEEPW = 10e-9        # each next code read 3-9.5 ns after its step: on the drawn block's extraction, merged with
+                        # its resistors one a line, the step from 32 to 0 at ff reads band 0 3.4363 GHz there
+                        # against 3.4419 settled (0.16 %, under one band's step; an own run of the sweep's step)
 # 2. settle
 T_SETTLE = 160e-9       # 16 reference periods: 50 ns after the aids are let go (the amplitude they held
                         # down a little is back within 20 ns)
@@ -478,7 +474,7 @@ def main():
     for i, b in enumerate(SWEEP):
         seg = T_SWEEP0 if i == 0 else T_SWEEPW
         sched.append((t, b, 128, 0))
-        reads.append((b, t + (seg - 20e-9 if i == 0 else T_SWEEPR), t + seg - 0.5e-9))
+        reads.append((b, t + (seg - 20e-9 if i == 0 else 3e-9), t + seg - 0.5e-9))
         t += seg
     d = dco_deck(env, "spur_bands", sched, fine_lines, t, ib, step)
     fb_ = {b: freq(d, a, e, step, f"bands: band {b}") for b, a, e in reads}
@@ -491,45 +487,30 @@ def main():
     pc = int(round(np.interp(F_OUT ** -2, inv, codes)))
     log("bands at fine 128: " + ", ".join(f"{b}: {fb_[b] / 1e9:.4f}" for b in codes) + f" GHz; band {pc}")
 
-    # 2. settle (and 3's early read), moving the band while its lock code would sit within 16 codes of a
-    # rail: the interpolation between the swept codes misses by the bank's steps' own mismatch (on the
-    # drawn block's extraction at ss, band 9 settled 22 MHz above 3.2 GHz, beyond the fine range: the CI
-    # run of f47cdc0); the band step near pc is read from the sweep, as the product's band search steps
-    # its band by the residual it measures
-    for attempt in range(N_REBAND):
-        d = dco_deck(env, "spur_settle", [(0.0, pc, 128, 0)], fine_lines, T_SETTLE, ib, step, hold=True,
-                     save="all", t_from=T_SETTLE - 2 * F_WIN - 5e-9)
-        f128 = freq(d, T_SETTLE - F_WIN - T_END, T_SETTLE - T_END, step, "settle")
-        f128_b = freq(d, T_SETTLE - 2 * F_WIN - T_END, T_SETTLE - F_WIN - T_END, step, "settle")
-        if T_SETTLE - 2 * F_WIN - T_END < T_HOLD + 1e-9:
-            die("settle: the drift's first window overlaps the aids' release")
-        rck = spicelib.edges(d["time"], d["v(ref_clk)"], env["vdd"] / 2, rising=True)
-        if len(rck) < 2:
-            die("settle: no reference-clock edges in the run's last 45 ns")
-        theta = float(rck[-1] % T_REF)
-        settled = state_of(d, "settle", fine_nodes(env)[0])
-        os.remove(os.path.join(run_dir, "spur_settle.raw"))
-        log(f"settled at band {pc} fine 128: {f128 / 1e9:.6f} GHz ({(f128 - f128_b) / 1e3:+.2f} kHz over the "
-            f"last 20 ns); the receiver's rising edges {theta * 1e9:.3f} ns into each reference period")
+    # 2. settle
+    d = dco_deck(env, "spur_settle", [(0.0, pc, 128, 0)], fine_lines, T_SETTLE, ib, step, hold=True,
+                 save="all", t_from=T_SETTLE - 2 * F_WIN - 5e-9)
+    f128 = freq(d, T_SETTLE - F_WIN - T_END, T_SETTLE - T_END, step, "settle")
+    f128_b = freq(d, T_SETTLE - 2 * F_WIN - T_END, T_SETTLE - F_WIN - T_END, step, "settle")
+    if T_SETTLE - 2 * F_WIN - T_END < T_HOLD + 1e-9:
+        die("settle: the drift's first window overlaps the aids' release")
+    rck = spicelib.edges(d["time"], d["v(ref_clk)"], env["vdd"] / 2, rising=True)
+    if len(rck) < 2:
+        die("settle: no reference-clock edges in the run's last 45 ns")
+    theta = float(rck[-1] % T_REF)
+    settled = state_of(d, "settle", fine_nodes(env)[0])
+    os.remove(os.path.join(run_dir, "spur_settle.raw"))
+    log(f"settled at band {pc} fine 128: {f128 / 1e9:.6f} GHz ({(f128 - f128_b) / 1e3:+.2f} kHz over the last "
+        f"20 ns); the receiver's rising edges {theta * 1e9:.3f} ns into each reference period")
 
-        # 3. gain: the early read of a GAIN_STEP step first, which places the settled step on the lock code
-        x0 = 128 + GAIN_STEP if f128 > F_OUT else 128 - GAIN_STEP
-        d = dco_deck(env, "spur_gain_early", [(0.0, pc, 128, 0), (40e-12, pc, x0, 0)], fine_lines, 10e-9, ib,
-                     step, state=settled)
-        k_early = (f128 - freq(d, 3e-9, 9.5e-9, step, "gain (early)")) / (x0 - 128)
-        if not k_early > 0:
-            die(f"gain: the fine bank does not lower the frequency (early read {k_early:.4g} Hz a code)")
-        n_est = int(round(128 + (f128 - F_OUT) / k_early - FRAC / 16.0))
-        if 16 <= n_est <= 239:
-            break
-        i = min(int(np.searchsorted(codes, pc, side="right")), len(codes) - 1)
-        band_hz = (fb_[codes[i - 1]] - fb_[codes[i]]) / (codes[i] - codes[i - 1])
-        shift = int(round((f128 - F_OUT) / band_hz)) or (1 if f128 > F_OUT else -1)
-        if attempt == N_REBAND - 1 or not 0 <= pc + shift <= 63:
-            die(f"gain: 3.2 GHz needs fine code {n_est} in band {pc} after {attempt + 1} settles")
-        log(f"band {pc}: the lock code would be {n_est}; band step here {band_hz / 1e6:.2f} MHz: band "
-            f"{pc + shift}")
-        pc += shift
+    # 3. gain: the early read of a GAIN_STEP step first, which places the settled step on the lock code
+    x0 = 128 + GAIN_STEP if f128 > F_OUT else 128 - GAIN_STEP
+    d = dco_deck(env, "spur_gain_early", [(0.0, pc, 128, 0), (40e-12, pc, x0, 0)], fine_lines, 10e-9, ib, step,
+                 state=settled)
+    k_early = (f128 - freq(d, 3e-9, 9.5e-9, step, "gain (early)")) / (x0 - 128)
+    if not k_early > 0:
+        die(f"gain: the fine bank does not lower the frequency (early read {k_early:.4g} Hz a code)")
+    n_est = int(round(128 + (f128 - F_OUT) / k_early - FRAC / 16.0))
     x = n_est if abs(n_est - 128) >= MIN_GAIN_STEP else x0
     if not 0 <= x <= 255:
         die(f"gain: the step's code {x} is outside the fine range (band {pc})")

@@ -1,17 +1,39 @@
-# dco: the drawn DCO block (architecture, Order of work 3): the tank's active part without its coil, as one
-# Magic layout written to build/dco.gds. Run by `make layout` from build/layout (Magic's scratch files stay
-# there): magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dco.tcl
+# dco: the drawn DCO block (architecture, Order of work 3; The drawn DCO): the tank's active part without
+# its coil, as one Magic layout written to build/dco.gds, and the list of the tank's trunk segments,
+# build/layout/dco_trunks.txt, from which the benches count the trunks' resistance (the extraction is
+# capacitance only). Run by `make layout` from build/layout (Magic's scratch files stay there):
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dco.tcl
 #
-# The block is three parts stacked on one vertical axis (x = 0), each drawn by its own procedure in its
-# own file beside this one: dco_core (the cross-coupled pair in its guard ring, the current DAC and its
-# switches) on top, where the coil lands; dco_coarse (the coarse bank) in the middle; dco_fine (the fine
-# bank) at the bottom, where the code lines enter. Each part's origin is the middle of its bottom edge, and
-# every part keeps the same interface at its top and bottom edges, so that stacked parts join by abutment:
-#   tp, tn   the tank's trunks on met4 at x in [-11, -5] and [5, 11]
-#   vss      a met1 strip over the part's width along both edges
-#   c0..c5   the coarse lines, met2, 0.3 um wide at x = -2.5 .. 2.5 in the axis channel x in [-3.2, 3.2]
-# This level draws what crosses a part: the coarse lines through the fine bank's axis channel, between two
-# vss lines and under a met3 vss shield, and labels the block's ports on the parts' port shapes.
+# Floor plan (x = 0 the tank's axis, y = 0 the block's bottom edge; design review, Review of the drawn
+# DCO, V2; architecture, The drawn DCO): the coil lands on the cross-coupled pair, in the middle, and the
+# banks sit on both sides of it. The block is 225.7 x 228.6 um inside a 1 um vss ring (met1).
+#   coarse bank   y 0 .. 97.5, |x| <= 82.75 (dco_coarse): 17 rows, bit 5 next to the pair; its code
+#                 lines enter at the bottom edge
+#   pair          y 97.5 .. 117, |x| <= 38.85 (dco_core_pair_draw): the landing pads, tp over the left
+#                 device's drain track and tn over the right one's, on the trunks' met5 (the landing
+#                 points x -+21.65, y 111.3)
+#   fine bank     y 117 .. 188.6, |x| <= 30.2 (dco_fine, upside down): its coupling MIMs next to the
+#                 pair, its code lines and vbf leaving at its far edge
+#   current DAC   x -111.35 .. -38.85, y 97.5 .. 189.5 (dco_core_dac_draw, a quarter turn): the mirror,
+#                 its switches and drivers beside the pair on ct, whose landing pad (met5) is at x -45.85
+#                 .. -39.45, y 109.9 .. 116.5, next to the pair's left end; its other ports at the far left
+# The trunks (tp at x < 0, tn its mirror) are met4 and met5, strapped by via4 along their length: |x|
+# 15.06 .. 33.82 (18.8 um) over the coarse bank's MIMs, 5.5 .. 37.8 over the pair, 5.5 .. 24.5 (19 um)
+# over the fine bank's MIMs. From the landing: 106.3 um to the coarse bank's last row (bit 0; 18.3 um to
+# bit 5's first), 15.9 um to the pair's farthest drain, 17.4 um to the fine bank's MIM centre (the
+# segments in dco_trunks.txt).
+#
+# Reserved for the next issue's parts (empty, inside the vss ring):
+#   dac_next    x -111.85 .. -82.75, y 1 .. 97.5 (29 x 96.5 um): the PMOS current DAC from about 1 to
+#               3.5 mA in steps of 50 uA or less (about 70 of today's 4/0.5 units), beside today's DAC
+#   amp_tap     x 38.85 .. 111.85, y 97.5 .. 117: the amplitude detector's tap on tp and tn, beside the
+#               pair's right end (tn's drain track and trunk end at x 37.8)
+#   filt_cap    x 38.85 .. 111.85, y 117 .. 189.5 (73 x 72.5 um): the mirror-gate filter's capacitor
+#               (about 20 pF of MOS capacitance, a pole near 100 kHz sized for kT/C) with its bypass switch
+#   fine_pmos   |x| <= 38.85, y 188.6 .. 227.6, and |x| 30.2 .. 38.85 beside the fine bank: the
+#               complementary fine unit (an NMOS and a PMOS a unit, the PMOS in an n-well), about the
+#               fine bank's own 60.4 x 71.6 um again
+#   spare       x 82.75 .. 111.85, y 1 .. 97.5; |x| 38.85 .. 111.85, y 189.5 .. 227.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {core coarse fine} {
     source [file join $root layout dco_$part.tcl]
@@ -19,69 +41,133 @@ foreach part {core coarse fine} {
 
 # paint a rectangle, coordinates in um
 proc dco_rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
-# draw each part in a cell of its own; returns {part {height H ports {...}}}
-set parts {}
-foreach part {core coarse fine} {
-    load dco_$part -silent
-    set res [dco_${part}_draw]
-    dict set parts $part $res
-}
+# draw each part in a cell of its own
+load dco_coarse -silent
+set coarse [dco_coarse_draw]
+set trunk [dict get $coarse trunk]
+set ctx1 [expr {-[lindex $trunk 1]}]; set ctx2 [expr {-[lindex $trunk 0]}]   ;# coarse trunk |x|
+load dco_fine -silent
+set fine [dco_fine_draw]
+lassign [dict get $fine trunk] ftx1 ftx2
+load dco_pair -silent
+set pair [dco_core_pair_draw [expr {min($ftx1, $ctx1)}] [expr {max($ftx2, $ctx2)}]]
+load dco_dac -silent
+set dac [dco_core_dac_draw]
 
-set h_fine [dict get $parts fine height]
-set h_coarse [dict get $parts coarse height]
-set h_core [dict get $parts core height]
-set y0 [dict create fine 0 coarse $h_fine core [expr {$h_fine + $h_coarse}]]
+set Hc [dict get $coarse height]
+set Hp [dict get $pair height]
+set Hf [dict get $fine height]
+set yp0 $Hc                          ;# the pair's bottom edge
+set yf0 [expr {$Hc + $Hp}]           ;# the fine bank's edge next to the pair
+set yft [expr {$yf0 + $Hf}]          ;# its far edge
+# the DAC turned a quarter turn: its (x, y) at (Xd - y, Yd + x), its bottom strip (y 18..19) against the
+# pair's left guard column
+set Xd [expr {-38.85 + 18.0}]
+set Yd [expr {$Hc + 46.0}]
+set XB 112.85                        ;# the block's half width
+set YB [expr {$yft + 40.0}]          ;# its top edge (fine_pmos above the fine bank)
 
 load dco -silent
-foreach part {fine coarse core} {
+proc dco_place {cell orient x y} {
     box 0 0 0 0
-    getcell dco_$part child 0 0 parent 0um [dict get $y0 $part]um
+    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    return [box values]
 }
+dco_place dco_coarse 0 0 0
+dco_place dco_pair 0 0 $yp0
+set bbf [dco_place dco_fine v 0 $yft]
+set bbd [dco_place dco_dac 270 $Xd $Yd]
+puts "dco: fine at [lmap v $bbf {expr {$v / 200.0}}], dac at [lmap v $bbd {expr {$v / 200.0}}]"
 
-# the coarse lines through the fine bank: six met2 lines from the block's bottom edge to the coarse
-# bank's bottom edge, 0.3 um wide at a 1 um pitch (0.7 um apart: less than 0.1 fF/um between
-# neighbours), flanked by two vss lines at x = +-3.0 and shielded above by met3 at vss over the channel;
-# the vss lines and the shield meet the fine bank's vss strips at both its edges
-set cx {-2.5 -1.5 -0.5 0.5 1.5 2.5}
-foreach x $cx {
-    dco_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $h_fine
-}
-foreach x {-3.0 3.0} {
-    dco_rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $h_fine
-    # to the met1 vss strips at the fine bank's bottom and top edges
-    dco_rect via1 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] 0.7
-    dco_rect via1 [expr {$x - 0.13}] [expr {$h_fine - 0.7}] [expr {$x + 0.13}] [expr {$h_fine - 0.3}]
-    # to the met3 shield, along the line
-    dco_rect via2 [expr {$x - 0.15}] 1.5 [expr {$x + 0.15}] [expr {$h_fine - 1.5}]
-}
-dco_rect metal3 -3.2 1.5 3.2 [expr {$h_fine - 1.5}]
+# the block's vss ring (met1, 1 um) round the outline, which holds the reserved areas; it meets the coarse
+# bank's bottom strip and the DAC's and pair's vss
+dco_rect metal1 -$XB 0 $XB 1
+dco_rect metal1 -$XB [expr {$YB - 1}] $XB $YB
+dco_rect metal1 -$XB 0 [expr {-$XB + 1}] $YB
+dco_rect metal1 [expr {$XB - 1}] 0 $XB $YB
 
-# the block's ports, labelled in the top cell on the parts' port shapes
-proc dco_label {name layer x1 y1 x2 y2 dy} {
-    box ${x1}um [expr {$y1 + $dy}]um ${x2}um [expr {$y2 + $dy}]um
+# the block's ports, labelled in the top cell on the parts' port shapes (transformed to the block)
+proc dco_label {name layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
 }
-set done {}
-foreach part {core coarse fine} {
-    foreach p [dict get $parts $part ports] {
-        lassign $p name layer x1 y1 x2 y2
-        if {$part eq "coarse" && [string match {c[0-5]} $name]} {
-            continue   ;# labelled below at the block's edge
-        }
-        if {[lsearch $done $name] >= 0} {
-            continue   ;# one label a port (tp, tn, vss join through the parts)
-        }
-        lappend done $name
-        dco_label $name $layer $x1 $y1 $x2 $y2 [dict get $y0 $part]
+set done {vss}
+dco_label vss metal1 -$XB 0 $XB 1
+foreach p [dict get $coarse ports] {
+    lassign $p name layer x1 y1 x2 y2
+    if {$name in $done} continue
+    lappend done $name
+    dco_label $name $layer $x1 $y1 $x2 $y2
+}
+foreach p [dict get $fine ports] {
+    lassign $p name layer x1 y1 x2 y2
+    if {$name in $done} continue
+    lappend done $name
+    dco_label $name $layer $x1 [expr {$yft - $y2}] $x2 [expr {$yft - $y1}]
+}
+foreach p [dict get $dac ports] {
+    lassign $p name layer x1 y1 x2 y2
+    if {$name in $done} continue
+    lappend done $name
+    dco_label $name $layer [expr {$Xd - $y2}] [expr {$Yd + $x1}] [expr {$Xd - $y1}] [expr {$Yd + $x2}]
+}
+# the landing pads: tp and tn on the trunks' met5 over the pair's drain tracks
+lassign [dict get $pair drain] dy1 dy2 dxend
+lassign [dict get $pair trunk] px1 px2
+set yl1 [expr {$yp0 + $dy1}]; set yl2 [expr {$yp0 + $dy2}]
+dco_label tp metal5 [expr {-$px2}] $yl1 [expr {-$px1}] $yl2
+dco_label tn metal5 $px1 $yl1 $px2 $yl2
+set xland [expr {($px1 + $px2) / 2.0}]
+set yland [expr {($yl1 + $yl2) / 2.0}]
+
+# ---- the trunk segments, from the landing outward (the same variables that drew them)
+set segs {}
+proc dco_seg {from to len w4 w5} {
+    upvar segs segs
+    lappend segs [list $from $to [format %.2f $len] [format %.2f $w4] [format %.2f $w5]]
+}
+# the pair: across the trunk piece (the pair's height of met4 and met5 across the current's path) to the
+# farthest drain (the drain track's met3 under it not counted)
+dco_seg landing pair [expr {$dxend - $xland}] $Hp $Hp
+# the coarse bank: down the pair piece, then its trunk (one met4 plate above the top row, then a met4
+# strip over each MIM column) to each row's centre
+set wp [expr {$px2 - $px1}]
+set wc [expr {$ctx2 - $ctx1}]
+set ym4 [expr {$yp0 - $Hc + [dict get $coarse ym4]}]
+set wm4r [dict get $coarse wm4rows]
+dco_seg landing coarse_top [expr {$yland - $yp0}] $wp $wp
+dco_seg coarse_top coarse_plate [expr {$yp0 - $ym4}] $wc $wc
+set prev coarse_plate
+set yprev $ym4
+set r 0
+foreach row [dict get $coarse rows] {
+    lassign $row y k nu
+    set name [format coarse_r%02d_b%d $r $k]
+    dco_seg $prev $name [expr {$yprev - $y}] $wm4r $wc
+    set prev $name
+    set yprev $y
+    incr r
+}
+# the fine bank: up the pair piece, then its trunk to the coupling MIM's centre
+lassign [dict get $fine mim] fcx fcy fw
+set wf [expr {$ftx2 - $ftx1}]
+dco_seg landing fine_edge [expr {$yf0 - $yland}] $wp $wp
+dco_seg fine_edge fine_mim [expr {$Hf - $fcy}] $wf $wf
+
+set f [open [file join $root build layout dco_trunks.txt] w]
+puts $f "# generated by layout/dco.tcl (make layout): the tank's trunk segments from the landing outward, um; segment NET FROM TO LENGTH_UM WIDTH_M4_UM WIDTH_M5_UM"
+puts $f [format "landing tp %.2f %.2f" [expr {-$xland}] $yland]
+puts $f [format "landing tn %.2f %.2f" $xland $yland]
+foreach net {tp tn} {
+    foreach s $segs {
+        puts $f "segment $net [join $s { }]"
     }
 }
-foreach x $cx k {0 1 2 3 4 5} {
-    dco_label c$k metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5 0
-}
+close $f
 
 select top cell
 gds write [file join $root build dco.gds]

@@ -1,13 +1,16 @@
-# dco_core drawn: the NMOS cross-coupled pair in its guard ring, with the PMOS current DAC, its branch
-# switches and their drivers above it (architecture, Blocks: dco_core). Called by layout/dco.tcl with an
-# empty cell dco_core loaded as the edit cell; draws into it and returns {height ports}.
+# dco_core drawn, in two pieces (architecture, Blocks: dco_core; The drawn DCO): the NMOS cross-coupled
+# pair in its guard ring, where the coil lands (dco_core_pair_draw, cell dco_pair, in the middle of the
+# block), and the PMOS current DAC with its branch switches and their drivers (dco_core_dac_draw, cell
+# dco_dac, beside the pair on ct). Called by layout/dco.tcl with the empty cell loaded as the edit cell;
+# each draws into it and returns {height ports ...}.
 #
-# Coordinates in um, x = 0 the block's axis, y = 0 the cell's bottom edge. Devices are the kit's Magic
+# Coordinates in um, x = 0 the piece's axis, y = 0 its bottom edge. Devices are the kit's Magic
 # generators (magic::gencell sky130::...), placed at hand-chosen centres; each device's source/drain stripes rise on
 # met2 to a met3 track of their net above the device row (supply stripes fall to a met2 bus over a tap
 # strip below it), the gates join on met1 straps above and below the fingers; tracks of one net in
-# different rows join on a met4 column at the cell's side. The tank trunks tp/tn are met4 at
-# x in [-11, -5] and [5, 11] from bottom to top edge, widened over the pair's drain tracks.
+# different rows join on a met4 column at the DAC's side. Over the pair the tank trunks tp/tn are met4
+# and met5, strapped by via4, at |x| in [tx1, tx2] from its bottom to its top edge; the pair's drain
+# tracks (met3 and met4 along each device) run into them.
 
 # paint one rectangle (um)
 proc dco_core_r {x1 y1 x2 y2 layer} {
@@ -146,21 +149,24 @@ proc dco_core_tracks {tracks xsv cols} {
     }
 }
 
-proc dco_core_draw {} {
+# The cross-coupled pair, where the coil lands: the middle of the block, the coarse bank below it, the fine
+# bank above it. tx1, tx2: the trunks' x extent (|x|), met4 and met5 over the whole height of this piece
+# (out to the drain tracks' ends at least); the pair's drain tracks (met3 and met4 along each device) run
+# under them. Returns {height ports drain trunk}: drain the tracks' y extent and the farthest drain's |x|.
+proc dco_core_pair_draw {tx1 tx2} {
     global dco_core_ndev
-    set dco_core_ndev 0
-    set W 92.0
-    set H 92.0
-    set xl [expr {-$W / 2.0}]; set xr [expr {$W / 2.0}]
+    if {![info exists dco_core_ndev]} { set dco_core_ndev 0 }
+    set H 19.5
     set ports {}
-
-    # side columns (met4) joining one net's tracks across rows and reaching the port pads at the top
-    set cols [dict create vdd -44.0 ibias -41.6 s0 -39.6 s1 -37.6 s2 -36.0 s3 -34.4 \
-                  ct 0.0 vss 44.0 g0 41.6 g1 40.0 g2 38.4 g3 36.8 en 35.2 ib0 33.6 ib1 32.0 ib2 30.4]
-
-    # ---- bottom vss strip and the pair's source plate (met1)
-    dco_core_r $xl 0 $xr 1.0 metal1
+    # the trunk piece reaches the drain tracks' outer ends (x 37.8), so that the farthest drains see met5 too
+    set tx2 [expr {max($tx2, 37.8)}]
+    # ---- bottom vss strip and the pair's source plate (met1); top vss strip, joined by the guard ring's
+    #      side columns (the fine bank's edge strip meets it)
+    dco_core_r -38.85 0 38.85 1.0 metal1
     dco_core_r -38.85 0 38.85 4.7 metal1
+    dco_core_r -38.85 [expr {$H - 1.0}] 38.85 $H metal1
+    dco_core_r -38.85 1.6 -38.4 $H metal1
+    dco_core_r 38.4 1.6 38.85 $H metal1
 
     # ---- cross-coupled pair: each side one 68-finger LVT device of 5 um fingers (340/0.15), drains
     #      on the odd stripes (34 stripes, 68 finger sides), sources on the even ones (35); drain vias
@@ -208,9 +214,50 @@ proc dco_core_draw {} {
     dco_core_rise $bx2 [expr {[lindex $d2 2] - 0.3}] 17.1 17.7
     dco_core_r -8.5 17.1 [expr {$bx2 + 0.4}] 17.7 metal3
     dco_core_r -8.4 17.2 -7.6 17.6 via3
-    # trunks, bottom to top edge
-    dco_core_r -11.0 0 -5.0 $H metal4
-    dco_core_r 5.0 0 11.0 $H metal4
+    # trunks over the pair, bottom to top edge: met4 and met5, via4 between them over the whole piece
+    foreach sg {-1 1} {
+        set x1 [expr {$sg > 0 ? $tx1 : -$tx2}]; set x2 [expr {$sg > 0 ? $tx2 : -$tx1}]
+        dco_core_r $x1 0 $x2 $H metal4
+        dco_core_r $x1 0 $x2 $H metal5
+        dco_core_r [expr {$x1 + 0.3}] 0.3 [expr {$x2 - 0.3}] [expr {$H - 0.3}] via4
+    }
+
+    lappend ports [list vss metal1 -38.85 0 38.85 1.0]
+    return [dict create height $H ports [dco_core_labels $ports] drain [list $tpy1 $tpy2 37.6] \
+                trunk [list $tx1 $tx2]]
+}
+
+# label each port on its shape (sticky); returns the list with its coordinates formatted
+proc dco_core_labels {ports} {
+    set out {}
+    foreach pt $ports {
+        lassign $pt n layer x1 y1 x2 y2
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        label $n c $layer
+        select area label
+        setlabel sticky true
+        select clear
+        lappend out [list $n $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]]
+    }
+    return $out
+}
+
+# The PMOS current DAC with its branch switches and drivers, beside the pair (layout/dco.tcl turns it a
+# quarter turn so that its bottom edge faces the pair): it hangs on ct, where the coil's centre tap lands
+# on a met5 pad at its bottom left corner; the trunks do not reach it. Drawn in its own coordinates (x = 0
+# its axis, the content from y = 18 up to 92); returns {height ports}.
+proc dco_core_dac_draw {} {
+    global dco_core_ndev
+    if {![info exists dco_core_ndev]} { set dco_core_ndev 0 }
+    set W 92.0
+    set H 92.0
+    set ports {}
+
+    # side columns (met4) joining one net's tracks across rows and reaching the port pads at the top
+    set cols [dict create vdd -44.0 ibias -41.6 s0 -39.6 s1 -37.6 s2 -36.0 s3 -34.4 \
+                  vss 44.0 g0 41.6 g1 40.0 g2 38.4 g3 36.8 en 35.2 ib0 33.6 ib1 32.0 ib2 30.4]
+    # bottom vss strip (met1), which meets the block's vss beside the pair
+    dco_core_r -46.0 18.0 46.0 19.0 metal1
 
     # ---- PMOS region: n-well over the DAC rows and the switch row
     dco_core_r -32.0 19.6 31.0 55.0 nwell
@@ -310,7 +357,7 @@ proc dco_core_draw {} {
         set cx [dict get $cols $n]
         set wd [expr {$n in {vdd s0 vss} ? 1.2 : 0.8}]
         switch -- $n {
-            vss {set y1 2.0}
+            vss {set y1 18.2}
             vdd {set y1 20.0}
             default {set y1 20.0}
         }
@@ -320,14 +367,15 @@ proc dco_core_draw {} {
         if {$n eq "vss"} {set y2 73.0}
         dco_core_r [expr {$cx - $wd / 2.0}] $y1 [expr {$cx + $wd / 2.0}] $y2 metal4
     }
-    # vss column down to the pair's plate
-    dco_core_stack 44.0 2.5 0.4 0.4 1
-    dco_core_r 38.85 0 45.0 4.7 metal1
-    dco_core_r -45.0 0 -38.85 4.7 metal1
-    # ct: from its track up the axis on met4 to the top edge
-    dco_core_r -2.5 54.0 2.5 $ytop metal4
-    dco_core_r -2.3 54.2 2.3 55.8 via3
-    dco_core_r -2.5 54.0 2.5 56.0 metal3
+    # vss column down to the bottom strip
+    dco_core_stack 44.0 18.5 0.4 0.4 1
+    # ct: its track out to the left, down on met4 to the landing pad (met4 and met5, via4) at the bottom
+    dco_core_r -33.0 54.0 -27.0 56.0 metal3
+    dco_core_r -32.8 54.2 -30.7 55.8 via3
+    dco_core_r -33.0 18.6 -30.5 56.0 metal4
+    dco_core_r -33.6 18.6 -27.0 25.0 metal4
+    dco_core_r -33.6 18.6 -27.0 25.0 metal5
+    dco_core_r -33.3 18.9 -27.3 24.7 via4
     set portnets {vdd ibias en ib0 ib1 ib2}
     foreach n $portnets {
         set cx [dict get $cols $n]
@@ -337,12 +385,8 @@ proc dco_core_draw {} {
         dco_core_r [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$ytop - 0.1}] via3
         lappend ports [list $n metal3 $x1 $y1 $x2 $ytop]
     }
-    dco_core_r -2.5 [expr {$ytop - 2.0}] 2.5 $ytop metal3
-    dco_core_r -2.3 [expr {$ytop - 1.9}] 2.3 [expr {$ytop - 0.1}] via3
-    lappend ports [list ct metal3 -2.5 [expr {$ytop - 2.0}] 2.5 $ytop]
-    lappend ports [list tp metal4 -11.0 0 -5.0 $H]
-    lappend ports [list tn metal4 5.0 0 11.0 $H]
-    lappend ports [list vss metal1 $xl 0 $xr 1.0]
+    lappend ports [list ct metal5 -33.6 18.6 -27.0 25.0]
+    lappend ports [list vss metal1 -46.0 18.0 46.0 19.0]
     set out {}
     foreach pt $ports {
         lassign $pt n layer x1 y1 x2 y2

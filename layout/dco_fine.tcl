@@ -14,9 +14,10 @@
 #                plate, so fp/fn meet the code lines only inside the unit rows
 #   y 49..49.4   vss shield on met1 across the whole width and on met2 over the bundle: between the code
 #                lines and the tank metal above
-#   y 49.8..70   the coupling MIMs (bottom plate fp/fn on met3); the tank trunks (met4, 6 um wide) land on
-#                the top plates and run to the top edge; no trunk strip at the bottom edge, where it would
-#                lie over the code lines
+#   y 49.8..70   the coupling MIMs (bottom plate fp/fn on met3); the tank trunks (met4 and met5 strapped by
+#                via4, |x| 5.5..24.5) lie on the top plates and run to the top edge, where the pair is
+#                (layout/dco.tcl turns this part upside down, so that the MIMs sit next to the pair); no
+#                trunk at the bottom edge, where it would lie over the code lines
 #   y H-1..H     vss met1 strip. At the outer edges: the bias resistors (res_high_po_0p35, 54.4 um) from
 #                vbf up to the MIM's bottom plate, and the vss spines with the substrate taps.
 # Extracted (signoff extract of dco_fine alone in the scratch project of issue 7, with the MIMs 0.8 um further
@@ -67,6 +68,10 @@ proc dco_fine_units {} {
     return [lindex [box values] 2]
 }
 
+# the trunks' x extent (|x|) over the coupling MIMs
+set dco_fine_tx1 5.5
+set dco_fine_tx2 24.5
+
 proc dco_fine_draw {} {
     set H 71.6          ;# cell height
     set XE 30.2         ;# half width
@@ -79,8 +84,13 @@ proc dco_fine_draw {} {
     dco_fine_device sky130_fd_pr__cap_mim_m3_1 XCCP {w 19.85 l 19.85 bconnect 0} [expr {-$cx}] $cy 1
     dco_fine_device sky130_fd_pr__cap_mim_m3_1 XCCN {w 19.85 l 19.85 bconnect 0} $cx $cy
 
-    # ---- tank trunks: met4 from the top plates to the top edge, 6 um wide
-    dco_fine_sym metal4 -11 [expr {$cy - 9.7}] -5 $H
+    # ---- tank trunks: from the top plates to the top edge (where the pair is), met4 and met5 with via4
+    # between them over the whole piece, as wide as the MIM's top plate allows (|x| 5.5..24.5: the
+    # bottom plate's met4 strip stays outboard of it)
+    set ty0 [expr {$cy - 9.7}]
+    dco_fine_sym metal4 [expr {-$::dco_fine_tx2}] $ty0 [expr {-$::dco_fine_tx1}] $H
+    dco_fine_sym metal5 [expr {-$::dco_fine_tx2}] $ty0 [expr {-$::dco_fine_tx1}] $H
+    dco_fine_sym via4 [expr {-$::dco_fine_tx2 + 0.3}] [expr {$ty0 + 0.3}] [expr {-$::dco_fine_tx1 - 0.3}] [expr {$H - 0.3}]
 
     # ---- vss: bottom and top strips, outer spines with the substrate taps, the shield under the MIMs
     dco_fine_rect metal1 [expr {-$XE}] 0 $XE 1
@@ -148,8 +158,6 @@ proc dco_fine_draw {} {
     dco_fine_via2 -25.7 50.5
 
     # ---- labels: the ports on their rectangles; tp, tn on the trunks' top strips; vss on the bottom strip
-    lappend ports [list tp metal4 -11 [expr {$H - 1.5}] -5 $H]
-    lappend ports [list tn metal4 5 [expr {$H - 1.5}] 11 $H]
     lappend ports [list vss metal1 [expr {-$XE}] 0 $XE 1]
     set out {}
     foreach p $ports {
@@ -163,7 +171,8 @@ proc dco_fine_draw {} {
         select clear
     }
     select clear
-    return [dict create height $H ports $out]
+    return [dict create height $H ports $out mim [list $cx $cy 19.85] trunk [list $::dco_fine_tx1 $::dco_fine_tx2] \
+                ty0 $ty0]
 }
 
 # the bias resistor's drawn length: see cells/dco_fine.spice (res_high_po_0p35)
