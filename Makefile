@@ -20,15 +20,21 @@ test: layout signoff signoff_dco unit
 # extraction of it (signoff extract: Magic, netgen's match, the schematic's net names) has its parallel
 # fingers merged into m= devices by tools/merge_parallel.py, build/dco_merged.spice, the netlist the
 # benches simulate (the `extracted` key of the dco cell in both sign-off configurations).
+# The tank trunks' resistance, which the capacitance-only extraction leaves out: layout/dco.tcl writes the
+# drawn trunk segments (build/layout/dco_trunks.txt) beside the GDS, and tools/trunk_ladder.py turns the
+# worst path into the kit's metal resistors between the coil and the block (build/dco_trunk.spice, which
+# every deck that runs the DCO includes; design review, Review of the drawn DCO, V2).
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/dco_merged.spice
+layout: build/dco_merged.spice build/dco_trunk.spice
+build/dco_trunk.spice: build/dco.gds tools/trunk_ladder.py
+	$(PYTHON) tools/trunk_ladder.py build/layout/dco_trunks.txt $@
 build/dco_merged.spice: build/dco.gds cells/dco.spice cells/dco_core.spice cells/dco_coarse.spice \
                         cells/dco_fine.spice tools/merge_parallel.py
 	signoff extract signoff/dco.toml dco -D merged=
 	$(PYTHON) tools/merge_parallel.py build/extracted/dco.spice $@
 build/dco.gds: layout/dco.tcl layout/dco_core.tcl layout/dco_coarse.tcl layout/dco_fine.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag
+	rm -f build/layout/*.mag build/layout/dco_trunks.txt
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dco.tcl > magic.log 2>&1 \
 	    || { tail -n 30 magic.log; exit 1; }
 	@test -s build/dco.gds || { echo "layout: build/dco.gds was not written (build/layout/magic.log)"; exit 1; }

@@ -28,7 +28,7 @@ Figures (stdout):
                                  times measured at vdd/2 on the waveforms, ck from an inverter like ref_rx's)
   bbpd_threshold_ps              divider-edge time (relative to the ck edge, both at vdd/2, as measured on
                                  the waveforms) where bb flips: the mean of the thresholds after a 0 and
-                                 after a 1 decision, each a bisection (9 steps) on a cycle that follows a
+                                 after a 1 decision, each a bisection (0.16 ps) on a cycle that follows a
                                  whole cycle deciding 0 or 1 (50 ps late or early)
   bbpd_hysteresis_ps             the threshold after a 1 decision minus that after a 0 decision
   bbpd_tau_ps                    regeneration time constant: minus the slope of the latch's decision delay
@@ -39,7 +39,7 @@ Figures (stdout):
   bbpd_clk_to_bb_ns              ck falling (vdd/2) to bb (vdd/2)
   bbpd_offset_mv                 static input difference at which the decision flips (bisection, 14 steps,
                                  inputs at the front inverters' trip level +- half of it, ck held high,
-                                 decision from the sign of outp - outn 3 ns after the ck edge, or 11 ns
+                                 decision from the sign of outp - outn 1 ns after the ck edge, or 11 ns
                                  where it has not reached vdd/4 by 3 ns, and it must reach vdd/4; the whole
                                  search in one ngspice run, its control section altering the inputs)
 
@@ -459,7 +459,10 @@ Xdnp dn dni vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 mult=1
 Cwp dp 0 2f
 Cwn dn 0 2f
 """
-T_CK0 = 2e-9   # first ck rising edge (ideal source)
+# first ck rising edge (ideal source). A run starts from its operating point and every source is flat before
+# its first edge, so nothing moves before it: 0.5 ns (2 ns before the design review's V3 work, which cut the
+# flat start; 3000 steps of 0.5 ps a run)
+T_CK0 = 0.5e-9
 T_REF = 10e-9
 
 
@@ -481,12 +484,14 @@ def pwl_clock(name, node, edges_rise, period, t_end, invert):
 def pd_cycles(tag, dts, whole=False):
     """One run, one decision a reference cycle; dts: divider-edge offsets (ideal sources) a cycle.
 
-    The run ends 0.5 ns after the last cycle's bb is read (2 ns after its ck fall), every source flat there;
+    The run ends 0.5 ns after the last cycle's bb is read (2 ns after its ck fall), every source flat from its
+    ck fall and divider fall to there (until the design review's V3 work it ran 2 ns further, to 0.5 ns before
+    the next ck edge: 4000 steps of 0.5 ps that no figure read);
     with whole=True it runs on to 1.5 ns past the next ck edge (the current is read over whole cycles). Up to
     its end a run is the same either way (the same sources, steps and first step).
     Returns per cycle (measured delta at vdd/2, bb after the next ck fall) and the run's waveforms."""
     n = len(dts)
-    t_end = T_CK0 + n * T_REF + (1.5e-9 if whole else -0.5e-9)
+    t_end = T_CK0 + n * T_REF + (1.5e-9 if whole else -2.5e-9)
     ck_rise = [T_CK0 + k * T_REF for k in range(n + 1)]
     dp_rise = [T_CK0 + k * T_REF + dts[k] for k in range(n)]
     # the ck source is inverted by the inverter: the ideal source falls where ck should rise
@@ -563,25 +568,38 @@ def bbpd_checks():
         die("bbpd: only %d bb transitions" % len(d))
     fig["bbpd_clk_to_bb_ns"] = float(np.mean(d)) * 1e9
     # threshold, after each decision: each run has four cycles, a divider edge 50 ps late (decision 0), a
-    # probe, one 50 ps early (decision 1), a probe; each probe is a bisection of its own, 9 steps (0.16 ps).
+    # probe, one 50 ps early (decision 1), a probe; each probe is a bisection of its own (0.16 ps).
     # The probes follow a whole cycle, as in the loop: the first cycle after the operating point differs.
     # The search runs on the asked edge times; the figure is the measured edge time (divider at vdd/2 minus
     # ck at vdd/2) midway between the last probes on either side, since the latch's kickback moves the
     # divider's crossing near the ck edge (1 to 3 ps off the asked time, ss to ff, in this design).
-    lo, hi = [-40e-12, -40e-12], [40e-12, 40e-12]
-    m_lo, m_hi = [None, None], [None, None]
-    near = [None, None]
-    for _ in range(9):
-        mid = [(a + b) / 2 for a, b in zip(lo, hi)]
-        r1, w1 = pd_cycles("thr", [50e-12 - skew, mid[0] - skew, -50e-12 - skew, mid[1] - skew])
-        if r1[0][1] != 0 or r1[2][1] != 1:
-            die("bbpd threshold run: a 50 ps edge was decided wrongly")
-        for h in (0, 1):
-            if r1[2 * h + 1][1] == 1:
-                lo[h], m_lo[h] = mid[h], r1[2 * h + 1][0]
-            else:
-                hi[h], m_hi[h] = mid[h], r1[2 * h + 1][0]
-            near[h] = decision_delay(w1, 2 * h + 1)
+    # The bisection starts from +-10 ps with 7 steps: where both probes' thresholds lie within +-10 ps (asked
+    # edge times 0.08 to 4.30 ps at ff to ss in the signoff sim runs of the design review's V3 work) its runs
+    # are the last 7 of the search from +-40 ps with 9 steps (whose 2nd and 3rd steps, at +-20 and +-10 ps,
+    # can only narrow it to the same +-10 ps half), the same final 0.16 ps bracket and the same figures. Where
+    # a probe finds no side of its own within +-10 ps, the whole search from +-40 ps runs as before.
+
+    def thr_search(edge, steps):
+        lo, hi = [-edge, -edge], [edge, edge]
+        m_lo, m_hi = [None, None], [None, None]
+        near = [None, None]
+        for _ in range(steps):
+            mid = [(a + b) / 2 for a, b in zip(lo, hi)]
+            r1, w1 = pd_cycles("thr", [50e-12 - skew, mid[0] - skew, -50e-12 - skew, mid[1] - skew])
+            if r1[0][1] != 0 or r1[2][1] != 1:
+                die("bbpd threshold run: a 50 ps edge was decided wrongly")
+            for h in (0, 1):
+                if r1[2 * h + 1][1] == 1:
+                    lo[h], m_lo[h] = mid[h], r1[2 * h + 1][0]
+                else:
+                    hi[h], m_hi[h] = mid[h], r1[2 * h + 1][0]
+                near[h] = decision_delay(w1, 2 * h + 1)
+        return lo, hi, m_lo, m_hi, near
+
+    lo, hi, m_lo, m_hi, near = thr_search(10e-12, 7)
+    if None in m_lo or None in m_hi:
+        log("bbpd threshold: a probe has no side within +-10 ps; the search from +-40 ps")
+        lo, hi, m_lo, m_hi, near = thr_search(40e-12, 9)
     if None in m_lo or None in m_hi:
         die("bbpd threshold: the search did not find both sides within +-40 ps")
     thr_h = [(a + b) / 2 for a, b in zip(lo, hi)]  # asked coordinates, for the tau runs
@@ -655,25 +673,27 @@ wrdata pd_vcm.txt v(xpd.ia)
 
 
 # One decision of the static test, in the search's control section: static inputs vcm +- vd/2, ck rises at
-# 1 ns and stays high. With static mid-level inputs the latch is slow (its input pair sits near threshold):
-# the decision is the sign of outp - outn at the end of a 4 ns run (3 ns after the ck edge), which must be at
-# least vdd/4; a run that has not reached vdd/4 there is run again for 12 ns (11 ns after the ck edge), as
-# every run of this test was before; one that has not reached it by then fails the bench. With ck held high
+# 0.1 ns (at 1 ns until the design review's V3 work; the run starts from its operating point with ck low, so
+# nothing moves before the edge) and stays high. With static mid-level inputs the latch is slow (its input pair sits near threshold):
+# the decision is the sign of outp - outn at the end of a 1.1 ns run (1 ns after the ck edge; 3 ns until the
+# design review's V3 work), which must be at least vdd/4; a run that has not reached vdd/4 there is run again
+# for 11.1 ns (11 ns after the ck edge), as every run of this test once was; one that has not reached it by
+# then fails the bench. With ck held high
 # and static inputs a latch that has reached vdd/4 has regenerated and holds its decision: at tt and ss the
 # bench printed the same figures, bbpd_offset_mv among them, as with a 12 ns ngspice run a decision (own
 # runs of issue 6 on its work tree).
 PDS_DECIDE = """   alter vip dc = vcm + vd / 2
    alter vin dc = vcm - vd / 2
-   tran 2p 4n 0 2p
+   tran 2p 1.1n 0 2p
    let dd = v(xpd.outp)[length(time) - 1] - v(xpd.outn)[length(time) - 1]
-   meas tran ck_lo max v(ck) from=0 to=0.9n
-   meas tran ck_hi min v(ck) from=2n to=4n
+   meas tran ck_lo max v(ck) from=0 to=0.09n
+   meas tran ck_hi min v(ck) from=0.6n to=1.1n
    let tend = time[length(time) - 1]
    if abs(dd) < %(quarter).6f
-    tran 2p 12n 0 2p
+    tran 2p 11.1n 0 2p
     let dd = v(xpd.outp)[length(time) - 1] - v(xpd.outn)[length(time) - 1]
-    meas tran ck_lo max v(ck) from=0 to=0.9n
-    meas tran ck_hi min v(ck) from=2n to=12n
+    meas tran ck_lo max v(ck) from=0 to=0.09n
+    meas tran ck_hi min v(ck) from=0.6n to=11.1n
     let tend = time[length(time) - 1]
    end
    echo DECIDE
@@ -694,7 +714,7 @@ Vp vddp 0 {vdd}
 Vip dp 0 %.9e
 Vin dn 0 %.9e
 Xpd ck dp dn bb vddp 0 bbpd
-Vck cki 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 13n 0)
+Vck cki 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 12.1n 0)
 """ % (VCM[0], VCM[0]) + ctl("""set numdgt=15
 save v(ck) v(xpd.outp) v(xpd.outn)
 setplot const
@@ -731,7 +751,7 @@ end
             if not m:
                 die("bbpd offset: decision %d printed no %s (log blk_pds_off.log)" % (n + 1, k))
             v[k] = float(m.group(1))
-        if v["tend"] < 3.999e-9:
+        if v["tend"] < 1.099e-9:
             die("bbpd static: decision %d: transient ended at %g s" % (n + 1, v["tend"]))
         if not (v["ck_lo"] < 0.1 * VDD and v["ck_hi"] > 0.9 * VDD):
             die("bbpd static: decision %d: ck did not rise once" % (n + 1))

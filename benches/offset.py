@@ -9,38 +9,48 @@ one circuit with the one draw of mismatch ("a run is one sample, and keeps its m
 spec help). As a check, the run sweeps the trip levels again after the search: they must not have moved.
 
   1. Trip levels: a DC sweep of inp alone (inn at 0.9 V) gives the level where ia crosses vdd/2; of inn alone,
-     where ib does. The common mode of the static test is their mean. Each sweep is first on a 10 mV grid
-     from 0.3 to 1.5 V to find the crossing, then on the 0.5 mV grid of 0.3 to 1.5 V over +-20 mV around it
-     (the measured level is the linear interpolation between the two 0.5 mV points that bracket it).
+     where ib does. The common mode of the static test is their mean. Each sweep is first on a 50 mV grid
+     from 0.3 to 1.5 V to find the crossing, then on the 5 mV grid over +-50 mV around it, then on the
+     0.5 mV grid of 0.3 to 1.5 V over +-5.5 mV around that (the measured level is the linear interpolation
+     between the two 0.5 mV points that bracket it). The
+     check after the search sweeps the same 0.5 mV grid again on four points around each level found (the
+     bracketing pair among them): a redrawn mismatch would move a level by millivolts.
   2. Bisection of the differential input vd (inp = vcm + vd/2, inn = vcm - vd/2) at which the StrongARM's
-     decision flips: ck rises 1 ns into the run and stays high; the decision is the sign of outp - outn at
-     the end of the run. Bracket +-60 mV (both ends decided first, and they must differ), 12 steps (29 uV).
-     A decision run is 4 ns (3 ns after the ck edge); one that has not reached vdd/4 there is run again
-     for 12 ns, and one that has not reached vdd/4 by then (11 ns after the ck edge) is balanced: vd is
-     then within the latch's metastable window of the flip, so the search ends there with that vd. Either
-     way the search ends. With ck held high and static inputs a latch that has reached vdd/4 has
-     regenerated and holds its decision: in a signoff sim run of the bench as it was (a run of 12 ns a
-     decision, one ngspice start each) at tt, samples 1 to 3 on this issue's work tree, every decision
-     had reached vdd/2 by 1.86 ns and ended at +-vdd, and this bench gave the same 42 decisions, trip
-     levels and figures on those samples; over 30 samples every one of its 420 decisions had reached
-     +-vdd at 4 ns.
+     decision flips: ck rises 0.1 ns into the run (from the operating point with ck low, so nothing moves
+     before) and stays high; the decision is the sign of outp - outn at the end of the run. Bracket +-60 mV
+     (both ends decided first, and they must differ), 12 steps (29 uV). A decision run ends 1 ns after the
+     ck edge; one that has not reached vdd/4 there is run again for 11 ns after the ck edge, and one that
+     has not reached vdd/4 by then is balanced: vd is then within the latch's metastable window of the flip,
+     so the search ends there with that vd. Either way the search ends. With ck held high and static inputs
+     a latch that has reached vdd/4 has regenerated and holds its decision: in a signoff sim run of the
+     bench with 12 ns a decision and one ngspice start each, at tt, samples 1 to 3 of issue 6's work tree,
+     every decision had reached vdd/2 by 0.83 ns after the ck edge and ended at +-vdd. In the signoff sim
+     runs of the design review's V3 work (30 samples a corner) no decision at tt and 18 of 420 at ss had
+     not reached vdd/4 1 ns after the edge and were run again; against the bench as it was (the edge at
+     1 ns, decided 3 ns after it, a 10 mV first sweep, the whole sweeps again after the search) every
+     sample's offset_mv and offset_vcm_v at tt and ss came out the same.
+  ngspice's notes (dynamic gmin stepping, hundreds a sample at ff) go to stderr: the bench keeps stderr in a
+  file of its own (off_search.err, checked for errors as the log is), since in one file with stdout a note
+  landed inside a printed value and the parse failed.
 
 Figures (stdout): offset_mv (the flip point, mV), offset_vcm_v (the common mode), offset_steps (runs of the
 bisection; at most 12).
 """
 import os
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spicelib import die as _die, run_ngspice, signoff_env  # noqa: E402
+from spicelib import DEFAULT_BAD, die as _die, signoff_env  # noqa: E402
 
 BENCH = "offset"
 STEPS = 12          # bisection steps: 120 mV / 2^12 = 29 uV
 BRACKET = 60e-3     # +-60 mV: 12 sigma of the 5 mV budget
 TRIP_TOL = 1e-6     # V: the trip levels after the search must equal those before it (same draw of mismatch)
-T_SHORT = 4e-9      # a decision run: 3 ns after the ck edge
-T_LONG = 12e-9      # the run again when undecided at T_SHORT: 11 ns after the ck edge
+T_CK = 0.1e-9       # the ck edge starts here (the run starts from the operating point with ck low: flat before it)
+T_SHORT = 1.1e-9    # a decision run: 1 ns after the ck edge
+T_LONG = 11.1e-9    # the run again when undecided at T_SHORT: 11 ns after the ck edge
 
 
 def die(msg):
@@ -74,7 +84,7 @@ Vp vddp 0 {{vdd}}
 Vip dp 0 0.9
 Vin dn 0 0.9
 Xpd ck dp dn bb vddp 0 bbpd
-Vck cki 0 pwl(0 {{vdd}} 1n {{vdd}} 1.03n 0 13n 0)
+Vck cki 0 pwl(0 {{vdd}} {tck:.6g} {{vdd}} {tck30:.6g} 0 {tend:.6g} 0)
 .control
 set num_threads=1
 set numdgt=15
@@ -124,19 +134,35 @@ if qlo = -1
 end
 alter vip dc = 0.9
 alter vin dc = 0.9
-{trips}
+{trips_after}
 echo TRIPS_AFTER
 print ta tb
 .endc
 .end
 """
 
-# one trip level: a 10 mV sweep finds the crossing, then the 0.5 mV grid of 0.3..1.5 V over +-20 mV around it
-TRIP = """dc {src} 0.3 1.5 0.01
+# one trip level: a 50 mV sweep finds the crossing (the level lies in the 50 mV step that brackets it, so
+# within 50 mV of the interpolated point), then the 5 mV grid of 0.3..1.5 V over +-50 mV around it (within
+# 5 mV), then the 0.5 mV grid of 0.3..1.5 V over +-5.5 mV around that: the same two 0.5 mV points bracket
+# the level as in the single 0.5 mV sweep over +-20 mV that followed a 10 mV sweep until the design review's
+# V3 work, in half the points (each a Newton solve with gmin stepping at ff)
+TRIP = """dc {src} 0.3 1.5 0.05
 meas dc c_{n} when v(xpd.{node})={half:.6f} fall=1
-let w0 = 0.3 + 0.0005 * floor((c_{n} - 0.02 - 0.3) / 0.0005)
-let w1 = w0 + 0.04
+let w0 = 0.3 + 0.005 * floor((c_{n} - 0.05 - 0.3) / 0.005)
+let w1 = w0 + 0.105
+dc {src} $&w0 $&w1 0.005
+meas dc m_{n} when v(xpd.{node})={half:.6f} fall=1
+let w0 = 0.3 + 0.0005 * floor((m_{n} - 0.0055 - 0.3) / 0.0005)
+let w1 = w0 + 0.0115
 dc {src} $&w0 $&w1 0.0005
+meas dc trip_{n} when v(xpd.{node})={half:.6f} fall=1
+let t{n} = trip_{n}"""
+
+# the check after the search: the same 0.5 mV grid, only its points from one below to two above the grid point
+# at or below the level found (four points, the pair that brackets the crossing among them)
+TRIP_AFTER = """let g{n} = 0.3 + 0.0005 * floor((t{n} - 0.3) / 0.0005) - 0.0005
+let g{n}b = g{n} + 0.0015
+dc {src} $&g{n} $&g{n}b 0.0005
 meas dc trip_{n} when v(xpd.{node})={half:.6f} fall=1
 let t{n} = trip_{n}"""
 
@@ -144,14 +170,14 @@ DECIDE = """   alter vip dc = vcm + vd / 2
    alter vin dc = vcm - vd / 2
    tran 2p {ts:.6g} 0 2p
    let dd = v(xpd.outp)[length(time) - 1] - v(xpd.outn)[length(time) - 1]
-   meas tran ck_lo max v(ck) from=0 to=0.9n
-   meas tran ck_hi min v(ck) from=2n to={ts:.6g}
+   meas tran ck_lo max v(ck) from=0 to={tlo:.6g}
+   meas tran ck_hi min v(ck) from={thi:.6g} to={ts:.6g}
    let tend = time[length(time) - 1]
    if abs(dd) < {quarter:.6f}
     tran 2p {tl:.6g} 0 2p
     let dd = v(xpd.outp)[length(time) - 1] - v(xpd.outn)[length(time) - 1]
-    meas tran ck_lo max v(ck) from=0 to=0.9n
-    meas tran ck_hi min v(ck) from=2n to={tl:.6g}
+    meas tran ck_lo max v(ck) from=0 to={tlo:.6g}
+    meas tran ck_hi min v(ck) from={thi:.6g} to={tl:.6g}
     let tend = time[length(time) - 1]
    end
    let q = 0
@@ -166,12 +192,25 @@ DECIDE = """   alter vip dc = vcm + vd / 2
 
 trips = "\n".join(TRIP.format(src=s, n=n, node=nd, half=VDD / 2)
                   for s, n, nd in (("Vip", "a", "ia"), ("Vin", "b", "ib")))
+trips_after = "\n".join(TRIP_AFTER.format(src=s, n=n, node=nd, half=VDD / 2)
+                        for s, n, nd in (("Vip", "a", "ia"), ("Vin", "b", "ib")))
 deck = DECK.format(hdr=env["header"], net=env["netlist"], lo=-BRACKET, hi=BRACKET, steps=STEPS, trips=trips,
-                   decide=DECIDE.format(ts=T_SHORT, tl=T_LONG, quarter=VDD / 4))
+                   trips_after=trips_after, tck=T_CK, tck30=T_CK + 30e-12, tend=T_LONG + 1e-9,
+                   decide=DECIDE.format(ts=T_SHORT, tl=T_LONG, quarter=VDD / 4, tlo=0.9 * T_CK,
+                                        thi=T_CK + 0.5e-9))
 path = os.path.join(DIR, "off_search.sp")
 with open(path, "w") as f:
     f.write(deck)
-text = run_ngspice(BENCH, path, os.path.join(DIR, "off_search.log"))
+# ngspice's notes (gmin stepping) go to stderr: in one file with stdout they landed inside a printed value at ss
+# (sample 18: "dd = -1.677Note: Starting dynamic gmin stepping ..."), so the two go to files of their own and
+# both are checked for errors as spicelib's run_ngspice checks its log
+with open(os.path.join(DIR, "off_search.log"), "w") as out, open(os.path.join(DIR, "off_search.err"), "w") as err:
+    rc = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=out, stderr=err).returncode
+text = open(os.path.join(DIR, "off_search.log"), errors="replace").read()
+err_text = open(os.path.join(DIR, "off_search.err"), errors="replace").read()
+found = [ln for ln in (text + "\n" + err_text).splitlines() if DEFAULT_BAD.search(ln) and "no error" not in ln.lower()]
+if rc != 0 or found:
+    die("ngspice on %s (exit %d): %s (logs off_search.log, off_search.err)" % (path, rc, " | ".join(found[:5])))
 
 
 def values(block, names, what):

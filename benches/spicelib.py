@@ -127,6 +127,21 @@ def inner_net(cells, cell, hier):
 
 
 # the drawn DCO block's ports in cells/dco.spice's order
+# The drawn DCO's tank trunks between the coil's landing and the block (design review, Review of the drawn
+# DCO, V2): the capacitance-only extraction has no wire resistance, so `make layout` writes the trunks' worst
+# path as the kit's metal resistors, subckt dco_trunk (ta tb tc: the coil's side; tp tn ct: the block's),
+# from the segments layout/dco.tcl drew (tools/trunk_ladder.py). Every deck that joins the coil to the
+# block includes it and puts it between them, as cells/pll_top.spice does.
+TRUNK = os.path.join(ROOT, "build", "dco_trunk.spice")
+
+
+def trunk_include(bench):
+    """The .include line of the trunks' netlist; a bench without it stops (run `make layout`)."""
+    if not os.path.isfile(TRUNK):
+        die(bench, f"missing {TRUNK} (the drawn trunks' resistance): run `make layout`")
+    return f".include {TRUNK}\n"
+
+
 DCO_PORTS = (["tp", "tn", "ct", "en", "ib0", "ib1", "ib2", "ibias"] + [f"c{k}" for k in range(6)]
              + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)] + ["fd", "vbf", "vdd", "vss"])
 

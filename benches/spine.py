@@ -16,14 +16,16 @@ values, ff the low-low values (the kit's magic technology file, extraction style
 cell's comment gives the numbers).
 
 One run is one sample: with the header's MC_MM_SWITCH=1 it is one mismatch sample of the header's seed
-(the mismatch then reaches dco_buf, the dividers and div8 as well as the spine). Trap, 2 ps largest step
-(1/156 of the 3.2 GHz cycle), 12 cycles of 800 MHz; the figures are taken over cycles 4 to 8 (the chain
-settles from its operating point within the first cycles). KLU, and only the written vectors saved. A
-run's time is the devices' evaluation (three Newton iterations a step, every step at the largest step;
-the kit's models load in under a second): 2 ps in place of 1 ps halves it. Against the bench at 1 ps
-(Sparse, every vector saved), on mismatch samples 1 and 2 at tt, ss and ff (signoff sim runs and own runs
-of issue 6), skew_ps moved by at most 0.003 ps, duty_min_pct and duty_max_pct not at all (to 0.001 %),
-and power_mw by 0.001 mW; KLU and the saved vectors alone changed no figure (at tt, nominal).
+(the mismatch then reaches dco_buf, the dividers and div8 as well as the spine). Trap, 5 ps largest step
+(1/62 of the 3.2 GHz cycle), 10 cycles of 800 MHz; the figures are taken over cycles 2 to 6 (the chain's first
+800 MHz edge comes at about 1.9 ns and it settles from its operating point within the first cycle). KLU, and
+only the written vectors saved. A run's time is the devices' evaluation (about three Newton iterations a
+step; the kit's models load in about a second). Until the design review's V3 work the bench ran 12 cycles at
+a 2 ps largest step and measured cycles 4 to 8 (against 1 ps and Sparse, on mismatch samples 1 and 2 at tt,
+ss and ff, skew_ps had moved by at most 0.003 ps, the duties not at all, power_mw by 0.001 mW); what the 5 ps
+step and the earlier cycles moved over the 30 samples at each corner is in the bench's `minutes` comment in
+the sign-off configuration (on sample 1 at ss, own run: skew 2.274 ps, duty_max 51.226 % at 2 ps and cycles
+4 to 8; 2.274 ps and 51.224 % at 4 ps and cycles 2 to 6; 2.275 ps and 51.225 % at 5 ps and cycles 4 to 8).
 Prints:
   skew_ps       largest difference of the four endpoints' mean arrival (rising edge at vdd/2,
                 measured from the spine input's rising edge at vdd/2, mean of 5 cycles)
@@ -47,10 +49,11 @@ from spicelib import run_ngspice  # noqa: E402
 FIN = 3.2e9       # tank frequency
 F = FIN / 4       # the 800 MHz divider output
 T = 1.0 / F
-NCYC = 12          # simulated cycles (the chain's first 800 MHz edge comes at ~1.9 ns)
-FIRST = 4          # first measured cycle (0-based reference edge index)
+NCYC = 10          # simulated cycles (the chain's first 800 MHz edge comes at ~1.9 ns; cycle 6's next
+#                    endpoint edge at about 11.3 ns at ss)
+FIRST = 2          # first measured cycle (0-based reference edge index)
 NMEAS = 5          # measured cycles
-STEP = 2e-12       # largest time step
+STEP = 5e-12       # largest time step
 # met4 per corner: sheet resistance (Ohm/sq), area capacitance (F/um^2), fringe per edge (F/um)
 MET4 = {
     "tt": (0.047, 8.42e-18, 36.68e-18),

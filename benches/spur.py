@@ -245,7 +245,7 @@ def fine_nodes(env):
 
 
 def env_include(env):
-    return (f".include {env['header']}\n.include {env['netlist']}\n"
+    return (f".include {env['header']}\n.include {env['netlist']}\n" + spicelib.trunk_include(BENCH) +
             f".include {os.path.join(ROOT, 'cells', 'pll_top.spice')}\n")
 
 

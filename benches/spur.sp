@@ -1,7 +1,8 @@
 * spur: the detector-and-bank bench's main run (specification, row ref_spur; architecture, Budgets:
 * reference spur). benches/spur.py writes the four files this deck includes into the run folder, runs it
 * there and reads spur_main.raw; to run it by hand, run that folder's copy: ngspice -b spur.sp
-*   spur_env.inc    the corner's models header, the cells' netlist and cells/pll_top.spice
+*   spur_env.inc    the corner's models header, the cells' netlist, the drawn trunks (build/dco_trunk.spice)
+*                   and cells/pll_top.spice
 *   spur_codes.inc  the DCO's current code and the code lines: the coarse band, and the fine bank's
 *                   lines ft/fb/fd following the locked loop's code sequence (one behavioural pwl source a
 *                   line: no breakpoints, so the fixed step stays fixed)

@@ -11,8 +11,12 @@
 Vs_bias vdda va_bias 0
 Xbias en ibias_dco ibias_cml vbf va_bias vss bias
 * the tank: the coil's pi model and the drawn DCO block (the top-fed NMOS pair with its DAC, the coarse
-* and fine banks); the block's supply (vs_core) feeds only its DAC and switch drivers
-Xcoil tp tn ct vss coil_pi
+* and fine banks); the block's supply (vs_core) feeds only its DAC and switch drivers. The coil lands on
+* the block's trunks over the pair; the trunks' resistance (dco_trunk, build/dco_trunk.spice, which `make
+* layout` writes from the drawn segments and every deck including this file includes) lies between the
+* coil's terminals (lp ln lct) and the block's (design review, Review of the drawn DCO, V2)
+Xcoil lp ln lct vss coil_pi
+Xtrunk lp ln lct tp tn ct dco_trunk
 Vs_core vdda va_core 0
 Xdco tp tn ct en ib0 ib1 ib2 ibias_dco c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10
 + ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf va_core vss dco

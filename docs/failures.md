@@ -373,3 +373,40 @@ seen. Runs named here were made in the designers' own run folders with the bench
     is moved by the residual over the sweep's band step there and settled again, as the band search steps
     the product's band (own signoff sim runs on the extraction: band 10 at ss, fine 232, -68.19 dBc; band
     33 at ff, fine 163, -66.09 dBc).
+76. **The merged extraction was not the extraction** (issue 18, design review, Review of the drawn DCO, V1).
+    tools/merge_parallel.py wrote one line with m=N for parallel fingers, but the kit's
+    res_high_po_0p35 is a wrapper that neither m nor mult multiplies (at tt, 8 copies drew 145.22 uA at 1 V,
+    one line with m=8 or mult=8 18.15 uA: own decks of the merge work); it also averaged unequal junction
+    areas, which the model does not sum (a perimeter under the gate width reads as none, and each finger
+    has its own body resistance: a fine-bank group of one finger with as=42.4 and fifteen with 0, merged by
+    the mean, read Re(Y) 14 times smaller), and merged fingers written source-for-drain, which differ at
+    vds = 0 with the gate on. The merge bench (own `signoff sim signoff/dco.toml merge` runs on issue 7's
+    layout) read the old merge 53.1, 146.9 and 6.95 % from the raw extraction's tank admittance at tt, ss
+    and ff. Fix: only equal lines of the kinds shown to scale by m (the three MOS kinds and the MIM) are
+    merged, resistors never; the merge bench and its row `merge_admittance` (within 0.1 %) in the block's
+    sign-off: 2.7e-7, 7.3e-7 and 0.0073 % on the same layout.
+77. **Failures 75 withdrawn.** Band 0's slow, low read at ff after a step from band 32 came from the coarse
+    plates floating on one resistor (76). On the corrected netlist the step at ff reads within 4 MHz of
+    settled from 6 ns (3.4363 GHz over 3-9.5 ns, 3.4416 over 10-19.5 ns), so the spur bench's sweep reads
+    3-9.5 ns after each step again and the band move by the residual is gone (own signoff sim runs of the
+    spur bench on the corrected netlist of issue 7's layout: band 26 fine 137 at tt, band 11 fine 139 at
+    ss, band 36 fine 113 at ff, each lock code far from the rails).
+78. **The trunks carried the tank's current 78-394 um on 6 um of met4** (issue 18, V2). The coil landed at
+    the block's top edge, the pair 78 um below, the banks beyond; the capacitance-only extraction left
+    0.61 Ohm a side to the pair and 3.1 Ohm to the fine MIMs out, and with them counted the start-up margin
+    at ss fell to 1.57 (the review's runs). Fix: a new floor plan (the coil lands on the pair, the coarse
+    bank folded into 17 rows below it, the fine bank above, met4 and met5 strapped 12-32 um wide; the worst
+    path 106.3 um, 108.4 mOhm at the typical sheet values), and the trunks' worst path in series between the
+    coil and the block in every deck that runs the DCO (tools/trunk_ladder.py, the kit's metal resistors).
+79. **Wide-met4 spacing and the MIM contact in the folded coarse bank** (issue 18, the layout's runs). A
+    MIM's 3.01 um top plate counts as wide metal (0.4 um to other met4): at a 5.2 um column pitch it sat
+    0.355 um from the next column's bottom-plate strip (m4.5ab, met4.5b: 98 and 1,862 errors). Fix: a
+    5.25 um pitch and the trunk plate 0.45 um above the strips. via4 painted in the parent over the MIM
+    cells' top-plate contacts split them in Magic's hierarchical check (82 errors): via4 only between rows.
+80. **Code lines coupled to the trunks in the folded bank** (issue 18, the layout's runs): with the vss
+    shield over the code channel only, the switches' gate li and poly lay open to the trunks above, c5 to
+    tp 0.21 fF. Fix: the vss met3 shield over both switch halves (0.4 um from the MIM bottom plates; 0.3 um
+    broke met3.3d): c5 to tp 0.006 fF, at the cost of about 29 fF of plate capacitance to vss on a5 (the
+    inner bands' top 11 MHz lower at ss).
+81. **The pair's farthest drains hung on 3 um of met4** (issue 18, the layout's runs): 0.072 Ohm from the
+    landing. Fix: the trunk over the pair reaches the drain tracks' ends (0.015 Ohm).
