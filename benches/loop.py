@@ -12,7 +12,8 @@ log in $SIGNOFF_DIR, one ngspice at a time, one thread each. In order:
  2. The DCO's band table (benches/dco.py's DUT, code-line drivers, fine-code decoder, crossings and
     window fit; the current code is the product's, not the DCO bench's sweep code):
       run "loop_bands": every coarse code 0..63 at fine 128, the code the band search counts at (it can
-          visit any coarse code): T_SEG a code, the frequency fitted over its last W_SEG.
+          visit any coarse code): T_SEG a code (T_SEG_LONG where four or more coarse bits
+          change), the frequency fitted over its last W_SEG (W_SEG_LONG).
       run "loop_kfine": the N_NEAR bands nearest 3.2 GHz at fine 64 and at fine 192 (fine settled
           T_FINE_SETTLE after each change of the fine code); K_fine(c) = (f(c, 64) - f(c, 192)) / 128,
           the slope over the codes the loop uses after a search. The band nearest 3.2 GHz is also
@@ -88,8 +89,11 @@ F_TARGET = lock.F_OUT            # 3.2 GHz
 
 # run "loop_bands"
 T_START = 150e-9      # first code: start-up and the fine bank's settling at fine 128
-T_SEG = 20e-9         # a coarse code: the coarse step settles within 2 % in 20 ns (dco_step's coarse step)
-W_SEG = 10e-9         # fitted over the last 10 ns of it
+T_SEG = 12e-9         # a coarse code: on the extraction with its resistors unmerged (design review, Review of the
+                      # drawn DCO, V1) the coarse step settles with a time constant of about 2 ns
+W_SEG = 4e-9          # fitted over the last 4 ns of it (8-12 ns after the switch)
+T_SEG_LONG = 20e-9    # a code where four or more coarse bits change (8, 16, ... 56): the largest steps, still
+W_SEG_LONG = 10e-9    # 0.3 (tt) to 1.1 MHz (ss) from settled 8-12 ns after the switch; fitted over 10-20 ns
 T_GUARD = 50e-12      # a window ends this long before the next switch
 DT_BANDS = 5e-12      # the DCO bench's band step: 1/50 of a 4 GHz cycle
 # run "loop_kfine"
@@ -223,9 +227,9 @@ def measure_bands(dcob, env, fine_lines, ib):
     """f(c, 128) of every coarse code."""
     sched, wins, t = [], [], 0.0
     for c in range(64):
-        seg = T_START if c == 0 else T_SEG
+        seg, w = (T_START, W_SEG_LONG) if c == 0 else (T_SEG_LONG, W_SEG_LONG) if c % 8 == 0 else (T_SEG, W_SEG)
         sched.append((t, (c, 128)))
-        wins.append((c, t + seg - W_SEG - T_GUARD, t + seg - T_GUARD))
+        wins.append((c, t + seg - w - T_GUARD, t + seg - T_GUARD))
         t += seg
     tt, tc = run_dco(dcob, env, "loop_bands", sched, t, DT_BANDS, fine_lines, ib)
     return np.array([window(dcob, tt, tc, a, b, DT_BANDS, f"loop_bands: band {c} fine 128")

@@ -12,26 +12,30 @@ The DCO (coil_pi and the dco block, its active part: the pair with its DAC, the 
 with the bias, dco_buf and cml_buf into 200 fF a side, as in the DCO bench) at coarse code 32 (the middle code) and fine code 128, the current code 0:
 
   run "pre" (transient, one DCO, 80 ns): the frequency f_est and the tank amplitude.
-  run "isf" (transient, trap, one fixed step of 1/100 of a period): three identical DCOs in one deck, A,
-      B and C, on one time grid. A gets N_KICK charge kicks into tp, one every (22 + 1/N_KICK) periods of f_est,
+  run "isf" (transient, trap, one fixed step of 1/100 of a period): two identical DCOs in one deck, A
+      and B, on one time grid, T_START (80 ns) of start-up before the first kick. A gets N_KICK charge
+      kicks into tp, one every (KICK_CYCLES + 1/N_KICK) periods of f_est,
       so the kicks sweep the cycle's phase: each a current pulse of 8 ps (a fortieth of a period),
       carrying a charge dq of 1 % of q_max. The phase shift of kick k is read from the zero crossings of
       v(tp) - v(tn): dphi_k = -2 pi f0 (D_k - D_{k-1}), D_k the mean of t_A - t_B over the crossings
-      from 4 ns after the kick to the next. Gamma(phi) = dphi q_max / dq (impulse sensitivity of a
+      from T_SETTLE_KICK after the kick to the next. Gamma(phi) = dphi q_max / dq (impulse sensitivity of a
       charge into tp; Hajimiri and Lee), phi measured from the rising zero crossing of v(tp) - v(tn) of B.
       q_max = C_node V_node: the single-ended tank capacitance 2 / ((2 pi f0)^2 L_diff), L_diff the coil's
       2.0 nH (specification, Conditions: coil), times the single-ended amplitude. Gamma is fitted with a
-      Fourier series to the 5th harmonic; Gamma_rms and Gamma_dc come from the fit.
-      C gets a step of DI_STEP into its centre tap ct (the DAC's output) T_QUIET after the start-up, and
-      T_STEP_I later a step of DV_STEP in series with the fine bank's vbf pin; each step's frequency change
-      C - B is read over T_STEP_I or T_STEP_V from the crossings (in 5 ns windows, less the slope over the
-      T_QUIET before the step) and fitted as K_slow + (K_fast - K_slow) exp(-t / tau): df/dI of the tail
-      current and df/dvbf, fast and settled. The run ends when the vbf step's watch does (the kicks end
-      before it). Every transient of this bench runs with KLU (`.option klu`; its .noise runs keep the
-      default solver, which KLU breaks).
+      Fourier series to the 5th harmonic; Gamma_rms and Gamma_dc come from the fit. The run ends with
+      the last kick's window.
       B gives the cycle's bias points (one period before the first kick, N_PHASE samples), the time
-      averages of tp, tn, ct, and the dco block's supply current (its vdd feeds only the core's DAC and
-      drivers, here from its own source: P_DCO = vdd x that current).
+      averages of tp, tn, ct over the 20 ns before it, and the dco block's supply current (its vdd feeds
+      only the core's DAC and drivers, here from its own source: P_DCO = vdd x that current).
+  run "steps" (transient, trap, one fixed step of 1/50 of a period: the kit notes' step for a frequency):
+      B again and C, identical, on one time grid. C gets a step of DI_STEP into its centre tap ct (the
+      DAC's output) T_QUIET after the start-up, and T_STEP_I later a step of DV_STEP in series with the
+      fine bank's vbf pin; each step's frequency change C - B is read over T_STEP_I or T_STEP_V from the
+      crossings (in 5 ns windows, less the slope over the T_QUIET before the step) and fitted as
+      K_slow + (K_fast - K_slow) exp(-t / tau): df/dI of the tail current and df/dvbf, fast and settled.
+      The run ends when the vbf step's watch does.
+      Every transient of this bench runs with KLU (`.option klu`; its .noise runs keep the default
+      solver, which KLU breaks).
   run "pair" (.op and .noise, N_PHASE bias points): one pair device, copied from the dco block with its
       sizes: every device of the tp side (drain on tp, gate on tn) in parallel, each with its own sizes as
       the netlist gives them (the schematic's one instance with its m; an extraction's single fingers),
@@ -129,19 +133,23 @@ FINE = 128           # fine code of the DCO runs
 IB_CODE = 0          # current code: the lowest (the loop's default)
 L_DIFF = 2.0e-9      # the coil's differential inductance (specification, Conditions: coil)
 N_KICK = 20          # charge kicks in the isf run (20 to 50 give the ISF; 20 samples a 5th-harmonic fit's 11 terms)
-KICK_CYCLES = 22     # whole periods between kicks (amplitude settles in a few ns)
+KICK_CYCLES = 17     # whole periods between kicks (5.4 ns at 3.2 GHz: the read window from T_SETTLE_KICK to
+                     # the next kick holds 13 or more crossings)
 KICK_FRAC = 0.01     # kick charge over q_max
 T_KICK = 8e-12       # kick pulse: 2 ps up, 4 ps flat, 2 ps down (6 ps of full current)
-T_SETTLE_KICK = 4e-9  # crossings read from this long after a kick
+T_SETTLE_KICK = 3e-9  # crossings read from this long after a kick (the amplitude settles in a few ns: Gamma
+                      # read 3-4.9 ns after each kick is within 0.1 % of 4-6.8 ns, at tt)
 T_PRE = 80e-9        # pre run
-T_START = 100e-9     # start-up before the first kick (the pre run is steady by 60 ns)
+T_START = 80e-9      # start-up before the first kick and before C's first step (the pre run is steady by 60 ns;
+                     # B's mean tp, ct and vbf over 60-80 ns within 0.4 mV of 80-100 ns at tt)
 DI_STEP = 10e-6      # DAC current step into ct (about 0.3 % of the tail current)
 DV_STEP = 0.01       # step in series with the fine bank's vbf pin
-T_STEP_I = 50e-9     # the tail-current step observed this long (its time constant is about 6 ns)
+T_STEP_I = 30e-9     # the tail-current step observed this long (its time constant is 3-8 ns)
 T_STEP_V = 150e-9    # the vbf step observed this long (its time constant is about 50 ns)
 T_QUIET = 20e-9      # before each step: the base line of the copies' frequency difference
 N_PHASE = 16         # bias points over one cycle
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 100        # the isf run (impulse sensitivity)
+STEPS_PER_CYCLE_STEP = 50    # the steps run (frequency: the kit notes' 50 a cycle)
 F_HI = 1e9           # white level of the in-loop devices' current noise
 FC_LOOP = (2e6, 10e6)
 MAX_RUNS = 40
@@ -242,7 +250,8 @@ def dco(p):
     return f"""\
 V{p}vddc {p}vddc 0 dc {{vdd}}
 X{p}bias en {p}ibias {p}ibias_cml {p}vbfo vdd 0 bias
-X{p}coil {p}tp {p}tn {p}ct 0 coil_pi
+X{p}coil {p}lp {p}ln {p}lct 0 coil_pi
+X{p}trunk {p}lp {p}ln {p}lct {p}tp {p}tn {p}ct dco_trunk
 X{p}dco {p}tp {p}tn {p}ct en ib0 ib1 ib2 {p}ibias {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd {p}vbf
 + {p}vddc 0 dco
 X{p}buf {p}tp {p}tn {p}ck vdd 0 dco_buf
@@ -254,7 +263,8 @@ I{p}start {p}tn {p}tp pulse(0 1m 0.1n 10p 10p 100p 1)
 
 
 def head(env):
-    return f".include {env['header']}\n.include {env['netlist']}\nVdd vdd 0 dc {{vdd}}\n{code_sources(env['vdd'])}\n"
+    return (f".include {env['header']}\n.include {env['netlist']}\n{spicelib.trunk_include(BENCH)}"
+            f"Vdd vdd 0 dc {{vdd}}\n{code_sources(env['vdd'])}\n")
 
 
 def vdiff_crossings(r, p, what):
@@ -294,6 +304,14 @@ write noise_pre.raw v(btp) v(btn)
 
 
 def run_isf(env, f_est, amp):
+    """The impulse sensitivity (run "isf": A kicked, B as is, STEPS_PER_CYCLE a period) and the tail-current
+    and vbf steps (run "steps": C stepped, B as is, STEPS_PER_CYCLE_STEP a period), as two transients."""
+    kick = run_kicks(env, f_est, amp)
+    kick.update(run_steps(env, f_est, kick["f0"]))
+    return kick
+
+
+def run_kicks(env, f_est, amp):
     period = 1.0 / f_est
     dt = math.floor(period / STEPS_PER_CYCLE / 1e-14) * 1e-14
     c_node = 2.0 / ((2 * math.pi * f_est) ** 2 * L_DIFF)
@@ -305,22 +323,17 @@ def run_isf(env, f_est, amp):
     for tk in kicks:
         pts += [f"{tk:.6e} 0", f"{tk + 2e-12:.6e} {i_kick:.6e}", f"{tk + 6e-12:.6e} {i_kick:.6e}",
                 f"{tk + 8e-12:.6e} 0"]
-    t_i = T_START + T_QUIET               # C's steps: tail current, then vbf
-    t_v = t_i + T_STEP_I
-    t_stop = max(kicks[-1] + spacing, t_v + T_STEP_V)
+    t_stop = kicks[-1] + spacing
     rows = [" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)]
     kick_src = "Iakick 0 atp pwl(\n+ " + "\n+ ".join(rows) + " )"
-    save = ["v(atp)", "v(atn)", "v(btp)", "v(btn)", "v(ctp)", "v(ctn)", "v(bct)", "i(vbvddc)", "v(bvbf)"]
-    deck = f"""* noise bench: impulse sensitivity (charge kicks into A's tp); steps of C's tail current and vbf; B as is
+    save = ["v(atp)", "v(atn)", "v(btp)", "v(btn)", "v(bct)", "i(vbvddc)", "v(bvbf)"]
+    deck = f"""* noise bench: impulse sensitivity (charge kicks into A's tp); B as is
 {head(env)}
 Vavbf avbfo avbf dc 0
 Vbvbf bvbfo bvbf dc 0
-Vcvbf cvbfo cvbf pwl(0 0 {t_v:.6e} 0 {t_v + 50e-12:.6e} {DV_STEP})
 {dco('a')}
 {dco('b')}
-{dco('c')}
 {kick_src}
-Icstep 0 cct pwl(0 0 {t_i:.6e} 0 {t_i + 50e-12:.6e} {DI_STEP:.6e})
 .option method=trap klu
 .control
 set num_threads=1
@@ -338,27 +351,20 @@ write noise_isf.raw {' '.join(save)}
     t = need(r, "time", "isf")
     _, up_b, all_b = vdiff_crossings(r, "b", "isf")
     _, _, all_a = vdiff_crossings(r, "a", "isf")
-    _, _, all_c = vdiff_crossings(r, "c", "isf")
     t0 = T_START - 10e-9
     ca = all_a[all_a > t0]
     cb = all_b[all_b > t0]
-    cc = all_c[all_c > t0]
-    # the copies are identical up to the first kick or step and drift apart slowly after it: crossings
-    # pair up by count, and the shift moves by far less than a half period from one crossing to the next
-    n = min(len(ca), len(cb), len(cc))
-    if max(len(ca), len(cb), len(cc)) - n > 2:
-        die(f"isf: A, B and C have {len(ca)}, {len(cb)} and {len(cc)} crossings after the start")
-    ca, cb, cc = ca[:n], cb[:n], cc[:n]
+    # the copies are identical up to the first kick and drift apart slowly after it: crossings pair up by
+    # count, and the shift moves by far less than a half period from one crossing to the next
+    n = min(len(ca), len(cb))
+    if max(len(ca), len(cb)) - n > 2:
+        die(f"isf: A and B have {len(ca)} and {len(cb)} crossings after the start")
+    ca, cb = ca[:n], cb[:n]
     d = ca - cb
-    dcs = cc - cb
-    for x, name in ((d, "A"), (dcs, "C")):
-        if abs(x[0]) > 1e-15 or np.max(np.abs(np.diff(x))) > period / 8:
-            die(f"isf: the crossings of {name} and B do not pair up (a jump of over an eighth of a period)")
-        if np.max(np.abs(x)) > 0.4 * period:
-            die(f"isf: {name} and B drifted {np.max(np.abs(x)) / period:.2f} of a period apart: kicks or steps "
-                f"too large")
-    if np.max(np.abs(dcs[cb < t_i])) > 1e-15:
-        die("isf: C and B differ before C's first step")
+    if abs(d[0]) > 1e-15 or np.max(np.abs(np.diff(d))) > period / 8:
+        die("isf: the crossings of A and B do not pair up (a jump of over an eighth of a period)")
+    if np.max(np.abs(d)) > 0.4 * period:
+        die(f"isf: A and B drifted {np.max(np.abs(d)) / period:.2f} of a period apart: kicks too large")
     # steady period and frequency of B before the kicks
     wb = up_b[(up_b > T_START - 40e-9) & (up_b < T_START)]
     if len(wb) < 50:
@@ -395,9 +401,6 @@ write noise_isf.raw {' '.join(save)}
     g = dphi / dq                                     # rad per coulomb
     phase = np.array(phase)
     fit = fourier_fit(phase, g, 5)
-    # steps: frequency difference A - B over time
-    k_i = step_fit(cb, dcs, f0, t_i, "tail current", DI_STEP, T_STEP_I)
-    k_v = step_fit(cb, dcs, f0, t_v, "vbf", DV_STEP, T_STEP_V)
     # one period of B before the first kick: the bias points
     tb0 = up_b[up_b < T_START - 5e-9][-1]
     tb1 = up_b[up_b > tb0][0]
@@ -408,8 +411,60 @@ write noise_isf.raw {' '.join(save)}
     avg = {k: float(np.trapezoid(r[v][m2], t[m2]) / (t[m2][-1] - t[m2][0]))
            for k, v in (("vtp", "v(btp)"), ("vtn", "v(btn)"), ("vct", "v(bct)"), ("ivdd", "i(vbvddc)"),
                         ("vbf", "v(bvbf)"))}
-    return dict(f0=f0, amp=amp0, qmax=qmax, dq=dq, phase=phase, g=g, fit=fit, k_i=k_i, k_v=k_v,
+    return dict(f0=f0, amp=amp0, qmax=qmax, dq=dq, phase=phase, g=g, fit=fit,
                 bias_phase=2 * math.pi * phases, bias=bias, avg=avg)
+
+
+def run_steps(env, f_est, f0):
+    """C's steps against B (run "steps"): the tail current T_QUIET after the start-up, then vbf T_STEP_I
+    later; a fixed step of 1/STEPS_PER_CYCLE_STEP of a period (the frequency rule: both copies on one time
+    grid, so the trap's period error is common to C and B and leaves their difference)."""
+    period = 1.0 / f_est
+    dt = math.floor(period / STEPS_PER_CYCLE_STEP / 1e-14) * 1e-14
+    t_i = T_START + T_QUIET               # C's steps: tail current, then vbf
+    t_v = t_i + T_STEP_I
+    t_stop = t_v + T_STEP_V
+    save = ["v(btp)", "v(btn)", "v(ctp)", "v(ctn)"]
+    deck = f"""* noise bench: steps of C's tail current and vbf; B as is
+{head(env)}
+Vbvbf bvbfo bvbf dc 0
+Vcvbf cvbfo cvbf pwl(0 0 {t_v:.6e} 0 {t_v + 50e-12:.6e} {DV_STEP})
+{dco('b')}
+{dco('c')}
+Icstep 0 cct pwl(0 0 {t_i:.6e} 0 {t_i + 50e-12:.6e} {DI_STEP:.6e})
+.option method=trap klu
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(save)}
+tran {dt:.4e} {t_stop:.6e} 0 {dt:.4e}
+write noise_steps.raw {' '.join(save)}
+.endc
+.end
+"""
+    log(f"steps: step {dt * 1e12:.2f} ps, tail current at {t_i * 1e9:.0f} ns, vbf at {t_v * 1e9:.0f} ns, "
+        f"to {t_stop * 1e9:.0f} ns")
+    run(env, "steps", deck)
+    r = raw(env, "noise_steps.raw")
+    _, _, all_b = vdiff_crossings(r, "b", "steps")
+    _, _, all_c = vdiff_crossings(r, "c", "steps")
+    t0 = T_START - 10e-9
+    cb = all_b[all_b > t0]
+    cc = all_c[all_c > t0]
+    n = min(len(cb), len(cc))
+    if max(len(cb), len(cc)) - n > 2:
+        die(f"steps: B and C have {len(cb)} and {len(cc)} crossings after the start")
+    cb, cc = cb[:n], cc[:n]
+    dcs = cc - cb
+    if abs(dcs[0]) > 1e-15 or np.max(np.abs(np.diff(dcs))) > period / 8:
+        die("steps: the crossings of C and B do not pair up (a jump of over an eighth of a period)")
+    if np.max(np.abs(dcs)) > 0.4 * period:
+        die(f"steps: C and B drifted {np.max(np.abs(dcs)) / period:.2f} of a period apart: steps too large")
+    if np.max(np.abs(dcs[cb < t_i])) > 1e-15:
+        die("steps: C and B differ before C's first step")
+    k_i = step_fit(cb, dcs, f0, t_i, "tail current", DI_STEP, T_STEP_I)
+    k_v = step_fit(cb, dcs, f0, t_v, "vbf", DV_STEP, T_STEP_V)
+    return dict(k_i=k_i, k_v=k_v)
 
 
 def fourier_fit(phi, y, nh):
@@ -609,7 +664,7 @@ def dco_dc_deck(env, title, body, control):
     return f"""* noise bench: {title}
 .include {env['header']}
 .include {env['netlist']}
-Vdd vdd 0 dc {{vdd}}
+{spicelib.trunk_include(BENCH)}Vdd vdd 0 dc {{vdd}}
 {code_sources(env['vdd'])}
 Vin nin 0 dc 0 ac 1
 Rin nin 0 1k
@@ -636,7 +691,8 @@ Vstn tnx tn 0
 Bd id 0 v = i(Vstp) - i(Vstn)
 Bc ic 0 v = i(Vstp) + i(Vstn)
 Xbias en ibias ibias_cml vbf vdd 0 bias
-Xcoil tp tn ct 0 coil_pi
+Xcoil lp ln lct 0 coil_pi
+Xtrunk lp ln lct tp tn ct dco_trunk
 Xdco {' '.join(DCO_NETS)}
 + dco
 Xbuf tp tn ck vdd 0 dco_buf
@@ -653,7 +709,8 @@ Coutn outn 0 200f
     _, g_odd, g_even, g_dc = fourier_parts(isf["fit"])
     g_even_ac = math.sqrt(max(g_even ** 2 - g_dc ** 2, 0.0))   # noise near the harmonics, not near dc
     grid = lf_grid()
-    groups = {"coil": ["xcoil"], "coarse": ["xcoarse"], "fine_white": ["xfine"], "loads": ["xbuf", "xcml"],
+    # the coil's source carries its landing's trunks too (dco_trunk: their metal's thermal noise)
+    groups = {"coil": ["xcoil", "xtrunk"], "coarse": ["xcoarse"], "fine_white": ["xfine"], "loads": ["xbuf", "xcml"],
               "bias_white": ["xbias"]}
     out = {}
     for src, keys in groups.items():
