@@ -481,6 +481,65 @@ def pwl_clock(name, node, edges_rise, period, t_end, invert):
     return "%s %s 0 pwl(\n+ %s )\n" % (name, node, body)
 
 
+# The time step of the detector's runs: 0.5 ps from 0.2 ns before each ck edge (rising and falling) to 0.8 ns
+# after a rising edge (the latch's decision, 0.30 ns after it at most in the threshold search at ss, the SR
+# latch and the master) and to 0.5 ns after a falling edge (the slave and bb, 0.16 ns at ss); in between,
+# where every source is flat and the circuit has settled, the step is set by the truncation error alone, up
+# to the run's length / 50 (ngspice's `nostepsizelimit`). ngspice has no step limit that changes with time:
+# the run stops at each window's edge (`stop when time > t` puts a breakpoint there), the variable is set or
+# unset, and `resume` takes the new limit. The first step after a switch to 0.5 ps is at most a tenth of the
+# coarse step, in the flat part. Until the design review's V3 work every run was at 0.5 ps throughout (8 of
+# every 10 ns flat); its signoff sim runs gave the same figures both ways but for bbpd_tau at ss (28.21 ->
+# 28.06 ps: one decision delay a 0.5 ps step earlier), the threshold (0.003 ps at most) and the hysteresis
+# (0.006 ps at most).
+FINE_BEFORE = 0.2e-9
+FINE_AFTER_RISE = 0.8e-9
+FINE_AFTER_FALL = 0.5e-9
+PLAN_STOPS = [0]
+
+
+def step_plan(t_end, ck_rise):
+    """The control lines of one run: tran at 0.5 ps, with stops that switch the step limit between 0.5 ps
+    (around each ck edge) and the truncation error's own choice (in between). Sets PLAN_STOPS[0] to the number
+    of stops the run must meet."""
+    wins = []
+    for r in ck_rise:
+        wins.append((r - FINE_BEFORE, r + FINE_AFTER_RISE))
+        wins.append((r + T_REF / 2 - FINE_BEFORE, r + T_REF / 2 + FINE_AFTER_FALL))
+    wins.sort()
+    merged = []
+    for a, b in wins:
+        a, b = max(a, 0.0), min(b, t_end)
+        if a >= b:
+            continue
+        if merged and a <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    if not merged or merged[0][0] > T_CK0:
+        die("step plan: the run does not start at 0.5 ps")
+    merged[0][0] = 0.0  # from the operating point to the first window: flat, and as short as T_CK0
+    # switch times after 0: fine -> coarse at each window's end, coarse -> fine at the next one's start
+    switches = []
+    for a, b in merged:
+        if a > 0.0:
+            switches.append((a, "unset"))
+        if b < t_end:
+            switches.append((b, "set"))
+    lines = ["unset nostepsizelimit"]
+    if switches:
+        lines.append("stop when time > %.6e" % switches[0][0])
+    lines.append("tran 0.5p %.6e" % t_end)
+    for k, (t, how) in enumerate(switches):
+        lines.append("delete all")
+        lines.append("%s nostepsizelimit" % how)
+        if k + 1 < len(switches):
+            lines.append("stop when time > %.6e" % switches[k + 1][0])
+        lines.append("resume")
+    PLAN_STOPS[0] = len(switches)
+    return "\n".join(lines)
+
+
 def pd_cycles(tag, dts, whole=False):
     """One run, one decision a reference cycle; dts: divider-edge offsets (ideal sources) a cycle.
 
@@ -488,7 +547,8 @@ def pd_cycles(tag, dts, whole=False):
     ck fall and divider fall to there (until the design review's V3 work it ran 2 ns further, to 0.5 ns before
     the next ck edge: 4000 steps of 0.5 ps that no figure read);
     with whole=True it runs on to 1.5 ns past the next ck edge (the current is read over whole cycles). Up to
-    its end a run is the same either way (the same sources, steps and first step).
+    its end a run is the same either way (the same sources, first step and 0.5 ps windows; only the cap on the
+    coarse step between the windows, the run's length / 50, differs).
     Returns per cycle (measured delta at vdd/2, bb after the next ck fall) and the run's waveforms."""
     n = len(dts)
     t_end = T_CK0 + n * T_REF + (1.5e-9 if whole else -2.5e-9)
@@ -503,11 +563,14 @@ Xpd ck dp dn bb vddp 0 bbpd
         + pwl_clock("Vdp", "dpi", dp_rise, T_REF, t_end, True) \
         + pwl_clock("Vdn", "dni", dp_rise, T_REF, t_end, False) + ctl("""
 save v(ck) v(dp) v(dn) v(bb) i(vp) v(xpd.outp) v(xpd.outn)
-tran 0.5p %.6e 0 0.5p
+""" + step_plan(t_end, ck_rise) + """
 let ip = -i(Vp)
 wrdata pd_%s.txt v(ck) v(dp) v(dn) v(bb) ip v(xpd.outp) v(xpd.outn)
-""" % (t_end, tag))
+""" % tag)
     r = ngspice("pd_" + tag, deck, ["pd_%s.txt" % tag])
+    met = open(os.path.join(DIR, "blk_pd_%s.log" % tag)).read().count("condition met: stop")
+    if met != PLAN_STOPS[0]:
+        die("bbpd %s: %d of the step plan's %d stops were met (log blk_pd_%s.log)" % (tag, met, PLAN_STOPS[0], tag))
     a = load(r["pd_%s.txt" % tag], 8, "bbpd " + tag)
     t, ck, dp, dn, bb, ip, op, on = (a[:, k] for k in range(8))
     if t[-1] < t_end * 0.999:

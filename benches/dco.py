@@ -37,14 +37,23 @@ Prints (one `name = number` line each): inner_fmin_ghz inner_fmax_ghz overlap_mi
 fine_step_max_khz fine_step_min_khz gm_margin device_v_max coil_q fine_step_mid_khz
 kdco_khz_per_code band_3g2. Writes bands.csv and fine_{high,mid,low}.csv to $SIGNOFF_DIR.
 
-Run time: nearly all of it is the two transients, "bands" (1.31 us at 5 ps) and "fine" (3.86 us at
-5.52 ps at tt), 218 s and 588 s at tt in a signoff sim run on this issue's work tree; an ngspice
-start costs under a second. In a 40 ns slice of the bands run at tt (run by hand in this issue's own run
-folder) three quarters of the time went to evaluating the devices (3.2 Newton iterations a time point),
-so KLU gave nothing (6.19 s with either solver). And the segments are not settled to the figures'
-resolution inside their windows (read from the tt run's own data: a band's frequency still moves by a
-few hundred kHz 2.5-4.5 ns after its switch, a fine code's by a few kHz through its window), so a
-shorter segment or window gives other figures, not the same ones sooner.
+Run time (design review, Review of the drawn DCO, V3): nearly all of it is the two transients, "bands"
+(1.31 us at 5 ps) and "fine" (3.86 us at 1/50 of the fastest cycle); an ngspice start costs under a second.
+Three quarters of each time point is the devices' evaluation (a 60 ns slice of the fine run at ss on the
+extraction with its resistors unmerged: 9.4 s of 12.1 s in the load, 3.2 Newton iterations a point; KLU
+and bypass gave nothing). 22.9 CPU-minutes at tt in a signoff sim run on a loaded machine (bands 460 s,
+fine 1231 s wall). The segments are not settled inside their windows, so their lengths are part of the
+figures, and none is cut:
+  - fine codes: 2.8 ns segments (2.2 ns window) in place of 4.2 ns (3.4 ns) saved 18 % of the bench's CPU
+    but moved fine_step_max by +6.47 kHz at tt, -1.07 at ss and +11.87 at ff, fine_step_min by -3.46,
+    +0.27 and -8.80 (a tenth of their margins: 11.7 and 7.7 kHz), single steps at the thermometer groups'
+    edges by up to 44 kHz at ff: the fine bank's slow memory spreads over fewer codes' time.
+  - bands: in the 8 ns segments at ss a band's frequency still moves 2.5 MHz between 4-6 and 6-8 ns after
+    its switch (band 32, every coarse bit switching; read from the run's own data), so a 2 ns window after
+    2 ns would move coarse_overlap from 60.8 to 45.5 % (a tenth of its margin: 3.6).
+  - starts: at ss the frequency still drifts 1.6-1.8 kHz/ns at the end of the 200 ns before the mid and
+    high sweeps' first code (the mid sweep's first step is the smallest at ss), and 10 kHz/ns 140 ns after
+    the bands run's fine 0 -> 255 switch.
 """
 import os
 import re
@@ -185,7 +194,8 @@ def deck_dut(deck):
 def top(env):
     """The DCO and its loads, joined as in pll_top (vdda = vdd, vss = 0): the circuit of benches/dco.sp,
     after the corner's models and the cells' netlist."""
-    return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n" + deck_dut(DECK))
+    return (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n" + spicelib.trunk_include(BENCH)
+            + deck_dut(DECK))
 
 
 def pwl_sources(schedule, vdd, names, value_of):
@@ -259,7 +269,8 @@ def run_deck(env, name, deck, codes=None, ctl=None):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, deck)
     shutil.copy(src, path)
-    files = {"dco_env.inc": f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n",
+    files = {"dco_env.inc": f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+                            + spicelib.trunk_include(BENCH),
              "dco_codes.inc": codes, "dco_ctl.inc": ctl}
     for fname, text in files.items():
         if text is not None:

@@ -154,10 +154,12 @@ def deck(env, lines, tstop, save):
     return f"""* DCO code-step bench: fine by 1 and 16, the Sigma-Delta duty by 1/4, coarse by one band
 .include {env['header']}
 .include {env['netlist']}
-Vdd vdd 0 dc {{vdd}}
+{spicelib.trunk_include(BENCH)}Vdd vdd 0 dc {{vdd}}
 Ven en 0 dc {{vdd}}
 Xbias en ibias ibias_cml vbf vdd 0 bias
-Xcoil tp tn ct 0 coil_pi
+* the coil lands on the drawn trunks (dco_trunk: their resistance, from the layout)
+Xcoil lp ln lct 0 coil_pi
+Xtrunk lp ln lct tp tn ct dco_trunk
 Xdco tp tn ct en ib0 ib1 ib2 ibias {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd vbf vdd 0 dco
 Xbuf tp tn ck vdd 0 dco_buf
 Xcml tp tn outp outn ibias_cml vdd 0 cml_buf

@@ -21,8 +21,8 @@ fixed step (STEP) with the KLU solver:
     the presets at 40 ps. The dividers and the detector, stand-ins in 2-4, start from rest. The logic
     starts from rst_n: the bench's register writer (in the wrapper, not the product) programs through the
     register port CTRL with enable 0, MCOARSE and MFINE (the presets), WIN, LTHR, LOLTHR (the lock window,
-    below) and CTRL with preset_start, the current code IB_CODE and enable; the gears (GEAR0-2, T0, T1)
-    are the register defaults, not written. The sequencer runs RESET -> BIAS (64 cycles) -> DCO_START (16)
+    below), T0 and T1 (the gear times, below) and CTRL with preset_start, the current code IB_CODE and
+    enable; the gears' Kp and Ki (GEAR0-2) are the register defaults, not written. The sequencer runs RESET -> BIAS (64 cycles) -> DCO_START (16)
     -> ALIGN (div8 held by the logic's div_rst for two cycles and released on a reference edge, two more
     for the fine word's crossing) -> GEAR0..2 -> LOCKED (rtl/seq.sv; preset_start skips the band search).
     Stand-ins, all for the start-up that the stored oscillating state has already made: en (bias and DCO)
@@ -38,23 +38,26 @@ fixed step (STEP) with the KLU solver:
     over the 20 ns before the load edge. The run stops three lock windows after the lock flag rises, or
     STOP_CYCLES after T_SW.
 
-The lock window is a register setting of the bench, not the product's default: WIN = LOCK_WINDOW = 32
-decisions in place of 128, with LTHR and LOLTHR scaled by the square root of the window (24 -> 12,
-96 -> 48), to keep the run short (a stand-in for the pending list). The product's gears take 255 + 160
-decisions before gear 2, so the flag cannot rise before 479 decisions after the load edge.
+The lock window and the gear times are register settings of the bench, not the product's defaults, to
+keep the run short (stand-ins for the pending list; the model is fed the same settings): WIN =
+LOCK_WINDOW = 16 decisions in place of 128, with LTHR and LOLTHR scaled by the square root of the window
+(24 -> 8, 96 -> 34), and T0 = GEAR0_CYCLES = 240, T1 = GEAR1_CYCLES = 64 in place of 255 and 160 (the
+gears' Kp and Ki stay the defaults; see GEAR0_CYCLES for how the model chose them). The flag cannot rise
+before 240 + 64 + 2 x 16 = 336 decisions after the load edge. `power_mw` is still read over the last
+POWER_WINDOW = 32 reference cycles, all of them inside the three held windows.
 
 It prints `locked` (1 when the lock flag rises and then stays up with lol 0 for three lock windows, the
 phase error over them within LOCK_WINDOW_PS: the first loop's review, A), `lock_time_us` (from the load
-edge to the lock flag), `power_mw` (vdda + vddd over the last lock window, in lock; spine excluded; nan
-when the flag is not up), and, for the record, `phase_error0_ns` (the divider's edge before the
+edge to the lock flag), `power_mw` (vdda + vddd over the run's last POWER_WINDOW reference cycles, in
+lock; spine excluded; nan when the flag is not up), and, for the record, `phase_error0_ns` (the divider's edge before the
 reference's at the load edge: negative when the divider is late), `final_phase_error_ps` (the largest
 |error| over the three windows after the flag, or over the run's last three windows when it did not
 rise), `preset_coarse`, `preset_fine`, `f_preset_ghz`, `k_dco_khz`, `k_dco_early_khz`,
 `settle_drift_khz` (the settled frequency's change over the last SETTLE_CHECK of 3, at fine 128),
 `preset_drift_khz` (the same over the PRESET_CHECK before the load edge, at the presets),
 `rx_drift_fs_per_cycle` (the reference edge's drift a cycle against the source over the RX_EDGES edges
-from the load edge), `lock_window_decisions`, `power_end_mw` (the supplies over the run's last lock
-window, locked or not) and `p_<block>_mw` (each block over that window). It writes cycles.csv in the run
+from the load edge), `lock_window_decisions`, `power_end_mw` (the supplies over the run's last
+POWER_WINDOW cycles, locked or not) and `p_<block>_mw` (each block over that window). It writes cycles.csv in the run
 folder: one row a reference cycle from the load edge (cycle 0), `cycle,bb,gear,coarse,fine,lock,lol,
 phase_ps` (bb the detector's output half a cycle after the edge, the logic's outputs just before the
 next edge, gear from the sequencer's state, fine its integer fine word, phase_ps the divider edge minus
@@ -82,7 +85,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spicelib import ROOT, die, edges, read_raw, run_ngspice, signoff_env, subckts  # noqa: E402
+from spicelib import ROOT, die, edges, read_raw, run_ngspice, signoff_env, subckts, trunk_include  # noqa: E402
 
 BENCH = "loop_tran"
 STEP = 10e-12              # trap, 32 steps a 3.2 GHz cycle; every run of the bench at this one step, so
@@ -114,31 +117,45 @@ T_RSTN = 2.5e-9            # rst_n low from the start (d_cosim's inputs start at
                            # seen as an edge) until here: the logic's flops reset on the fast clock's first
                            # two edges
 F_FAST = 1e9               # the bench's fast clock for the logic's first N_FAST edges (see main's docstring)
-N_FAST = 88                # the writes, BIAS and most of DCO_START on it (DCO_START ends on the 90th edge)
+N_FAST = 88                # the writes, BIAS and part of DCO_START on it (DCO_START ends on the 92nd edge)
 T_FAST0 = 0.5e-9           # its first rising edge
 T_SW = 89e-9               # from here the logic takes the receiver's ref_clk (the fast clock ended at 88 ns;
                            # ref_clk is low here, its edges follow the reference's rising zero crossings)
-STOP_CYCLES = 740          # the run ends three lock windows after the flag rises, or this many reference
-                           # cycles after T_SW if it has not risen by then: the loop starts about 15 cycles
-                           # after T_SW, and the gears' earliest flag is 255 + 160 + 2 x 32 = 479 decisions
-                           # after that; the model's latest from ALIGN's range at this bench's corners was
-                           # 607 (its runs from presets at the CI run of 4ed07fc's measurements, by a script
-                           # on the model that is not kept), and 740 leaves the three held windows and one more
+STOP_CYCLES = 545          # the run ends three lock windows after the flag rises, or this many reference
+                           # cycles after T_SW if it has not risen by then: the loop starts about 17 cycles
+                           # after T_SW, and the bench's gears' earliest flag is 240 + 64 + 2 x 16 = 336
+                           # decisions after that; the model's latest over the runs of GEAR0_CYCLES' margin
+                           # grid was 464, and 17 + 464 + 3 x 16 + 16 = 545 leaves the three held windows
+                           # and one more
 HELD_WINDOWS = 3           # the flag held with lol 0 and the phase inside LOCK_WINDOW_PS this many windows
 RX_EDGES = 16              # reference edges over which the receiver's drift is read, from the loop's start
-LOCK_WINDOW = 32           # decisions, written to WIN (the register's default is 128; see below)
+LOCK_WINDOW = 16           # decisions, written to WIN (the register's default is 128; see below)
+POWER_WINDOW = 32          # reference cycles at the run's end over which power_mw and p_<block>_mw are read
+GEAR0_CYCLES = 240         # written to T0 (the register's default is 255) and
+GEAR1_CYCLES = 64          # T1 (default 160): the gear times of this bench, a stand-in chosen with the model
+                           # (model/lock.py from presets, as model_run, at the gears' default Kp and Ki and
+                           # this window; runs of a script on the model, not kept): over ALIGN's range
+                           # (-1.0 to +2.5 ns, 15 errors), captures of 10, 12.5 and 15 ns, fine gains of
+                           # 0.75, 1 and 1.33 times 133.5 kHz (every corner's measured gain is 133-134 kHz,
+                           # loop_tran's 133.2 at tt among them), a slow part of 0 or 0.05 of a step in 100
+                           # or 250 ns (measured: 0.015 at tt) and presets 1 code either side of 3.2 GHz, all
+                           # 1215 runs lock (latest flag at decision 464, median 368); 224/64 locks all too
+                           # (latest 544), 208/64 misses 4 and 192/64 16 (gear 0 ends before ALIGN's late
+                           # errors are pulled in). With a slow part of 0.1 and presets 2 codes off, 240/64
+                           # misses 1 of 1215 and 224/64 6 (the product's 255/160 at WIN 32: none, latest 639)
 LOCK_WINDOW_PS = 15.0      # |phase error| over the held windows must stay inside this (the first
                            # loop's review, finding A: 50 ps let a slow swing pass as lock)
 FINE_MIN_PRESET, FINE_MAX_PRESET = 16, 239   # a preset stays away from the rails
 IB_CODE = 4                # the DCO current code, written to CTRL (the code every transistor loop has run)
 SPINE_CIN = 20e-15         # the spine's input load on ck800 in place of the spine: an estimate of its tap
                            # driver's gates and the wire to them, rounded up
-# The gears are the product's: the register defaults of rtl/regs.sv (GEAR0-2, T0, T1), which the wrapper
-# does not write. The lock window is shortened from the default 128 decisions to LOCK_WINDOW by the
-# register WIN, to keep the run short (a register setting, not the product's default: a stand-in). In
-# lock the decisions are noise-like, so |sum e| over a window grows as its square root: LTHR and LOLTHR
-# are written as their defaults scaled by sqrt(LOCK_WINDOW / 128) (24 -> 12, 96 -> 48: the same sigmas
-# of random decisions over the shorter window).
+# The gears' Kp and Ki are the product's: the register defaults of rtl/regs.sv (GEAR0-2), which the
+# wrapper does not write. The gear times are shortened to GEAR0_CYCLES and GEAR1_CYCLES by the registers
+# T0 and T1, and the lock window from the default 128 decisions to LOCK_WINDOW by the register WIN, to
+# keep the run short (register settings, not the product's defaults: stand-ins). In lock the decisions
+# are noise-like, so |sum e| over a window grows as its square root: LTHR and LOLTHR are written as their
+# defaults scaled by sqrt(LOCK_WINDOW / 128) (24 -> 8, 96 -> 34: the same sigmas of random decisions over
+# the shorter window).
 # the blocks' supply sense sources in pll_top, and the budget names they are printed under: vs_core feeds
 # the dco block's vdd, which only the core's DAC and drivers take (the pair's current comes through the
 # DAC), so the DCO core's power is still read there and printed as dco_core's
@@ -161,15 +178,18 @@ S_DCO_START, S_ALIGN, S_GEAR0, S_LOCKED = 2, 4, 5, 8
 
 def product_settings():
     """The product's settings: rtl/regs.sv's register defaults (read as the loop bench reads them), with
-    the lock window and thresholds this bench writes. -> (model.logic.Settings, {WIN, LTHR, LOLTHR})"""
+    the lock window, thresholds and gear times this bench writes.
+    -> (model.logic.Settings, {WIN, LTHR, LOLTHR, T0, T1})"""
     spec = importlib.util.spec_from_file_location("loop_bench", os.path.join(ROOT, "benches", "loop.py"))
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
     regs = loop.read_regs()
     st, _, _ = loop.settings_from_regs(regs)
     scale = np.sqrt(LOCK_WINDOW / st.lock_window)
-    writes = {"WIN": LOCK_WINDOW, "LTHR": int(round(st.lock_thr * scale)), "LOLTHR": int(round(st.lol_thr * scale))}
+    writes = {"WIN": LOCK_WINDOW, "LTHR": int(round(st.lock_thr * scale)), "LOLTHR": int(round(st.lol_thr * scale)),
+              "T0": GEAR0_CYCLES, "T1": GEAR1_CYCLES}
     st.lock_window, st.lock_thr, st.lol_thr = writes["WIN"], writes["LTHR"], writes["LOLTHR"]
+    st.gear0_cycles, st.gear1_cycles = writes["T0"], writes["T1"]
     return st, writes
 
 
@@ -241,7 +261,7 @@ def deck_head(env, cells_path, title, step, restart, logic=False):
     return f"""* {title}
 .include {env['header']}
 .include {cells_path}
-.include {os.path.join(ROOT, 'cells', 'pll_top.spice')}
+{trunk_include(BENCH)}.include {os.path.join(ROOT, 'cells', 'pll_top.spice')}
 .option method=trap
 * KLU: the same waveforms as the default solver (within 40 nV over a 76 ns run of the whole deck at tt)
 * in 10 % less time
@@ -746,9 +766,9 @@ def main():
         for x, e in zip(tr[k0 - 2:], err[k0 - 2:]):
             i = at(x)
             fh.write(f"{x * 1e9:.3f},{e * 1e12:.2f},{fine[i]},{coarse[i]},{int(lock[i])}\n")
-    # the supplies and each block over the run's last lock window (currents out of the sources are
+    # the supplies and each block over the run's last POWER_WINDOW cycles (currents out of the sources are
     # negative; the sense sources carry the current into each block: positive)
-    w = t > t[-1] - LOCK_WINDOW * T_REF
+    w = t > t[-1] - POWER_WINDOW * T_REF
     p_end = mean_power(t[w], -(d["i(vdda)"] + d["i(vddd)"])[w], v)
     block_p = {}
     for b, label in BLOCKS.items():

@@ -12,11 +12,13 @@
 //   MFINE   = preset_fine     (din)
 //   WIN     = WIN             (parameter: the bench's lock window)
 //   LTHR    = LTHR, LOLTHR = LOLTHR   (parameters: the thresholds for that window)
+//   T0      = T0, T1 = T1     (parameters: the bench's gear times, reference cycles)
 //   CTRL    = enable 1, auto_relock 1, preset_start 1, ib = IB (parameter)
 // and then leaves reg_addr on STATUS0 (0xD) with reg_we 0, so that reg_rdata carries the sequencer's
 // state and the flags on every edge (the read clears lol and ref lost once, on the first such edge,
-// before the loop has run). The gears (GEAR0-2, T0, T1), CSTEP and SEARCH are not written: the
-// product's register defaults. The sequencer then runs RESET -> BIAS (64) -> DCO_START (16) -> ALIGN
+// before the loop has run). The gears' Kp and Ki (GEAR0-2), CSTEP and SEARCH are not written: the
+// product's register defaults. WIN, LTHR, LOLTHR, T0 and T1 are the bench's settings (stand-ins for a
+// shorter run; benches/loop_tran.py gives their values and why), not the product's defaults. The sequencer then runs RESET -> BIAS (64) -> DCO_START (16) -> ALIGN
 // -> GEAR0..2 -> LOCKED (rtl/seq.sv; preset_start skips the band search). Its own reset synchroniser
 // has two flops, as the product's ref_clk domain, and its outputs are registered: the first write
 // reaches regs on the second edge after regs leaves reset.
@@ -56,7 +58,9 @@ module baoret_cosim #(
     parameter int IB     = 4,     // the DCO current code written to CTRL
     parameter int WIN    = 32,    // the lock window written to WIN (decisions)
     parameter int LTHR   = 12,    // written to LTHR
-    parameter int LOLTHR = 48     // written to LOLTHR
+    parameter int LOLTHR = 48,    // written to LOLTHR
+    parameter int T0     = 255,   // written to T0 (gear 0 time, reference cycles)
+    parameter int T1     = 160    // written to T1 (gear 1 time)
 ) (
     input  wire [NI-1:0]  din,
     output wire [31:0]    dout,      // output word bits 0 .. 31
@@ -73,26 +77,28 @@ module baoret_cosim #(
         if (!rst_n) wsync <= 2'b00;
         else        wsync <= {wsync[0], 1'b1};
     end
-    reg  [2:0] wstep;
+    reg  [3:0] wstep;
     reg  [3:0] reg_addr;
     reg  [7:0] reg_wdata;
     reg        reg_we;
     always @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            wstep <= 3'd0; reg_addr <= 4'hF; reg_wdata <= 8'd0; reg_we <= 1'b0;
+            wstep <= 4'd0; reg_addr <= 4'hF; reg_wdata <= 8'd0; reg_we <= 1'b0;
         end else if (wsync[1]) begin
             reg_we <= 1'b1;
             case (wstep)
-                3'd0: begin reg_addr <= 4'h0; reg_wdata <= 8'h02; end
-                3'd1: begin reg_addr <= 4'hB; reg_wdata <= {2'b00, pc}; end
-                3'd2: begin reg_addr <= 4'hC; reg_wdata <= pf; end
-                3'd3: begin reg_addr <= 4'h7; reg_wdata <= 8'(WIN); end
-                3'd4: begin reg_addr <= 4'h8; reg_wdata <= 8'(LTHR); end
-                3'd5: begin reg_addr <= 4'h9; reg_wdata <= 8'(LOLTHR); end
-                3'd6: begin reg_addr <= 4'h0; reg_wdata <= {1'b0, 3'(IB), 4'b1011}; end
+                4'd0: begin reg_addr <= 4'h0; reg_wdata <= 8'h02; end
+                4'd1: begin reg_addr <= 4'hB; reg_wdata <= {2'b00, pc}; end
+                4'd2: begin reg_addr <= 4'hC; reg_wdata <= pf; end
+                4'd3: begin reg_addr <= 4'h7; reg_wdata <= 8'(WIN); end
+                4'd4: begin reg_addr <= 4'h8; reg_wdata <= 8'(LTHR); end
+                4'd5: begin reg_addr <= 4'h9; reg_wdata <= 8'(LOLTHR); end
+                4'd6: begin reg_addr <= 4'h5; reg_wdata <= 8'(T0); end
+                4'd7: begin reg_addr <= 4'h6; reg_wdata <= 8'(T1); end
+                4'd8: begin reg_addr <= 4'h0; reg_wdata <= {1'b0, 3'(IB), 4'b1011}; end
                 default: begin reg_addr <= 4'hD; reg_wdata <= 8'd0; reg_we <= 1'b0; end
             endcase
-            if (wstep != 3'd7) wstep <= wstep + 3'd1;
+            if (wstep != 4'd9) wstep <= wstep + 4'd1;
         end
     end
 
