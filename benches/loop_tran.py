@@ -263,6 +263,12 @@ def deck_head(env, cells_path, title, step, restart, logic=False):
 .include {cells_path}
 {trunk_include(BENCH)}.include {os.path.join(ROOT, 'cells', 'pll_top.spice')}
 .option method=trap
+* ngspice cuts trap's truncation tolerance from 7 to 1 in any deck with XSPICE A devices (every run here
+* has them: the stand-in detector, the logic's bridges); xtrtol keeps the analog default in every run of
+* the bench alike (review of the drawn DCO, V3: a 150 ns slice of the loop run at tt took 65.8 s in
+* place of 92.7 s, 1 rejected time point in place of 3459; the tank read 3.1977 against 3.1993 GHz, a
+* period error common to the preset runs and the loop, which all run at it; the step stays 10 ps)
+.option xtrtol=7
 * KLU: the same waveforms as the default solver (within 40 nV over a 76 ns run of the whole deck at tt)
 * in 10 % less time
 .options klu
