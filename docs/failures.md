@@ -410,3 +410,26 @@ seen. Runs named here were made in the designers' own run folders with the bench
     inner bands' top 11 MHz lower at ss).
 81. **The pair's farthest drains hung on 3 um of met4** (issue 18, the layout's runs): 0.072 Ohm from the
     landing. Fix: the trunk over the pair reaches the drain tracks' ends (0.015 Ohm).
+82. **The offset bench failed at ff: "decision 10: dd not printed"** (issue 18, V3 work on the short
+    benches; the committed bench, 30 of 30 samples at ff, 2 of 30 at ss). ngspice writes its gmin-stepping
+    notes to stderr unbuffered while stdout to a file is block-buffered, and the shared runner put both
+    into one file, so a note landed inside a printed value. Fix: the offset bench keeps stdout and stderr
+    in their own files and checks both (the same runner in other benches: pending `run_ngspice-stderr`).
+83. **Shorter segments moved the DCO benches' figures** (issue 18, V3 work). 2.8 ns fine-code segments in
+    place of 4.2 moved fine_step_max by +11.87 kHz and fine_step_min by -8.80 kHz at ff (a tenth of their
+    margins 11.7 and 7.7): the fine bank's slow memory spreads over fewer codes' time. 12 ns in place of
+    24 ns a band in the loop bench's fine-gain run moved K_fine 0.7-1.5 % and the slow part's figures
+    (step_late_frac at ss 0.030 to 0.052), and one model seed stopped locking at tt: the fine bank's
+    start-up drift is still running there. Fix: both kept as they were (pending `dco-time`, `loop-time`).
+84. **ngspice's bypass option is not neutral on the loop's deck** (issue 18, V3 work on loop_tran): it cut
+    a 150 ns slice of the loop run 22 % but moved the DCO 3.7 MHz. Fix: not used.
+85. **Shorter gear times did not lock from ALIGN's late errors in the model** (issue 18, V3 work on
+    loop_tran): with T0 176 or less (192 with the margin cases) gear 0 ends before a start up to 2.5 ns
+    late is pulled in; gear 2 then starts with an integral several codes off that its Kp of 1 LSB cannot
+    hold, and the model never locks in 1500 cycles. Fix: the bench writes T0 240 and T1 64, the shortest
+    that lock the whole margin grid (pending `loop_tran-standins`).
+86. **The loop's deck ran at a seventh of trap's tolerance** (issue 18, V3 work): ngspice cuts trtol from 7
+    to 1 in any deck with XSPICE A devices, so loop_tran's runs rejected 16 % of their time points (3459
+    in a 150 ns slice at tt) and took 4.6 Newton iterations a point. Fix: `.option xtrtol=7` in every run
+    of the bench (1 rejected point, 29 % quicker; the tank 1.6 MHz lower, a period error common to all of
+    the bench's runs).
