@@ -87,7 +87,6 @@ divide the reference period).
 """
 import argparse
 import os
-import resource
 import shutil
 import sys
 import time
@@ -125,12 +124,9 @@ T_SWEEPW = 10e-9        # each next code read 3-9.5 ns after its step: on the dr
                         # its resistors one a line, the step from 32 to 0 at ff reads band 0 3.4363 GHz there
                         # against 3.4419 settled (0.16 %, under one band's step; an own run of the sweep's step)
 # 2. settle
-T_SETTLE = 110e-9       # 50 ns after the aids are let go (the amplitude they held down a little is back within
-                        # 20 ns). Against 160 ns with the aids to 110 ns (signoff sim runs on the review's V3 work
-                        # tree): f_128 3.203486 against 3.203491 GHz (tt), 3.199155 against 3.199164 (ss),
-                        # 3.196662 against 3.196663 (ff); k_fine 138.50, 143.39, 142.93 against 138.76, 143.17,
-                        # 142.89 kHz; the same band and lock code at each (30/153, 16/122, 40/104)
-T_HOLD = 60e-9          # vbf held at its operating-point level, the inner nodes tied to it, until here
+T_SETTLE = 160e-9       # 16 reference periods: 50 ns after the aids are let go (the amplitude they held
+                        # down a little is back within 20 ns)
+T_HOLD = 110e-9         # vbf held at its operating-point level, the inner nodes tied to it, until here
 G_HOLD = 1e-2           # vbf's hold: 100 Ohm to Chold
 G_TIE = 1e-4            # each inner node tied to vbf through 10 kOhm beside its 59 kOhm: ~10 ns, not ~55 ns
 C_HOLD = "10n"
@@ -151,12 +147,8 @@ T_CQ = 300e-12          # clock to q of the bank's line flops
 T_EDGE = 100e-12        # a line's edge (a minimum flop into ~25 fF of unit gates and wire)
 FRAC = 8                # the locked word's fraction, in 1/16
 # 5. main (div8 released 5 ns after the restart: benches/spur.sp)
-N_DISCARD = 2           # the dividers' start (div8 released at 5 ns)
-N_WINDOW = 8            # 8 cycles after 2 against 16 after 3 (signoff sim runs on the review's V3 work tree, with
-                        # T_SETTLE above against 160 ns): ref_spur -66.34, -66.05, -64.26 against -66.30, -66.19,
-                        # -65.29 dBc (tt, ss, ff). The window's own figure follows the sequence's fractions in
-                        # the window, as the capacitance part does: spur_window -73.43, -73.54, -71.10 against
-                        # -76.67, -77.11, -73.80; spur_sd -72.31, -72.01, -72.04 against -75.61, -75.34, -75.36
+N_DISCARD = 3
+N_WINDOW = 16
 GRID = 64               # resampling points a reference period
 DETREND = 3             # degree of the polynomial taken out of the window's frequency
 SPINE_CIN = 20e-15
@@ -179,14 +171,6 @@ def die(msg):
 
 def log(msg):
     print(f"{BENCH}: {msg}", file=sys.stderr, flush=True)
-
-
-def run_spice(deck, log_path):
-    """spicelib.run_ngspice, and the run's CPU time (user + sys of the child, as CI counts it). -> s"""
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spicelib.run_ngspice(BENCH, deck, log_path)
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
 
 
 # ---------------------------------------------------------------- decks
@@ -323,8 +307,8 @@ write {raw}
     path = os.path.join(env["dir"], f"{name}.sp")
     open(path, "w").write("\n".join(lines))
     t0 = time.time()
-    cpu = run_spice(path, os.path.join(env["dir"], f"{name}.log"))
-    log(f"run {name}: {tstop * 1e9:.0f} ns in {time.time() - t0:.0f} s ({cpu:.0f} s of CPU)")
+    spicelib.run_ngspice(BENCH, path, os.path.join(env["dir"], f"{name}.log"))
+    log(f"run {name}: {tstop * 1e9:.0f} ns in {time.time() - t0:.0f} s")
     d = spicelib.read_raw(BENCH, os.path.join(env["dir"], raw))
     for v in ("time", "v(xt.tp)", "v(xt.tn)", "v(ref_clk)"):
         if v not in d:
@@ -570,7 +554,7 @@ def main():
     open(os.path.join(run_dir, "spur_ctl.inc"), "w").write(f""".control
 set num_threads=1
 set filetype=binary
-save v(xt.tp) v(xt.tn) v(ref_clk) v(xt.div_p) v(bb)
+save v(xt.tp) v(xt.tn) v(ref_clk) v(xt.div_p) v(bb) v(ck200) v(fd) v(fb0)
 {alters}
 tran {step:.6e} {tstop:.6e} 0 {step:.6e} uic
 write spur_main.raw
@@ -578,8 +562,8 @@ write spur_main.raw
 """)
     deck = os.path.join(run_dir, "spur.sp")
     t0 = time.time()
-    cpu = run_spice(deck, os.path.join(run_dir, "spur.log"))
-    log(f"run main: {tstop * 1e9:.0f} ns in {time.time() - t0:.0f} s ({cpu:.0f} s of CPU)")
+    spicelib.run_ngspice(BENCH, deck, os.path.join(run_dir, "spur.log"))
+    log(f"run main: {tstop * 1e9:.0f} ns in {time.time() - t0:.0f} s")
     d = spicelib.read_raw(BENCH, os.path.join(run_dir, "spur_main.raw"))
     for v in ("time", "v(xt.tp)", "v(xt.tn)", "v(ref_clk)", "v(xt.div_p)", "v(bb)"):
         if v not in d:
@@ -621,10 +605,7 @@ write spur_main.raw
     print(f"divider_lag_ps = {lag * 1e12:.1f}")
     print(f"ib_code = {ib}")
     print(f"step_ps = {step * 1e12:.4g}")
-    ru = resource.getrusage(resource.RUSAGE_SELF)
-    rc = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"done in {time.time() - t_all:.0f} s (corner {env['corner']}; CPU {ru.ru_utime + ru.ru_stime:.0f} s "
-        f"in this script, {rc.ru_utime + rc.ru_stime:.0f} s in its ngspice and Icarus runs)")
+    log(f"done in {time.time() - t_all:.0f} s (corner {env['corner']})")
 
 
 if __name__ == "__main__":
