@@ -158,72 +158,69 @@ Each block's supply over the last 32 reference cycles of `loop_tran` at tt, in l
 
 ## The drawn DCO
 
-The architecture's one layout (Order of work 3): the DCO's active part without its coil, drawn as one block,
-`dco` (`cells/dco.spice` joins its parts; `layout/dco.tcl` draws it with Magic, `make layout`). The coil
-stays the pi model outside the block and lands on the tank trunks at the block's top edge.
+The architecture's one layout (Order of work 3; The drawn DCO): the DCO's active part without its coil,
+drawn as one block, `dco` (`cells/dco.spice` joins its parts; `layout/dco.tcl` draws it with Magic, `make
+layout`). The coil stays the pi model outside the block and lands on the tank trunks over the pair.
+Issue 18 re-planned it around that landing (design review, Review of the drawn DCO, V1-V3; `docs/design-review.md`).
 
-![the drawn DCO: the core on top, the coarse bank down the axis, the fine bank at the bottom](docs/plots/layout_dco.png)
+![the drawn DCO: the pair in the middle under the coil's landing, the coarse bank below, the fine bank above, the DAC on the left](docs/plots/layout_dco.png)
 
-- **Floor plan.** Three parts stacked on the tank's axis, each drawn by its own file from the kit's device
-  generators, placed in loops and wired at chosen coordinates: the core on top (the PMOS current DAC, its
-  switches and drivers in an n-well; below them the cross-coupled pair, each side one 68-finger LVT device,
-  in one p+ guard ring), the coarse bank's 63 units down the axis (MIM A under the tp trunk, the switch on
-  the axis, MIM B mirrored under the tn trunk, the plate resistors in columns at the sides), the fine bank
-  at the bottom (its 256 units a side in 20 rows, the coupling MIMs above them), where the code lines
-  enter. The tank runs on two met4 trunks 6 um wide beside the axis; every code line runs on met2 between
-  vss lines under a vss met3 shield (extracted coupling of a code line to tp or tn: at most 0.026 fF in
-  the coarse bank, 0.014 fF in the fine bank, in the parts' own extractions of issue 7).
+- **Floor plan** (issue 18; `layout/dco.tcl`'s header names every area). The block is 225.7 x 228.6 um,
+  51,595 um², about a third of it kept empty for issue 13's parts. Each part is drawn by its own file from
+  the kit's device generators, placed in loops and wired at chosen coordinates:
+  - the cross-coupled pair (each side one 68-finger LVT device, one p+ guard ring) in the middle, under
+    the coil's landing pads on met5 (tp, tn; ct beside them);
+  - the coarse bank below it, folded into 17 rows on a 5.5 um pitch, up to four MIMs a side under each
+    trunk, bit 5 next to the pair and bit 0 at the bottom edge where the code lines enter; each row's
+    switch in two halves beside the code channel, the plate resistors flat in a column a side;
+  - the fine bank above the pair, upside down, its coupling MIMs next to the pair and its code lines and
+    vbf leaving at the top edge;
+  - the PMOS current DAC, its switches and drivers beside the pair on the left, on ct only.
+  - The trunks are met4 and met5 strapped by via4 along their length: 12.0 um of met4 (four strips
+    between the MIMs' contacts) with 18.8 um of met5 over the coarse bank, 32.3 um of both over the pair,
+    19.0 um over the fine MIMs. The longest run, from the landing to the coarse bank's last row, is
+    106.3 um (8.04 squares of met4 in parallel with 5.36 of met5, 108 mOhm at the kit's typical sheet
+    values); the pair's farthest drain is 15.9 um away (15 mOhm), the fine MIMs 17.4 um (14 mOhm). Issue 7's
+    plan had 0.61 Ohm a side to the pair and 3.1 Ohm to the fine MIMs.
+  - Reserved, empty: `dac_next` (the DAC from about 1 to 3.5 mA in steps of 50 uA or less), `amp_tap` (the
+    amplitude detector's tap beside the pair), `filt_cap` (73 x 72.5 um: about 20 pF of MOS capacitance and
+    its bypass switch), `fine_pmos` (the complementary fine unit, about the fine bank's area again).
+  - Every code line runs on met2 between vss lines under a vss met3 shield, which now covers the
+    switches' halves too; extracted coupling to tp: c5 0.006 fF, c2-c4 0.0013 fF, fb0-fb3 0.009-0.015 fF,
+    fd 0.025 fF (the layout work's own extraction of the committed layout).
 - **Checks.** `signoff run signoff/dco.toml`: the kit's KLayout deck and Magic's full rules (drc), Magic's
-  extraction against the schematic with netgen (lvs), and the tank bench (`benches/tank.py`: the block's
-  extraction with the coil model and the DCO's real loads; every band at fine 0 and 255) for the block's
-  one row, `drawn_range`: 122.06, 40.58 and 111.25 MHz at tt, ss and ff (own signoff sim runs of the tank bench on the committed layout; the inner bands 2.937-3.402, 2.792-3.321 and 3.009-3.397 GHz). The block is 92.0 x 454.1 um, 41,777 um² (`dco.area_um2`, own `signoff run --only drc,lvs`).
-- **The netlist the benches simulate.** The sign-off's extraction (Magic, capacitance only, the
-  schematic's net names) writes a device a finger: 1,519 device lines where the schematic has about 100,
-  and ngspice spends most of a transient on the devices. `tools/merge_parallel.py` merges the parallel
-  fingers into one device each with m = their count and their mean junction areas (the junction charge is
-  linear in area and perimeter at equal terminal voltages, so the sum is kept), every parasitic capacitor
-  kept: 100 device lines. Both sign-off configurations simulate that file (`extracted`), which the
-  sign-off checks against the schematic too. Wire resistance is not extracted (pending `dco-rc`).
-- **What drawing changed in the circuit** (`docs/failures.md`, 65-75). The drawn wiring adds to the tank
-  more than the schematic's 60 fF a node had estimated: the core's pair and trunks 142 fF on tp, the
-  coarse bank's plates about 7 fF each to ac ground. With it the inner bands' top fell to 3.180 GHz at tt
-  and 3.078 GHz at ss (own runs of the tank bench). The fixed tank capacitor (105 fF differential) came
-  out, the coarse bank's wiring was cut (its all-off differential capacitance 691 to 543 fF in an .ac of
-  its extraction at tt), and its unit MIM went from 3.65 to 3.4 um, which moves both ends of the range
-  up; the poly resistors are now named as drawn (res_high_po_0p35, same resistance).
-- **Rows moved by the extraction** (the CI run of 1a6a792 on the extraction, against the CI run of 7cb80a1
-  on the schematic; tt / ss / ff; every row still met):
-
-  | row | schematic | extraction |
-  |---|---|---|
-  | coarse_inner_low (GHz) | 2.876 / 2.711 / 2.973 | 2.937 / 2.792 / 3.009 |
-  | coarse_inner_high (GHz) | 3.535 / 3.418 / 3.571 | 3.402 / 3.321 / 3.397 |
-  | coarse_overlap (%) | 61.6 / 45.6 / 75.3 | 63.5 / 28.0 / 60.9 |
-  | fine_step (kHz, largest) | 204.0 / 185.4 / 222.7 | 171.2 / 162.6 / 180.7 |
-  | fine_monotonic (kHz, smallest) | 98.5 / 86.0 / 105.1 | 78.1 / 68.8 / 87.5 |
-  | startup_margin | 3.525 / 2.136 / 5.021 | 3.523 / 2.186 / 4.891 |
-  | device_voltage (V) | 1.814 / 1.725 / 1.911 | 1.807 / 1.717 / 1.905 |
-  | fine_late_frac | 0.066 / 0.070 / 0.063 | 0.091 / 0.099 / 0.087 |
-  | ref_spur (dBc) | -66.2 / -66.6 / -66.0 | -67.9 / -68.2 / -66.1 |
-  | loop_tran locked, flag (us) | 5.11 / 4.79 / 5.11 | 5.11 / 5.43 / 5.43 |
-
-  The fine gain at 3.2 GHz fell from about 145 kHz a code to 134, 137 and 133 kHz
-  (`kdco_khz_per_code`). The bank's bits are less exactly binary once drawn, and the overlap at ss fell
-  to 28 %. The fine bank's late share rose to 0.099 at ss, against a limit of 0.1: the code lines'
-  drawn coupling to the inner nodes is about 1.85 fF a group. The start-up margin is now taken with the
-  pair inside the drawn block (benches/dco.py); on the schematic that method read 3.447 at tt, against
-  3.525 with the pair left out.
-- **The gears re-checked** in the model on the extracted tables (pending `gears-extracted`).
-  - The register-default gears lock all 20 seeds at each corner within 16.73 µs, and every margin run.
-  - At ss, the band search's worst residual (+11.16 MHz from ALIGN's −1 ns end) locks only after 55.45 µs.
-  - No set in the picker's grid locks within 20 µs in every run on all three tables.
-  - The gears stay as they are, and issue 13 re-picks them.
+  extraction against the schematic with netgen (lvs), the tank bench (`benches/tank.py`) for the block's
+  row `drawn_range`, and the merge bench (`benches/merge_check.py`) for its own row `merge_admittance`
+  (below). The schematic did not change for the new floor plan.
+- **The netlist the benches simulate** (V1). The sign-off's extraction (Magic, capacitance only, the
+  schematic's net names) writes a device a finger, 1,519 device lines. `tools/merge_parallel.py` merges
+  only what the kit's models multiply by m, and only where the merge is exact: fingers whose lines are
+  equal but for their names, of the three MOS kinds and the MIM (8 copies against one line with m=8 agree
+  to 10 digits in an op and an .ac at tt, ss and ff, own decks of the merge work); the poly resistors stay
+  one line each (the kit's res_high_po_0p35 wraps a second subcircuit that neither m nor mult multiplies:
+  8 copies drew 145.22 uA at 1 V, one line with m=8 18.15 uA). Unequal junction areas are no longer
+  averaged (the model floors a perimeter under the gate width, so a mean is not a sum) and fingers written
+  source-for-drain are not merged. 289 device lines. The merge bench checks it at every corner: the tank's
+  differential admittance from the raw and the merged extraction, each joined with the coil, the trunks
+  and the loads, at bands 0, 31, 32 and 63, fine 0 and 255, 3.0/3.2/3.4 GHz and two current codes, real and
+  imaginary part each within 0.1 %. On issue 7's layout the old merge read 53.1, 146.9 and 6.95 % off
+  and the new one 2.7e-7, 7.3e-7 and 0.0073 % (own runs of the merge work; failures 76). The spur bench's
+  work-round of failures 75 came out with its cause (failures 77).
+- **The trunks' resistance** (V2). The extraction stays capacitance only. `make layout` has `layout/dco.tcl`
+  write every trunk segment it draws (`build/layout/dco_trunks.txt`, from the same variables that draw
+  them) and `tools/trunk_ladder.py` turns each net's worst path into the kit's metal resistors, met4 and
+  met5 of the drawn widths in parallel, at the corner's sheet value and temperature (`build/dco_trunk.spice`,
+  subckt `dco_trunk`). Every deck that joins the coil to the block puts it between them (`cells/pll_top.spice`,
+  `benches/dco.sp`, `dco_tank.sp`, `dco_step.py`, `noise.py`; loop_tran and spur through pll_top): every part
+  then sits behind the worst path, more than any part does in the drawing (a stand-in for a resistive
+  extraction, pending `dco-rc`, which says what is not counted). The coarse bank's on-state Q seen from the
+  tank is not printed (pending `coarse-q`).
 
 ## Tools the project needs
 
 - `signoff`, the machine's tested sign-off command: `signoff run signoff/baoret.toml` judges every row of
   the specification at every corner, and `signoff run signoff/dco.toml` the drawn DCO (drc, lvs, pex and
-  its row). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed
+  its rows: the range and the merge's exactness). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed
   is on the pending list `signoff/pending`.
 - ngspice 45 (with XSPICE d_cosim and its `vlnggen` script), Verilator 5, Icarus Verilog, Python 3 with
   NumPy, SciPy, Matplotlib and pytest, GNU make, Magic (the layout script and the kit's device
@@ -234,19 +231,25 @@ stays the pi model outside the block and lands on the tank trunks at the block's
 
 - `make loop` — the main job: the whole transistor loop at tt from preset codes, with the logic in
   co-simulation; prints `locked`, `lock_time_us` and `power_mw` (and the preset, the phase error it
-  started from and each block's power). About 39 minutes on one core (the CI run of 7cb80a1 at tt).
+  started from and each block's power). About 52 CPU-minutes at tt in an own run on the loaded machine
+  before the bench's xtrtol (pending `loop_tran-time`).
 - `make test` — the tests: the drawn DCO (`make layout`), the sign-off run (`signoff run
-  signoff/baoret.toml`, every bench at every corner, in parallel, the DCO from its extraction; about 70
-  minutes on 8 cores in the CI run of 7cb80a1), the drawn block's sign-off run (`signoff run
+  signoff/baoret.toml`, every bench at every corner, in parallel, the DCO from its extraction), the
+  drawn block's sign-off run (`signoff run
   signoff/dco.toml`), then the unit tests (`pytest tests`: the benches' helpers and the loop closed on
   behavioural blocks). `.ci/run` installs the Python packages, prints the pending list and runs `make
-  test`; it fails on `SIGNOFF FAIL` or `ERROR` in either sign-off run or a failed test.
+  test`, then prints each bench's time-out and run time (`tools/bench_minutes.py`); it fails on `SIGNOFF
+  FAIL` or `ERROR` in either sign-off run, a failed test, or a bench's time-out over 60 minutes (design
+  review, Review of the drawn DCO, V3). The benches' sum is printed against 150 core-minutes, the most a
+  two-core machine can take within CI's 120 minutes; it is over that (pending `bench-time`).
 - `make layout` — the drawn DCO: Magic runs `layout/dco.tcl` into `build/dco.gds`; `signoff extract`
   gives its extraction, whose parallel fingers `tools/merge_parallel.py` merges into
-  `build/dco_merged.spice`, the netlist the benches simulate (nothing of it is committed).
+  `build/dco_merged.spice`, the netlist the benches simulate; `tools/trunk_ladder.py` turns the trunk
+  segments the layout script wrote into `build/dco_trunk.spice`, the trunks' resistance every DCO deck
+  includes (nothing of it is committed).
 
 While designing: `make dco CORNER=ss` (likewise `dco_step`, `spine`, `div8`, `offset`, and `tank`, the
-drawn block's own bench), `make loop_model
+drawn block's own bench; `signoff sim signoff/dco.toml merge --corner ss` its merge check), `make loop_model
 CORNER=ss` (the loop bench), `make logic`, `make model`, `make behavioural`.
 
 ## Layout of the project
@@ -254,14 +257,14 @@ CORNER=ss` (the loop bench), `make logic`, `make model`, `make behavioural`.
 | where | what |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits with the reason for each size; `dco.spice` is the drawn block, joining its parts `dco_core`, `dco_coarse` and `dco_fine`; `pll_top.spice` joins the blocks (included by decks, not a cell) |
-| `layout/` | the drawn DCO: `dco.tcl` (Magic) stacks its parts, each drawn by its own file (`dco_core.tcl`, `dco_coarse.tcl`, `dco_fine.tcl`) from the kit's device generators, placed in loops, wired at chosen coordinates |
+| `layout/` | the drawn DCO: `dco.tcl` (Magic) places its parts round the coil's landing, each drawn by its own file (`dco_core.tcl`: the pair and the DAC; `dco_coarse.tcl`, `dco_fine.tcl`) from the kit's device generators, placed in loops, wired at chosen coordinates, and writes the trunk segments |
 | `rtl/` | the logic, one module a file: the top `baoret_logic` (the IP's logic ports), `regs`, `seq`, `band_search`, `div_count`, `ref_monitor`, `freq_check`, `loop_core` (filter, lock detector and ΣΔ, as the co-simulation runs them), `pi_filter`, `lock_detect`, `dsm`, `fine_dec` |
 | `tb/` | the logic's Verilator bench; `band_tables.py` and the file it generates, `band_tables.svh` (each corner's band table for the band-search cases) |
 | `model/` | the phase-domain model (see The model) |
-| `benches/` | `dco.py` (its plain decks `dco.sp`, `dco_tank.sp`, `dco_coil.sp`), `loop.py`, `loop_tran.py`, `spur.py` (its main deck `spur.sp`), `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `tank.py` (the drawn DCO's range, its own sign-off's bench); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
-| `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `dco.toml` (the drawn DCO: its layout, schematic and tank bench) with `dco.limits.toml` (its locked row, an exact copy), `pending` |
-| `docs/` | `design-review.md` (R1–R10, the second review's cases, the first loop's review A–K, and T6 and T10 of the review at every corner), `failures.md` (design failures, cause and fix), `plots/` |
-| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `layout_png.py`, the layout's picture (KLayout); `merge_parallel.py`, the generator of the merged extraction; `bench_minutes.py`, each bench's core-minutes in a sign-off run (CI prints it); `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
+| `benches/` | `dco.py` (its plain decks `dco.sp`, `dco_tank.sp`, `dco_coil.sp`), `loop.py`, `loop_tran.py`, `spur.py` (its main deck `spur.sp`), `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `tank.py` and `merge_check.py` (the drawn DCO's range and the merge's exactness, its own sign-off's benches); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
+| `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `dco.toml` (the drawn DCO: its layout, schematic, tank and merge benches) with `dco.limits.toml` (its locked row, an exact copy), `pending` |
+| `docs/` | `design-review.md` (R1–R10, the second review's cases, the first loop's review A–K, T6 and T10 of the review at every corner, V1–V3 of the review of the drawn DCO), `failures.md` (design failures, cause and fix), `plots/` |
+| `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `layout_png.py`, the layout's picture (KLayout); `merge_parallel.py` and `trunk_ladder.py`, the generators of the merged extraction and of the trunks' resistors; `bench_minutes.py`, each bench's time-out and core-minutes in a sign-off run (CI prints both); `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |
 
 ## How the whole loop is run
 
@@ -274,7 +277,8 @@ C); reads the fine gain 0.4 µs after a 32-code step, past the fine bank's slow 
 restarts the whole deck (every block in transistors, the spine replaced by its input load, the logic in
 d_cosim) from that state. The logic starts from rst_n; a register writer of the bench's (in the wrapper,
 not the product) writes through the register port the presets (MCOARSE, MFINE), the lock window and
-CTRL with preset_start; the gears are the register defaults. The sequencer runs BIAS, DCO_START and
+CTRL with preset_start, and the gear times and lock window below; the gears' Kp and Ki are the register
+defaults. The sequencer runs BIAS, DCO_START and
 ALIGN (div8 held by the logic's div_rst and released on a reference edge), so the phase error the loop
 starts from is the one the product's ALIGN leaves (1.24–1.99 ns, the divider late), then GEAR0 to
 GEAR2. It prints `locked` (the flag up, then held with lol 0 for three lock windows, the phase error
@@ -283,13 +287,16 @@ within ±15 ps over them; review A), `lock_time_us`, `power_mw`, `k_dco_khz`, an
 for the same start from this run's own measurements, against this run's, with the lock windows to lock
 of both and the rms difference of their fine-code traces beside it (review T10).
 
-Stand-ins, each in `signoff/pending` (`loop_tran-standins`): the lock window is written as 32 decisions
-in place of 128, with its thresholds scaled by the square root of the window (24 → 12, 96 → 48), to keep
-the run short; the bias and DCO enables are held on by the deck, which starts from the stored
-oscillating state; the code lines are held at the presets until the loop starts; the logic's first 88
-edges come from a 1 GHz bench clock (the register writes, BIAS and most of DCO_START in 88 ns). Every
-run is at a 10 ps step with KLU (a coarser step gained nothing: the error control keeps steps near
-10 ps).
+Stand-ins, each in `signoff/pending` (`loop_tran-standins`), to keep the run within CI's time (design
+review, Review of the drawn DCO, V3), all fed to the model alike: the gear times are written as T0 240
+and T1 64 (defaults 255, 160) and the lock window as 16 decisions (default 128) with its thresholds
+scaled by the square root of the window (24 → 8, 96 → 34), the shortest with which the model locks every
+one of 1215 starts over ALIGN's range, capture delays, fine gains, slow parts and presets (failures 85);
+the bias and DCO enables are held on by the deck, which starts from the stored oscillating state; the
+code lines are held at the presets until the loop starts; the logic's first 92 edges come from a 1 GHz
+bench clock (the register writes, BIAS and most of DCO_START). Every run is at a 10 ps step with KLU, and
+with `xtrtol` 7: ngspice cuts trap's tolerance to 1 in any deck with XSPICE devices, which rejected 16 %
+of the time points (failures 86).
 
 ## The model
 

@@ -54,3 +54,14 @@ Two of them were built with issue 6's loop benches:
 |---|---|---|---|---|
 | T6 | `lock_time_us` printed the run's length for a seed that never locked | `benches/loop.py`: a figure only when all 20 seeds lock (`model/lock.py` seed_run); `seeds_locked`, `lock_time_locked_max_us`, and each failing seed's reason in the log | `loop` in the CI run of 7cb80a1 (23 Dec): no `lock_time_us` at tt (18 of 20 seeds) and ff (0 of 20), 16.73 µs at ss (20 of 20), each failing seed's reason in the log | shown |
 | T10 | `model_agreement` can't discriminate (a hand-wired logic subset) | `benches/loop_tran.py`, `benches/cosim/baoret_cosim.sv`: `baoret_logic` itself, presets and window through the register port, div_count on div8's state, the logic's div_rst on div8; `lock_windows`, `lock_windows_model`, `fine_rms_diff_codes` printed | `loop_tran` at tt, ss and ff in the CI run of 7cb80a1: `lock_time_error_pct` 6.2, 0.0 and 6.3 %; windows to lock 2.97 against the model's 4.00 at tt, 1.97/2.00 at ss, 2.97/2.00 at ff | partly: the stand-ins (`loop_tran-standins`) |
+
+## Review of the drawn DCO (V1 to V3)
+
+Filed with issue 18 (design review, Review of the drawn DCO). Each stays in `signoff/pending` under its key
+where it is open.
+
+| id | finding (short) | fixed in | shown by | state |
+|---|---|---|---|---|
+| V1 | the merged extraction drops the resistors' multiplicity | `tools/merge_parallel.py`: only equal lines of the kinds shown to scale by m (the three MOS kinds and the MIM), resistors one line each, no averaged areas, no source-for-drain merges; `benches/merge_check.py`, the block's row `merge_admittance` (raw against merged tank admittance, bands 0/31/32/63, fine 0/255, 3.0-3.4 GHz, two current codes, real and imaginary part each within 0.1 %); the spur bench's work-round of failures 75 withdrawn | own runs of the merge bench on issue 7's layout: the old merge 53.1, 146.9 and 6.95 % off at tt, ss and ff, the new 2.7e-7, 7.3e-7 and 0.0073 %; 8 copies against m=8 equal to 10 digits for each merged kind, 145.22 against 18.15 uA for the resistor; the band 32 → 0 step at ff within 4 MHz of settled from 6 ns (failures 76, 77); the clean clone's CI run (below) | shown |
+| V2 | the trunks carry the tank's current 78-394 um on 6 um of met4 | `layout/dco*.tcl`: the coil lands on the pair, the coarse bank folded below it, the fine bank above, met4 and met5 strapped 12-32 um wide, the longest run 106.3 um (108 mOhm typical, against 3.1 Ohm); `tools/trunk_ladder.py` and every DCO deck: each net's worst path in series between the coil and the block, the kit's metal at the corner's sheet value and temperature | `signoff run signoff/dco.toml`: drc and lvs on the new floor plan; `startup_margin` at every corner with the trunks counted (the clean clone's CI run, below) | partly: the trunks lumped as the worst path (pending `dco-rc`); the coarse bank's on-state Q not printed (pending `coarse-q`) |
+| V3 | CI runs past what two cores allow; a time-out longer than CI | `tools/bench_minutes.py` and `.ci/run`: every bench's time-out printed and any over 60 minutes fails CI; the budget printed is 150 core-minutes; loop_tran's gear times and window through the register port (T0 240, T1 64, WIN 16) and xtrtol 7; offset, spine, blocks and the loop bench cut with their figures within a tenth of their margins | own runs of each bench before and after (pending `*-time` rows); the clean clone's CI run (below) | open: the benches' sum is over 150 (pending `bench-time`) |

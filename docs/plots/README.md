@@ -15,7 +15,8 @@ Made by `tools/plots.py` from the run folders that the sign-off's benches leave 
   that settles before gear 1; the flag rises 5.11 µs after the load edge and the error stays within
   6.86 ps over the three windows after it.
 - `layout_dco.png` — `$PYTHON_EXE tools/layout_png.py build/dco.gds docs/plots/layout_dco.png 400` (KLayout's
-  Python, the kit's layer colours), from the GDS that `make layout` drew on issue 7's committed tree:
-  the drawn DCO block, 92.0 x 454.1 um, the core on top (the DAC, its switches and drivers; the pair in
-  its guard ring), the coarse bank's 63 units down the axis with their code lines, and the fine bank at
-  the bottom with the coupling MIMs; the tank trunks (met4) run down both sides of the axis.
+  Python, the kit's layer colours), from the GDS that `make layout` drew on issue 18's floor plan (the
+  layout work's own run, 23 Dec): the drawn DCO block, 225.7 x 228.6 um, the pair in the middle under the
+  coil's met5 landing pads, the coarse bank's 17 rows below it with the plate resistors at the sides, the
+  fine bank above, the DAC, its switches and drivers on the left; the empty areas are kept for issue 13's
+  parts; the tank trunks (met4 and met5) run down both sides of the axis.
