@@ -85,7 +85,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spicelib import ROOT, die, edges, read_raw, run_ngspice, signoff_env, subckts, trunk_include  # noqa: E402
+from spicelib import ROOT, TRUNK, die, edges, read_raw, run_ngspice, signoff_env, subckts, trunk_include  # noqa: E402
 
 BENCH = "loop_tran"
 STEP = 10e-12              # trap, 32 steps a 3.2 GHz cycle; every run of the bench at this one step, so
@@ -661,6 +661,9 @@ def main():
     open(fast_cells_path, "w").write(cells_text(env, sorted(set(behavioural) | set(PRESET_STANDINS))))
     insts = top_instances()
     cell_texts = subckts(text)
+    # pll_top's dco_trunk (the drawn trunks' resistance) comes from the layout's build file, not the cells
+    trunk_include(BENCH)
+    cell_texts.update(subckts(open(TRUNK).read()))
     missing = [c for c in insts.values() if c not in cell_texts and c not in behavioural]
     if missing:
         die(BENCH, f"cells missing from the netlist: {missing}")
