@@ -387,15 +387,5 @@ proc dco_core_dac_draw {} {
     }
     lappend ports [list ct metal5 -33.6 18.6 -27.0 25.0]
     lappend ports [list vss metal1 -46.0 18.0 46.0 19.0]
-    set out {}
-    foreach pt $ports {
-        lassign $pt n layer x1 y1 x2 y2
-        box values ${x1}um ${y1}um ${x2}um ${y2}um
-        label $n c $layer
-        select area label
-        setlabel sticky true
-        select clear
-        lappend out [list $n $layer {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]]
-    }
-    return [dict create height $H ports $out]
+    return [dict create height $H ports [dco_core_labels $ports]]
 }
