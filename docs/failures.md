@@ -433,3 +433,8 @@ seen. Runs named here were made in the designers' own run folders with the bench
     in a 150 ns slice at tt) and took 4.6 Newton iterations a point. Fix: `.option xtrtol=7` in every run
     of the bench (1 rejected point, 29 % quicker; the tank 1.6 MHz lower, a period error common to all of
     the bench's runs).
+87. **loop_tran stopped at every corner in the first clean clone's CI run of issue 18** (8d03986, stopped
+    by hand at 22:21): "cells missing from the netlist: ['dco_trunk']". The bench checks that every cell
+    pll_top instantiates is in the cells' netlist, and the trunks' subckt comes from the layout's build
+    file instead. Fix: the check reads build/dco_trunk.spice too (a loop_tran run at tt then passed it
+    and its preset sweeps, own run, stopped there).
