@@ -505,10 +505,12 @@ def run_gm(env, cells, freq):
     the other (one schematic device, or the extraction's fingers, summed); ngspice's @m[gm] of a device
     already counts its m. The .ac's Re(Y) = G_tank + gds/2 - gm/2, so the loaded tank's loss with the pair's
     own is G_tank + gds/2 = Re(Y) + gm/2 and the margin is (gm/2) / (Re(Y) + gm/2)."""
-    pair = [(path, nets, model) for path, nets, model, _ in block_devices(cells)
-            if "nfet" in model and (nets[0], nets[1]) == ("tp", "tn")]
-    other = [path for path, nets, model, _ in block_devices(cells)
-             if "nfet" in model and (nets[0], nets[1]) == ("tn", "tp")]
+    # a side's devices: gate on the other tank node, its channel between this one and vss, written either
+    # way round (the exact merge keeps fingers written source-for-drain as they are: failures 88)
+    def side(node, gate):
+        return [(path, nets, model) for path, nets, model, _ in block_devices(cells)
+                if "nfet" in model and nets[1] == gate and {nets[0], nets[2]} == {node, "0"}]
+    pair, other = side("tp", "tn"), side("tn", "tp")
     if not pair or not other:
         die("dco: did not find the cross-coupled pair (drain on one tank node, gate on the other)")
     vdd = env["vdd"]
@@ -549,9 +551,9 @@ op
     val = read(lo, {v.lower() for q in vecs for v in vecs[q]} | {"v(ct)"})
     gm = sum(val[v.lower()] for v in vecs["gm"])
     gds = sum(val[v.lower()] for v in vecs["gds"])
-    idd = sum(val[v.lower()] for v in vecs["id"])
+    idd = sum(abs(val[v.lower()]) for v in vecs["id"])   # a finger written source-for-drain reads -id
     vct = val["v(ct)"]
-    idhi = sum(read(hi, {v.lower() for v in vecs["id"]}).values())
+    idhi = sum(abs(x) for x in read(hi, {v.lower() for v in vecs["id"]}).values())
     if not gds > 0.0:
         die(f"gm_op: gds of the pair's side is {gds!r}, not positive")
     log(f"pair: {len(pair)} device(s) a side; dc current of the pair (the DAC's): {2 * idd * 1e3:.3f} mA at "

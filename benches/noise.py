@@ -600,15 +600,20 @@ def run_pair(env, cells, isf):
     ports = cells["dco"][0]
     devs = [d for d in spicelib.flat_devices(cells, "dco", dict(zip(ports, ports)), "")
             if "fet" in d[2] and len(d[1]) == 4]
-    side = {s: [d for d in devs if (d[1][0], d[1][1]) == s] for s in (("tp", "tn"), ("tn", "tp"))}
+    # a side's devices: gate on the other tank node, the channel between this one and vss, written either
+    # way round (the exact merge keeps fingers written source-for-drain as they are: failures 88)
+    side = {(a, g): [d for d in devs if d[1][1] == g and {d[1][0], d[1][2]} == {a, "vss"}]
+            for a, g in (("tp", "tn"), ("tn", "tp"))}
     if not side[("tp", "tn")] or len(side[("tp", "tn")]) != len(side[("tn", "tp")]):
         die("dco: did not find the cross-coupled pair (drain on one tank node, gate on the other, "
             f"{len(side[('tp', 'tn')])} and {len(side[('tn', 'tp')])} devices)")
     pair = side[("tp", "tn")]
-    if any(n[2] != "vss" or n[3] != "vss" for _, n, _, _ in pair):
-        die("dco: the pair's source and bulk are not on vss")
-    xm = "\n".join(f"XM{i} d g 0 0 {model} " + " ".join(f"{k}={v}" for k, v in params.items())
-                   for i, (_, _, model, params) in enumerate(pair))
+    if any(n[3] != "vss" for _, n, _, _ in pair):
+        die("dco: the pair's bulk is not on vss")
+    # each device as written, tp on d, tn on g, vss on 0 (a finger written source-for-drain stays so)
+    to = {"tp": "d", "tn": "g", "vss": "0"}
+    xm = "\n".join(f"XM{i} {' '.join(to[n] for n in nets)} {model} " + " ".join(f"{k}={v}" for k, v in params.items())
+                   for i, (_, nets, model, params) in enumerate(pair))
     log(f"pair: {len(pair)} device(s) on the tp side: {pair[0][2]} "
         + " ".join(f"{k}={v}" for k, v in pair[0][3].items()))
     bp = isf["bias"]

@@ -438,3 +438,12 @@ seen. Runs named here were made in the designers' own run folders with the bench
     pll_top instantiates is in the cells' netlist, and the trunks' subckt comes from the layout's build
     file instead. Fix: the check reads build/dco_trunk.spice too (a loop_tran run at tt then passed it
     and its preset sweeps, own run, stopped there).
+88. **The DCO bench counted half the pair** (issue 18; the clean clone's CI run of c9c3a6b: `gm_ac: the
+    tank's loss reads -2.76 mS, not positive` at tt, likewise at ss and ff). The exact merge (76) keeps
+    fingers written source-for-drain as they are, and the DCO bench and the noise bench found the pair as
+    the devices with the drain on one tank node and the gate on the other: two of the four lines a side
+    (34 of 68 fingers). Fix: a side's devices are those with the gate on the other tank node and the
+    channel between this one and vss, written either way round; the noise bench instantiates each as
+    written. The start-up margin then reads 3.351 (tt), 2.056 (ss) and 4.724 (ff) with the trunks counted
+    (dco.py's run_gm on the CI run's own band tables at each corner, own runs after it; gm 27.39, 22.70 and
+    32.13 mS). The loop bench's noise figures in that CI run had half the pair's noise.
