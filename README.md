@@ -34,108 +34,102 @@ met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below comes from one sign-off run: the CI run of 7cb80a1 on 2026-12-23 (`bash .ci/run` on a clean clone with a read-only copy of the shared documents beside it, an empty HOME and CI=true, 8 cores; 07:27–08:37 UTC; it ended in SIGNOFF OPEN, 41 passed unit tests and 1 expected failure (a listed miss), exit 0; the benches took 282.1 core-minutes). The table is made by `tools/results_table.py` from that run's report (a stretch row gates nothing). A row whose figure one corner did not print has no value at any corner in the report: `lock_time` printed 16.73 µs at ss in that run (the `loop` bench's log), none at tt and ff.
+Every figure in the table comes from the clean clone's CI run of c9c3a6b on 2026-12-23 (`bash .ci/run` on a
+clean clone with a read-only copy of the shared documents beside it, HOME set to an otherwise unused folder
+and CI=true, 8 cores; 22:23–23:36 UTC for the loop's sign-off). That run ended in SIGNOFF FAIL: the `dco`
+bench stopped at every corner on a fault of issue 18's exact merge (it found half the pair: failures 88),
+so its rows read "error" below; the fix came after the run, and the next bullet list gives those rows'
+figures re-read from that run's own band tables and sweeps. The run stopped there (`make test` ends on a
+failed sign-off), so the drawn block's sign-off and the unit tests did not run in it; their figures come
+from own runs named in The drawn DCO. The benches took 392.2 core-minutes (`tools/bench_minutes.py` on the
+run's folders, the machine shared with own runs for part of it). The table is made by
+`tools/results_table.py` from that run's report (a stretch row gates nothing). A row whose figure one
+corner did not print has no value at any corner in the report: `lock_time` printed 20.57 µs at tt and
+16.73 at ss (the `loop` bench's log; with half the pair's noise, failures 88), none at ff (0 of 20 seeds).
 
 | row | figure | limit | tt | ss | ff | state | run |
 |---|---|---|---|---|---|---|---|
-| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.876 | 2.711 | 2.973 | met | CI run of 7cb80a1 |
-| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.535 | 3.418 | 3.571 | met | CI run of 7cb80a1 |
-| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 61.55 | 45.63 | 75.29 | met | CI run of 7cb80a1 |
-| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 204 | 185.4 | 222.7 | met | CI run of 7cb80a1 |
-| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 98.51 | 86.01 | 105.1 | met | CI run of 7cb80a1 |
-| startup_margin | dco.gm_margin | ≥ 2.0 | 3.525 | 2.136 | 5.021 | met | CI run of 7cb80a1 |
-| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.814 | 1.725 | 1.911 | met | CI run of 7cb80a1 |
-| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of 7cb80a1 |
-| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -66.24 | -66.58 | -66.04 | met | CI run of 7cb80a1 |
-| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.2 (30 samples) | — | met | CI run of 7cb80a1 |
-| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.2 (30 samples) | — | stretch (gates nothing) | CI run of 7cb80a1 |
-| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of 7cb80a1 |
-| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.7 (30 samples) | 50.61 (30 samples) | met | CI run of 7cb80a1 |
-| spine_power | spine.power_mw (mW) | reported | 3.171 | 3.064 | 3.322 | stretch (gates nothing) | CI run of 7cb80a1 |
-| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of 7cb80a1 |
-| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 2.083 | 0.8068 | 30.17 | pending | CI run of 7cb80a1 |
-| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 2.083 | 0.8068 | 30.17 | stretch (gates nothing) | CI run of 7cb80a1 |
-| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 6.021 | 12.73 | 0.5262 | pending | CI run of 7cb80a1 |
-| loop_locks | loop_tran.locked | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
-| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | 6.2 | 0 | 6.3 | met | CI run of 7cb80a1 |
-| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.79 | — | — | met | CI run of 7cb80a1 |
-| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of 7cb80a1 |
-| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of 7cb80a1 |
-| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of 7cb80a1 |
-| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.49 | — | — | met | CI run of 7cb80a1 |
-| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7cb80a1 |
-| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 7cb80a1 |
-| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of 7cb80a1 |
-| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of 7cb80a1 |
-| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of 7cb80a1 |
-| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of 7cb80a1 |
-| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
-| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of 7cb80a1 |
-| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of 7cb80a1 |
-| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of 7cb80a1 |
-| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of 7cb80a1 |
-| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of 7cb80a1 |
-| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of 7cb80a1 |
-| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
-| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.21 | — | met | CI run of 7cb80a1 |
-| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of 7cb80a1 |
-| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of 7cb80a1 |
-| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of 7cb80a1 |
-| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of 7cb80a1 |
-| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of 7cb80a1 |
-| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of 7cb80a1 |
-| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of 7cb80a1 |
-| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of 7cb80a1 |
-| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of 7cb80a1 |
-| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of 7cb80a1 |
-| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0657 | 0.0704 | 0.0627 | met | CI run of 7cb80a1 |
-| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.13 | — | — | met | CI run of 7cb80a1 |
-| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of 7cb80a1 |
-| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of 7cb80a1 |
-| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of 7cb80a1 |
+| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | — | — | — | error | CI run of c9c3a6b |
+| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | — | — | — | error | CI run of c9c3a6b |
+| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | — | — | — | error | CI run of c9c3a6b |
+| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | — | — | — | error | CI run of c9c3a6b |
+| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | — | — | — | error | CI run of c9c3a6b |
+| startup_margin | dco.gm_margin | ≥ 2.0 | — | — | — | error | CI run of c9c3a6b |
+| device_voltage | dco.device_v_max (V) | ≤ 1.98 | — | — | — | error | CI run of c9c3a6b |
+| coil_budget | dco.coil_q | ≤ 10.0 | — | — | — | error | CI run of c9c3a6b |
+| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -66.3 | -66.19 | -65.29 | met | CI run of c9c3a6b |
+| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.194 (30 samples) | — | met | CI run of c9c3a6b |
+| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.194 (30 samples) | — | stretch (gates nothing) | CI run of c9c3a6b |
+| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of c9c3a6b |
+| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.69 (30 samples) | 50.61 (30 samples) | met | CI run of c9c3a6b |
+| spine_power | spine.power_mw (mW) | reported | 3.173 | 3.065 | 3.325 | stretch (gates nothing) | CI run of c9c3a6b |
+| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of c9c3a6b |
+| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 1.597 | 0.7903 | 30.22 | pending | CI run of c9c3a6b |
+| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 1.597 | 0.7903 | 30.22 | stretch (gates nothing) | CI run of c9c3a6b |
+| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 8.002 | 12.48 | 0.5152 | pending | CI run of c9c3a6b |
+| loop_locks | loop_tran.locked | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
+| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | 3.5 | 4.5 | 0 | met | CI run of c9c3a6b |
+| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.79 | — | — | met | CI run of c9c3a6b |
+| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of c9c3a6b |
+| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of c9c3a6b |
+| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of c9c3a6b |
+| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.49 | — | — | met | CI run of c9c3a6b |
+| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of c9c3a6b |
+| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of c9c3a6b |
+| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of c9c3a6b |
+| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of c9c3a6b |
+| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of c9c3a6b |
+| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of c9c3a6b |
+| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
+| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of c9c3a6b |
+| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of c9c3a6b |
+| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of c9c3a6b |
+| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of c9c3a6b |
+| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of c9c3a6b |
+| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of c9c3a6b |
+| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
+| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.06 | — | met | CI run of c9c3a6b |
+| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of c9c3a6b |
+| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of c9c3a6b |
+| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of c9c3a6b |
+| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of c9c3a6b |
+| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
+| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of c9c3a6b |
+| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of c9c3a6b |
+| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of c9c3a6b |
+| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of c9c3a6b |
+| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of c9c3a6b |
+| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0778 | 0.1067 | 0.0688 | pending | CI run of c9c3a6b |
+| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.13 | — | — | met | CI run of c9c3a6b |
+| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of c9c3a6b |
+| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of c9c3a6b |
+| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of c9c3a6b |
 
 State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
 way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
 
-- Built and met at every corner: the DCO's rows (coarse range and overlap, fine step and monotonicity,
-  start-up margin with the pair's own gds counted (the first loop's review, D), device voltage, the
-  coil's Q at tt), the fine bank's late share of a step (`fine_late_frac`, review B, from fine 128), the
-  reference spur (`ref_spur`: the `spur` bench drives the transistor fine bank with the locked loop's
-  code sequence at the register defaults, from the model, through the ΣΔ and fine_dec, with the detector
-  and dividers in transistors, and reads the tank's f_ref component with the fine gain it measures; the
-  ΣΔ's worst fraction sets it, code-line injection and detector kickback stay below −88 dBc), the spine's
-  skew and duty with 30 mismatch samples from the real divider chain, div8 from all 16 power-up states
-  (design review R1), the blocks' own budget rows, the detector's time constant at ss and its offset over
-  30 mismatch samples (review F), and the logic bench (one listed miss) with its line, branch and
-  expression coverage (review K) and the model's mirror of its decision traces (`logic_mirror`).
-- The whole transistor loop runs the product's logic (`baoret_logic` in d_cosim) with the register-default
-  gears, its presets and window written through the register port, and starts from the phase error that
-  the product's ALIGN leaves (the divider 1.99, 1.30 and 1.24 ns late at tt, ss and ff). It locks at
-  every corner (`loop_locks`): the flag rises 5.11, 4.79 and 5.11 µs after the load edge and the error
-  stays within 6.86, 6.07 and 7.26 ps over the three windows after it; 11.79 mW at tt (`loop_power`);
-  the model from the run's own measurements is 6.2, 0.0 and 6.3 % off its lock time
-  (`model_agreement`). In the CI run of bbbe744 the same bench did not lock from the same errors: gear 0
-  (Kp 32, Ki 4 LSB) pulls them in with a swing that its 160 decisions did not let settle
-  (`docs/failures.md`, 63). The model now draws ALIGN's error over the divider's release range and the
-  gear picker (`model/gears.py`) judges one set on all three corners' tables with margin runs of fine
-  gain, start and capture delay; its pick keeps the gears and lengthens gear 0 to 255 decisions and
-  gear 1 to 160 (failures 64).
-- The loop bench (blocks measured at the corner, then the model from reset with band search, over 20
-  seeds, at the register defaults) prints a lock time only when every seed locks (review T6): 16.73 µs at
-  ss (20 of 20); at tt 18 of 20 lock (seeds 13 and 15 rose, then their errors reached 15.9 and 16.9 ps
-  within the three windows) and at ff none, so `lock_time` has no figure there; `jitter` misses at tt and
-  ff and `loop_bandwidth` at ss. The cause at tt and ff is the DCO's tail-current noise (review E: the
-  core is over-driven at tt and ff, so the frequency follows the tail current); the longer gear times add
-  1.6 µs to every lock, for issue 13's shorter search to win back. It also prints the model's
-  design-review cases: R2's band-search residual (at most 6.26 MHz against the fine half-range of
-  18.5 MHz), R10's 12 MHz drift (held at tt and ss) and the second review's 24 MHz walk (held at ss, lol
-  at tt).
-- CI's benches took 282.1 core-minutes in this run (loop_tran 121.6) (`.ci/run` prints each bench's and the
-  sum), and the run 70 minutes on 8 cores: over the 200 core-minutes that a two-core machine needs and
-  the 60 minutes of review G; offset, spine and the loop bench are quicker, the DCO benches are not yet
-  and the whole loop is slower at the longer gear times (pending `bench-time`).
-- Not built yet: the DCO's layout, the logic's OpenROAD flow, the planted faults, and the review of the
-  loop at every corner (T1–T13, but T6 and part of T10), with its amplitude calibration (`amp_det`).
+- Issue 18 (design review, Review of the drawn DCO, V1–V3) redrew the DCO round the coil's landing, made
+  the merged extraction exact and checked (`merge_admittance`), counted the trunks' resistance in every DCO
+  deck, and cut the benches' time where a cut moves no figure by more than a tenth of its margin. Its clean
+  clone's CI run (c9c3a6b, 23 Dec from 22:23 UTC, 8 cores) found one more fault of the exact merge: the DCO
+  bench counted half the pair (fingers written source-for-drain), so its start-up margin read a negative
+  loss and the bench stopped at every corner (failures 88). The fix came after that run: the start-up
+  margin, re-read by the bench's own code on that run's band tables, is 3.351 (tt), 2.056 (ss) and 4.724
+  (ff) with the trunks counted (limit 2.0); that run's band tables give the inner bands 2.938–3.494 GHz
+  (tt), 2.786–3.394 (ss) and 3.017–3.507 (ff), and its fine sweeps steps of 76.8 to 297.8 kHz (the largest
+  at ff, band 0; limit 300). The noise bench had the same fault: the loop bench's figures of that run
+  carry half the pair's noise. Whole clean-clone CI of the fixed tree: not run in this session.
+- Met in that run at every corner: the reference spur (−66.30, −66.19, −65.29 dBc), the blocks' own rows,
+  the detector's time constant at ss (28.06 ps), the spine, div8, the divider chain, the CML buffer, the
+  logic and the model's worked answers. The whole transistor loop, at the bench's gear times and window
+  (T0 240, T1 64, WIN 16, written through the register port: pending `loop_tran-standins`), locked at tt
+  (4.48 µs, the model 3.5 % off, 11.79 mW) and ss (3.52 µs, 4.5 % off, 11.39 mW).
+- Not met: the fine bank's late share at ss, 0.1067 against 0.1 (`fine_late_frac`, new on this floor
+  plan; review T4's fix is issue 13's); `lock_time`, `jitter` and `loop_bandwidth`, as before (the tail
+  current's noise, issue 13); the benches' sum, over the 150 core-minutes a two-core machine allows
+  (pending `bench-time`), though every time-out is now at most 60 minutes.
+- Not built yet: the logic's OpenROAD flow, the planted faults, and the review of the loop at every corner
+  (T1–T13, but T6 and part of T10), with its amplitude calibration (`amp_det`).
 - The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
   into the ck200 domain before it reaches the bank (second review of the plan, case 1); the model
   carries it.
@@ -147,14 +141,14 @@ Each block's supply over the last 32 reference cycles of `loop_tran` at tt, in l
 
 | block | power at tt (mW) | budget (mW) | run |
 |---|---|---|---|
-| DCO core (dco_core) | 5.58 | 6.3 | CI run of 7cb80a1 |
-| dco_buf | 0.50 | 1.8 | CI run of 7cb80a1 |
-| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of 7cb80a1 |
-| div8 | 0.18 | 0.5 | CI run of 7cb80a1 |
-| bbpd + ref_rx | 0.47 | 0.9 | CI run of 7cb80a1 |
-| bias | 0.21 | 0.5 | CI run of 7cb80a1 |
-| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 7cb80a1 |
-| all blocks (loop_tran power_mw: 11.79) | 11.79 | 16.1 (row: 18.5) | CI run of 7cb80a1 |
+| DCO core (dco block's vdd) | 5.58 | 6.3 | CI run of c9c3a6b |
+| dco_buf | 0.50 | 1.8 | CI run of c9c3a6b |
+| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of c9c3a6b |
+| div8 | 0.18 | 0.5 | CI run of c9c3a6b |
+| bbpd + ref_rx | 0.47 | 0.9 | CI run of c9c3a6b |
+| bias | 0.21 | 0.5 | CI run of c9c3a6b |
+| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of c9c3a6b |
+| all blocks (loop_tran power_mw: 11.79) | 11.79 | 16.1 (row: 18.5) | CI run of c9c3a6b |
 
 ## The drawn DCO
 
