@@ -45,7 +45,7 @@ from own runs named in The drawn DCO. The benches took 392.2 core-minutes (`tool
 run's folders, the machine shared with own runs for part of it). The table is made by
 `tools/results_table.py` from that run's report (a stretch row gates nothing). A row whose figure one
 corner did not print has no value at any corner in the report: `lock_time` printed 20.57 µs at tt and
-16.73 at ss (the `loop` bench's log; with half the pair's noise, failures 88), none at ff (0 of 20 seeds).
+16.73 at ss (the `loop` bench's log; with half the pair's noise, failures 88, which moved none of them at tt), none at ff (0 of 20 seeds).
 
 | row | figure | limit | tt | ss | ff | state | run |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +118,8 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   (ff) with the trunks counted (limit 2.0); that run's band tables give the inner bands 2.938–3.494 GHz
   (tt), 2.786–3.394 (ss) and 3.017–3.507 (ff), and its fine sweeps steps of 76.8 to 297.8 kHz (the largest
   at ff, band 0; limit 300). The noise bench had the same fault: the loop bench's figures of that run
-  carry half the pair's noise. Whole clean-clone CI of the fixed tree: not run in this session.
+  carry half the pair's noise (an own loop bench run at tt after the fix: jitter 1.598 against 1.597 ps,
+  lock time 20.57 µs and bandwidth 8.00 MHz as before; the pair's share 0.061 ps). Whole clean-clone CI of the fixed tree: not run in this session.
 - Met in that run at every corner: the reference spur (−66.30, −66.19, −65.29 dBc), the blocks' own rows,
   the detector's time constant at ss (28.06 ps), the spine, div8, the divider chain, the CML buffer, the
   logic and the model's worked answers. The whole transistor loop, at the bench's gear times and window

@@ -446,4 +446,5 @@ seen. Runs named here were made in the designers' own run folders with the bench
     channel between this one and vss, written either way round; the noise bench instantiates each as
     written. The start-up margin then reads 3.351 (tt), 2.056 (ss) and 4.724 (ff) with the trunks counted
     (dco.py's run_gm on the CI run's own band tables at each corner, own runs after it; gm 27.39, 22.70 and
-    32.13 mS). The loop bench's noise figures in that CI run had half the pair's noise.
+    32.13 mS). The loop bench's noise figures in that CI run had half the pair's noise; an own loop bench run at tt
+    after the fix read jitter 1.598 against 1.597 ps, the lock time and bandwidth unchanged.
