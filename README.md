@@ -40,8 +40,8 @@ and CI=true, 8 cores; 22:23–23:36 UTC for the loop's sign-off). That run ended
 bench stopped at every corner on a fault of issue 18's exact merge (it found half the pair: failures 88),
 so its rows read "error" below; the fix came after the run, and the next bullet list gives those rows'
 figures re-read from that run's own band tables and sweeps. The run stopped there (`make test` ends on a
-failed sign-off), so the drawn block's sign-off and the unit tests did not run in it; their figures come
-from own runs named in The drawn DCO. The benches took 392.2 core-minutes (`tools/bench_minutes.py` on the
+failed sign-off), so the drawn block's sign-off and the unit tests did not run in it; the drawn block's figures come
+from an own sign-off run named in The drawn DCO. The benches took 392.2 core-minutes (`tools/bench_minutes.py` on the
 run's folders, the machine shared with own runs for part of it). The table is made by
 `tools/results_table.py` from that run's report (a stretch row gates nothing). A row whose figure one
 corner did not print has no value at any corner in the report: `lock_time` printed 20.57 µs at tt and
@@ -186,7 +186,10 @@ Issue 18 re-planned it around that landing (design review, Review of the drawn D
 - **Checks.** `signoff run signoff/dco.toml`: the kit's KLayout deck and Magic's full rules (drc), Magic's
   extraction against the schematic with netgen (lvs), the tank bench (`benches/tank.py`) for the block's
   row `drawn_range`, and the merge bench (`benches/merge_check.py`) for its own row `merge_admittance`
-  (below). The schematic did not change for the new floor plan.
+  (below). The schematic did not change for the new floor plan. An own `signoff run signoff/dco.toml` of the
+  final tree (23 Dec, 23:36-23:46 UTC, a copy without the shared documents beside it, so its lock check read
+  N/A) ended in SIGNOFF PASS: drc, lvs, `drawn_range` 182.07, 114.13 and 103.51 MHz at tt, ss and ff (inner
+  bands 2.938-3.494, 2.786-3.394 and 3.016-3.507 GHz, the trunks counted) and `merge_admittance`; 51,595 um².
 - **The netlist the benches simulate** (V1). The sign-off's extraction (Magic, capacitance only, the
   schematic's net names) writes a device a finger, 1,519 device lines. `tools/merge_parallel.py` merges
   only what the kit's models multiply by m, and only where the merge is exact: fingers whose lines are
