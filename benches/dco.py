@@ -505,12 +505,9 @@ def run_gm(env, cells, freq):
     the other (one schematic device, or the extraction's fingers, summed); ngspice's @m[gm] of a device
     already counts its m. The .ac's Re(Y) = G_tank + gds/2 - gm/2, so the loaded tank's loss with the pair's
     own is G_tank + gds/2 = Re(Y) + gm/2 and the margin is (gm/2) / (Re(Y) + gm/2)."""
-    # a side's devices: gate on the other tank node, its channel between this one and vss, written either
-    # way round (the exact merge keeps fingers written source-for-drain as they are: failures 88)
-    def side(node, gate):
-        return [(path, nets, model) for path, nets, model, _ in block_devices(cells)
-                if "nfet" in model and nets[1] == gate and {nets[0], nets[2]} == {node, "0"}]
-    pair, other = side("tp", "tn"), side("tn", "tp")
+    devs = block_devices(cells)
+    pair = [(path, nets, model) for path, nets, model, _ in spicelib.pair_side(devs, "tp", "tn", "0")]
+    other = spicelib.pair_side(devs, "tn", "tp", "0")
     if not pair or not other:
         die("dco: did not find the cross-coupled pair (drain on one tank node, gate on the other)")
     vdd = env["vdd"]

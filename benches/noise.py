@@ -311,6 +311,22 @@ def run_isf(env, f_est, amp):
     return kick
 
 
+def tran_control(dt, t_stop, save, raw_name):
+    """The end of the two DCO transients' decks (isf, steps): trap with KLU, one fixed step dt to t_stop,
+    the vectors save written to raw_name."""
+    vecs = " ".join(save)
+    return f""".option method=trap klu
+.control
+set num_threads=1
+set filetype=binary
+save {vecs}
+tran {dt:.4e} {t_stop:.6e} 0 {dt:.4e}
+write {raw_name} {vecs}
+.endc
+.end
+"""
+
+
 def run_kicks(env, f_est, amp):
     period = 1.0 / f_est
     dt = math.floor(period / STEPS_PER_CYCLE / 1e-14) * 1e-14
@@ -334,16 +350,7 @@ Vbvbf bvbfo bvbf dc 0
 {dco('a')}
 {dco('b')}
 {kick_src}
-.option method=trap klu
-.control
-set num_threads=1
-set filetype=binary
-save {' '.join(save)}
-tran {dt:.4e} {t_stop:.6e} 0 {dt:.4e}
-write noise_isf.raw {' '.join(save)}
-.endc
-.end
-"""
+{tran_control(dt, t_stop, save, "noise_isf.raw")}"""
     log(f"isf: step {dt * 1e12:.2f} ps, {N_KICK} kicks of {dq * 1e15:.2f} fC ({i_kick * 1e3:.3f} mA for 6 ps), "
         f"to {t_stop * 1e9:.0f} ns")
     run(env, "isf", deck)
@@ -432,16 +439,7 @@ Vcvbf cvbfo cvbf pwl(0 0 {t_v:.6e} 0 {t_v + 50e-12:.6e} {DV_STEP})
 {dco('b')}
 {dco('c')}
 Icstep 0 cct pwl(0 0 {t_i:.6e} 0 {t_i + 50e-12:.6e} {DI_STEP:.6e})
-.option method=trap klu
-.control
-set num_threads=1
-set filetype=binary
-save {' '.join(save)}
-tran {dt:.4e} {t_stop:.6e} 0 {dt:.4e}
-write noise_steps.raw {' '.join(save)}
-.endc
-.end
-"""
+{tran_control(dt, t_stop, save, "noise_steps.raw")}"""
     log(f"steps: step {dt * 1e12:.2f} ps, tail current at {t_i * 1e9:.0f} ns, vbf at {t_v * 1e9:.0f} ns, "
         f"to {t_stop * 1e9:.0f} ns")
     run(env, "steps", deck)
@@ -598,12 +596,8 @@ def run_pair(env, cells, isf):
     parallel, each with its own sizes (the schematic's one instance and its m; an extraction's single
     fingers, which together are the same device as drawn)."""
     ports = cells["dco"][0]
-    devs = [d for d in spicelib.flat_devices(cells, "dco", dict(zip(ports, ports)), "")
-            if "fet" in d[2] and len(d[1]) == 4]
-    # a side's devices: gate on the other tank node, the channel between this one and vss, written either
-    # way round (the exact merge keeps fingers written source-for-drain as they are: failures 88)
-    side = {(a, g): [d for d in devs if d[1][1] == g and {d[1][0], d[1][2]} == {a, "vss"}]
-            for a, g in (("tp", "tn"), ("tn", "tp"))}
+    devs = spicelib.flat_devices(cells, "dco", dict(zip(ports, ports)), "")
+    side = {(a, g): spicelib.pair_side(devs, a, g, "vss") for a, g in (("tp", "tn"), ("tn", "tp"))}
     if not side[("tp", "tn")] or len(side[("tp", "tn")]) != len(side[("tn", "tp")]):
         die("dco: did not find the cross-coupled pair (drain on one tank node, gate on the other, "
             f"{len(side[('tp', 'tn')])} and {len(side[('tn', 'tp')])} devices)")

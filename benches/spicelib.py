@@ -126,7 +126,6 @@ def inner_net(cells, cell, hier):
 
 
 
-# the drawn DCO block's ports in cells/dco.spice's order
 # The drawn DCO's tank trunks between the coil's landing and the block (design review, Review of the drawn
 # DCO, V2): the capacitance-only extraction has no wire resistance, so `make layout` writes the trunks' worst
 # path as the kit's metal resistors, subckt dco_trunk (ta tb tc: the coil's side; tp tn ct: the block's),
@@ -142,6 +141,15 @@ def trunk_include(bench):
     return f".include {TRUNK}\n"
 
 
+def pair_side(devices, node, gate, vss):
+    """One side of the cross-coupled pair among flat_devices' (path, nets, model, params): the nfets with the
+    gate on the other tank node (gate) and the channel between this one (node) and vss, written either way
+    round (the exact merge keeps fingers written source-for-drain as they are: failures 88)."""
+    return [d for d in devices if "nfet" in d[2] and len(d[1]) == 4 and d[1][1] == gate
+            and {d[1][0], d[1][2]} == {node, vss}]
+
+
+# the drawn DCO block's ports in cells/dco.spice's order
 DCO_PORTS = (["tp", "tn", "ct", "en", "ib0", "ib1", "ib2", "ibias"] + [f"c{k}" for k in range(6)]
              + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)] + ["fd", "vbf", "vdd", "vss"])
 
