@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/baoret.toml
 
-.PHONY: loop loop_model test layout signoff signoff_dco unit logic model dco dco_step spine div8 offset tank behavioural clean
+.PHONY: loop loop_model test layout signoff signoff_dco unit logic model dco dco_step spine div8 offset tank behavioural band_tables clean
 
 # The main job: the whole transistor loop at tt from preset codes, with the logic in co-simulation;
 # prints locked, lock_time_us and power_mw (and the preset and phase-error figures).
@@ -65,6 +65,14 @@ loop_model:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 logic:
 	signoff sim $(CONFIG) logic
+
+# The logic bench's band tables (tb/band_tables.svh, committed, generated) from the dco bench of one
+# sign-off run of the loop: RUN is that run's build/signoff/baoret, RUN_NAME names the run in the header:
+# make band_tables RUN=/path/build/signoff/baoret RUN_NAME="the CI run of ..."
+band_tables:
+	@test -n "$(RUN)" && test -n "$(RUN_NAME)" || { echo "band_tables: give RUN=... and RUN_NAME=..."; exit 2; }
+	$(PYTHON) tb/band_tables.py "$(RUN)" "$(RUN_NAME)" > tb/band_tables.svh.new
+	mv tb/band_tables.svh.new tb/band_tables.svh
 
 # The loop closed on behavioural blocks (benches/behavioural/), with the same logic: for debugging.
 behavioural:

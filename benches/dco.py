@@ -335,12 +335,16 @@ def crossings(t, v):
 
 
 def window_freq(tc, t0, t1, what):
-    """Frequency over [t0, t1) from a straight-line fit of half-period crossing times against count."""
+    """Frequency over [t0, t1) from a least-squares fit of the crossing times (both directions) against
+    their count k: t_k = t_0 + k T/2 + d (-1)^k. The alternating term d takes the duty's unequal half
+    periods: a straight line alone is biased by them whenever the window holds an even count (at ff band 0
+    the half periods differ by 0.35 ps, +-22 kHz a window; failures 97)."""
     c = tc[(tc >= t0) & (tc < t1)]
     if len(c) < 16:
         die(f"{what}: only {len(c)} crossings in its window: no steady oscillation")
     k = np.arange(len(c))
-    slope = np.polyfit(k, c, 1)[0]
+    a = np.column_stack([np.ones(len(c)), k, (-1.0) ** k])
+    slope = np.linalg.lstsq(a, c, rcond=None)[0][1]
     hp = np.diff(c)
     if hp.max() > 1.5 * hp.min():
         # alternate half periods differ by duty; the fit of both directions averages them, but a

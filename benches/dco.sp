@@ -13,16 +13,19 @@
 *   dco_ctl.inc    the control block: a transient (trap, one fixed step) and the vectors it writes, or the
 *                  pair's operating point at two current codes
 .include dco_env.inc
-* the DCO and its loads, joined as in pll_top (vdda = vdd, vss = 0); fd, the Sigma-Delta's unit, off
+* the DCO and its loads, joined as in pll_top (vdda = vdd, vss = 0; pll_top's bias_en and dco_en both on en);
+* fd, the Sigma-Delta's unit, off; fast 0, the mirror-gate filter's bypass open (the product's state from
+* band search on)
 Vdd vdd 0 dc {vdd}
 Ven en 0 dc {vdd}
 Vfd fd 0 dc 0
+Vfast fast 0 dc 0
 Xbias en ibias ibias_cml vbf vdd 0 bias
 * the coil lands on the drawn trunks (dco_trunk: their resistance, from the layout)
 Xcoil lp ln lct 0 coil_pi
 Xtrunk lp ln lct tp tn ct dco_trunk
-Xdco tp tn ct en ib0 ib1 ib2 ibias c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11
-+ ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf vdd 0 dco
+Xdco tp tn ct en ib0 ib1 ib2 ibias fast c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10
++ ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf vdd 0 dco
 Xbuf tp tn ck vdd 0 dco_buf
 Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
 * the 3.2 GHz load: 200 fF on each output (specification, Conditions)

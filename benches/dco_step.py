@@ -155,12 +155,15 @@ def deck(env, lines, tstop, save):
 .include {env['header']}
 .include {env['netlist']}
 {spicelib.trunk_include(BENCH)}Vdd vdd 0 dc {{vdd}}
+* bias and DCO on one enable (pll_top's bias_en and dco_en); fast 0: the mirror-gate filter's bypass open,
+* the product's state from band search on
 Ven en 0 dc {{vdd}}
+Vfast fast 0 dc 0
 Xbias en ibias ibias_cml vbf vdd 0 bias
 * the coil lands on the drawn trunks (dco_trunk: their resistance, from the layout)
 Xcoil lp ln lct 0 coil_pi
 Xtrunk lp ln lct tp tn ct dco_trunk
-Xdco tp tn ct en ib0 ib1 ib2 ibias {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd vbf vdd 0 dco
+Xdco tp tn ct en ib0 ib1 ib2 ibias fast {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd vbf vdd 0 dco
 Xbuf tp tn ck vdd 0 dco_buf
 Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
 Coutp outp 0 200f

@@ -16,12 +16,14 @@
 Vdd vdd 0 dc {vdd}
 Ven en 0 dc {vdd}
 Vfd fd 0 dc 0
+* the mirror-gate filter's bypass open (fast = 0), the state the product runs in from band search on
+Vfast fast 0 dc 0
 Xbias en ibias ibias_cml vbf vdd 0 bias
 * the coil lands on the drawn trunks (dco_trunk: their resistance, from the layout)
 Xcoil lp ln lct 0 coil_pi
 Xtrunk lp ln lct tp tn ct dco_trunk
-Xdco tp tn ct en ib0 ib1 ib2 ibias c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11
-+ ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf vdd 0 dco
+Xdco tp tn ct en ib0 ib1 ib2 ibias fast c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10
++ ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf vdd 0 dco
 Xbuf tp tn ck vdd 0 dco_buf
 Xcml tp tn outp outn ibias_cml vdd 0 cml_buf
 Coutp outp 0 200f

@@ -1,7 +1,12 @@
 #!/usr/bin/env bash
-# logic: builds the Verilator bench of the loop's logic (tb/tb_logic.sv over rtl/) with line, branch
-# and expression coverage, runs it with a fixed seed, and prints three figures:
-#   failures = N            failing checks in the bench (its listed misses included)
+# logic: checks that Icarus Verilog elaborates the IP's logic (iverilog -g2012, top baoret_logic: the
+# whole of rtl/, as d_cosim's Icarus path would build it; review of the loop at every corner, T13),
+# builds the Verilator bench of the loop's logic (tb/tb_logic.sv over rtl/) with line, branch
+# and expression coverage, runs it with a fixed seed, and prints these figures:
+#   failures = N            failing checks in the bench, its listed misses left out (the row
+#                           logic_failures binds it)
+#   listed_miss_failures = L  failing checks of the listed misses (the bench's LISTED_MISSES, each
+#                           named with its count on stderr; review of the loop at every corner, T12)
 #   coverage_pct = X        the lower of line and branch coverage of rtl/, in percent
 #   coverage_expr_pct = Y   expression coverage of rtl/, in percent
 #   mirror_mismatches = M   cycles where the model's logic (model/mirror.py) differs from the bench's
@@ -17,8 +22,8 @@
 # The bench writes one decision trace a case run (traces/<case>.csv, for the model's mirror; the
 # bench's header gives the format).
 # Works only in $SIGNOFF_DIR (a new temporary folder when unset); the bench's own log goes to stderr.
-# Exits non-zero when a tool is missing, the build fails, the bench stops (watchdog) or its figure
-# line is missing.
+# Exits non-zero when a tool is missing, Icarus does not elaborate the top, the build fails, the bench
+# stops (watchdog) or a figure line is missing.
 set -euo pipefail
 
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
@@ -29,7 +34,7 @@ fi
 mkdir -p "$dir"
 cd "$dir"
 
-for tool in verilator verilator_coverage python3; do
+for tool in verilator verilator_coverage iverilog python3; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "logic: $tool not found" >&2
         exit 2
@@ -45,6 +50,20 @@ for m in "${rtl[@]}"; do
     fi
     srcs+=("$here/rtl/$m.sv")
 done
+
+# Icarus Verilog must elaborate the top (it refuses a wire used before its declaration, which
+# Verilator accepts)
+rm -f logic_iverilog.vvp
+if ! iverilog -g2012 -s baoret_logic -o logic_iverilog.vvp "${srcs[@]:1}" > logic_iverilog.log 2>&1; then
+    cat logic_iverilog.log >&2
+    echo "logic: Icarus Verilog (iverilog -g2012) does not elaborate baoret_logic" >&2
+    exit 3
+fi
+if [ ! -s logic_iverilog.vvp ]; then
+    echo "logic: Icarus Verilog wrote no elaborated design" >&2
+    exit 3
+fi
+echo "logic: Icarus Verilog elaborates baoret_logic ($(iverilog -V 2>&1 | head -n 1))" >&2
 
 rm -rf logic_obj logic_coverage.dat logic_coverage_lb.dat logic_coverage.info
 if ! verilator --binary --coverage-line --coverage-expr -I"$here/tb" --top-module tb_logic -Mdir logic_obj -o tb_logic \
@@ -70,6 +89,11 @@ fi
 fail_line="$(grep -E '^failures = [0-9]+$' logic_run.log || true)"
 if [ "$(printf '%s\n' "$fail_line" | grep -c .)" -ne 1 ]; then
     echo "logic: no single 'failures' line from the bench" >&2
+    exit 5
+fi
+miss_line="$(grep -E '^listed_miss_failures = [0-9]+$' logic_run.log || true)"
+if [ "$(printf '%s\n' "$miss_line" | grep -c .)" -ne 1 ]; then
+    echo "logic: no single 'listed_miss_failures' line from the bench" >&2
     exit 5
 fi
 
@@ -176,6 +200,7 @@ if [ "$(printf '%s\n' "$mirror_line" | grep -c .)" -ne 1 ]; then
 fi
 
 echo "$fail_line"
+echo "$miss_line"
 echo "coverage_pct = $cov"
 echo "coverage_expr_pct = $expr"
 echo "$mirror_line"

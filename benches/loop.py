@@ -7,8 +7,12 @@ log in $SIGNOFF_DIR, one ngspice at a time, one thread each. In order:
 
  1. The product's settings: rtl/regs.sv's register defaults (the localparams D_CTRL .. D_MFINE; the
     register map is in that file's header). The DCO's current code is CTRL's ib field, the band search's
-    window and settle count SEARCH's, the gears GEAR0..GEAR2, T0 and T1, the lock window WIN, LTHR,
-    LOLTHR, CSTEP and the presets. A localparam missing or unparsed stops the bench.
+    windows and settle count SEARCH's, the gears GEAR0..GEAR2, T0 and T1, the lock window WIN, LTHR,
+    LOLTHR, CSTEP and the presets. SEARCH's fields are read from regs.sv's `assign NAME = r[1][HI:LO];`
+    lines: [1:0] the window of the last two trials and code 0's extra count, [3:2] (where regs.sv has
+    it) the window of the first four trials (design review of the loop at every corner, T9; without
+    that field every trial takes [1:0]'s window), and the field named settle. A localparam missing or
+    unparsed, or a SEARCH field not one of these, stops the bench.
  2. The DCO's band table (benches/dco.py's DUT, code-line drivers, fine-code decoder, crossings and
     window fit; the current code is the product's, not the DCO bench's sweep code):
       run "loop_bands": every coarse code 0..63 at fine 128, the code the band search counts at (it can
@@ -28,23 +32,27 @@ log in $SIGNOFF_DIR, one ngspice at a time, one thread each. In order:
  3. The noise sources: benches/noise.py's main() in this run folder (its figures go to
     noise_figures.txt here, its noise_sources.json is read with model.linear.sources_from_noise_json).
     The detector's noise sigma_det is the in-loop sources' rms added in quadrature (the edge noise at the
-    detector's input, a decision); the free-running DCO's walk a reference cycle is
-    sqrt(2 pi^2 f^2 S_x(f) T) of its sources' time-error spectrum at WALK_AT_HZ (a 1/f^2 spectrum's
-    random walk; a first estimate where the spectrum is not 1/f^2 there).
+    detector's input, a decision); the free-running DCO's noise is the sum of its sources' time-error
+    spectra (model.linear.dco_spectrum), the one the jitter integrates: the lock runs draw each seed's
+    DCO time error, cycle by cycle, from it (model.lock, Dco.noise; design review of the loop at every
+    corner, T7). For the record, dco_dx_rms_fs is the rms of that time error's change a reference cycle
+    (the spectrum times 4 sin^2(pi f T) over the generator's bins).
     The detector's offset: the threshold search of benches/blocks.py's bbpd_checks() on its own runs
     (measure_detector: the divider-edge time against the ck edge at which bb flips, the mean of the
     two after a 0 and after a 1; their difference, the hysteresis, is not in the model and is printed
     beside it).
  4. The model: model.lock.seed_run for each of SEEDS, fixed seeds, from reset (BIAS, DCO_START, the band
     search on the measured table, ALIGN with its phase error, the seeds spread over model.lock's ALIGN
-    range of -1.0 to +2.5 ns, the gears), N_CYCLES reference cycles after the load edge. A lock time over
+    range of -1.0 to +2.5 ns, the gears), N_CYCLES reference cycles after the load edge, the DCO with its
+    noise drawn from the measured spectrum. The time from reset follows rtl/seq.sv's and
+    rtl/band_search.sv's edges (model.lock.Sequence), each trial's window SEARCH's. A lock time over
     seeds is a figure only when every seed locks (design review of the loop at every corner, T6): lock_time_us, the worst seed, is
     printed only then. Otherwise it is not printed, so the row fails; stderr gives each failing seed,
     its band and where it stood (the held-lock rule's failed test, or no rise; the flag, gear, lol,
     cal_fail, coarse state and fine word at the run's last cycle), and lock_time_locked_max_us gives
     the worst of the seeds that did lock, for the record. The bench still exits 0 then: its simulations
     ran; it exits non-zero only when a simulation or a measurement fails.
-    The design review's cases on the same table, settings, detector and walk (model/cases.py), for the
+    The design review's cases on the same table (with its noise), settings and detector (model/cases.py), for the
     record: R2, each seed's band-search residual f(band, 128) - 3.2 GHz, the worst |residual| against
     the fine bank's least half range over the bands found; R10, a 12 MHz ramp in 100 us, and S2, a
     24 MHz ramp in 100 us, each from the cycle after the lock rule held on the first seed that locked,
@@ -59,7 +67,7 @@ j_<source>_ps for each source; and, for the record, seeds_locked, lock_time_lock
 locked), lock_time_median_us (when every seed locked), search_residual_mhz, fine_half_range_mhz (R2),
 drift_lock_held, drift_walks, drift_lol (R10), walk24_lock_held, walk24_walks, walk24_lol (S2; the walks
 and lol figures only when a seed locked), sigma_loop_ps (the solved sigma), k_bb_per_ps,
-phase_margin_deg, sigma_det_ps, detector_offset_ps, detector_hysteresis_ps, dco_walk_fs, k_fine_khz
+phase_margin_deg, sigma_det_ps, detector_offset_ps, detector_hysteresis_ps, dco_dx_rms_fs, k_fine_khz
 (the band nearest 3.2 GHz), band_3g2, f_band_3g2_ghz, band_step_codes, slow_frac, slow_tau_ns,
 step_late_frac. The log gives the run time of the noise part and of the rest.
 """
@@ -80,7 +88,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 import spicelib  # noqa: E402
-from model import cases, linear, lock  # noqa: E402
+from model import cases, linear, lock, noise  # noqa: E402
 from model.logic import Settings  # noqa: E402
 
 BENCH = "loop"
@@ -109,7 +117,6 @@ T_STEP_WATCH = 300e-9
 W_STEP = 5e-9         # windows of the step's response
 TAU_GRID = np.geomspace(5e-9, 300e-9, 61)  # the slow part's time constant, searched
 # noise and model
-WALK_AT_HZ = 1e6
 SEEDS = range(1, 21)
 N_CYCLES = 4000       # reference cycles after the load edge: 40 us, twice the row's limit
 
@@ -161,14 +168,48 @@ def read_regs(path=REGS_SV):
     return vals
 
 
-def settings_from_regs(r):
-    """-> (model.logic.Settings, model.lock.Sequence, the DCO's current code), as regs.sv maps them."""
+W_SEL = (64, 128, 256, 256)    # a SEARCH window field's codes (rtl/band_search.sv)
+
+
+def search_fields(path=REGS_SV):
+    """SEARCH's fields from regs.sv's `assign NAME = r[1][HI:LO];` lines: {"window": (1, 0),
+    "window_early": (3, 2) where regs.sv has it, "settle": (HI, LO)}. Exits non-zero on a field it does
+    not know or when the window or settle field is missing."""
+    text = re.sub(r"//[^\n]*", "", open(path).read())
+    out = {}
+    for name, hi, lo in re.findall(r"assign\s+(\w+)\s*=\s*r\[1\]\[(\d+):(\d+)\]\s*;", text):
+        hi, lo = int(hi), int(lo)
+        if "settle" in name:
+            out["settle"] = (hi, lo)
+        elif (hi, lo) == (1, 0):
+            out["window"] = (hi, lo)
+        elif (hi, lo) == (3, 2):
+            out["window_early"] = (hi, lo)
+        else:
+            die(f"{path}: SEARCH field {name} = r[1][{hi}:{lo}] is not one the bench knows")
+    for k in ("window", "settle"):
+        if k not in out:
+            die(f"{path}: no SEARCH {k} field (`assign NAME = r[1][HI:LO];`)")
+    return out
+
+
+def field(v, hi_lo):
+    hi, lo = hi_lo
+    return (v >> lo) & ((1 << (hi - lo + 1)) - 1)
+
+
+def settings_from_regs(r, fields=None):
+    """-> (model.logic.Settings, model.lock.Sequence, the DCO's current code), as regs.sv maps them;
+    fields: SEARCH's (search_fields())."""
     st = Settings(kp0=r["D_GEAR0"] & 7, ki0=r["D_GEAR0"] >> 4, kp1=r["D_GEAR1"] & 7, ki1=r["D_GEAR1"] >> 4,
                   kp2=r["D_GEAR2"] & 7, ki2=r["D_GEAR2"] >> 4, gear0_cycles=r["D_T0"],
                   gear1_cycles=r["D_T1"], lock_window=r["D_WIN"] or 256, lock_thr=r["D_LTHR"] & 0x7F,
                   lol_thr=r["D_LOLTHR"], coarse_step=r["D_CSTEP"], preset_coarse=r["D_MCOARSE"] & 63,
                   preset_fine=r["D_MFINE"])
-    seq = lock.Sequence(window=(64, 128, 256, 256)[r["D_SEARCH"] & 3], settle=r["D_SEARCH"] >> 2)
+    fields = search_fields() if fields is None else fields
+    w = W_SEL[field(r["D_SEARCH"], fields["window"])]
+    w_early = W_SEL[field(r["D_SEARCH"], fields["window_early"])] if "window_early" in fields else w
+    seq = lock.Sequence(window=w, window_early=w_early, settle=field(r["D_SEARCH"], fields["settle"]))
     return st, seq, (r["D_CTRL"] >> 4) & 7
 
 
@@ -341,10 +382,15 @@ def measure_noise(noiseb, env):
     return sources, figs, json.load(open(path))
 
 
-def dco_walk_s(sources, f_hz=WALK_AT_HZ):
-    """The free-running DCO's time-error walk a reference cycle from its sources' S_x at f_hz."""
-    s_x = sum(float(linear.source_psd(s, np.array([f_hz]))[0]) for s in sources if s["kind"] == "dco")
-    return math.sqrt(2 * math.pi ** 2 * f_hz ** 2 * s_x * lock.T_REF)
+def dco_dx_rms_s(spectrum):
+    """rms of the DCO's time error's change a reference cycle, x_(k+1) - x_k, as the lock runs draw it:
+    sum over the generator's bins of S_x(f_m) 4 sin^2(pi f_m T) / (N T) (model.noise.time_error_sequence)."""
+    big = noise.N_SHAPE_MIN
+    f = np.arange(1, big // 2 + 1) / (big * lock.T_REF)
+    w = np.full(f.shape, 1.0)
+    w[-1] = 0.5
+    s_dx = spectrum(f) * 4 * np.sin(np.pi * f * lock.T_REF) ** 2
+    return math.sqrt(float(np.sum(s_dx * w)) / (big * lock.T_REF))
 
 
 THR_SPAN = 10e-12      # the threshold searched within +-10 ps (blocks.py: +-40 ps; the threshold sits within
@@ -392,7 +438,8 @@ def main():
     t_all = time.time()
     regs = read_regs()
     st, seq, ib = settings_from_regs(regs)
-    log(f"regs.sv defaults: {st.as_dict()}, search window {seq.window} settle {seq.settle}, current code {ib}")
+    log(f"regs.sv defaults: {st.as_dict()}, search windows {seq.window_early} (bits 5-2) and {seq.window} (bits "
+        f"1-0, code 0) settle {seq.settle}, current code {ib}")
     dcob = load_bench("dco_bench", "dco.py")
     env = dcob.environment()
     cells = dcob.subckts(env["SIGNOFF_NETLIST"])
@@ -434,10 +481,13 @@ def main():
     log(f"noise bench: {t_noise:.0f} s; " + ", ".join(f"{k} {v:.4g}" for k, v in nfigs.items()))
     in_loop = {k: float(v["rms_s"]) for k, v in njson["in_loop_sources"].items()}
     sigma_det = math.sqrt(sum(v ** 2 for v in in_loop.values()))
-    walk = dco_walk_s(sources)
+    dco.noise = linear.dco_spectrum(sources)
+    if dco.noise is None:
+        die("noise: no DCO source in noise_sources.json")
+    dx_rms = dco_dx_rms_s(dco.noise)
     log("detector-input noise: " + ", ".join(f"{k} {v * 1e15:.0f} fs" for k, v in in_loop.items())
-        + f" -> {sigma_det * 1e12:.3f} ps; DCO walk {walk * 1e15:.0f} fs a cycle (from S_x at "
-        f"{WALK_AT_HZ / 1e6:.0f} MHz)")
+        + f" -> {sigma_det * 1e12:.3f} ps; the DCO's time error changes {dx_rms * 1e15:.0f} fs rms a cycle "
+        f"as the lock runs draw it from the measured spectrum")
 
     # the linearised last gear
     t1 = time.time()
@@ -457,8 +507,8 @@ def main():
     # the lock runs
     t1 = time.time()
     det = lock.Detector(offset_s=offset_s, sigma_s=sigma_det)
-    runs = [lock.seed_run(dco, st, sd, det, start="reset", n_cycles=N_CYCLES, seq=seq, dco_walk_s=walk,
-                          keep_trace=False) for sd in SEEDS]
+    runs = [lock.seed_run(dco, st, sd, det, start="reset", n_cycles=N_CYCLES, seq=seq, keep_trace=False)
+            for sd in SEEDS]
     lt = np.array([r.lock_time_s for r in runs])
     locked = ~np.isnan(lt)
     for sd, r in zip(SEEDS, runs):
@@ -485,7 +535,7 @@ def main():
             log(f"R10, S2: seed {SEEDS.start} did not lock; the ramps run on seed {ramp_seed}, the first that did")
         for name, size in (("drift", cases.R10_HZ), ("walk24", cases.S2_HZ)):
             both = [cases.ramp_in_lock(dco, st, sign * size, seed=ramp_seed, detector=det, seq=seq,
-                                       dco_walk_s=walk, n_lock_cycles=N_CYCLES) for sign in (-1, 1)]
+                                       n_lock_cycles=N_CYCLES) for sign in (-1, 1)]
             for sign, r in zip(("-", "+"), both):
                 log(f"{name}: {sign}{size / 1e6:.0f} MHz in {cases.RAMP_S * 1e6:.0f} us from cycle {r.k0} "
                     f"(seed {ramp_seed}): lock held {int(r.lock_held)}, lol {int(r.lol)}, walks {r.walks}, "
@@ -528,7 +578,7 @@ def main():
         "sigma_det_ps": sigma_det * 1e12,
         "detector_offset_ps": offset_s * 1e12,
         "detector_hysteresis_ps": hyst_s * 1e12,
-        "dco_walk_fs": walk * 1e15,
+        "dco_dx_rms_fs": dx_rms * 1e15,
         "k_fine_khz": k_all[band] / 1e3,
         "band_3g2": band,
         "f_band_3g2_ghz": f128[band] / 1e9,

@@ -25,12 +25,17 @@ fixed step (STEP) with the KLU solver:
     enable; the gears' Kp and Ki (GEAR0-2) are the register defaults, not written. The sequencer runs RESET -> BIAS (64 cycles) -> DCO_START (16)
     -> ALIGN (div8 held by the logic's div_rst for two cycles and released on a reference edge, two more
     for the fine word's crossing) -> GEAR0..2 -> LOCKED (rtl/seq.sv; preset_start skips the band search).
-    Stand-ins, all for the start-up that the stored oscillating state has already made: en (bias and DCO)
-    is held on by the deck whatever bias_en and dco_en are; the deck holds the code lines at the presets
-    and the current code at IB_CODE until the loop starts, then hands them to the logic (the bench checks
-    that the logic's lines are those levels, and bias_en and dco_en 1, by then); the logic's first N_FAST
-    edges come from a 1 GHz clock of the bench's (the writes, BIAS and most of DCO_START in 88 ns in place
-    of 0.9 us: nothing in the deck follows the logic then, div8 being held from rst_n), then the
+    The logic's fast (the DCO's mirror-gate filter bypass, 1 = closed; design review, Review of the loop at
+    every corner, T2) drives pll_top's fast through the same bridge as its other lines, in the loop run
+    from rst_n on; the runs of 2-4 hold it at 0 (the bypass open, as the product runs from band search
+    on), and the bench checks that the logic has it at 0 when the loop starts.
+    Stand-ins, all for the start-up that the stored oscillating state has already made: pll_top's bias_en
+    and dco_en are held on by the deck whatever the logic's bias_en and dco_en are; the deck holds the
+    code lines at the presets and the current code at IB_CODE until the loop starts, then hands them to
+    the logic (the bench checks that the logic's lines are those levels, and bias_en and dco_en 1, by
+    then); the logic's first N_FAST edges come from a 1 GHz clock of the bench's (the writes, BIAS and
+    most of DCO_START in 88 ns in place of 0.9 us: nothing in the deck follows the logic then but the
+    filter's bypass, div8 being held from rst_n), then the
     receiver's ref_clk from T_SW (the bench checks that DCO_START ends on the reference). The loop starts
     at the load edge (ALIGN's last: hold falls on it); the phase error there is the one the product's
     ALIGN leaves (the divider restarted on a reference edge), not one set by the bench. The DCO has sat at
@@ -59,11 +64,14 @@ rise), `preset_coarse`, `preset_fine`, `f_preset_ghz`, `k_dco_khz`, `k_dco_early
 from the load edge), `lock_window_decisions`, `power_end_mw` (the supplies over the run's last
 POWER_WINDOW cycles, locked or not) and `p_<block>_mw` (each block over that window). It writes cycles.csv in the run
 folder: one row a reference cycle from the load edge (cycle 0), `cycle,bb,gear,coarse,fine,lock,lol,
-phase_ps` (bb the detector's output half a cycle after the edge, the logic's outputs just before the
+phase_ps` (bb the detector's output half a cycle after the edge, which is the previous edge's decision
+(see detector_offset), the logic's outputs just before the
 next edge, gear from the sequencer's state, fine its integer fine word, phase_ps the divider edge minus
 the reference edge), so that the model can be run from this bench's own measurements; and trace.csv (the
-edges by time from div8's release in ALIGN, for tools/plots.py). Last, the model (model/lock.py, which
-mirrors the logic: model/logic.py) for the same start from this bench's own measurements, at the
+edges by time from div8's release in ALIGN, for tools/plots.py). Last, `detector_offset_ps` (the
+detector's threshold as this run's decisions show it, the error at which its decision flips) with
+`detector_offset_misses` (decisions off that threshold), and the model (model/lock.py, which mirrors the
+logic: model/logic.py) for the same start from this bench's own measurements and that threshold, at the
 product's gears and this run's window (see model_run): `lock_time_model_us`, `lock_time_error_pct`
 (|model - this run| over this run's lock time; nan when this run did not lock), `lock_windows` and
 `lock_windows_model` (lock windows from gear 2's first cycle to the flag), and `fine_rms_diff_codes`,
@@ -167,7 +175,7 @@ DIN = (["lclk", "ck200", "rst_n", "bb"] + [f"s{k}" for k in range(4)] + [f"pc{k}
        + [f"pf{k}" for k in range(8)])
 DOUT = ([f"c{k}" for k in range(6)] + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)]
         + ["fd", "lock", "lol", "cal_fail", "div_rst", "bias_en", "dco_en"] + [f"ib{k}" for k in range(3)]
-        + [f"st{k}" for k in range(4)] + [f"fi{k}" for k in range(8)] + ["loop"])
+        + [f"st{k}" for k in range(4)] + [f"fi{k}" for k in range(8)] + ["loop", "fast"])
 CODE_LINES = ([f"c{k}" for k in range(6)] + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)]
               + ["fd"])
 # the logic's lines that the deck holds at the stored state's levels until the loop starts
@@ -250,18 +258,25 @@ def code_sources(v, codes, starts):
                                  for i in range(1, len(codes))]
         out.append(f"V{n} {n} 0 pwl({' '.join(pts)})")
     return out
+
+
+TRUNK_STANDIN = False  # --behavioural dco_trunk: the trunks' stand-in is in the cells, not build/
+
+
 def deck_head(env, cells_path, title, step, restart, logic=False):
     """The deck's common part. restart: the run starts from a stored state (no kick). logic: the logic
-    drives div_rst and the current code (the loop run); else the deck holds them."""
+    drives div_rst, the current code and fast (the loop run); else the deck holds them (fast at 0)."""
     v = env["vdd"]
     kick = "" if restart else "* a 50 ps kick starts the tank at once\nIkick 0 xt.tp pulse(0 0.5m 0 10p 10p 50p 1)\n"
     held = "" if logic else (f"Vib0 ib0 0 {v if IB_CODE & 1 else 0}\nVib1 ib1 0 {v if IB_CODE & 2 else 0}\n"
                              f"Vib2 ib2 0 {v if IB_CODE & 4 else 0}\n"
-                             f"Vdivrst div_rst 0 pwl(0 {v} {T_DIVREL} {v} {T_DIVREL + 20e-12} 0)\n")
+                             f"Vdivrst div_rst 0 pwl(0 {v} {T_DIVREL} {v} {T_DIVREL + 20e-12} 0)\n"
+                             "* the mirror-gate filter's bypass open (fast 0), as from band search on\n"
+                             "Vfast fast 0 0\n")
     return f"""* {title}
 .include {env['header']}
 .include {cells_path}
-{trunk_include(BENCH)}.include {os.path.join(ROOT, 'cells', 'pll_top.spice')}
+{'' if TRUNK_STANDIN else trunk_include(BENCH)}.include {os.path.join(ROOT, 'cells', 'pll_top.spice')}
 .option method=trap
 * ngspice cuts trap's truncation tolerance from 7 to 1 in any deck with XSPICE A devices (every run here
 * has them: the stand-in detector, the logic's bridges); xtrtol keeps the analog default in every run of
@@ -275,14 +290,15 @@ def deck_head(env, cells_path, title, step, restart, logic=False):
 * every run at the one step {step * 1e12:g} ps
 Vdda vdda 0 {v}
 Vddd vddd 0 {v}
-* bias and DCO enabled (in the loop run too, whatever the logic's bias_en and dco_en: a stand-in, since the
-* run starts from the stored oscillating state; the bench checks that both are 1 when the loop starts)
+* bias and DCO enabled: pll_top's bias_en and dco_en on en (in the loop run too, whatever the logic's
+* bias_en and dco_en: a stand-in, since the run starts from the stored oscillating state; the bench checks
+* that both are 1 when the loop starts)
 Ven en 0 {v}
 {held}* the 3.2 GHz load (200 fF a side) and the spine's input load on the 800 MHz node
 Cop out_p 0 200f
 Con out_n 0 200f
 Cspine ck800 0 {SPINE_CIN}
-{kick}Xt vdda vddd 0 ref_in out_p out_n ck800 en div_rst bb ref_clk ck200 s0 s1 s2 s3
+{kick}Xt vdda vddd 0 ref_in out_p out_n ck800 en en fast div_rst bb ref_clk ck200 s0 s1 s2 s3
 + {' '.join(CODE_LINES)} ib0 ib1 ib2 pll_top
 """
 
@@ -303,7 +319,7 @@ T_DIVREL = 5e-9            # div8's reset released here in the runs that hold it
 PRESET_STANDINS = ["div2_tspc", "div8", "bbpd"]
 STANDIN_NETS = {"ck1g6", "ck1g6b", "ck800", "ck800b", "div_p", "div_n", "s0", "s1", "s2", "s3", "ck200", "bb"}
 # nets held by sources in every deck: not part of the state
-DRIVEN = {"vdda", "vddd", "en", "ib0", "ib1", "ib2", "div_rst", "ref_src"} | {n for n in CODE_LINES}
+DRIVEN = {"vdda", "vddd", "en", "fast", "ib0", "ib1", "ib2", "div_rst", "ref_src"} | {n for n in CODE_LINES}
 
 
 def top_instances():
@@ -355,7 +371,7 @@ def driven_levels(v, code, phase_shift):
     """The source-held nets at a restart's first instant: with uic every net without an .ic starts at
     0 V, and the devices' charges are taken from those levels, so a supply or a code line left out would
     step from 0 at the first time point and kick every device on it."""
-    lv = {"vdda": v, "vddd": v, "en": v, "div_rst": v,
+    lv = {"vdda": v, "vddd": v, "en": v, "fast": 0.0, "div_rst": v,
           "ref_src": 0.4 * np.sin(-2 * np.pi * F_REF * phase_shift)}
     lv.update({f"ib{b}": (v if IB_CODE >> b & 1 else 0.0) for b in range(3)})
     lv.update(code_levels(v, code))
@@ -562,10 +578,10 @@ def loop_deck(env, cells_path, so, rundir, p, stop, step):
     lines.append(f'.model logic d_cosim simulation = "{so}" delay = 50p')
     # the logic's outputs that go nowhere in pll_top: a load
     for n in outs:
-        if n not in ("div_rst",) + tuple(CODE_LINES):
+        if n not in ("div_rst", "fast") + tuple(CODE_LINES):
             lines.append(f"Rld_{n} {n} 0 1meg")
     raw = os.path.join(rundir, "main.raw")
-    vecs = ("v(ref_clk) v(xt.div_p) v(ck200) v(lock) v(lol) v(loop) v(div_rst) v(bias_en) v(dco_en) v(bb) "
+    vecs = ("v(ref_clk) v(xt.div_p) v(ck200) v(lock) v(lol) v(loop) v(div_rst) v(bias_en) v(dco_en) v(fast) v(bb) "
             "v(miss) v(vd) i(vdda) i(vddd) " + " ".join(f"v.xt.vs_{b}#branch" for b in BLOCKS) + " " +
             " ".join(f"v(fi{k})" for k in range(8)) + " " + " ".join(f"v(c{k})" for k in range(6)) + " " +
             " ".join(f"v(st{k})" for k in range(4)))
@@ -599,12 +615,38 @@ write {raw} {vecs}
     return d
 
 
-def model_run(p, st, e0, t_cap):
+def detector_offset(rows):
+    """The detector's threshold as the loop ran it, from this run's own decisions (design review, Review of
+    the loop at every corner, T10: the model fed the run's measured detector offset): over the cycles from
+    gear 1's first on (where the error is small), the threshold o that best splits edge j's error into its
+    decision, bb = 1 when e < o (the model's sign). Edge j's decision is cycles.csv's bb of row j + 1: the
+    detector's retiming flop takes it on ref_clk's fall, about half a cycle after the edge, where the row
+    reads bb. On the cycles of the own run at tt with every run at a 12.5 ps step (24 Dec, failures 102) the
+    split was clean at -5.3 ps with 9 of 304 decisions off it, each within 0.4 ps of it, against 26 with
+    the row's own bb. The error here is cycles.csv's (the divider's edge at xt.div_p minus
+    the receiver's), so the offset holds the dividers' and the receiver's skew to the detector's inputs.
+    -> (offset in s, decisions off the threshold, decisions used); nan when fewer than 32 are usable"""
+    k = [j for j in range(len(rows) - 1) if rows[j][2] >= 1]
+    if len(k) < 32:
+        return float("nan"), 0, len(k)
+    e = np.array([rows[j][7] for j in k])
+    b = np.array([rows[j + 1][1] for j in k])
+    cand = np.sort(e)
+    cand = np.concatenate(([cand[0] - 1e-12], (cand[1:] + cand[:-1]) / 2, [cand[-1] + 1e-12]))
+    miss = np.array([np.sum((e < o).astype(int) != b) for o in cand])
+    best = np.nonzero(miss == miss.min())[0]
+    # the middle of the best run of thresholds
+    o = float(cand[best[len(best) // 2]])
+    return o, int(miss.min()), len(k)
+
+
+def model_run(p, st, e0, t_cap, offset_s=0.0):
     """The model (model/lock.py) for this run's start, from this run's own measurements: the band's
     settled frequency at the presets and fine gain, the other bands band_step apart (the sweep's slope;
     they matter only for a walk), the fine step's slow part and its time from the gain run, the measured
-    capture delay, the product's gears with this run's window and thresholds, and the phase error at the
-    load edge. The detector there is a sign with no offset or noise (this bench does not measure them).
+    capture delay, the product's gears with this run's window and thresholds, the phase error at the
+    load edge, and the detector's threshold as this run's decisions show it (detector_offset). The
+    detector there has no noise: the transient has none.
     -> model.lock.Run (its trace per cycle from the load edge)"""
     sys.path.insert(0, ROOT)
     from model.lock import Dco, Detector, simulate
@@ -616,7 +658,7 @@ def model_run(p, st, e0, t_cap):
     print(f"loop_tran: model: slow part {p['slow_frac']:+.3f} of a step in {p['slow_tau'] * 1e9:.0f} ns, "
           f"capture {t_cap * 1e9:.2f} ns, band step {p['band_step'] / 1e6:.2f} MHz, settings {st.as_dict()}",
           file=sys.stderr)
-    return simulate(dco, st, Detector(), e0=e0, n_cycles=STOP_CYCLES + 200, seed=1,
+    return simulate(dco, st, Detector(offset_s=offset_s), e0=e0, n_cycles=STOP_CYCLES + 200, seed=1,
                     t_capture=min(max(t_cap, 10e-9), 15e-9), start="preset", hold_cycles=0)
 
 
@@ -634,13 +676,14 @@ def main():
     its input load) restarted (uic) from the stored state nearer the presets, with the product's logic in
     d_cosim (benches/cosim/baoret_cosim.sv: rtl/baoret_logic.sv and the bench's register writer). The
     deck holds the code lines at the presets (from 40 ps) and the current code at IB_CODE until the loop
-    starts, and en on throughout (stand-ins for the start-up, which the stored state has already made);
-    div8's reset is the logic's div_rst. rst_n pulses low; the writer programs CTRL (enable 0), MCOARSE,
-    MFINE, WIN, LTHR, LOLTHR and CTRL (preset_start, the current code, enable), and the sequencer runs
-    BIAS (64 cycles), DCO_START (16), ALIGN (div8 held two cycles and released on a reference edge, two
-    more for the fine word's crossing) and the gears. The logic's first N_FAST edges come from a 1 GHz
-    clock of the bench's (a stand-in: the writes and BIAS, when nothing in the deck follows the logic, in
-    80 ns in place of 0.8 us), then the receiver's ref_clk from T_SW; the bench checks that DCO_START
+    starts, and pll_top's bias_en and dco_en on throughout (stand-ins for the start-up, which the stored
+    state has already made); div8's reset and the filter's bypass (fast) are the logic's. rst_n pulses
+    low; the writer programs CTRL (enable 0), MCOARSE, MFINE, WIN, LTHR, LOLTHR and CTRL (preset_start,
+    the current code, enable), and the sequencer runs BIAS (64 cycles), DCO_START (16), ALIGN (div8 held
+    two cycles and released on a reference edge, two more for the fine word's crossing) and the gears.
+    The logic's first N_FAST edges come from a 1 GHz clock of the bench's (a stand-in: the writes and
+    BIAS, when nothing in the deck follows the logic but the filter's bypass, in 80 ns in place of
+    0.8 us), then the receiver's ref_clk from T_SW; the bench checks that DCO_START
     ended on the reference. The loop starts at the load edge (ALIGN's last, after which hold falls):
     lock_time_us counts from it, and phase_error0_ns is the error the product's ALIGN left there."""
     ap = argparse.ArgumentParser()
@@ -661,9 +704,13 @@ def main():
     open(fast_cells_path, "w").write(cells_text(env, sorted(set(behavioural) | set(PRESET_STANDINS))))
     insts = top_instances()
     cell_texts = subckts(text)
-    # pll_top's dco_trunk (the drawn trunks' resistance) comes from the layout's build file, not the cells
-    trunk_include(BENCH)
-    cell_texts.update(subckts(open(TRUNK).read()))
+    # pll_top's dco_trunk (the drawn trunks' resistance) comes from the layout's build file, not the cells,
+    # unless --behavioural swaps it for its stand-in (which is then in the cells' text)
+    global TRUNK_STANDIN
+    TRUNK_STANDIN = "dco_trunk" in behavioural
+    if not TRUNK_STANDIN:
+        trunk_include(BENCH)
+        cell_texts.update(subckts(open(TRUNK).read()))
     missing = [c for c in insts.values() if c not in cell_texts and c not in behavioural]
     if missing:
         die(BENCH, f"cells missing from the netlist: {missing}")
@@ -712,14 +759,22 @@ def main():
         die(BENCH, f"the logic's loop flag rose {(t_loop - t_start) * 1e9:.1f} ns after the load edge, not "
                    f"10-20 ns (the second ck200 edge after the first decision's edge)")
     # just after the hand-over (and at least 4 ns before the first decision's word reaches the bank) the
-    # logic's own lines are the held ones (the presets, the current code), bias_en and dco_en are 1, and
-    # the state is ALIGN after the load edge and GEAR0 after the next
+    # logic's own lines are the held ones (the presets, the current code), bias_en and dco_en are 1, fast is
+    # 0 (the mirror-gate filter's bypass open), and the state is ALIGN after the load edge and GEAR0 after
+    # the next
     i_chk = at(t_loop + 1e-9)
     if d["v(miss)"][i_chk] > v / 2:
         die(BENCH, f"the logic's lines differ from the presets ({pc}, {pf}) and current code {IB_CODE} at "
                    f"the hand-over ({d['v(miss)'][i_chk]:.2f} V of difference summed over the lines)")
     if not (dig("bias_en")[i_chk] and dig("dco_en")[i_chk]):
         die(BENCH, "bias_en or dco_en is 0 when the loop starts")
+    fast = dig("fast")
+    if fast[i_chk]:
+        die(BENCH, "fast (the mirror-gate filter's bypass) is 1 when the loop starts")
+    ups, downs = np.nonzero(np.diff(fast) > 0)[0], np.nonzero(np.diff(fast) < 0)[0]
+    rose = ", ".join(f"{t[k] * 1e9:.1f}" for k in ups) or "no time"
+    fell = ", ".join(f"{t[k] * 1e9:.1f}" for k in downs) or "no time"
+    print(f"loop_tran: main: fast rose at {rose} ns and fell at {fell} ns", file=sys.stderr)
     state = sum(dig(f"st{b}") << b for b in range(4))
     s_load, s_first = int(state[at(t_start + 0.9 * T_REF)]), int(state[at(tr[k0 + 1] + 0.9 * T_REF)])
     if (s_load, s_first) != (S_ALIGN, S_GEAR0):
@@ -822,7 +877,14 @@ def main():
     print(f"power_end_mw = {p_end:.3f}")
     for label, pb in block_p.items():
         print(f"p_{label}_mw = {pb:.3f}")
-    run = model_run(p, st, err0, t_cap)
+    offset, off_miss, off_n = detector_offset(rows)
+    if not np.isfinite(offset):
+        die(BENCH, f"too few cycles after gear 1's start ({off_n}) to read the detector's threshold")
+    print(f"detector_offset_ps = {offset * 1e12:.2f}")
+    print(f"detector_offset_misses = {off_miss}")
+    print(f"loop_tran: the detector's threshold {offset * 1e12:+.2f} ps from {off_n} decisions, {off_miss} "
+          f"off it", file=sys.stderr)
+    run = model_run(p, st, err0, t_cap, offset)
     t_model = run.lock_time_s * 1e6 if run.locked else float("nan")
     if not run.locked:
         print(f"loop_tran: the model did not lock: {getattr(run, 'why', '')}", file=sys.stderr)

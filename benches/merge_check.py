@@ -15,10 +15,11 @@ kind), or the two are not the same extraction and the bench fails.
 
 At the DCO's operating point (the .ac's own) at the product's current code (rtl/regs.sv's register default,
 CTRL's ib field, as benches/loop.py reads it) and at the code of the frequency sweeps (benches/dco.py's
-IB_SWEEP), at bands 0, 31, 32 and 63 and fine codes 0 and 255 (the fine lines through rtl/fine_dec.sv, the
-DCO bench's fine_table), at 3.0, 3.2 and 3.4 GHz: the real part and the imaginary part of Y from the merged
-netlist against the raw one, each as |merged - raw| / |raw|. Where a band resonates near one of the
-frequencies, Im(Y) nears zero and its share reads a small absolute difference large: the log gives Y there.
+IB_SWEEP), the mirror-gate filter's bypass open (benches/dco_tank.sp's fast at 0 V), at bands 0, 31, 32
+and 63 and fine codes 0 and 255 (the fine lines through rtl/fine_dec.sv, the DCO bench's fine_table), at
+3.0, 3.2 and 3.4 GHz: the real part and the imaginary part of Y from the merged netlist against the raw one,
+each as |merged - raw| / |raw|. Where a band resonates near one of the frequencies, Im(Y) nears zero and its
+share reads a small absolute difference large: the log gives Y there.
 One ngspice run a netlist, one thread, in $SIGNOFF_DIR/merge_raw and merge_merged (about 10-20 s a corner
 in own signoff sim runs). Prints:
   y_dev_max_pct      the larger of the two below (the row's figure)

@@ -235,12 +235,15 @@ def code_sources(vdd):
     out.append("Vfd fd 0 dc 0")
     for k in range(3):
         out.append(f"Vib{k} ib{k} 0 dc {vdd if (IB_CODE >> k) & 1 else 0}")
+    # bias and DCO on one enable (pll_top's bias_en and dco_en); fast 0: the mirror-gate filter's bypass
+    # open, the product's state from band search on, so that the DAC's noise passes through the filter
     out.append(f"Ven en 0 dc {vdd}")
+    out.append("Vfast fast 0 dc 0")
     return "\n".join(out)
 
 
 # the dco block's nets in the tank and lf runs (its ports' order, vdd the common supply, vss ground)
-DCO_NETS = ["tp", "tn", "ct", "en"] + IB + ["ibias"] + CC + FT + FB + ["fd", "vbf", "vdd", "0"]
+DCO_NETS = ["tp", "tn", "ct", "en"] + IB + ["ibias", "fast"] + CC + FT + FB + ["fd", "vbf", "vdd", "0"]
 
 
 def dco(p):
@@ -252,7 +255,7 @@ V{p}vddc {p}vddc 0 dc {{vdd}}
 X{p}bias en {p}ibias {p}ibias_cml {p}vbfo vdd 0 bias
 X{p}coil {p}lp {p}ln {p}lct 0 coil_pi
 X{p}trunk {p}lp {p}ln {p}lct {p}tp {p}tn {p}ct dco_trunk
-X{p}dco {p}tp {p}tn {p}ct en ib0 ib1 ib2 {p}ibias {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd {p}vbf
+X{p}dco {p}tp {p}tn {p}ct en ib0 ib1 ib2 {p}ibias fast {' '.join(CC)} {' '.join(FT)} {' '.join(FB)} fd {p}vbf
 + {p}vddc 0 dco
 X{p}buf {p}tp {p}tn {p}ck vdd 0 dco_buf
 X{p}cml {p}tp {p}tn {p}outp {p}outn {p}ibias_cml vdd 0 cml_buf
@@ -513,10 +516,28 @@ def step_fit(cb, d, f0, t_s, what, size, t_watch):
 
     def model(x, ks, kf, tau):
         return ks + (kf - ks) * np.exp(-x / tau)
+
+    # least squares in two steps: for each tau of a log grid (1 ns to ten watches) the model is linear in
+    # ks and kf, so the best (ks, kf) and its residual are exact; the grid's best tau then seeds a bounded
+    # curve_fit over tau's grid range (from a fixed start alone, curve_fit did not converge on the tail
+    # step at ff after issue 13's coupled coil: failures 100). The grid's own fit stands where the polish
+    # doesn't converge or fits worse.
+    best = None
+    for tau_g in np.geomspace(1e-9, 10 * t_watch, 241):
+        e = np.exp(-tw / tau_g)
+        a = np.column_stack([1.0 - e, e])
+        (ks_g, kf_g), *_ = np.linalg.lstsq(a, df, rcond=None)
+        r = float(np.sum((df - a @ np.array([ks_g, kf_g])) ** 2))
+        if best is None or r < best[0]:
+            best = (r, [ks_g, kf_g, tau_g])
+    p = best[1]
     try:
-        p, _ = curve_fit(model, tw, df, p0=[df[-1], df[0], 50e-9], maxfev=2000)
+        q, _ = curve_fit(model, tw, df, p0=p, bounds=([-np.inf, -np.inf, 1e-9], [np.inf, np.inf, 10 * t_watch]),
+                         maxfev=2000)
+        if np.sum((df - model(tw, *q)) ** 2) <= best[0]:
+            p = list(q)
     except (RuntimeError, ValueError) as e:
-        die(f"isf: the {what} step's response could not be fitted: {e}")
+        log(f"isf: {what} step: the polish of the grid's fit did not converge ({e}); the grid's fit stands")
     ks, kf, tau = p
     if not 0 < tau < 10 * t_watch:
         # no slow part to speak of: a constant

@@ -59,10 +59,8 @@ def subckts(text):
 
 
 
-def parse_subckts(text):
-    """Every subcircuit of a netlist: name -> (ports, [(instance, nets, model, params)]), names lower-case.
-    X lines only (the kit's devices are subcircuits); continuation lines joined, comments dropped; the
-    extraction's capacitors and resistors (C, R lines) are left out."""
+def joined_lines(text):
+    """A netlist's lines with each continuation (+) joined to the line before it and any $ comment cut."""
     lines = []
     for raw in text.splitlines():
         s = raw.split("$")[0].rstrip()
@@ -70,8 +68,15 @@ def parse_subckts(text):
             lines[-1] += " " + s.lstrip()[1:]
         else:
             lines.append(s)
+    return lines
+
+
+def parse_subckts(text):
+    """Every subcircuit of a netlist: name -> (ports, [(instance, nets, model, params)]), names lower-case.
+    X lines only (the kit's devices are subcircuits); continuation lines joined, comments dropped; the
+    extraction's capacitors and resistors (C, R lines) are left out."""
     cells, cur = {}, None
-    for s in lines:
+    for s in joined_lines(text):
         t = s.split()
         if not t or t[0].startswith("*"):
             continue
@@ -150,10 +155,10 @@ def pair_side(devices, node, gate, vss):
 
 
 # the drawn DCO block's ports in cells/dco.spice's order
-DCO_PORTS = (["tp", "tn", "ct", "en", "ib0", "ib1", "ib2", "ibias"] + [f"c{k}" for k in range(6)]
+DCO_PORTS = (["tp", "tn", "ct", "en", "ib0", "ib1", "ib2", "ibias", "fast"] + [f"c{k}" for k in range(6)]
              + [f"ft{k}" for k in range(15)] + [f"fb{k}" for k in range(4)] + ["fd", "vbf", "vdd", "vss"])
 
-DCO_PART_PORTS = {"xcore": {"ct", "en", "ib0", "ib1", "ib2", "ibias", "vdd"},
+DCO_PART_PORTS = {"xcore": {"ct", "en", "ib0", "ib1", "ib2", "ibias", "fast", "vdd"},
                   "xcoarse": {f"c{k}" for k in range(6)},
                   "xfine": {f"ft{k}" for k in range(15)} | {f"fb{k}" for k in range(4)} | {"fd", "vbf"}}
 

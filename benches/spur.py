@@ -159,7 +159,7 @@ CC = [f"c{k}" for k in range(6)]
 IB = [f"ib{k}" for k in range(3)]
 LINES = CC + FT + FB + ["fd"]
 # nets held by sources in every deck, and the digital nets the DCO runs leave idle: not part of a state
-DRIVEN = {"vdda", "vddd", "en", "div_rst", "ref_src", "vhold"} | set(IB) | set(LINES)
+DRIVEN = {"vdda", "vddd", "en", "fast", "div_rst", "ref_src", "vhold"} | set(IB) | set(LINES)
 IDLE = {"bb", "ck200", "s0", "s1", "s2", "s3", "ck800"}
 # pll_top's instances that the DCO runs leave out
 DIGITAL = ("xd2a", "xd2b", "xd8", "xpd")
@@ -256,7 +256,7 @@ def ic_text(env, state, code, fine_lines, ib):
     vdd = env["vdd"]
     nodes, inductors = state
     lv = dict(nodes)
-    lv.update({"vdda": vdd, "vddd": vdd, "en": vdd, "div_rst": vdd, "ref_src": 0.0})
+    lv.update({"vdda": vdd, "vddd": vdd, "en": vdd, "fast": 0.0, "div_rst": vdd, "ref_src": 0.0})
     lv.update({n: (vdd if (ib >> k) & 1 else 0.0) for k, n in enumerate(IB)})
     lv.update({n: vdd * b for n, b in code_bits(*code, 0, fine_lines).items()})
     ics = "\n".join(f".ic v({n}) = {v:.9g}" for n, v in sorted(lv.items())) + "\n"
@@ -270,12 +270,13 @@ def dco_deck(env, name, schedule, fine_lines, tstop, ib, step, hold=False, state
     schedule's first code must be the state's. save: None (the tank and ref_clk) or "all"."""
     vdd = env["vdd"]
     lines = [f"* spur bench: {name}", env_include(env), dco_subckt(), ".option method=trap",
-             f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vdd}", f"Ven en 0 {vdd}", f"Vdivrst div_rst 0 {vdd}",
+             f"Vdda vdda 0 {vdd}", f"Vddd vddd 0 {vdd}", f"Ven en 0 {vdd}", "Vfast fast 0 0",
+             f"Vdivrst div_rst 0 {vdd}",
              "Bref ref_src 0 V = 0.4 * sin(2 * pi * 100e6 * time)", "Rs ref_src ref_in 50", "Cpin ref_in 0 2p",
              "Cop out_p 0 200f", "Con out_n 0 200f", f"Cspine ck800 0 {SPINE_CIN}"]
     lines += [f"R{n} {n} 0 1meg" for n in sorted(IDLE)]
     lines.append(code_sources(env, schedule, fine_lines, tstop, ib))
-    lines.append("Xt vdda vddd 0 ref_in out_p out_n ck800 en div_rst bb ref_clk ck200 s0 s1 s2 s3\n+ "
+    lines.append("Xt vdda vddd 0 ref_in out_p out_n ck800 en en fast div_rst bb ref_clk ck200 s0 s1 s2 s3\n+ "
                  + " ".join(LINES) + " ib0 ib1 ib2 pll_dco")
     alters = ""
     if state is None:

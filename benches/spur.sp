@@ -19,7 +19,10 @@
 .option method=trap
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
+* bias and DCO on one enable (pll_top's bias_en and dco_en); fast 0: the mirror-gate filter's bypass open,
+* the product's state from band search on
 Ven en 0 {vdd}
+Vfast fast 0 0
 * div8 held in reset from the restart, released at 5 ns: the dividers and the detector start from rest
 Vdivrst div_rst 0 pwl(0 {vdd} 5n {vdd} 5.02n 0)
 * the reference: 100 MHz sine, 0.8 V peak-to-peak, 50 Ohm, 2 pF at the pin (specification, Conditions)
@@ -31,7 +34,7 @@ Cop out_p 0 200f
 Con out_n 0 200f
 Cspine ck800 0 20f
 .include spur_codes.inc
-Xt vdda vddd 0 ref_in out_p out_n ck800 en div_rst bb ref_clk ck200 s0 s1 s2 s3
+Xt vdda vddd 0 ref_in out_p out_n ck800 en en fast div_rst bb ref_clk ck200 s0 s1 s2 s3
 + c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14
 + fb0 fb1 fb2 fb3 fd ib0 ib1 ib2 pll_top
 .include spur_state.inc

@@ -4,12 +4,16 @@
 * Supplies: vdda feeds the bias, the DCO, its buffer and the CML buffer; vddd the dividers, the
 * detector and the receiver. Both sit at the corner's vdd. Each block takes its supply through a 0 V
 * source (vs_*), so that a bench can read each block's current (i(v.xt.vs_core) and so on).
-.subckt pll_top vdda vddd vss ref_in out_p out_n ck800 en div_rst bb ref_clk ck200 s0 s1 s2 s3
-+ c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14
+.subckt pll_top vdda vddd vss ref_in out_p out_n ck800 bias_en dco_en fast div_rst bb ref_clk ck200
++ s0 s1 s2 s3 c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14
 + fb0 fb1 fb2 fb3 fd ib0 ib1 ib2
+* Enables, two pins (architecture, Logic: seq): bias_en starts the bias cell, dco_en the DCO's current DAC,
+* so that the sequencer's BIAS state charges the references and the DAC's mirror-gate filter before the
+* DCO starts. fast (1 = closed) is that filter's bypass, which the sequencer holds closed through BIAS and
+* DCO_START (design review, Review of the loop at every corner, T2)
 * bias: 50 uA references for the DCO's current DAC and the CML tail, and the fine bank's vbf
 Vs_bias vdda va_bias 0
-Xbias en ibias_dco ibias_cml vbf va_bias vss bias
+Xbias bias_en ibias_dco ibias_cml vbf va_bias vss bias
 * the tank: the coil's pi model and the drawn DCO block (the top-fed NMOS pair with its DAC, the coarse
 * and fine banks); the block's supply (vs_core) feeds only its DAC and switch drivers. The coil lands on
 * the block's trunks over the pair; the trunks' resistance (dco_trunk, build/dco_trunk.spice, which `make
@@ -18,8 +22,8 @@ Xbias en ibias_dco ibias_cml vbf va_bias vss bias
 Xcoil lp ln lct vss coil_pi
 Xtrunk lp ln lct tp tn ct dco_trunk
 Vs_core vdda va_core 0
-Xdco tp tn ct en ib0 ib1 ib2 ibias_dco c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10
-+ ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf va_core vss dco
+Xdco tp tn ct dco_en ib0 ib1 ib2 ibias_dco fast c0 c1 c2 c3 c4 c5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9
++ ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 fd vbf va_core vss dco
 * 3.2 GHz out: the CML buffer (its 200 fF loads are the bench's)
 Vs_cml vdda va_cml 0
 Xcml tp tn out_p out_n ibias_cml va_cml vss cml_buf

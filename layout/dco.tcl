@@ -16,7 +16,14 @@
 #                 pair, its code lines and vbf leaving at its far edge
 #   current DAC   x -111.35 .. -38.85, y 97.5 .. 189.5 (dco_core_dac_draw, a quarter turn): the mirror,
 #                 its switches and drivers beside the pair on ct, whose landing pad (met5) is at x -45.85
-#                 .. -39.45, y 109.9 .. 116.5, next to the pair's left end; its other ports at the far left
+#                 .. -39.45, y 109.9 .. 116.5, next to the pair's left end; the mirror-gate filter's
+#                 resistor RF and bypass XSB at x -104.35 .. -95.85, y 107.4 .. 123.6; its other ports (fast
+#                 among them) at the far left
+#   filt_cap      x 38.85 .. 111.85, y 117 .. 189.5 (dco_core_filt_draw, cell dco_filt): the filter's
+#                 capacitor CF, 24 pfet 10/10 in four rows (x 43 .. 109.2, y 118.2 .. 173); gf and vdd come
+#                 to it from the DAC's right edge (the block's y 189.5; gf at x -108.35 .. -107.85, vdd at
+#                 x -90.35 .. -89.85) on met3 up to the top edge, along y 223 .. 225 (across fine_pmos's top)
+#                 and down two met4 columns at x 42.2 .. 43 (gf) and 108 .. 109.2 (vdd)
 # The trunks (tp at x < 0, tn its mirror) are met4 and met5, strapped by via4 along their length: |x|
 # 15.06 .. 33.82 (18.8 um) over the coarse bank's MIMs, 5.5 .. 37.8 over the pair, 5.5 .. 24.5 (19 um)
 # over the fine bank's MIMs. From the landing: 106.3 um to the coarse bank's last row (bit 0; 18.3 um to
@@ -28,12 +35,12 @@
 #               3.5 mA in steps of 50 uA or less (about 70 of today's 4/0.5 units), beside today's DAC
 #   amp_tap     x 38.85 .. 111.85, y 97.5 .. 117: the amplitude detector's tap on tp and tn, beside the
 #               pair's right end (tn's drain track and trunk end at x 37.8)
-#   filt_cap    x 38.85 .. 111.85, y 117 .. 189.5 (73 x 72.5 um): the mirror-gate filter's capacitor
-#               (about 20 pF of MOS capacitance, a pole near 100 kHz sized for kT/C) with its bypass switch
-#   fine_pmos   |x| <= 38.85, y 188.6 .. 227.6, and |x| 30.2 .. 38.85 beside the fine bank: the
+#   fine_pmos   |x| <= 38.85, y 188.6 .. 222.5, and |x| 30.2 .. 38.85 beside the fine bank: the
 #               complementary fine unit (an NMOS and a PMOS a unit, the PMOS in an n-well), about the
-#               fine bank's own 60.4 x 71.6 um again
-#   spare       x 82.75 .. 111.85, y 1 .. 97.5; |x| 38.85 .. 111.85, y 189.5 .. 227.6
+#               fine bank's own 60.4 x 71.6 um again (the gf and vdd lines to CF cross its top, y 223 .. 225)
+#   spare       x 82.75 .. 111.85, y 1 .. 97.5; x 38.85 .. 111.85, y 173 .. 222.5 (but CF's gf and vdd
+#               columns); x -111.85 .. -38.85, y 189.5 .. 222.5 (but the gf and vdd lines at x -108.35 ..
+#               -107.85 and -90.35 .. -89.85)
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {core coarse fine} {
     source [file join $root layout dco_$part.tcl]
@@ -68,6 +75,15 @@ set yft [expr {$yf0 + $Hf}]          ;# its far edge
 # pair's left guard column
 set Xd [expr {-38.85 + 18.0}]
 set Yd [expr {$Hc + 46.0}]
+# the mirror-gate filter's capacitor in filt_cap, fed from the DAC's exits at its right edge (the block's
+# y 189.5): their x extents there
+set ex [dict get $dac exits]
+lassign [dict get $ex gf] e1 e2
+set gfx [list [expr {$Xd - $e2}] [expr {$Xd - $e1}]]
+lassign [dict get $ex vdd] e1 e2
+set vddx [list [expr {$Xd - $e2}] [expr {$Xd - $e1}]]
+load dco_filt -silent
+set filt [dco_core_filt_draw $gfx $vddx]
 set XB 112.85                        ;# the block's half width
 set YB [expr {$yft + 40.0}]          ;# its top edge (fine_pmos above the fine bank)
 
@@ -81,6 +97,7 @@ dco_place dco_coarse 0 0 0
 dco_place dco_pair 0 0 $yp0
 set bbf [dco_place dco_fine v 0 $yft]
 set bbd [dco_place dco_dac 270 $Xd $Yd]
+dco_place dco_filt 0 0 0
 puts "dco: fine at [lmap v $bbf {expr {$v / 200.0}}], dac at [lmap v $bbd {expr {$v / 200.0}}]"
 
 # the block's vss ring (met1, 1 um) round the outline, which holds the reserved areas; it meets the coarse

@@ -1,10 +1,12 @@
-# dco_core drawn, in two pieces (architecture, Blocks: dco_core; The drawn DCO): the NMOS cross-coupled
+# dco_core drawn, in three pieces (architecture, Blocks: dco_core; The drawn DCO): the NMOS cross-coupled
 # pair in its guard ring, where the coil lands (dco_core_pair_draw, cell dco_pair, in the middle of the
-# block), and the PMOS current DAC with its branch switches and their drivers (dco_core_dac_draw, cell
-# dco_dac, beside the pair on ct). Called by layout/dco.tcl with the empty cell loaded as the edit cell;
-# each draws into it and returns {height ports ...}.
+# block); the PMOS current DAC with its branch switches, their drivers and the mirror-gate filter's
+# resistor and bypass (dco_core_dac_draw, cell dco_dac, beside the pair on ct); and the filter's
+# capacitor (dco_core_filt_draw, cell dco_filt, in the floor plan's filt_cap across the block). Called by
+# layout/dco.tcl with the empty cell loaded as the edit cell; each draws into it and returns {height ports
+# ...}.
 #
-# Coordinates in um, x = 0 the piece's axis, y = 0 its bottom edge. Devices are the kit's Magic
+# Coordinates in um, x = 0 the piece's axis, y = 0 its bottom edge (dco_filt: the block's coordinates). Devices are the kit's Magic
 # generators (magic::gencell sky130::...), placed at hand-chosen centres; each device's source/drain stripes rise on
 # met2 to a met3 track of their net above the device row (supply stripes fall to a met2 bus over a tap
 # strip below it), the gates join on met1 straps above and below the fingers; tracks of one net in
@@ -245,7 +247,17 @@ proc dco_core_labels {ports} {
 # The PMOS current DAC with its branch switches and drivers, beside the pair (layout/dco.tcl turns it a
 # quarter turn so that its bottom edge faces the pair): it hangs on ct, where the coil's centre tap lands
 # on a met5 pad at its bottom left corner; the trunks do not reach it. Drawn in its own coordinates (x = 0
-# its axis, the content from y = 18 up to 92); returns {height ports}.
+# its axis, the content from y = 18 up to 92):
+#   rows A, B  y 24 and 35: the 140 units of 4/0.5 and the diode; the units' gates on gf, the diode's on ibias
+#   row C      y 48: the branch switches and the drivers' pfets
+#   row D      y 74: the drivers' nfets over a p-tap bus on vss
+#   filter     x -36.1 .. -19.9, y 75 .. 83.5: the mirror-gate filter's resistor RF (xhigh_po 0.35 x 12, turned to
+#              lie along x) from ibias to gf and the bypass XSB (nfet 1/0.15) across it, gate on fast
+#   columns    met4: vdd, ibias, s0-s3, fast at the left, gf at x -29.7 (from row A to the filter), vss and
+#              the drivers' nets at the right; the ports on met3 pads at the top (the block's far left)
+#   exits      gf (y 87.0 .. 87.5) and vdd (y 69.0 .. 69.5) leave on met3 at the right edge x = 46 for the
+#              filter's capacitor CF (dco_core_filt_draw)
+# Returns {height ports exits}.
 proc dco_core_dac_draw {} {
     global dco_core_ndev
     if {![info exists dco_core_ndev]} { set dco_core_ndev 0 }
@@ -254,7 +266,7 @@ proc dco_core_dac_draw {} {
     set ports {}
 
     # side columns (met4) joining one net's tracks across rows and reaching the port pads at the top
-    set cols [dict create vdd -44.0 ibias -41.6 s0 -39.6 s1 -37.6 s2 -36.0 s3 -34.4 \
+    set cols [dict create vdd -44.0 ibias -41.6 s0 -39.6 s1 -37.6 s2 -36.0 s3 -34.4 fast -37.0 gf -29.7 \
                   vss 44.0 g0 41.6 g1 40.0 g2 38.4 g3 36.8 en 35.2 ib0 33.6 ib1 32.0 ib2 30.4]
     # bottom vss strip (met1), which meets the block's vss beside the pair
     dco_core_r -46.0 18.0 46.0 19.0 metal1
@@ -263,38 +275,49 @@ proc dco_core_dac_draw {} {
     dco_core_r -32.0 19.6 31.0 55.0 nwell
 
     set sup {vdd}
-    # DAC row A (y 24) and row B (y 35): 70 fingers of 4/0.5 each, one continuous device a row, drains
-    # on the odd stripes: A = 15 s0, s1, the diode, 2 s2, 16 s0; B = 15 s0, 4 s3, 16 s0 (s0 124
-    # fingers, s1 2, diode 2, s2 4, s3 8); the diode's drain rises to the ibias track with the gates
-    foreach yc {24.0 35.0} row {A B} {
-        if {$row eq "A"} {
-            set dn [concat [lrepeat 15 s0] s1 ibias s2 s2 [lrepeat 16 s0]]
-            set tr [dict create ibias [list [expr {$yc + 2.9}] [expr {$yc + 3.4}]] \
-                        s0 [list [expr {$yc + 3.9}] [expr {$yc + 4.9}]] \
-                        s1 [list [expr {$yc + 5.4}] [expr {$yc + 5.9}]] \
-                        s2 [list [expr {$yc + 6.4}] [expr {$yc + 6.9}]]]
-        } else {
-            set dn [concat [lrepeat 15 s0] s3 s3 s3 s3 [lrepeat 16 s0]]
-            set tr [dict create ibias [list [expr {$yc + 2.9}] [expr {$yc + 3.4}]] \
-                        s0 [list [expr {$yc + 3.9}] [expr {$yc + 4.9}]] \
-                        s3 [list [expr {$yc + 5.4}] [expr {$yc + 5.9}]]]
-        }
+    # DAC row A (y 24) and row B (y 35): 70 fingers of 4/0.5 each a row, drains on the odd stripes.
+    # Row A in three devices, each with its own gate: 15 s0 and s1 (gate gf), the diode (two fingers, gate
+    # on its own drain, ibias), 2 s2 and 16 s0 (gate gf), 2 um from stripe to stripe across each cut; row B
+    # one device, 15 s0, 4 s3, 16 s0 (gate gf). s0 124 fingers, s1 2, diode 2, s2 4, s3 8. Row A's five
+    # levels sit 0.4 um apart so that the highest stays 0.4 um below row B's tap bus.
+    set yc 24.0
+    set trA [dict create ibias {26.9 27.4} gf {27.8 28.3} s0 {28.7 29.7} s1 {30.1 30.6} s2 {31.0 31.5}]
+    set partsA [list [list 32 [concat [lrepeat 15 s0] s1] gf] {2 ibias ibias} \
+                    [list 36 [concat s2 s2 [lrepeat 16 s0]] gf]]
+    set x [expr {-(70 * 0.79 + 2 * 2.0) / 2.0}]   ;# the first stripe; the row centred on x = 0
+    array unset ext
+    foreach pt $partsA {
+        lassign $pt nf dn gn
         set sn {}
-        for {set i 0} {$i < 35} {incr i} {lappend sn vdd [lindex $dn $i]}
+        foreach n $dn {lappend sn vdd $n}
         lappend sn vdd
-        set d [dco_core_dev sky130_fd_pr__pfet_01v8 4.0 0.5 70 0.0 $yc l]
-        dco_core_tapbus -30.0 29.0 [expr {$yc - 3.6}] nsd nsc
-        array unset ext
-        dco_core_wire $d $sn ibias $sup [expr {$yc - 2.6}] $tr ext
-        dco_core_tracks $tr ext $cols
-        # vdd bus to the vdd column
-        dco_core_r -44.5 [expr {$yc - 3.15}] -30.0 [expr {$yc - 2.6}] metal2
-        dco_core_stack -44.0 [expr {$yc - 2.875}] 0.4 0.4 0
+        set d [dco_core_dev sky130_fd_pr__pfet_01v8 4.0 0.5 $nf [expr {$x + $nf * 0.79 / 2.0}] $yc l]
+        dco_core_wire $d $sn $gn $sup [expr {$yc - 2.6}] $trA ext
+        set x [expr {$x + $nf * 0.79 + 2.0}]
     }
+    dco_core_tapbus -30.6 30.3 [expr {$yc - 3.6}] nsd nsc
+    dco_core_tracks $trA ext $cols
+    dco_core_r -44.5 [expr {$yc - 3.15}] -30.6 [expr {$yc - 2.6}] metal2
+    dco_core_stack -44.0 [expr {$yc - 2.875}] 0.4 0.4 0
+    set yc 35.0
+    set dn [concat [lrepeat 15 s0] s3 s3 s3 s3 [lrepeat 16 s0]]
+    set trB [dict create gf [list [expr {$yc + 2.9}] [expr {$yc + 3.4}]] \
+                 s0 [list [expr {$yc + 3.9}] [expr {$yc + 4.9}]] \
+                 s3 [list [expr {$yc + 5.4}] [expr {$yc + 5.9}]]]
+    set sn {}
+    foreach n $dn {lappend sn vdd $n}
+    lappend sn vdd
+    set d [dco_core_dev sky130_fd_pr__pfet_01v8 4.0 0.5 70 0.0 $yc l]
+    dco_core_tapbus -30.0 29.0 [expr {$yc - 3.6}] nsd nsc
+    array unset ext
+    dco_core_wire $d $sn gf $sup [expr {$yc - 2.6}] $trB ext
+    dco_core_tracks $trB ext $cols
+    dco_core_r -44.5 [expr {$yc - 3.15}] -30.0 [expr {$yc - 2.6}] metal2
+    dco_core_stack -44.0 [expr {$yc - 2.875}] 0.4 0.4 0
     set ycC 48.0
     set trC [dict create ct {54.0 56.0} s0 {56.5 57.5} s1 {58.0 58.5} s2 {59.0 59.5} s3 {60.0 60.5} \
                  g0 {61.0 61.5} g1 {62.0 62.5} g2 {63.0 63.5} g3 {64.0 64.5} en {65.0 65.5} \
-                 ib0 {66.0 66.5} ib1 {67.0 67.5} ib2 {68.0 68.5} ibias {69.0 69.5}]
+                 ib0 {66.0 66.5} ib1 {67.0 67.5} ib2 {68.0 68.5}]
     array unset ext
     dco_core_tapbus -30.0 29.0 [expr {$ycC - 6.6}] nsd nsc
     # switches: XMW0 16 fingers of 5 um at 0.15 (80 um), XMW1..3 4/0.15 into ct
@@ -310,8 +333,6 @@ proc dco_core_dac_draw {} {
         lappend devs [list sky130_fd_pr__pfet_01v8 1.0 0.15 1 [list vdd g$k] en]
         lappend devs [list sky130_fd_pr__pfet_01v8 1.0 0.15 1 [list vdd g$k] ib[expr {$k - 1}]]
     }
-    # mirror-gate filter capacitor 10/10 to vdd
-    lappend devs [list sky130_fd_pr__pfet_01v8 10.0 10.0 1 {vdd vdd} ibias]
     foreach dv $devs {
         lassign $dv model w l nf sn gn
         if {$nf == 1} {set pitch [expr {$l + 0.29}]} else {set pitch [expr {max($l, 0.19) + 0.29}]}
@@ -331,7 +352,8 @@ proc dco_core_dac_draw {} {
                  x1 {80.0 80.5} x2 {81.0 81.5} x3 {82.0 82.5} en {83.0 83.5} \
                  ib0 {84.0 84.5} ib1 {85.0 85.5} ib2 {86.0 86.5}]
     array unset ext
-    dco_core_tapbus -20.0 29.0 [expr {$ycD - 2.6}] psd psc
+    # (the bus reaches x -28 so that the bypass XSB has a p-tap within 5 um)
+    dco_core_tapbus -28.0 29.0 [expr {$ycD - 2.6}] psd psc
     set devs {}
     lappend devs [list 0.5 {g0 vss} en]
     foreach k {1 2 3} {
@@ -350,6 +372,44 @@ proc dco_core_dac_draw {} {
     dco_core_r 29.0 [expr {$ycD - 2.15}] 44.5 [expr {$ycD - 1.6}] metal2
     dco_core_stack 44.0 [expr {$ycD - 1.875}] 0.4 0.4 0
 
+    # ---- the mirror-gate filter: RF from ibias to gf, XSB across it (gate fast); their levels run to the
+    #      ibias, gf and fast columns. XSB (y 76) sits below RF (y 79.5), its risers over RF's body.
+    set trF [dict create ibias {81.0 81.5} gf {82.0 82.5} fast {83.0 83.5}]
+    array unset ext
+    set d [dco_core_dev sky130_fd_pr__nfet_01v8 1.0 0.15 1 -26.0 76.0 l]
+    dco_core_wire $d {ibias gf} fast {} 0 $trF ext
+    # RF: the kit's generator draws it along y; turned a quarter turn, centred on (xr, yr), its contacts
+    # 1.08 um inside its ends (ibias at the left, gf at the right)
+    set xr -28.0; set yr 79.5
+    box values ${xr}um ${yr}um ${xr}um ${yr}um
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 dco_core_rf l 12 guard 0
+    select cell dco_core_rf
+    clockwise 90
+    lassign [box values] bx1 by1 bx2 by2
+    set dx [expr {$xr - ($bx1 + $bx2) * 0.0025}]
+    set dy [expr {$yr - ($by1 + $by2) * 0.0025}]
+    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
+    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set rx1 [expr {$bx1 * 0.005}]; set rx2 [expr {$bx2 * 0.005}]
+    puts "dco_core: RF drawn at x [format %.3f $rx1] .. [format %.3f $rx2],\
+          y [format %.3f [expr {$by1 * 0.005}]] .. [format %.3f [expr {$by2 * 0.005}]]"
+    foreach xt [list [expr {$rx1 + 1.08}] [expr {$rx2 - 1.08}]] n {ibias gf} {
+        dco_core_r [expr {$xt - 0.3}] [expr {$yr - 0.16}] [expr {$xt + 0.3}] [expr {$yr + 0.16}] metal1
+        dco_core_r [expr {$xt - 0.13}] [expr {$yr - 0.13}] [expr {$xt + 0.13}] [expr {$yr + 0.13}] via1
+        dco_core_r [expr {$xt - 0.2}] [expr {$yr - 0.2}] [expr {$xt + 0.2}] [expr {$yr + 0.2}] metal2
+        lassign [dict get $trF $n] ty1 ty2
+        dco_core_rise $xt $yr $ty1 $ty2
+        lappend ext($n) $xt
+    }
+    dco_core_tracks $trF ext $cols
+    # the exits to CF: gf from its column, vdd from its column, on met3 to the right edge
+    dco_core_r -30.2 87.0 46.0 87.5 metal3
+    dco_core_r -29.9 87.08 -29.5 87.42 via3
+    dco_core_r -44.5 69.0 46.0 69.5 metal3
+    dco_core_r -44.3 69.08 -43.7 69.42 via3
+
     # ---- side columns (met4) and the ports at the top edge
     set ytop [expr {$H - 1.5}]
     foreach n [dict keys $cols] {
@@ -365,6 +425,8 @@ proc dco_core_dac_draw {} {
         if {$n in {g0 g1 g2 g3}} {set y1 60.0; set y2 87.0}
         if {$n in {en ib0 ib1 ib2}} {set y1 60.0}
         if {$n eq "vss"} {set y2 73.0}
+        if {$n eq "gf"} {set y1 27.6; set y2 87.5}
+        if {$n eq "fast"} {set y1 82.9}
         dco_core_r [expr {$cx - $wd / 2.0}] $y1 [expr {$cx + $wd / 2.0}] $y2 metal4
     }
     # vss column down to the bottom strip
@@ -376,7 +438,7 @@ proc dco_core_dac_draw {} {
     dco_core_r -33.6 18.6 -27.0 25.0 metal4
     dco_core_r -33.6 18.6 -27.0 25.0 metal5
     dco_core_r -33.3 18.9 -27.3 24.7 via4
-    set portnets {vdd ibias en ib0 ib1 ib2}
+    set portnets {vdd ibias fast en ib0 ib1 ib2}
     foreach n $portnets {
         set cx [dict get $cols $n]
         set x1 [expr {$cx - 0.4}]; set x2 [expr {$cx + 0.4}]
@@ -387,5 +449,45 @@ proc dco_core_dac_draw {} {
     }
     lappend ports [list ct metal5 -33.6 18.6 -27.0 25.0]
     lappend ports [list vss metal1 -46.0 18.0 46.0 19.0]
-    return [dict create height $H ports [dco_core_labels $ports]]
+    return [dict create height $H ports [dco_core_labels $ports] exits [dict create gf {87.0 87.5} vdd {69.0 69.5}]]
+}
+
+# The mirror-gate filter's capacitor CF (24 pfet 10/10, gate gf, the rest on vdd) in the block's filt_cap,
+# x 38.85 .. 111.85, y 117 .. 189.5, drawn in the block's coordinates (its cell sits at the block's origin):
+# four rows of one six-finger device, each over its n-tap bus on vdd; the gates' levels join a gf column
+# (met4) at x 42.6, the buses a vdd column at x 108.6. gf and vdd come from the DAC's exits at the block's
+# y 189.5 (gfx, vddx: their x extents there) on met3 up to the block's top edge, vdd along y 223.0 .. 223.5
+# and gf along y 224.3 .. 224.8 (across fine_pmos's top and the spare areas), and down the two columns.
+# Returns {height ports}.
+proc dco_core_filt_draw {gfx vddx} {
+    global dco_core_ndev
+    if {![info exists dco_core_ndev]} { set dco_core_ndev 0 }
+    set cols [dict create gf 42.6 vdd 108.6]
+    set xc 75.35
+    dco_core_r 43.0 118.2 108.0 173.0 nwell
+    for {set r 0} {$r < 4} {incr r} {
+        set tb [expr {118.5 + 13.6 * $r}]
+        set yc [expr {$tb + 6.6}]
+        set tr [dict create gf [list [expr {$yc + 5.9}] [expr {$yc + 6.4}]]]
+        array unset ext
+        set d [dco_core_dev sky130_fd_pr__pfet_01v8 10.0 10.0 6 $xc $yc l]
+        dco_core_tapbus 43.4 107.6 $tb nsd nsc
+        dco_core_wire $d [lrepeat 7 vdd] gf {vdd} [expr {$tb + 1.0}] $tr ext
+        dco_core_tracks $tr ext $cols
+        dco_core_r 107.6 [expr {$tb + 0.45}] 109.2 [expr {$tb + 1.0}] metal2
+        dco_core_stack 108.6 [expr {$tb + 0.725}] 0.4 0.4 0
+    }
+    lassign $gfx g1 g2
+    lassign $vddx v1 v2
+    # gf: up from the DAC, along the top, down its column from the top to the lowest row's level
+    dco_core_r $g1 189.0 $g2 224.8 metal3
+    dco_core_r $g1 224.3 42.9 224.8 metal3
+    dco_core_r 42.4 224.38 42.8 224.72 via3
+    dco_core_r 42.2 [expr {118.5 + 6.6 + 5.8}] 43.0 224.8 metal4
+    # vdd: up from the DAC, along the top, down its column to the lowest row's bus stack
+    dco_core_r $v1 189.0 $v2 223.5 metal3
+    dco_core_r $v1 223.0 109.2 223.5 metal3
+    dco_core_r 108.3 223.08 108.9 223.42 via3
+    dco_core_r 108.0 118.9 109.2 223.5 metal4
+    return [dict create height 0 ports {}]
 }

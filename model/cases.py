@@ -60,16 +60,16 @@ class Ramp:
 
 
 def ramp_in_lock(dco, settings, rate_hz, duration_s=RAMP_S, seed=1, detector=lock.Detector(),
-                 seq=lock.Sequence(), dco_walk_s=0.0, n_lock_cycles=4000):
+                 seq=lock.Sequence(), n_lock_cycles=4000):
     """A frequency ramp of rate_hz over duration_s (negative: the DCO slows) from the cycle after the lock
     rule has held, on seed's run from reset (model.lock.seed_run). -> Ramp"""
-    first = lock.seed_run(dco, settings, seed, detector, start="reset", seq=seq, dco_walk_s=dco_walk_s,
+    first = lock.seed_run(dco, settings, seed, detector, start="reset", seq=seq,
                           n_cycles=n_lock_cycles, keep_trace=False)
     if not first.locked:
         return Ramp(False, -1, False, False, 0, False, first.why)
     k0 = first.lock_cycle + lock.HELD_WINDOWS * settings.lock_window
     n_ramp = int(round(duration_s / lock.T_REF))
-    run = lock.seed_run(dco, settings, seed, detector, start="reset", seq=seq, dco_walk_s=dco_walk_s,
+    run = lock.seed_run(dco, settings, seed, detector, start="reset", seq=seq,
                         n_cycles=k0 + n_ramp, stop_after_lock=False, drift_hz_per_s=rate_hz / duration_s,
                         drift_from_cycle=k0)
     tr = {k: v[k0:] for k, v in run.trace.items()}

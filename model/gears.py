@@ -35,7 +35,10 @@ self-consistent sigma (its limit cycle, the Sigma-Delta and the detector's noise
 Grid: Kp0 32 LSB (the fine range allows no more), Kp1 from 2 to 16 times Kp2, Kp2 1/2 or 1 LSB; Kp/Ki 8 to
 256 in gear 0 and 8 to 64 in gears 1 and 2; gear 0 160, 192 or 255
 decisions, gear 1 96 or 160 (T0 and T1 are 8-bit registers: 255 at most). The lock runs carry the
-detector's white noise only; the noise sources enter the linear criteria. With several band tables (one
+detector's white noise and, when the table has it (Dco.noise; main() gives it from the folder's
+noise_sources.json), the DCO's noise drawn from its measured spectrum, the one the jitter integrates
+(design review of the loop at every corner, T7); the noise sources enter the linear criteria. The band
+search is the model's default Sequence (the SEARCH register's defaults, T9). With several band tables (one
 a corner) a set must meet every criterion on each, and its figure is the worst over them.
 """
 import math
@@ -66,12 +69,16 @@ def k_fine_near(dco, f=linear.F_OUT):
 
 
 def residual_hz(dco, seq=lock.Sequence(), f=linear.F_OUT):
-    """The band search's worst residual: half the largest step between the bands next to f, plus two
-    counts of 8W."""
+    """The band search's worst residual: half the largest step between the bands next to f, plus half
+    the two counts' read errors, two counts of 8W each (2 * 4 / (W T) in Hz): the final pair's counts are
+    the last trial's (the late window) and, where bits 1 and 0 decide alike, an early trial's (design
+    review of the loop at every corner, T9), so one late and one early error; with one window for every
+    trial this is two counts of 8W."""
     mids = np.sort(dco.freq(np.arange(64), 128))
     i = int(np.searchsorted(mids, f))
     steps = np.diff(mids[max(i - 2, 0):min(i + 2, 63) + 1])
-    return float(steps.max() / 2 + 2 * 4 / (seq.window * linear.T_REF))
+    err = [2 * 4 / (w * linear.T_REF) for w in (seq.window, min(seq.window, seq.window_early))]
+    return float(steps.max() / 2 + sum(err) / 2)
 
 
 class Gear:
@@ -210,7 +217,7 @@ def scaled(dco, g):
     mid = dco.freq(np.arange(64), 128)
     k = dco.k_fine * g
     return lock.Dco(mid + 128 * k, mid - 127 * k, dco.slow_frac, dco.slow_tau_s, dco.coarse_tau_s,
-                    source=f"{dco.source} x{g:g}")
+                    source=f"{dco.source} x{g:g}", noise=dco.noise)
 
 
 def gain_runs(dco, gears, lock_settings, detector, n_cycles=6000, stop_at_miss=False):
@@ -301,7 +308,7 @@ def main(argv=None):
     corner (its loop_dco.json, the measured table, and noise_sources.json); --sigma-det: its printed
     sigma_det_ps in seconds, one a folder in the same order; --dco-dirs: dco bench run folders whose fine
     sweeps (fine_high.csv, fine_mid.csv, fine_low.csv) give the smallest fine step for the drift
-    criterion (K_fine without them)."""
+    criterion (K_fine without them). Each table's DCO steps with the noise of its folder's sources."""
     import argparse
     import os
     ap = argparse.ArgumentParser(prog="python3 -m model.gears")
@@ -321,10 +328,12 @@ def main(argv=None):
         k_fine, band = k_fine_near(dco)
         step = dco.freq(band, 128) - dco.freq(min(band + 1, 63), 128)
         ls = dict(lock_window=w, lock_thr=t, lol_thr=l, coarse_step=int(round(step / k_fine)))
+        src = linear.sources_from_noise_json(os.path.join(d, "noise_sources.json"))
+        dco.noise = linear.dco_spectrum(src)      # the lock runs' DCO noise, the one the jitter integrates
         dcos.append(dco)
         lss.append(ls)
         dets.append(lock.Detector(sigma_s=sg))
-        srcs.append(linear.sources_from_noise_json(os.path.join(d, "noise_sources.json")))
+        srcs.append(src)
         print(f"gears: {d}: K_fine {k_fine / 1e3:.1f} kHz at band {band}, coarse step {ls['coarse_step']} "
               f"codes, detector {sg * 1e12:.3f} ps, window {w}/{t}/{l}, linearised with its noise sources")
     steps = [fine_step_min_hz(os.path.join(d, "bands.csv")) for d in a.dco_dirs.split(",") if d]

@@ -273,6 +273,19 @@ class Loop:
         return total, by
 
 
+def dco_spectrum(sources, f_lo=100.0, f_hi=F_REF / 2):
+    """The free-running DCO's time-error spectrum, the sum of the kind-dco sources' S_x (source_psd, each
+    extended past its ends along its end slopes), as a model.noise.Spectrum on Loop's grid from f_lo to
+    the reference's Nyquist frequency: the spectrum the jitter integrates and the lock runs draw the DCO's
+    per-cycle noise from (model.lock, Dco.noise; design review of the loop at every corner, T7). None when
+    there is no kind-dco source."""
+    dco = [s for s in sources if s["kind"] == "dco"]
+    if not dco:
+        return None
+    grid = noise.log_grid(f_lo, f_hi, 400)
+    return noise.Spectrum(grid, sum(source_psd(s, grid) for s in dco))
+
+
 # ---- the noise bench's sources ----
 DCO_SUMS = ("dco_total", "tail")     # sums of other entries in the noise bench's JSON, not sources
 

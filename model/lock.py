@@ -15,15 +15,22 @@ Reference cycle k, from edge k to edge k+1 (T = 10 ns):
              u the units as the capacitance follows them: a fine step's part slow_frac arrives with a
              first-order lag slow_tau (design review of the first loop, B), u_eff = u - slow_frac (u - y),
              dy/dt = (u - y) / slow_tau; the coarse lines act from edge k.
-  phase:     e_(k+1) = e_k - (integral of f over the cycle - N) / f_out + w_k, w_k ~ N(0, dco_walk) (the
-             free-running DCO's accumulated time error a cycle, from its 1/f^2 phase noise).
+  phase:     e_(k+1) = e_k - (integral of f over the cycle - N) / f_out + (x_(k+1) - x_k), x the free-running
+             DCO's time error at the reference edges (its edges late by x): drawn for each run, seeded, from
+             the DCO's measured spectrum (Dco.noise, model.noise.time_error_sequence), the same spectrum,
+             source by source, that the jitter figure integrates (model.linear; design review of the loop
+             at every corner, T7). No noise when Dco.noise is None.
 Word W_k thus first moves e_(k+2)'s successor: D = 2 cycles of latency after the decision's cycle.
 
-From reset (start="reset"): BIAS and DCO_START (time only), the band search (band_search below, the
-architecture's: binary search MSB first at fine 128, each step a settle count then 800 MHz edges counted over
-W cycles, the nearer of the last two bands), ALIGN (the divider restarts: e = e0), then the load edge with
-the found band and fine 128, then the gears. From presets (start="preset", as loop_tran): the load edge,
-hold_cycles alternating decisions with e held, then e = e0.
+From reset (start="reset"): RESET, BIAS and DCO_START (time only), the band search (band_search below, the
+architecture's and rtl/band_search.sv's: binary search MSB first at fine 128, each step the settle count and
+the code's six cycles to the lines and synchronisers, then 800 MHz edges counted over the step's window, the
+nearer of the last two bands), ALIGN (the divider restarts: e = e0), then the load edge with the found band
+and fine 128, then the gears; the cycle counts are rtl/seq.sv's edges (Sequence). The DCO's noise x runs
+from the load edge: the search's counts leave it out (over a window it moves the DCO's edges by picoseconds
+against a count's 1.25 ns and the read's +-2 counts), so that a seed's search ends in the band that the
+design review's R2 case reports for it (model/cases.py). From presets (start="preset", as loop_tran):
+the load edge, hold_cycles alternating decisions with e held, then e = e0.
 
 Lock (loop_tran's rule, design review of the first loop, A): the flag's first rise counts when the flag then
 stays up with lol 0 for held_windows lock windows and |wrap(e)| <= 15 ps over them; otherwise the run did
@@ -35,6 +42,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model import noise
 from model.logic import DEFAULT_RULES, Logic, Settings, SigmaDelta
 
 F_REF = 100e6
@@ -69,6 +77,9 @@ class Dco:
     slow_tau_s: float = 200e-9
     coarse_tau_s: float = 0.0       # a coarse step's settling (0: at once)
     source: str = ""
+    noise: object = None            # the free-running DCO's time-error spectrum S_x(f), one-sided, s^2/Hz (a
+                                    # model.noise.Spectrum; model.linear.dco_spectrum builds it from the noise
+                                    # bench's sources), or None: a noise-free DCO
 
     def __post_init__(self):
         self.f_fine0 = np.asarray(self.f_fine0, dtype=float)
@@ -124,13 +135,29 @@ class Detector:
 
 @dataclass
 class Sequence:
-    """Cycle counts of the start-up sequence (architecture, Logic: seq and band_search)."""
+    """Cycle counts of the start-up sequence (architecture, Logic: seq and band_search), as rtl/seq.sv and
+    rtl/band_search.sv step them, edge by edge from reset's release to the load edge (the model's cycle 0):
+    RESET's edge, BIAS, DCO_START, band_search's edge that takes the start, each trial's settle count, path
+    and window, seq's edge that takes done, and ALIGN's edges before the load edge. The windows are the
+    SEARCH register's (design review of the loop at every corner, T9): window for the last two trials
+    (bits 1 and 0) and for code 0's extra count, window_early for the first four (bits 5 to 2); the
+    defaults are the register's (SEARCH 0x41: W 128, early 64, settle 4)."""
+    reset: int = 1                  # seq's RESET edge
     bias: int = 64
     dco_start: int = 16
-    settle: int = 4
-    window: int = 128               # W
-    align: int = 2
+    start: int = 1                  # band_search's IDLE edge that takes seq's start
+    settle: int = 4                 # SEARCH's settle count
+    path: int = 6                   # six cycles more a trial: three for the code to the coarse lines, three
+                                    # for the synchronisers (rtl/band_search.sv, SETTLE)
+    window: int = 128               # W of the last two trials and of code 0's extra count (SEARCH [1:0])
+    window_early: int = 64          # W of the first four trials (SEARCH [3:2])
+    done: int = 1                   # seq's edge from BAND_SEARCH to ALIGN
+    align: int = 4                  # ALIGN's edges before the load edge (its fifth is the load edge)
     sync_error: int = 1             # the Johnson state's read: +-1 count at each end
+
+    def trial_window(self, bit):
+        """The window of the trial of coarse bit bit (5 .. 0)."""
+        return self.window_early if bit >= 2 else self.window
 
 
 @dataclass
@@ -146,44 +173,58 @@ class Run:
 
 def count_band(dco, coarse, window, rng, phase0, seq):
     """800 MHz edges in window reference cycles at fine 128 (mid code) in band coarse: the DCO's cycles
-    over the window, quartered and floored at each end, with the synchronised read's error. -> (count, phase)"""
-    f = dco.freq(coarse, 128)
-    phase1 = phase0 + f * window * T_REF
+    over the window, quartered and floored at each end, with the synchronised read's error (together +-2
+    counts whatever the window). -> (count, phase)"""
+    phase1 = phase0 + dco.freq(coarse, 128) * window * T_REF
     n = int(np.floor(phase1 / 4.0) - np.floor(phase0 / 4.0))
     n += int(rng.integers(-seq.sync_error, seq.sync_error + 1))
     return n, phase1
 
 
 def band_search(dco, rng, seq, f_target=F_OUT):
-    """Binary search over the coarse code, MSB first, fine at 128: a band counting more than 8W edges is
-    fast, so its bit stays set (more capacitance); then the nearer of the two bands either side of the
-    target (counted again if not yet counted). -> (band, cycles used)"""
-    target = int(round(f_target / 4.0 * seq.window * T_REF))      # 8W
+    """Binary search over the coarse code, MSB first, fine at 128: a trial waits the settle count and the
+    path, then counts over its window W (seq.trial_window: the early window on bits 5 to 2, the window on
+    bits 1 and 0); a band counting more than 8W edges is fast, so its bit stays set (more capacitance);
+    then the nearer in frequency of the two bands either side of the target, |count - 8W| / W (a tie keeps
+    the lower code), each of the two counted over the late window W: code 0 when no bit was kept, and a
+    member whose count came from an early trial is counted again (rtl/band_search.sv's final pair).
+    -> (band, cycles used)"""
     phase = float(rng.uniform(0, 4))
     counts, cycles, code = {}, 0, 0
+
+    def measure(c, w):
+        nonlocal phase, cycles
+        wait = seq.settle + seq.path
+        phase += dco.freq(c, 128) * wait * T_REF
+        n, phase = count_band(dco, c, w, rng, phase, seq)
+        cycles += wait + w
+        counts[c] = (n, w)
+
+    def target(w):
+        return int(round(f_target / 4.0 * w * T_REF))             # 8W
+
     for bit in range(5, -1, -1):
         trial = code | (1 << bit)
-        phase += dco.freq(trial, 128) * seq.settle * T_REF
-        counts[trial], phase = count_band(dco, trial, seq.window, rng, phase, seq)
-        cycles += seq.settle + seq.window
-        if counts[trial] > target:
+        measure(trial, seq.trial_window(bit))
+        n, w = counts[trial]
+        if n > target(w):
             code = trial
     # code: the slowest band still at or above the target (by count); its neighbour code + 1 is below
     pair = [c for c in (code, code + 1) if 0 <= c <= 63]
     for c in pair:
-        if c not in counts:
-            phase += dco.freq(c, 128) * seq.settle * T_REF
-            counts[c], phase = count_band(dco, c, seq.window, rng, phase, seq)
-            cycles += seq.settle + seq.window
-    best = min(pair, key=lambda c: abs(counts[c] - target))
+        if c not in counts or counts[c][1] < seq.window:
+            measure(c, seq.window)                     # an early member is counted again over W
+    best = min(pair, key=lambda c: abs(counts[c][0] - target(counts[c][1])) / counts[c][1])
     return best, cycles
 
 
 def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1, t_capture=10e-9,
-             start="preset", hold_cycles=0, seq=Sequence(), dco_walk_s=0.0, lock_window_ps=LOCK_WINDOW_PS,
+             start="preset", hold_cycles=0, seq=Sequence(), lock_window_ps=LOCK_WINDOW_PS,
              held_windows=HELD_WINDOWS, keep_trace=True, stop_after_lock=True, f_offset_hz=0.0,
              drift_hz_per_s=0.0, drift_from_cycle=0, rules=DEFAULT_RULES):
     """One run; see the module's docstring. settings: logic.Settings (presets used when start="preset").
+    The DCO's noise (dco.noise) is drawn from its own stream, seeded by (seed, 7), so that the detector's
+    noise and the search's reads (seed's stream) are the same with and without it.
     f_offset_hz: a frequency error added to the DCO from the load edge on (a band search's residual);
     drift_hz_per_s: a ramp of the DCO's frequency from cycle drift_from_cycle on (design review R10).
     rules: the logic's rule version (model.logic.RULES).
@@ -193,14 +234,19 @@ def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1
         raise ValueError("the capture comes 10 to 15 ns after the logic's edge")
     rng = np.random.default_rng(seed)
     s = Settings(**settings.as_dict())
+    if start not in ("reset", "preset"):
+        raise ValueError("start is reset or preset")
     if start == "reset":
         band, bs_cycles = band_search(dco, rng, seq)
         s.preset_coarse, s.preset_fine = band, 128
-        pre = seq.bias + seq.dco_start + bs_cycles + seq.align     # cycles before the load edge
-    elif start == "preset":
-        band, pre = s.preset_coarse, 0
+        pre = (seq.reset + seq.bias + seq.dco_start + seq.start + bs_cycles + seq.done
+               + seq.align)                                         # cycles before the load edge
     else:
-        raise ValueError("start is reset or preset")
+        band, pre = s.preset_coarse, 0
+    dx = None                                     # the DCO's time error's change a cycle from the load edge
+    if dco.noise is not None:
+        x = noise.time_error_sequence(dco.noise, n_cycles + 1, T_REF, np.random.default_rng([seed, 7]))
+        dx = np.diff(x).tolist()
 
     logic = Logic(s, rules)
     sd = SigmaDelta(s.preset_fine << 4)
@@ -257,8 +303,8 @@ def simulate(dco, settings, detector=Detector(), e0=-1e-9, n_cycles=4000, seed=1
                 units = sd.ck200(new)
         prev_word = word
         e = e - (cycles - N_DIV) / F_OUT
-        if dco_walk_s > 0:
-            e += rng.normal() * dco_walk_s
+        if dx is not None:
+            e += dx[k]
         # the held-lock rule: count the flag's first rise if it holds
         if not decided:
             if rise < 0 and out.lock:

@@ -86,10 +86,11 @@ def walk_rule(wend, locked, hi_n, lo_n, coarse_state, rules):
     return walk_up, walk_dn, fail
 
 
-def lol_rule(wend, locked, hi_n, lo_n, settle, eabs, lol_thr, walk_fail, rules):
+def lol_rule(wend, locked, hi_n, lo_n, settle, eabs, lol_thr, walk_fail, rules, fmatch=True):
     """Loss of lock: at a window's end in lock with no walk wanted, not the settle window, |sum e| above
-    lol_thr; or a failed walk (in lock only, for "review-HI"). -> (lol_sum, lol_set_now)"""
-    lol_sum = wend and locked and (not hi_n) and (not lo_n) and (not settle) and eabs > lol_thr
+    lol_thr or the divider's count off (fmatch false: rtl/freq_check.sv); or a failed walk (in lock
+    only, for "review-HI"). -> (lol_sum, lol_set_now)"""
+    lol_sum = wend and locked and (not hi_n) and (not lo_n) and (not settle) and (eabs > lol_thr or not fmatch)
     fail_sets = walk_fail and (locked or rules == "first-loop")
     return lol_sum, bool(lol_sum or fail_sets)
 
@@ -122,7 +123,10 @@ class Logic:
         self.coarse_state, self.coarse = 0, 0
         self.lock, self.lol, self.cal_fail, self.walk_count, self.settle = 0, 0, 0, 0, 0
 
-    def edge(self, bb, load=False, lol_clear=False):
+    def edge(self, bb, load=False, lol_clear=False, fmatch=True):
+        """One reference-clock edge. fmatch: the frequency check's verdict on the window so far
+        (rtl/freq_check.sv; True where no divider count is modelled): a window whose count is off is
+        neither quiet (no lock) nor kept in lock (lol)."""
         s = self.s
         bb = 1 if bb else 0
         # ---- lock_detect, combinational ----
@@ -139,8 +143,8 @@ class Logic:
         walk_up, walk_dn, walk_fail = walk_rule(wend, bool(self.lock), hi_n, lo_n, self.coarse_state,
                                                 self.rules)
         lol_sum, lol_set = lol_rule(wend, bool(self.lock), hi_n, lo_n, bool(self.settle), eabs, s.lol_thr,
-                                    walk_fail, self.rules)
-        quiet = eabs <= s.lock_thr and not any_n
+                                    walk_fail, self.rules, bool(fmatch))
+        quiet = eabs <= s.lock_thr and not any_n and bool(fmatch)
         acquire = wend and not self.lock and quiet and bool(self.quiet1)
 
         # ---- pi_filter, combinational ----

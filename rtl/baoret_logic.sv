@@ -6,7 +6,9 @@
 // Ports: the IP's logic ports (architecture, Blocks, ports and budgets: rst_n, reg_addr, reg_wdata,
 // reg_we, reg_rdata, lock, lol, cal_fail) and the lines to the circuits: from them ref_clk (the
 // receiver), ck200 and the Johnson state s (div8), bb (the detector); to them the coarse, fine and
-// Sigma-Delta lines, the DCO current code ib, dco_en, bias_en and div_rst (div8's reset, held while 1).
+// Sigma-Delta lines, the DCO current code ib, dco_en, bias_en, fast (the DCO current DAC's mirror-gate
+// filter's bypass, 1 closed: the sequencer's, review of the loop at every corner, T2) and div_rst
+// (div8's reset, held while 1).
 // rst_n asserts every flop, flags included, asynchronously; each clock domain releases it through its
 // own two-flop synchroniser.
 //
@@ -16,9 +18,10 @@
 // after cal_fail; the loop runs while hold is 0.
 // Flags: lock is lock_detect's lock, dropped at once (no ref_clk edge needed) while the reference
 // monitor's ck200-side flag is up; lol is lock_detect's sticky lol, raised at once by that flag too
-// (ref_monitor's handshake keeps it up until lock_detect holds it); both clear only by rst_n, lol by
-// a read of STATUS0. cal_fail is the sequencer's (band search: no DCO, range) or lock_detect's (a
-// walk that can't be made), with its cause in STATUS1.
+// (ref_monitor's handshake keeps it up until lock_detect holds it). cal_fail is the sequencer's (band
+// search: no DCO, range) or lock_detect's (a walk that can't be made), with its cause in STATUS1.
+// lol, cal_fail and the cause clear at rst_n and at each new start (the sequencer's flag_clr: enable
+// rising, MANUAL's exit; review of the loop at every corner, T11); lol also by a read of STATUS0.
 module baoret_logic (
     input  wire        ref_clk,
     input  wire        ck200,
@@ -36,6 +39,7 @@ module baoret_logic (
     output wire [2:0]  ib,
     output wire        dco_en,
     output wire        bias_en,
+    output wire        fast,
     output wire        div_rst,
     output wire        lock,
     output wire        lol,
@@ -45,7 +49,7 @@ module baoret_logic (
     wire        enable, auto_relock, manual, preset_start;
     wire [2:0]  ib_reg;
     wire [1:0]  w_sel;
-    wire [5:0]  settle;
+    wire [3:0]  settle;
     wire [2:0]  kp0, kp1, kp2;
     wire [3:0]  ki0, ki1, ki2;
     wire [9:0]  gear0_cycles, gear1_cycles;
@@ -75,11 +79,19 @@ module baoret_logic (
     wire [7:0]  walk_count;            // for benches
     /* verilator lint_on UNUSEDSIGNAL */
 
+    // div8's steps a reference cycle, shared by the band search and the lock's count check
+    wire [3:0]  div_steps;
+    wire        div_lost;
+
+    wire        flag_clr;
+    wire [1:0]  w_early_sel;
+
     wire        div_rst_n = ~div_rst;
 
     loop_core u_core (
         .ref_clk(ref_clk), .ck200(ck200), .rst_n(rst_n), .div_rst_n(div_rst_n), .bb(bb),
-        .steps(div_steps), .lost(div_lost), .fcheck_en(1'b1), .hold(hold), .lol_clear(status_read), .lol_set(lost_r),
+        .steps(div_steps), .lost(div_lost), .fcheck_en(1'b1), .hold(hold), .lol_clear(status_read),
+        .lol_set(lost_r), .flag_clr(flag_clr),
         .preset_coarse(preset_coarse), .preset_fine(preset_fine),
         .kp0(kp0), .kp1(kp1), .kp2(kp2), .ki0(ki0), .ki1(ki1), .ki2(ki2),
         .gear0_cycles(gear0_cycles), .gear1_cycles(gear1_cycles), .lock_window(lock_window),
@@ -95,7 +107,7 @@ module baoret_logic (
         .state(state), .lock(lock), .lol(lol), .cal_fail(cal_fail), .cause(cause),
         .ref_lost_set(lost_r), .coarse(coarse_state), .fine(fine_int),
         .enable(enable), .auto_relock(auto_relock), .manual(manual), .preset_start(preset_start),
-        .ib(ib_reg), .w_sel(w_sel), .settle(settle),
+        .ib(ib_reg), .w_sel(w_sel), .w_early_sel(w_early_sel), .settle(settle),
         .kp0(kp0), .kp1(kp1), .kp2(kp2), .ki0(ki0), .ki1(ki1), .ki2(ki2),
         .gear0_cycles(gear0_cycles), .gear1_cycles(gear1_cycles), .lock_window(lock_window),
         .lock_thr(lock_thr), .lol_thr(lol_thr), .coarse_step(coarse_step),
@@ -111,22 +123,20 @@ module baoret_logic (
         .bs_fail_range(bs_fail_range), .bs_code(bs_code),
         .lock(lc_lock), .loop_cal_fail(lc_cal_fail), .ref_lost(lost_r),
         .held_coarse(coarse_state), .held_fine(integ[15:8]), .gear(gear),
-        .state(state), .bias_en(bias_en), .dco_en(dco_en), .div_rst(div_rst), .ib(ib),
+        .state(state), .bias_en(bias_en), .dco_en(dco_en), .fast(fast), .div_rst(div_rst), .ib(ib),
         .bs_start(bs_start), .bs_abort(bs_abort), .hold(hold),
         .preset_coarse(preset_coarse), .preset_fine(preset_fine),
-        .cal_fail(seq_cal_fail), .cause(cause)
+        .cal_fail(seq_cal_fail), .cause(cause), .flag_clr(flag_clr)
     );
 
-    // div8's steps a reference cycle, shared by the band search and the lock's count check
-    wire [3:0] div_steps;
-    wire       div_lost;
     div_count u_dc (
         .clk(ref_clk), .rst_n(ref_rst_n), .s(s), .steps(div_steps), .lost(div_lost)
     );
 
     band_search u_bs (
         .clk(ref_clk), .rst_n(ref_rst_n), .start(bs_start), .abort(bs_abort), .w_sel(w_sel),
-        .settle(settle), .steps(div_steps), .lost(div_lost), .code(bs_code), .busy(bs_busy), .done(bs_done),
+        .w_early_sel(w_early_sel), .settle(settle), .steps(div_steps), .lost(div_lost), .code(bs_code),
+        .busy(bs_busy), .done(bs_done),
         .fail_nodco(bs_fail_nodco), .fail_range(bs_fail_range)
     );
 

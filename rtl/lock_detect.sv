@@ -32,7 +32,9 @@
 //   phase error left at the gear-down takes the last gear's small steps some decisions to remove, a
 //   one-sided run that alone could exceed lol_thr; initial acquisition waits for two quiet windows
 //   for the same reason. A real loss of lock still shows in the window after, one window later.
-// lol is sticky until lol_clear (a set in the same cycle wins); cal_fail is sticky until reset.
+// lol is sticky until lol_clear or flag_clr (a set in the same cycle wins); cal_fail is sticky until
+// flag_clr (the sequencer's new start: enable rising or MANUAL's exit; review of the loop at every
+// corner, T11) or reset (a set in the same cycle wins).
 // lol_set (the reference monitor's loss, from the top) raises lol and drops lock at once.
 // Lock stays up through a walk and its gear bump.
 //
@@ -55,6 +57,7 @@ module lock_detect (
     input  wire [6:0]  lock_thr,
     input  wire [7:0]  lol_thr,
     input  wire        lol_clear,
+    input  wire        flag_clr,       // a new start: lol and cal_fail clear
     input  wire        lol_set,        // the reference monitor's loss: lol, lock falls
     input  wire        fmatch,         // freq_check: the divider's count matches the window so far
     output wire        wstart,         // to freq_check: this decision is a window's first
@@ -145,9 +148,10 @@ module lock_detect (
             else if (walk_fail | lol_sum) lock <= 1'b0;   // walk_fail out of lock: lock is 0 already
 
             if ((walk_fail && lock) || lol_sum || lol_set) lol <= 1'b1;
-            else if (lol_clear)       lol <= 1'b0;
+            else if (lol_clear || flag_clr)                lol <= 1'b0;
 
-            if (walk_fail) cal_fail <= 1'b1;
+            if (walk_fail)     cal_fail <= 1'b1;
+            else if (flag_clr) cal_fail <= 1'b0;
 
             if (walk_up | walk_dn) settle <= 1'b1;
             else if (wend)         settle <= 1'b0;

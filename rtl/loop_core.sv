@@ -15,9 +15,10 @@
 // ref_clk edge that made the fine word. div_rst_n (the divider's reset, low while ck200 stops) clears
 // the ck200 side's synchroniser and Sigma-Delta through its own reset synchroniser (dsm); the word in
 // the bank is kept through the stop. lol_set raises lol (sticky) and drops lock (the reference
-// monitor's loss). With fcheck_en, lock and its keeping also need the divider's count over each
-// window to match the reference (freq_check, from div8's steps a cycle, div_count). fine_int is the integer fine word
-// in the ref_clk domain.
+// monitor's loss); flag_clr (the sequencer's new start) clears lol and cal_fail. With fcheck_en,
+// lock and its keeping also need the divider's count over each window to match the reference
+// (freq_check, from div8's steps a cycle, div_count); baoret_logic ties fcheck_en to 1. fine_int is
+// the integer fine word in the ref_clk domain.
 //
 // Gear settings: Kp = 2^kpN / 4 LSB (0 -> 1/4 ... 7 -> 32), Ki = 2^kiN / 256 LSB (0 -> 1/256 ...
 // 15 -> 128); gear0_cycles, gear1_cycles in reference cycles; lock_window in decisions; lock_thr,
@@ -34,6 +35,7 @@ module loop_core (
     input  wire        hold,           // load the presets on every edge (loop open)
     input  wire        lol_clear,
     input  wire        lol_set,
+    input  wire        flag_clr,       // the sequencer's new start: lol and cal_fail clear
     input  wire [5:0]  preset_coarse,
     input  wire [7:0]  preset_fine,
     input  wire [2:0]  kp0, kp1, kp2,
@@ -91,7 +93,7 @@ module loop_core (
     lock_detect u_ld (
         .clk(ref_clk), .rst_n(ref_rst_n), .load(load), .preset_coarse(preset_coarse), .bb(bb),
         .gear(gear), .fine_int(fine[11:4]), .lock_window(lock_window), .lock_thr(lock_thr),
-        .lol_thr(lol_thr), .lol_clear(lol_clear), .lol_set(lol_set), .fmatch(fmatch),
+        .lol_thr(lol_thr), .lol_clear(lol_clear), .lol_set(lol_set), .flag_clr(flag_clr), .fmatch(fmatch),
         .wstart(wstart), .coarse(coarse),
         .coarse_state(coarse_state), .walk_up(walk_up), .walk_dn(walk_dn), .lock(lock), .lol(lol),
         .cal_fail(cal_fail), .walk_count(walk_count)

@@ -49,28 +49,53 @@ module pi_filter (
     // Smallest kp whose Kp (2^kp / 4 LSB) covers the worst error a walk leaves (about 8 codes).
     localparam [2:0] KP_WALK = 3'd5;
 
-    wire [2:0] kp = (gear == 2'd0) ? kp0 : (gear == 2'd1) ? kp1 : kp2;
-    wire [3:0] ki = (gear == 2'd0) ? ki0 : (gear == 2'd1) ? ki1 : ki2;
-
-    wire signed [18:0] kp_u = $signed({3'b000, 16'd64 << kp});  // 64 .. 8192
-    wire signed [18:0] ki_u = $signed({3'b000, 16'd1 << ki});   // 1 .. 32768
-    wire signed [18:0] step_u = $signed({3'b000, coarse_step, 8'd0});
-    wire signed [18:0] adj = walk_up ? -step_u : (walk_dn ? step_u : 19'sd0);
-    wire signed [18:0] i_adj = $signed({3'b000, integ}) + adj;
-    wire signed [18:0] f_sum = bb ? (i_adj + kp_u) : (i_adj - kp_u);
-    wire signed [18:0] i_sum = bb ? (i_adj + ki_u) : (i_adj - ki_u);
-
     function automatic [15:0] sat16(input signed [18:0] x);
         if (x < 0)                 sat16 = 16'd0;
         else if (x > 19'sd65535)   sat16 = 16'hFFFF;
         else                       sat16 = x[15:0];
     endfunction
 
+    // The gear's Kp and Ki, the walk's step on I, the decision and the load: assignments in one
+    // procedural block (if and case), so that line, branch and expression coverage count each rule
+    // (review of the first loop, K; review of the loop at every corner, T13).
+    logic [2:0]         kp;
+    logic [3:0]         ki;
+    logic signed [18:0] kp_u, ki_u, step_u, adj, i_adj, f_sum, i_sum;
     /* verilator lint_off UNUSEDSIGNAL */
-    wire [15:0] f_sat = sat16(f_sum);   // the fine word keeps its top 12 bits (8.4)
+    logic [15:0]        f_sat;          // the fine word keeps its top 12 bits (8.4)
     /* verilator lint_on UNUSEDSIGNAL */
-    assign fine_next = load ? {preset_fine, 4'd0} : f_sat[15:4];
-    wire [15:0] integ_next = load ? {preset_fine, 8'd0} : sat16(i_sum);
+    logic [11:0]        fine_nx;
+    logic [15:0]        integ_next;
+    always_comb begin
+        case (gear)
+            2'd0:    begin kp = kp0; ki = ki0; end
+            2'd1:    begin kp = kp1; ki = ki1; end
+            default: begin kp = kp2; ki = ki2; end
+        endcase
+        kp_u   = $signed({3'b000, 16'd64 << kp});   // 64 .. 8192
+        ki_u   = $signed({3'b000, 16'd1 << ki});    // 1 .. 32768
+        step_u = $signed({3'b000, coarse_step, 8'd0});
+        if (walk_up)      adj = -step_u;
+        else if (walk_dn) adj = step_u;
+        else              adj = 19'sd0;
+        i_adj = $signed({3'b000, integ}) + adj;
+        if (bb) begin
+            f_sum = i_adj + kp_u;
+            i_sum = i_adj + ki_u;
+        end else begin
+            f_sum = i_adj - kp_u;
+            i_sum = i_adj - ki_u;
+        end
+        f_sat = sat16(f_sum);
+        if (load) begin
+            fine_nx    = {preset_fine, 4'd0};
+            integ_next = {preset_fine, 8'd0};
+        end else begin
+            fine_nx    = f_sat[15:4];
+            integ_next = sat16(i_sum);
+        end
+    end
+    assign fine_next = fine_nx;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -92,14 +117,19 @@ module pi_filter (
     logic [16:0] rec_sum;
     logic        glast, bump;
     always_comb begin
-        rec_gear = (kp1 >= KP_WALK) ? 2'd1 : 2'd0;
+        // the recovery gear and its Kp and Ki
+        if (kp1 >= KP_WALK) begin
+            rec_gear = 2'd1; kp_rec_u = 16'd64 << kp1; ki_rec = ki1;
+        end else begin
+            rec_gear = 2'd0; kp_rec_u = 16'd64 << kp0; ki_rec = ki0;
+        end
         // n_rec = (3*Kp + 8 codes) / Ki decisions, in units of 1/256 LSB: (3 * 2^(kp+6) + 2048) >> ki
-        kp_rec_u = 16'd64 << ((rec_gear == 2'd1) ? kp1 : kp0);
-        ki_rec   = (rec_gear == 2'd1) ? ki1 : ki0;
         rec_sum  = {1'b0, kp_rec_u} + {kp_rec_u, 1'b0} + 17'd2048;   // at most 26624
         n_rec    = 16'(rec_sum >> ki_rec);
-        gtime    = {6'd0, (gear == 2'd0) ? gear0_cycles : gear1_cycles};
-        glen     = (rec && n_rec > gtime) ? n_rec : gtime;
+        if (gear == 2'd0) gtime = {6'd0, gear0_cycles};
+        else              gtime = {6'd0, gear1_cycles};
+        if (rec && n_rec > gtime) glen = n_rec;
+        else                      glen = gtime;
         glast    = ({1'b0, gcnt} + 17'd1 >= {1'b0, glen});
         bump     = walk_up || walk_dn;
     end

@@ -5,17 +5,23 @@
 //
 //   0x0 CTRL    [0] enable (1)  [1] auto_relock (1)  [2] manual (0)  [3] preset_start (0)
 //               [6:4] DCO current code ib (0)
-//   0x1 SEARCH  [1:0] band-search window W: 0 64, 1 128, 2 and 3 256 cycles (1)
-//               [7:2] settle count, reference cycles before each count (4)
+//   0x1 SEARCH  [1:0] band-search window of the last two trials (bits 1 and 0), of the extra
+//                     code-0 measurement and of the final pair's second count of an early trial:
+//                     0 64, 1 128, 2 and 3 256 reference cycles (1: 128)
+//               [3:2] band-search window of the first four trials (bits 5 to 2), the same
+//                     encoding (0: 64)
+//               [7:4] settle count, reference cycles before each count (4)
+//               (band_search's header gives why: the count's error is +-2 counts whatever the
+//               window, so the early steps take the short window and the last steps and the final
+//               pair keep 128)
 //   0x2 GEAR0   [2:0] kp0 (7: Kp 32 LSB)   [7:4] ki0 (10: Ki 4 LSB)
 //   0x3 GEAR1   [2:0] kp1 (6: 16 LSB)      [7:4] ki1 (7: 1/2 LSB)
 //   0x4 GEAR2   [2:0] kp2 (2: 1 LSB)       [7:4] ki2 (3: 1/32 LSB)
 //               (Kp = 2^kp / 4 LSB, Ki = 2^ki / 256 LSB; the gears and T0, T1 are the model's pick
 //               (python3 -m model.gears, model/lock.py) on the band tables, noise and detector measured
 //               by the loop bench at tt, ss and ff in the CI run of 4ed07fc, with ALIGN's error over
-//               -1.0 to +2.5 ns and the margin runs: the worst of 20 seeds, 8 residual and 48 margin
-//               runs a corner 16.73 us with WIN 128 (the model's figure, no DCO walk; the loop bench's
-//               lock_time row is the product's figure))
+//               -1.0 to +2.5 ns and the margin runs; the loop bench's lock_time row is the product's
+//               figure, and signoff/pending gives what the latest runs showed)
 //   0x5 T0      gear 0 time, reference cycles (255)
 //   0x6 T1      gear 1 time (160)
 //   0x7 WIN     lock window, decisions; 0 is 256 (128)
@@ -53,8 +59,9 @@ module regs (
     output wire        manual,
     output wire        preset_start,
     output wire [2:0]  ib,
-    output wire [1:0]  w_sel,
-    output wire [5:0]  settle,
+    output wire [1:0]  w_sel,          // the window of the last two trials and the extra measurement
+    output wire [1:0]  w_early_sel,    // the window of the first four trials
+    output wire [3:0]  settle,
     output wire [2:0]  kp0, kp1, kp2,
     output wire [3:0]  ki0, ki1, ki2,
     output wire [9:0]  gear0_cycles, gear1_cycles,
@@ -70,7 +77,7 @@ module regs (
     reg [7:0] r [0:12];
     reg [3:0] addr_q;
 
-    localparam [7:0] D_CTRL = 8'h03, D_SEARCH = 8'h11, D_GEAR0 = 8'hA7, D_GEAR1 = 8'h76,
+    localparam [7:0] D_CTRL = 8'h03, D_SEARCH = 8'h41, D_GEAR0 = 8'hA7, D_GEAR1 = 8'h76,
                      D_GEAR2 = 8'h32, D_T0 = 8'd255, D_T1 = 8'd160, D_WIN = 8'd128, D_LTHR = 8'd24,
                      D_LOLTHR = 8'd96, D_CSTEP = 8'd72, D_MCOARSE = 8'd32, D_MFINE = 8'd128;
 
@@ -110,7 +117,8 @@ module regs (
     assign preset_start = r[0][3];
     assign ib           = r[0][6:4];
     assign w_sel        = r[1][1:0];
-    assign settle       = r[1][7:2];
+    assign w_early_sel  = r[1][3:2];
+    assign settle       = r[1][7:4];
     assign kp0 = r[2][2:0];  assign ki0 = r[2][7:4];
     assign kp1 = r[3][2:0];  assign ki1 = r[3][7:4];
     assign kp2 = r[4][2:0];  assign ki2 = r[4][7:4];

@@ -3,8 +3,8 @@
 through the same script as the transistor loop (benches/loop_tran.py --behavioural ...): presets and
 the lock window through the register port, the register defaults' gears.
 
-Usage: run_behavioural_loop.py RUN_FOLDER. The behavioural blocks use no kit models, so the header
-is a stand-in written here with the typical corner's parameters (vdd 1.8 V, 27 C, coil_r 1.0).
+Usage: run_behavioural_loop.py RUN_FOLDER. The behavioural blocks use no kit models (the drawn trunks'
+too: their stand-in is plain resistors), so the header is a stand-in written here with the typical corner's parameters (vdd 1.8 V, 27 C, coil_r 1.0).
 Prints what loop_tran prints; exits with its exit code."""
 import os
 import subprocess
@@ -12,7 +12,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # the dco block's stand-in (benches/behavioural/dco.spice) joins its parts' stand-ins, listed before it
-CELLS = ["coil_pi", "dco_core", "dco_coarse", "dco_fine", "dco", "dco_buf", "div2_tspc", "div8", "bbpd",
+CELLS = ["coil_pi", "dco_trunk", "dco_core", "dco_coarse", "dco_fine", "dco", "dco_buf", "div2_tspc", "div8", "bbpd",
          "ref_rx", "bias", "cml_buf"]
 
 

@@ -16,8 +16,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 # locked = 0: with the product's logic and gears (T0 255, T1 160) the flag rises 5.11 us after the load
 # edge and the phase error reaches 19.05 ps over the three windows (a run of tests/run_behavioural_loop.py
 # on the work tree of 23 Dec 2026, issue 6's second attempt; 3.52 us and 17.76 ps at T0 160, T1 96), because
-# the stand-in detector's track-and-hold sits the loop about 12 ps early. It stays in, and is reported as an expected
-# failure until the stand-in is fixed.
+# the stand-in detector's track-and-hold sits the loop about 12 ps early. With the bench's gear times and
+# window of issue 18 (T0 240, T1 64, WIN 16) the flag rises 3.36 us after the load edge and the error
+# reaches 20.89 ps (a run of tests/run_behavioural_loop.py on issue 13's work tree, 24 Dec, with the drawn
+# trunks' behavioural stand-in: failures 96). It stays in, and is reported as an expected failure until the
+# stand-in is fixed.
 @pytest.mark.xfail(reason="listed miss behavioural-loop: the stand-in detector's ~12 ps offset puts the "
                           "phase error past 15 ps over the three windows after the flag", strict=True)
 def test_behavioural_loop_locks(tmp_path):

@@ -161,6 +161,8 @@ def test_lock_with_ideal_blocks_from_presets():
     assert run.locked and run.lock_time_s < 5e-6
 
 
+# The final pair's early member is counted again over the late window (rtl/band_search.sv; failures 93):
+# with the early count alone, seed 2 ended a band step off here (21 of 200 seeds on this table).
 def test_lock_with_ideal_blocks_from_reset_with_band_search():
     # band 32 on 3.2 GHz at fine 128: the search's residual is its read error alone
     dco = lock.Dco.linear(k_fine_hz=140e3)
@@ -172,7 +174,9 @@ def test_lock_with_ideal_blocks_from_reset_with_band_search():
 def test_band_search_keeps_the_nearer_band():
     dco = lock.Dco.linear(f_mid_band32=3.2e9 + 3e6, band_step_hz=10e6, k_fine_hz=140e3)
     band, cycles = lock.band_search(dco, np.random.default_rng(1), lock.Sequence(sync_error=0))
-    assert band == 32 and cycles in (6 * (4 + 128), 7 * (4 + 128))
+    # the SEARCH register's defaults (T9): four trials of settle 4, six path cycles and 64, then two (or
+    # three, with code 0's extra count or the final pair's early member counted again) of 4 + 6 + 128 (until T9: six or seven of 4 + 128)
+    assert band == 32 and cycles in (4 * (4 + 6 + 64) + 2 * (4 + 6 + 128), 4 * (4 + 6 + 64) + 3 * (4 + 6 + 128))
 
 
 # ---- the mirror on a trace (model.mirror) ----

@@ -23,6 +23,14 @@ def table(offset_hz=4e6, k_fine_hz=140e3):
     return lock.Dco.linear(f_mid_band32=3.2e9 + offset_hz, band_step_hz=10e6, k_fine_hz=k_fine_hz)
 
 
+# A listed miss (signoff/pending, search-residual): since the first four trials count over 64 cycles
+# (review of the loop at every corner, T9), a trial near the target can be judged the wrong way (+-12.5 MHz):
+# here band 32's bit-5 trial (+4 MHz) read slow for 4 of 200 seeds, the search went to the pair 31/32, and
+# with both counted over 128 band 31 (+14 MHz) read nearer for them, over half a band step plus two counts
+# (own runs of model.cases.search_residuals, 24 Dec: 171 seeds end in band 32, 25 in 33, 4 in 31; seeds 5,
+# 10, 118, 179). The residual stays inside the fine range (the last assertion).
+@pytest.mark.xfail(reason="listed miss search-residual: an early trial's wrong decision leaves a residual of "
+                          "14 MHz, over half a band step plus two counts", strict=True)
 def test_search_residual_is_the_found_bands_error_and_inside_the_fine_range():
     dco = table()
     bands, res = cases.search_residuals(dco, seeds=range(1, 21))

@@ -26,18 +26,22 @@
 // din, bit 0 first (NI = 22):
 //   0 ref_clk   1 ck200   2 rst_n   3 bb   4..7 s[0..3] (div8's Johnson state)
 //   8..13 preset_coarse[0..5]   14..21 preset_fine[0..7]
-// The output word, bit 0 first (NO = 48):
+// The output word, bit 0 first (NO = 49):
 //   0..5 coarse[0..5]   6..20 ft[0..14]   21..24 fb[0..3]   25 fd   26 lock   27 lol   28 cal_fail
 //   29 div_rst   30 bias_en   31 dco_en   32..34 ib[0..2]   35..38 state[0..3] (reg_rdata[3:0], the
 //   sequencer's state as STATUS0 reads it)   39..46 fine_int[0..7] (the integer fine word, a tap of
 //   the logic's own wire, for the bench's trace)   47 loop (the sequencer has let the loop run since
 //   rst_n: hold, a tap of the logic's own wire, was 0 on an edge; for the deck's hand-over of the lines)
-// It leaves on two vectors, dout = word bits 31..0 and dout_hi = word bits 47..32, because
+//   48 fast (the mirror-gate filter's bypass, 1 closed; appended last, so bits 0..47 are as before)
+// It leaves on two vectors, dout = word bits 31..0 and dout_hi = word bits 48..32, because
 // ngspice-45's Verilator shim reads an output bit as `port & (1 << i)` with an int shift, which
 // misreads any bit above 31 of a wider vector (seen in a load test: fine_int read back as the coarse
-// code). Verilator puts the 16-bit dout_hi before the 32-bit dout, and d_cosim lists each vector MSB
-// first, so the instance's output list is simply the 48-bit word from bit 47 down to bit 0; its input
-// list is din from bit 21 down to bit 0.
+// code). The shim takes the output vectors in the order of Verilator's model header, which puts
+// narrower C types first (8, 16, 32 bits) and, within one type, the order of the declarations: the
+// 17-bit dout_hi and the 32-bit dout are both 32-bit words there, so dout_hi is declared first (with
+// a 16-bit dout_hi Verilator put it first by its type alone). d_cosim lists each vector MSB first, so
+// the instance's output list is simply the 49-bit word from bit 48 down to bit 0; its input list is
+// din from bit 21 down to bit 0.
 //
 // Outputs on ck200: the ref_clk-domain outputs that change while the loop runs (coarse, lock, lol,
 // cal_fail, state, fine_int) are copied into the output word on each ck200 rising edge, so they
@@ -47,14 +51,14 @@
 // evaluation's output pass marks the first one's changed bits unchanged and those changes never
 // reach the circuit (seen in a load test: with the two clocks' rising edges coincident, fd stayed at
 // 0 while the model's own fd toggled). ck200 and ref_clk are phase-locked in the loop, so their edges
-// can coincide. The sequencer's lines to the circuits (div_rst, bias_en, dco_en, ib) leave at once
+// can coincide. The sequencer's lines to the circuits (div_rst, bias_en, dco_en, fast, ib) leave at once
 // (live): they change while div8 is held (no ck200 to copy on: div_rst would never fall) or on the
 // ALIGN edge that holds it, when the ck200 side's outputs stand still (the loop is open at the
 // presets). This copy is the wrapper's own (a plain register, not part of the product); it clears
 // with rst_n like the product's flops.
 module baoret_cosim #(
     parameter int NI     = 22,    // fixed by the bit map above
-    parameter int NO     = 48,    // fixed by the bit map above
+    parameter int NO     = 49,    // fixed by the bit map above
     parameter int IB     = 4,     // the DCO current code written to CTRL
     parameter int WIN    = 32,    // the lock window written to WIN (decisions)
     parameter int LTHR   = 12,    // written to LTHR
@@ -63,8 +67,8 @@ module baoret_cosim #(
     parameter int T1     = 160    // written to T1 (gear 1 time)
 ) (
     input  wire [NI-1:0]  din,
-    output wire [31:0]    dout,      // output word bits 0 .. 31
-    output wire [NO-33:0] dout_hi    // output word bits 32 .. NO-1
+    output wire [NO-33:0] dout_hi,   // output word bits 32 .. NO-1 (declared first: see the header)
+    output wire [31:0]    dout       // output word bits 0 .. 31
 );
     wire       ref_clk = din[0], ck200 = din[1], rst_n = din[2], bb = din[3];
     wire [3:0] s = din[7:4];
@@ -107,13 +111,13 @@ module baoret_cosim #(
     wire [5:0]  coarse;
     wire [14:0] ft;
     wire [3:0]  fb;
-    wire        fd, dco_en, bias_en, div_rst, lock, lol, cal_fail;
+    wire        fd, dco_en, bias_en, fast, div_rst, lock, lol, cal_fail;
     wire [2:0]  ib;
     baoret_logic u_logic (
         .ref_clk(ref_clk), .ck200(ck200), .rst_n(rst_n), .bb(bb), .s(s),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(coarse), .ft(ft), .fb(fb), .fd(fd), .ib(ib), .dco_en(dco_en), .bias_en(bias_en),
-        .div_rst(div_rst), .lock(lock), .lol(lol), .cal_fail(cal_fail)
+        .fast(fast), .div_rst(div_rst), .lock(lock), .lol(lol), .cal_fail(cal_fail)
     );
     // taps of the logic's own wires, for the bench
     wire [7:0] fine_int = u_logic.fine_int;
@@ -142,8 +146,8 @@ module baoret_cosim #(
         end
     end
 
-    wire [NO-1:0] word = {loop_q, ref_out[20:9], ib, dco_en, bias_en, div_rst, ref_out[8:6], fd, fb, ft,
-                          ref_out[5:0]};
+    wire [NO-1:0] word = {fast, loop_q, ref_out[20:9], ib, dco_en, bias_en, div_rst, ref_out[8:6], fd, fb,
+                          ft, ref_out[5:0]};
     assign dout    = word[31:0];
     assign dout_hi = word[NO-1:32];
 endmodule

@@ -34,103 +34,122 @@ met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure in the table comes from the clean clone's CI run of c9c3a6b on 2026-12-23 (`bash .ci/run` on a
-clean clone with a read-only copy of the shared documents beside it, HOME set to an otherwise unused folder
-and CI=true, 8 cores; 22:23–23:36 UTC for the loop's sign-off). That run ended in SIGNOFF FAIL: the `dco`
-bench stopped at every corner on a fault of issue 18's exact merge (it found half the pair: failures 88),
-so its rows read "error" below; the fix came after the run, and the next bullet list gives those rows'
-figures re-read from that run's own band tables and sweeps. The run stopped there (`make test` ends on a
-failed sign-off), so the drawn block's sign-off and the unit tests did not run in it; the drawn block's figures come
-from an own sign-off run named in The drawn DCO. The benches took 392.2 core-minutes (`tools/bench_minutes.py` on the
-run's folders, the machine shared with own runs for part of it). The table is made by
-`tools/results_table.py` from that run's report (a stretch row gates nothing). A row whose figure one
-corner did not print has no value at any corner in the report: `lock_time` printed 20.57 µs at tt and
-16.73 at ss (the `loop` bench's log; with half the pair's noise, failures 88, which moved none of them at tt), none at ff (0 of 20 seeds).
+Every figure in the table comes from the clean clone's CI run of 45960ef on 2026-12-24 (`bash .ci/run` on
+a clean clone, HOME set to an otherwise unused folder, 8 cores; 21:24-22:56 UTC, 5508 s, one own run
+sharing the machine for its first minutes). `.ci/run` exited 0: the drawn block's sign-off SIGNOFF PASS,
+the unit tests 61 passed and 2 listed misses. The loop's sign-off ended in SIGNOFF OPEN (41 of 52 items passed, every failure on the pending
+list): `loop_tran` at ss ran past its 60-minute time-out (its loop run at 50.8
+CPU-minutes two minutes before the time-out, unfinished at it), so `loop_locks` and `model_agreement` have no figure at ss; at tt and ff the transistor loop
+locked at 3.681 us, the model 0.0 and 13.0 % off, with the mirror-gate filter (review T2) in. The table
+is made by `tools/results_table.py` from that run's report (a stretch row gates nothing; a row with a
+corner that gave no value shows none). The benches' run time is in State.
 
 | row | figure | limit | tt | ss | ff | state | run |
 |---|---|---|---|---|---|---|---|
-| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | — | — | — | error | CI run of c9c3a6b |
-| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | — | — | — | error | CI run of c9c3a6b |
-| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | — | — | — | error | CI run of c9c3a6b |
-| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | — | — | — | error | CI run of c9c3a6b |
-| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | — | — | — | error | CI run of c9c3a6b |
-| startup_margin | dco.gm_margin | ≥ 2.0 | — | — | — | error | CI run of c9c3a6b |
-| device_voltage | dco.device_v_max (V) | ≤ 1.98 | — | — | — | error | CI run of c9c3a6b |
-| coil_budget | dco.coil_q | ≤ 10.0 | — | — | — | error | CI run of c9c3a6b |
-| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -66.3 | -66.19 | -65.29 | met | CI run of c9c3a6b |
-| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.194 (30 samples) | — | met | CI run of c9c3a6b |
-| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.194 (30 samples) | — | stretch (gates nothing) | CI run of c9c3a6b |
-| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of c9c3a6b |
-| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.69 (30 samples) | 50.61 (30 samples) | met | CI run of c9c3a6b |
-| spine_power | spine.power_mw (mW) | reported | 3.173 | 3.065 | 3.325 | stretch (gates nothing) | CI run of c9c3a6b |
-| lock_time | loop.lock_time_us (us) | ≤ 20 | — | — | — | pending | CI run of c9c3a6b |
-| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 1.597 | 0.7903 | 30.22 | pending | CI run of c9c3a6b |
-| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 1.597 | 0.7903 | 30.22 | stretch (gates nothing) | CI run of c9c3a6b |
-| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 8.002 | 12.48 | 0.5152 | pending | CI run of c9c3a6b |
-| loop_locks | loop_tran.locked | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
-| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | 3.5 | 4.5 | 0 | met | CI run of c9c3a6b |
-| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.79 | — | — | met | CI run of c9c3a6b |
-| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of c9c3a6b |
-| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of c9c3a6b |
-| logic_failures | logic.failures | ≤ 0 | 3 | — | — | pending | CI run of c9c3a6b |
-| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.49 | — | — | met | CI run of c9c3a6b |
-| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of c9c3a6b |
-| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of c9c3a6b |
-| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of c9c3a6b |
-| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of c9c3a6b |
-| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of c9c3a6b |
-| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of c9c3a6b |
-| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
-| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of c9c3a6b |
-| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of c9c3a6b |
-| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of c9c3a6b |
-| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of c9c3a6b |
-| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of c9c3a6b |
-| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of c9c3a6b |
-| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
-| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.06 | — | met | CI run of c9c3a6b |
-| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of c9c3a6b |
-| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of c9c3a6b |
-| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of c9c3a6b |
-| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of c9c3a6b |
-| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of c9c3a6b |
-| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of c9c3a6b |
-| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of c9c3a6b |
-| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of c9c3a6b |
-| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of c9c3a6b |
-| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of c9c3a6b |
-| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0778 | 0.1067 | 0.0688 | pending | CI run of c9c3a6b |
-| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.13 | — | — | met | CI run of c9c3a6b |
-| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of c9c3a6b |
-| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of c9c3a6b |
-| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of c9c3a6b |
+| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.938 | 2.786 | 3.016 | met | CI run of 45960ef |
+| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.494 | 3.394 | 3.506 | met | CI run of 45960ef |
+| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 60.4 | 46.23 | 70.67 | met | CI run of 45960ef |
+| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 219.5 | 189.5 | 278.6 | met | CI run of 45960ef |
+| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 94.85 | 79.59 | 99.64 | met | CI run of 45960ef |
+| startup_margin | dco.gm_margin | ≥ 2.0 | 3.351 | 2.056 | 4.723 | met | CI run of 45960ef |
+| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.812 | 1.723 | 1.907 | met | CI run of 45960ef |
+| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of 45960ef |
+| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -65.81 | -66.2 | -65.1 | met | CI run of 45960ef |
+| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.194 (30 samples) | — | met | CI run of 45960ef |
+| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.194 (30 samples) | — | stretch (gates nothing) | CI run of 45960ef |
+| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of 45960ef |
+| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.69 (30 samples) | 50.61 (30 samples) | met | CI run of 45960ef |
+| spine_power | spine.power_mw (mW) | reported | 3.173 | 3.065 | 3.325 | stretch (gates nothing) | CI run of 45960ef |
+| lock_time | loop.lock_time_us (us) | ≤ 20 | 14.58 | 15.96 | 21.08 | pending | CI run of 45960ef |
+| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 0.7575 | 0.7764 | 0.867 | met | CI run of 45960ef |
+| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 0.7575 | 0.7764 | 0.867 | stretch (gates nothing) | CI run of 45960ef |
+| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 13.42 | 12.56 | 11.21 | pending | CI run of 45960ef |
+| loop_locks | loop_tran.locked | ≥ 1 | — | — | — | pending | CI run of 45960ef |
+| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | — | — | — | pending | CI run of 45960ef |
+| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.79 | — | — | met | CI run of 45960ef |
+| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of 45960ef |
+| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of 45960ef |
+| logic_failures | logic.failures | ≤ 0 | 0 | — | — | met | CI run of 45960ef |
+| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.54 | — | — | met | CI run of 45960ef |
+| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 45960ef |
+| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 45960ef |
+| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of 45960ef |
+| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of 45960ef |
+| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of 45960ef |
+| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of 45960ef |
+| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of 45960ef |
+| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of 45960ef |
+| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of 45960ef |
+| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of 45960ef |
+| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of 45960ef |
+| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of 45960ef |
+| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of 45960ef |
+| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of 45960ef |
+| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.06 | — | met | CI run of 45960ef |
+| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of 45960ef |
+| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of 45960ef |
+| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of 45960ef |
+| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of 45960ef |
+| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of 45960ef |
+| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of 45960ef |
+| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of 45960ef |
+| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of 45960ef |
+| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of 45960ef |
+| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of 45960ef |
+| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0728 | 0.1082 | 0.2594 | pending | CI run of 45960ef |
+| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.14 | — | — | met | CI run of 45960ef |
+| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of 45960ef |
+| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of 45960ef |
+| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of 45960ef |
 
 State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
 way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
 
-- Issue 18 (design review, Review of the drawn DCO, V1–V3) redrew the DCO round the coil's landing, made
+- Issue 18 (design review, Review of the drawn DCO, V1-V3) redrew the DCO round the coil's landing, made
   the merged extraction exact and checked (`merge_admittance`), counted the trunks' resistance in every DCO
-  deck, and cut the benches' time where a cut moves no figure by more than a tenth of its margin. Its clean
-  clone's CI run (c9c3a6b, 23 Dec from 22:23 UTC, 8 cores) found one more fault of the exact merge: the DCO
-  bench counted half the pair (fingers written source-for-drain), so its start-up margin read a negative
-  loss and the bench stopped at every corner (failures 88). The fix came after that run: the start-up
-  margin, re-read by the bench's own code on that run's band tables, is 3.351 (tt), 2.056 (ss) and 4.724
-  (ff) with the trunks counted (limit 2.0); that run's band tables give the inner bands 2.938–3.494 GHz
-  (tt), 2.786–3.394 (ss) and 3.017–3.507 (ff), and its fine sweeps steps of 76.8 to 297.8 kHz (the largest
-  at ff, band 0; limit 300). The noise bench had the same fault: the loop bench's figures of that run
-  carry half the pair's noise (an own loop bench run at tt after the fix: jitter 1.598 against 1.597 ps,
-  lock time 20.57 µs and bandwidth 8.00 MHz as before; the pair's share 0.061 ps). Whole clean-clone CI of the fixed tree: not run in this session.
-- Met in that run at every corner: the reference spur (−66.30, −66.19, −65.29 dBc), the blocks' own rows,
-  the detector's time constant at ss (28.06 ps), the spine, div8, the divider chain, the CML buffer, the
-  logic and the model's worked answers. The whole transistor loop, at the bench's gear times and window
-  (T0 240, T1 64, WIN 16, written through the register port: pending `loop_tran-standins`), locked at tt
-  (4.48 µs, the model 3.5 % off, 11.79 mW) and ss (3.52 µs, 4.5 % off, 11.39 mW).
-- Not met: the fine bank's late share at ss, 0.1067 against 0.1 (`fine_late_frac`, new on this floor
-  plan; review T4's fix is issue 13's); `lock_time`, `jitter` and `loop_bandwidth`, as before (the tail
-  current's noise, issue 13); the benches' sum, over the 150 core-minutes a two-core machine allows
-  (pending `bench-time`), though every time-out is now at most 60 minutes.
-- Not built yet: the logic's OpenROAD flow, the planted faults, and the review of the loop at every corner
-  (T1–T13, but T6 and part of T10), with its amplitude calibration (`amp_det`).
+  deck and printed the coarse bank's on-state Q as the tank sees it (own row `coarse_q_on`: 88.06, 50.73,
+  157.69 at tt, ss, ff, against 40). Its CI time is not met: the benches summed 458.4 core-minutes in
+  the CI run of 45960ef (loop_tran 164.9, dco 104.4, loop 65.0, dco_step 58.1, the drawn block's tank
+  27.3) against the 150 a two-core machine allows, and `loop_tran` runs near its 60-minute cap at every
+  corner on a loaded machine (tt 52 and ff 55 minutes in that run, ss past it; tt past it in the CI runs
+  of e57bf30 and 2ac0842): pending `bench-time`, `loop_tran-time`.
+- Issue 13 (design review, Review of the loop at every corner): built T5 (the coil's halves coupled at
+  k = 0.6), T7 (the lock runs' DCO noise from the measured spectrum), T9 (the band search's early trials at
+  64 cycles, the last two and the final pair at 128; the model counts the product's edges), T11-T13 (new
+  starts clear the flags, the listed miss counted apart, the logic bench with the product's frequency check
+  and settings). With them the loop bench's lock time reads 19.70 us at tt and 15.96 at ss (20.57 and 16.73
+  before). Not built: T1, T3, T4 and T8 (the amplitude calibration, the benches at the product's current,
+  the fine unit, the gears): a design study of T1 is in pending `T1`, and
+  since 24 Dec its second step, in own run folders and not landed (the benches that run the DCO are not
+  adapted yet): the 7-bit DAC and its filter drawn in the block (DRC and LVS clean there), the amplitude
+  detector amp_det as a cell with its bench (not drawn, mismatch not simulated), and seq's AMP_CAL with
+  its registers, decoder, logic bench cases and model (pending `T1` (a)-(c)).
+- T2 is built (24 Dec): the DAC's mirror gate behind a pole near 100 kHz (RF 88 kOhm, CF about 16 pF of
+  pfet gates) with an nfet bypass on the new pin `fast`, drawn in the block's filt_cap (the dco sign-off's
+  drc and lvs PASS, own run); the sequencer holds the bypass closed through BIAS and DCO_START; pll_top's
+  bias_en, dco_en and fast are three pins, and `loop_tran` drives fast from the logic. In own `signoff sim`
+  runs of the loop bench on it (24 Dec, /work/runs/s24/bench): jitter 0.757, 0.776 and 0.867 ps at tt, ss
+  and ff (1.567, 0.793 and 29.13 before), every seed locks at ff (none before), lock_time 14.58, 15.96 and
+  21.08 us, and the last gear's bandwidth 13.42, 12.56 and 11.21 MHz, over its 10 at every corner, as
+  review T8 foresaw (the gears are next); the CI run of 45960ef reads the same loop figures. Not met:
+  the drift after the bypass opens (0.13-1.06 MHz against a quarter fine step, failures 108: it opens
+  0.8 us after bias_en, before the bias has settled; the architecture opens it at T1's AMP_CAL; pending
+  `T2`).
+- `loop_tran`'s model is fed the detector's threshold as the run's decisions show it (architecture,
+  Model). With the filter in, the transistor loop locks at tt at 3.681 us, the model 0.0 % off, 11.786 mW
+  (the CI run of 45960ef; 5.281 us and 27.3 % before, where gear 1 handed gear 2 an integral about 1.3
+  codes off: failures 106, whose circuit half, the fine bank's edge charge, is still review T4's). At ff
+  3.681 us, 13.0 % off. At ss the run passed its 60-minute time-out, so `loop_locks`, `model_agreement`
+  and `loop_power` stay on the pending list: a CI run in which any corner passes its time-out has no
+  figure there, and the sign-off asks for a pending row's removal only when nothing under it fails.
+- Met in this run at every corner: the DCO's rows, the reference spur, `jitter` (0.758, 0.776 and
+  0.867 ps), the blocks' own rows, the spine, div8, the divider chain, the CML buffer, the logic (failures
+  0, coverage 99.54 %) and the model's worked answers.
+- Not met: `fine_late_frac` (0.1082 at ss and 0.2594 at ff with the filter, failures 109: the code-step
+  bench starts the DCO with the bypass open and reads the filter's settling; T4 for the bank's own
+  share), `loop_bandwidth` (the last gear, T8), `lock_time` at ff (21.08 us, T8), T2's drift (failures
+  108), the CI time.
+- Not built yet: the logic's OpenROAD flow and the planted faults (issue 8).
 - The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
   into the ck200 domain before it reaches the bank (second review of the plan, case 1); the model
   carries it.
@@ -138,18 +157,19 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
 ## Power at tt, by block
 
 Each block's supply over the last 32 reference cycles of `loop_tran` at tt, in lock (made by
-`tools/results_table.py --power`), against the architecture's budgets (Budgets).
+`tools/results_table.py --power`), against the architecture's budgets (Budgets), from the CI run of
+45960ef (the mirror-gate filter in; the coupled coil).
 
 | block | power at tt (mW) | budget (mW) | run |
 |---|---|---|---|
-| DCO core (dco block's vdd) | 5.58 | 6.3 | CI run of c9c3a6b |
-| dco_buf | 0.50 | 1.8 | CI run of c9c3a6b |
-| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of c9c3a6b |
-| div8 | 0.18 | 0.5 | CI run of c9c3a6b |
-| bbpd + ref_rx | 0.47 | 0.9 | CI run of c9c3a6b |
-| bias | 0.21 | 0.5 | CI run of c9c3a6b |
-| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of c9c3a6b |
-| all blocks (loop_tran power_mw: 11.79) | 11.79 | 16.1 (row: 18.5) | CI run of c9c3a6b |
+| DCO core (dco block's vdd) | 5.58 | 6.3 | CI run of 45960ef |
+| dco_buf | 0.50 | 1.8 | CI run of 45960ef |
+| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of 45960ef |
+| div8 | 0.18 | 0.5 | CI run of 45960ef |
+| bbpd + ref_rx | 0.47 | 0.9 | CI run of 45960ef |
+| bias | 0.21 | 0.5 | CI run of 45960ef |
+| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 45960ef |
+| all blocks (loop_tran power_mw: 11.79) | 11.79 | 16.1 (row: 18.5) | CI run of 45960ef |
 
 ## The drawn DCO
 
@@ -211,8 +231,14 @@ Issue 18 re-planned it around that landing (design review, Review of the drawn D
   subckt `dco_trunk`). Every deck that joins the coil to the block puts it between them (`cells/pll_top.spice`,
   `benches/dco.sp`, `dco_tank.sp`, `dco_step.py`, `noise.py`; loop_tran and spur through pll_top): every part
   then sits behind the worst path, more than any part does in the drawing (a stand-in for a resistive
-  extraction, pending `dco-rc`, which says what is not counted). The coarse bank's on-state Q seen from the
-  tank is not printed (pending `coarse-q`).
+  extraction, pending `dco-rc`, which says what is not counted).
+- **The coarse bank's on-state Q** (V2). The tank bench cuts the bank out of the extraction (every line on a
+  bit's plate nodes) and reads each bit, and the whole bank, on at 3.2 GHz across the coil's landing through
+  the trunks' worst path (`benches/dco_coarse_q.sp`); the block's own row `coarse_q_on` asks at least 40
+  (architecture, dco_coarse). The lowest is the whole bank's: 88.06 (tt), 50.73 (ss) and 157.69 (ff); bit 5
+  alone 104.9, 60.9 and 185.8 (own `signoff run signoff/dco.toml` of issue 18's last tree, 24 Dec, SIGNOFF
+  PASS). It can't be read from the whole block between bands: the off plates lose more than the on switch
+  (failures 89).
 
 ## Tools the project needs
 

@@ -37,7 +37,7 @@ shows it fixed.
 | B | the fine bank's slow memory | `cells/dco_fine.spice`: the bias resistors at the architecture's least (59 kΩ) | `dco_step` bench: fine by 1 and 16, the ΣΔ duty by 1/4, coarse by one band, from fine 128, with v(fp) and v(vbf); own row `fine_late_frac` (≤ 0.1) at every corner | partly: from fine 224 at ss the share sits at the limit (pending `B`) |
 | C | the loop bench restores voltages, not charge; K_DCO read inside B's tail | `benches/loop_tran.py`: the loop restarts (uic) from the full stored state of a DCO settled 0.8 µs at fine 128 (node voltages and the coil's currents), then held 0.3 µs at its presets; K_DCO read 0.4 µs after a 32-code step | `loop_tran` figures `k_dco_khz` beside `k_dco_early_khz`, `settle_drift_khz`, `preset_drift_khz` at every corner | shown |
 | D | the start-up margin leaves out the pair's gds | `benches/dco.py`: (gm/2) ÷ (G_tank + gds/2) at the same operating point; `cells/dco_core.spice`: the DAC's base 124 units (3.1 mA), steps 2, 4, 8 units (code 7 at 3.45 mA) | `startup_margin` at every corner | shown |
-| E | the current DAC's filter passes its noise | — (measured; the fix is open) | `noise` bench: the tail current's share j_tail_fs, with df/dI measured in the same run, at tt, ss and ff | measured, over the DCO's 0.5 ps budget at tt and ff: pending `E` |
+| E | the current DAC's filter passes its noise | `cells/dco_core.spice`: the mirror-gate filter near 100 kHz with its bypass (review T2) | `noise` bench: the tail current's share j_tail_fs, with df/dI measured in the same run, at tt, ss and ff; the loop bench's jitter sources j_dac_ps and j_bias_ps (own runs of 24 Dec on the drawn block with the filter: 0.022 and 0.071 ps at tt, 0.0037 and 0.011 at ss, 0.077 and 0.366 at ff; jitter 0.757, 0.776 and 0.867 ps) | the filter built (T2); df/dI itself is T1's (pending `E`, `T1`) |
 | F | the detector is slow at ss; its offset has no row; the receiver's coupling moves the reference edge | `cells/bbpd.spice`: LVT latch nfets, tail 4 µm, pair 2 µm, shorting device 4 µm, front inverters 3/6 µm at L 0.29, the latch's outputs buffered into a NOR SR latch (no hysteresis); `benches/offset.py`; `benches/loop_tran.py`: the receiver starts settled for the shifted reference | `bbpd_tau` at ss, `bbpd_decides` and the threshold (`bbpd_threshold_ps`, within 1.5 ps of the first cut's over corners) and `bbpd_hysteresis_ps` in the blocks bench; own row `bbpd_offset` (σ over 30 mismatch samples ≤ 5 mV); `loop_tran` figure `rx_drift_fs_per_cycle` | shown |
 | G | the whole-loop bench is too slow | `benches/loop_tran.py`: a restart from a stored state in place of the 1.5 µs settling runs, a 10 ps step (at tt against 6.25 ps: lock time one window apart, the largest phase error after the flag 0.4 ps apart), no reference ramp, hold or re-alignment | the bench's minutes in the CI run (`.ci/run` prints each bench's core-minutes, `tools/bench_minutes.py`); KLU (same waveforms within 40 nV on a 76 ns piece at tt), the preset run folded into the loop run, no align0 run | partly: 38–66 minutes a corner at the product's gear times T0 255, T1 160 (pending `loop_tran-time`, `bench-time`) |
 | H | a walk's recovery gear is chosen by Kp, its error is in I | `rtl/pi_filter.sv`: on a walk, gear 1 if Kp1 ≥ 8 codes, else gear 0, held max(gear time, (3·Kp + 8 codes)/Ki) decisions (128 at the loop bench's gears) | `logic` bench cases walk and ramp_* at the loop bench's gears: the integral's error after the recovery 0.03–0.42 codes (0.90–1.93 with the first loop's rule, in a run of the same cases before the change, run folder not kept) | shown |
@@ -48,12 +48,19 @@ shows it fixed.
 ## Review of the loop at every corner (T1 to T13): what issue 6 built of it
 
 The findings are filed with their own issue (issue 13); each stays in `signoff/pending` under its key.
-Two of them were built with issue 6's loop benches:
+T6 and T10 were built with issue 6's loop benches; issue 13 builds the rest (rows below as each lands):
 
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
 | T6 | `lock_time_us` printed the run's length for a seed that never locked | `benches/loop.py`: a figure only when all 20 seeds lock (`model/lock.py` seed_run); `seeds_locked`, `lock_time_locked_max_us`, and each failing seed's reason in the log | `loop` in the CI run of 7cb80a1 (23 Dec): no `lock_time_us` at tt (18 of 20 seeds) and ff (0 of 20), 16.73 µs at ss (20 of 20), each failing seed's reason in the log | shown |
-| T10 | `model_agreement` can't discriminate (a hand-wired logic subset) | `benches/loop_tran.py`, `benches/cosim/baoret_cosim.sv`: `baoret_logic` itself, presets and window through the register port, div_count on div8's state, the logic's div_rst on div8; `lock_windows`, `lock_windows_model`, `fine_rms_diff_codes` printed | `loop_tran` at tt, ss and ff in the CI run of 7cb80a1: `lock_time_error_pct` 6.2, 0.0 and 6.3 %; windows to lock 2.97 against the model's 4.00 at tt, 1.97/2.00 at ss, 2.97/2.00 at ff | partly: the stand-ins (`loop_tran-standins`) |
+| T10 | `model_agreement` can't discriminate (a hand-wired logic subset) | `benches/loop_tran.py`, `benches/cosim/baoret_cosim.sv`: `baoret_logic` itself, presets and window through the register port, div_count on div8's state, the logic's div_rst on div8; `lock_windows`, `lock_windows_model`, `fine_rms_diff_codes` printed | `loop_tran` at tt, ss and ff in the CI run of 7cb80a1: `lock_time_error_pct` 6.2, 0.0 and 6.3 %; windows to lock 2.97 against the model's 4.00 at tt, 1.97/2.00 at ss, 2.97/2.00 at ff; since 24 Dec the model takes the detector's threshold from the run's decisions (`detector_offset_ps`): tt misses since the coupled coil, 27.3 % in the CI run of 793e4a5 (13.9 windows against 5); its cause, switching fine lines speeding the tank up (half the bench's 10 ps step, half the bank's edge charge), in failures 106; with the mirror-gate filter (T2) in, 0.0 % at tt and 13.0 % at ff in the CI run of 45960ef (each locked at 3.681 us), ss past its 60-minute time-out there | partly: the stand-ins (`loop_tran-standins`), a corner without a figure whenever its run passes the time-out (`baoret:spec:model_agreement`) |
+| T11 | cal_fail survives everything but rst_n | `rtl/seq.sv`, `rtl/lock_detect.sv`, `rtl/loop_core.sv`, `rtl/baoret_logic.sv`: every new start (enable rising, MANUAL's exit, each through RESET to BIAS) clears the sequencer's cal_fail and cause and, through `flag_clr`, lock_detect's lol and cal_fail; the flags stand through enable 0 and MANUAL so they can be read there | the logic bench's cases `ip_new_start_enable` and `ip_new_start_manual` (a failed walk, then a new start, then lock with cal_fail 0), own `signoff sim` run of the logic bench, 24 Dec: failures 0 | shown |
+| T12 | the logic's failures row can't fail | `tb/tb_logic.sv`, `benches/logic.sh`: the listed miss `ramp_r10_ki2_1_256` keeps running and counts in `listed_miss_failures` (its own pending key); `failures` counts every other check and binds `logic_failures` | own run of the logic bench: failures 0, listed_miss_failures 3 | shown |
+| T13 | what the logic bench leaves out | the lock, lol, walk and ramp cases with the frequency check on (baoret_logic ties fcheck_en to 1; the bench drives a divider state through div_count), the walk case at the register defaults; `rtl/pi_filter.sv`'s gear selection and walk adjustment as if/case in always_comb; the band-search cases count a lock over 20 us as a failure; `baoret_logic`'s declarations before use, and `benches/logic.sh` elaborates the top with Icarus first (exit 3 if not); `tb/band_tables.svh` from `tb/band_tables.py` (`make band_tables`) on the clean clone's CI run of c9c3a6b | own run of the logic bench: failures 0, coverage 99.54 %, expression coverage 99.14 %, mirror 0 mismatches in 11 traces; `logic.sh` on the old top exits 3 (own run on a copy); `make band_tables` rewrote the committed tables unchanged | shown |
+| T5 | the coil's halves uncoupled (k = 0) | `cells/coil_pi.spice`: the halves coupled at k = 0.6 of a half's whole series inductance at 3.2 GHz (chosen in the 0.5-0.7 of a centre-tapped spiral; no field solver here), between fixed parts so that the corner terms leave M alone; the differential 2.000 nH and Q 9.995 at tt unchanged to seven digits; the common-mode inductance 0.50 -> 0.12 nH (an .ac of the model) | own `signoff sim` runs of the DCO bench at tt, ss and ff and the tank bench at ss on the extraction (24 Dec): every figure within tens of kHz (the ff fine step through the corrected fit, failures 97: 275.58 -> 282.87 kHz); own transients at band 32, fine 128: the trough of tp 16.1 -> 16.0 mV (tt), -18.4 -> -18.9 mV (ff), ct 51.7 -> 45.2 mV peak-to-peak | shown; the trough did not move: the centre tap is current-fed, so the coil's own drop at twice the carrier was 1.1 mV; the trough is T1's (failures 98) |
+| T7 | the lock runs step a noisier DCO than the jitter figure integrates | `model/noise.py` (Spectrum, time_error_sequence: white Gaussian noise shaped by the square root of the measured S_x in one FFT, seeded), `model/linear.py` (dco_spectrum, the sources the jitter integrates), `model/lock.py` (Dco.noise), `model/gears.py`, `benches/loop.py` | `tests/test_dco_noise.py` (the generated spectrum within 0.5 dB a third of a decade, 0.25 dB over 10 kHz to 50 MHz); the loop bench at tt, ss and ff (own runs, 24 Dec): 378, 75 and 1331 fs a cycle against the white walk's 984, 165 and 3323 | shown |
+| T9 | the start-up floor is 13.86 us | `rtl/regs.sv` SEARCH [3:2] the first four trials' window (64), [1:0] the last two trials', code 0's and the final pair's (128), settle [7:4]; `rtl/band_search.sv` latches both and counts the final pair's early member again over the late window; `model/lock.py` counts the RTL's edges and windows; `benches/loop.py` reads the fields | the logic bench's `bs_windows`, search-length checks and `ip_search_*` (own run); `tests/test_search_windows.py`; the loop bench's model part on own runs' tables (24 Dec): worst of 20 seeds 19.70 us at tt, 15.96 at ss (20.57 and 16.73 before), the floor 13.30 us | partly: the 15 us aim, the calibration not built (pending `T9`, `search-residual`) |
+| T2 | the mirror-gate filter doesn't filter (0.8 pF on the diode's node: a pole near 80 MHz); bias and DCO on one enable | `cells/dco_core.spice`: the diode's gate drives the DAC units' gates through RF (res_xhigh_po 0.35 x 12 um, 88 kOhm at tt) with CF (24 pfet 10/10 gates to vdd, about 16 pF, the units' gates about 2 more): a pole near 100 kHz; an nfet bypass (1/0.15) across RF on the new pin `fast`; drawn in the floor plan's filt_cap (`layout/dco_core.tcl`, `layout/dco.tcl`; the dco sign-off's drc and lvs PASS, own run of 24 Dec). `rtl/seq.sv`: `fast` 1 from reset through RESET, BIAS and DCO_START (again on a no-DCO retry), 0 from the edge that leaves DCO_START (into BAND_SEARCH, or ALIGN on the preset path), in every later state and in MANUAL. `cells/pll_top.spice`: bias_en, dco_en and fast are three pins; `loop_tran` drives fast from the logic | the logic bench's `ip_fast` (every cycle of every whole-IP case, own run of 24 Dec: 0 failures, coverage 99.54 %); the loop bench (own `signoff sim` runs of 24 Dec on the drawn block): jitter 0.757, 0.776 and 0.867 ps at tt, ss and ff (1.567, 0.793 and 29.13 before), every seed locks at ff (0 of 20 before), lock_time 14.58, 15.96 and 21.08 us (19.70 and 15.96 at tt and ss before); `loop_tran` at ff locked at 3.681 us, the model 13 % off; the clean clone's CI run of 45960ef reads the same loop bench figures, and `loop_tran` at tt locked at 3.681 us, 0.0 % off (5.281 us, 27.3 % before); the drift when the bypass opens (own decks at tt, ss and ff, not a bench): 0.13-1.06 MHz over the first band-search step against a quarter fine step, 0.08-0.67 MHz of it the opening's own (failures 108) | built; the drift misses: pending `T2` |
 
 ## Review of the drawn DCO (V1 to V3)
 
@@ -63,5 +70,5 @@ where it is open.
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
 | V1 | the merged extraction drops the resistors' multiplicity | `tools/merge_parallel.py`: only equal lines of the kinds shown to scale by m (the three MOS kinds and the MIM), resistors one line each, no averaged areas, no source-for-drain merges; `benches/merge_check.py`, the block's row `merge_admittance` (raw against merged tank admittance, bands 0/31/32/63, fine 0/255, 3.0-3.4 GHz, two current codes, real and imaginary part each within 0.1 %); the spur bench's work-round of failures 75 withdrawn | own runs of the merge bench on issue 7's layout: the old merge 53.1, 146.9 and 6.95 % off at tt, ss and ff, the new 2.7e-7, 7.3e-7 and 0.0073 %; 8 copies against m=8 equal to 10 digits for each merged kind, 145.22 against 18.15 uA for the resistor; the band 32 → 0 step at ff within 4 MHz of settled from 6 ns (failures 76, 77); own runs of the merge bench on issue 18's layout: 3.1e-7, 0.035 and 0.00026 % at tt, ss and ff | shown |
-| V2 | the trunks carry the tank's current 78-394 um on 6 um of met4 | `layout/dco*.tcl`: the coil lands on the pair, the coarse bank folded below it, the fine bank above, met4 and met5 strapped 12-32 um wide, the longest run 106.3 um (108 mOhm typical, against 3.1 Ohm); `tools/trunk_ladder.py` and every DCO deck: each net's worst path in series between the coil and the block, the kit's metal at the corner's sheet value and temperature | own `signoff run signoff/dco.toml` of the final tree: SIGNOFF PASS (drc, lvs, drawn_range 182.07/114.13/103.51 MHz, merge_admittance); `startup_margin` with the trunks counted: 3.351, 2.056 and 4.724 at tt, ss and ff (the DCO bench's own code on the band tables of the clean clone's CI run of c9c3a6b, after failures 88) | partly: the trunks lumped as the worst path (pending `dco-rc`); the coarse bank's on-state Q not printed (pending `coarse-q`) |
-| V3 | CI runs past what two cores allow; a time-out longer than CI | `tools/bench_minutes.py` and `.ci/run`: every bench's time-out printed and any over 60 minutes fails CI; the budget printed is 150 core-minutes; loop_tran's gear times and window through the register port (T0 240, T1 64, WIN 16) and xtrtol 7; offset, spine, blocks and the loop bench cut with their figures within a tenth of their margins | own runs of each bench before and after (pending `*-time` rows); the clean clone's CI run of c9c3a6b: 392.2 core-minutes, loop_tran locked at tt, ss and ff within its 60 minutes | open: the benches' sum is over 150 (pending `bench-time`) |
+| V2 | the trunks carry the tank's current 78-394 um on 6 um of met4 | `layout/dco*.tcl`: the coil lands on the pair, the coarse bank folded below it, the fine bank above, met4 and met5 strapped 12-32 um wide, the longest run 106.3 um (108 mOhm typical, against 3.1 Ohm); `tools/trunk_ladder.py` and every DCO deck: each net's worst path in series between the coil and the block, the kit's metal at the corner's sheet value and temperature | own `signoff run signoff/dco.toml` of the final tree: SIGNOFF PASS (drc, lvs, drawn_range 182.07/114.13/103.51 MHz, merge_admittance); `startup_margin` with the trunks counted: 3.351, 2.056 and 4.724 at tt, ss and ff (the DCO bench's own code on the band tables of the clean clone's CI run of c9c3a6b, after failures 88) ; the coarse bank's on-state Q as the tank sees it, the trunks' worst path included (`benches/tank.py`'s coarse_q run, `benches/dco_coarse_q.sp`: the bank cut from the extraction, each bit and the whole bank on, 3.2 GHz; own row `coarse_q_on` >= 40 in the block's sign-off): lowest 88.06, 50.73 and 157.69 at tt, ss and ff (the whole bank; bit 5 alone 104.9, 60.9, 185.8), an own `signoff run signoff/dco.toml` of issue 18's last tree, SIGNOFF PASS | partly: the trunks lumped as the worst path (pending `dco-rc`) |
+| V3 | CI runs past what two cores allow; a time-out longer than CI | `tools/bench_minutes.py` and `.ci/run`: every bench's time-out printed and any over 60 minutes fails CI; the budget printed is 150 core-minutes; loop_tran's gear times and window through the register port (T0 240, T1 64, WIN 16) and xtrtol 7; offset, spine, blocks and the loop bench cut with their figures within a tenth of their margins | own runs of each bench before and after (pending `*-time` rows); the clean clone's CI run of c9c3a6b: 392.2 core-minutes, loop_tran locked at tt, ss and ff within its 60 minutes ; the clean clone's CI run of e57bf30 (24 Dec): 410.0 core-minutes, and loop_tran at tt past its 60-minute time-out (failures 101) | open: the benches' sum is over 150, and loop_tran at tt sits at its cap, past it whenever CI loads the machine (pending `bench-time`, `loop_tran-time`, and `baoret:spec:loop_locks`, `baoret:spec:loop_power` for tt's missing figures) |

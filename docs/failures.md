@@ -448,3 +448,178 @@ seen. Runs named here were made in the designers' own run folders with the bench
     (dco.py's run_gm on the CI run's own band tables at each corner, own runs after it; gm 27.39, 22.70 and
     32.13 mS). The loop bench's noise figures in that CI run had half the pair's noise; an own loop bench run at tt
     after the fix read jitter 1.598 against 1.597 ps, the lock time and bandwidth unchanged.
+89. **The coarse bank's on-state Q could not be read from the whole block** (issue 18, V2; an own run of
+    the merge bench with a print added, not kept): what bit 5 adds across the tank between band 0 and band
+    32 at 3.2 GHz read -20.3 uS with +0.219 pF, a negative loss, because the off plates' resistors and
+    junctions lose more than the on switch. Fix: the tank bench cuts the bank from the extraction (every
+    line on a bit's plate nodes) and reads each bit's and the whole bank's admittance alone, on at 3.2 GHz,
+    through the trunks' worst path (benches/dco_coarse_q.sp): Q 88.06, 50.73 and 157.69 at tt, ss and ff
+    for the whole bank, the lowest (own `signoff run signoff/dco.toml`, 24 Dec).
+90. **The logic bench's search cases compared the band with the first search's exactly** (issue 13, T13,
+    own runs of the logic bench on the CI run of c9c3a6b's tables): 3.2 GHz sits 3.85 and 4.77 MHz from
+    bands 30 and 29 at tt, inside the count's +-6.25 MHz, so `ip_w_mid` picked 29. Fix: `ip_reset_mid`,
+    `ip_w_mid` and `ip_ref_stop_search` judge by `ip_search`'s rule (the nearest band, or its neighbour
+    within 12.5 MHz).
+91. **`ip_preset_start`'s presets were the old tables' lock point** (27/151; issue 13, T13): about 30 MHz off
+    on the new tables, and the frequency check, now on in the bench, rightly kept lock down. Fix: the
+    presets are the band and fine code where `ip_search_tt` locks.
+92. **The logic's mirror diverged with the frequency check on** (issue 13, T13): in `ramp_beyond_86k` lock
+    fell on the count before |sum e| passed its threshold, and the model's logic, which had no count, read
+    6533 cycles apart. Fix: the bench's traces carry `fmatch`, which model/logic.py and model/mirror.py read.
+93. **An early count in the band search's final pair** (issue 13, T9): with the first four trials at a
+    64-cycle window, when bits 1 and 0 go the same way one of the final pair c, c+1 was counted in the
+    early window, +-12.5 MHz, more than a band step (the model's case `search-pair`: 21 of 200 seeds a band
+    off). Fix: that member is counted once more over the late window (128), and the two errors are scaled
+    to one window before they are compared.
+94. **The model's start-up was 0.41 us short of the product's** (issue 13, T9): model.lock's sequence left
+    out the band search's six path cycles a trial and the sequencer's RESET, start and done edges, and
+    counted ALIGN as 2 (874 cycles to the load edge against the RTL's 915). Fix: the model counts the RTL's
+    edges; tests/test_search_windows.py pins them.
+95. **The lock runs stepped another DCO than the one the jitter integrates** (issue 13, T7): white frequency
+    noise from S_x at 1 MHz (984 fs a cycle at tt) against the measured spectrum's 378 fs. Fix: each run's
+    time error generated from the corner's measured spectrum (model/noise.py).
+96. **The unit test of the behavioural loop failed on its netlist, not on its listed reason** (a find of
+    issue 13's model work; the tree of issue 18 too): pll_top joins the coil through the drawn trunks, whose
+    kit metal resistors the behavioural header (no kit models) doesn't define, so ngspice stopped on an
+    incomplete netlist and the strict expected failure hid it. Fix: a behavioural stand-in of the trunks
+    (benches/behavioural/dco_trunk.spice, plain resistors of the worst path's typical value), which
+    loop_tran takes in place of the build file when --behavioural names it.
+97. **The DCO bench's frequency fit was biased by the duty** (a find of issue 13's coil work, T5): the fit
+    of every crossing time, both directions, against its count is biased by unequal half periods whenever a
+    window holds an even count (0.35 ps apart at ff band 0: +-22.4 kHz a window, up to +-45 kHz a step).
+    After the coupled coil moved ff's tank about 300 kHz, other windows held even counts and fine_step at
+    ff read 326.39 kHz against 300 (297.85 before the coil). Fix: the fit takes an alternating term,
+    t_k = t_0 + k T/2 + d (-1)^k (benches/dco.py's window_freq, used by the dco, tank and loop benches):
+    re-read on the same runs it gives 282.87 kHz with the coupled coil and 275.53 on the CI run of c9c3a6b
+    (the mean of two one-direction fits: 282.87 and 275.58; own re-reads, 24 Dec).
+98. **Coupling the coil's halves did not lift the trough** (issue 13, T5's premise): the centre tap is fed
+    by the DAC's current, so little of the pair's current at twice the carrier flows through the coil; the
+    coil's own drop there was 1.1 mV at tt, and cutting the common-mode inductance fourfold moved the trough
+    of tp 0.1 mV (tt) and -0.5 mV (ff). Fix: k = 0.6 kept as the physical model; the trough is the
+    amplitude's, T1's calibration.
+99. **The amplitude calibration's first cuts** (issue 13, T1-T2, a design study in own run folders, not in
+    the product yet): a 50 uA DAC step is too coarse at ff, where |df/dI| <= 5 kHz/uA holds over 60 uA only
+    (fix: 25 uA steps, a thermometer on the three MSBs); a pfet bypass of the mirror-gate filter has no gate
+    drive, the gate sitting about 0.5 V above vss (the pole read 119 kHz closed as open; fix: an nfet); at
+    ss the bypass opened 850 ns after bias_en moved the tail 17.6 uA (25.6 kHz, a quarter fine step),
+    because the mirror gate slews down from vdd and the bias starts late (fix: open it no earlier than
+    1.45 us after bias_en: 0.63 uA); the detector's replica current set its trip (4 units +50 mV, 1 unit
+    -85 mV; two chosen from the bench); a trough target can't centre every corner (the null of df/dI sits at
+    a trough of 0.094-0.140 V but a differential amplitude of 0.61-0.65 V: the next cut refers the target to
+    ct).
+100. **The noise bench's fit of the tail current's step did not converge at ff** (the clean clone's CI run
+     of e57bf30: "isf: the tail current step's response could not be fitted ... maxfev = 2000"; the loop
+     bench stopped at ff, and lock_time, jitter and loop_bandwidth had no figure there). The coupled coil
+     (T5) moved ff's response, and curve_fit from its fixed start (the last and first windows, 50 ns) did
+     not find the exponential. Fix: for each tau of a log grid the model is linear in its two levels, so the
+     grid gives the least-squares fit outright, and a bounded curve_fit polishes it (benches/noise.py,
+     step_fit; a synthetic step of -2/-3 MHz and 40 ns read back as -2.002/-3.000 MHz and 40.0 ns).
+     At ff after the fix (own loop bench run, 24 Dec) the tail step reads -840.5 kHz settled (-850.9 in the
+     CI run of c9c3a6b) with its time constant at the grid's lower end, 1.0 ns: the windows start 1 ns after
+     the step, so no faster part can be read there, and the extrapolated fast value (+195.1 against -372.0
+     kHz) lies above 150 MHz, outside the jitter's band; the loop bench then ran through (jitter 29.13 ps,
+     0 of 20 seeds, bandwidth 0.526 MHz).
+101. **loop_tran at tt ran past its 60-minute time-out** (the clean clone's CI run of e57bf30; issue 18,
+     V3): its runs before the loop took 10 minutes and the loop run had not finished after 50 CPU-minutes
+     (an own run of the same bench at tt beside it, old coil, also stopped at 60 minutes, its flag up after
+     50; in the CI run of c9c3a6b the bench took about 55). ss and ff locked within it (3.68 us each). Not
+     fixed in this session: the bench is about 10 CPU-minutes a microsecond of the whole deck, and tt locks
+     a window or two later than ss and ff; pending `loop_tran-time`.
+102. **A longer step did not bring loop_tran under its cap** (issue 18, V3; own run at tt, 24 Dec): every
+     run of the bench at 12.5 ps in place of 10 took about 54 minutes on the loaded machine (against 60+
+     at 10 ps in the CI run of e57bf30), and moved the loop: the trap's frequency warping put the presets
+     on band 28 in place of 29, the lock came at 4.96 us and the model read 29 % off (limit 25). Not taken.
+103. **The model misses the transistor loop's lock time at tt** (model_agreement 27.3 %, limit 25; the
+     clean clone's CI run of 793e4a5 and an own signoff sim run of the same commit at tt, 24 Dec, both 5.281
+     against 3.840 us). Read from the run's cycles.csv: the two enter gear 2 with the same integral, but the
+     transistor's phase runs on to +44 ps where the model's turns at +17.5, and the transistor takes 13.9
+     lock windows to the flag against the model's 5. The bench's model ran without the detector's offset,
+     which the architecture's model carries: it now takes the threshold from the run's own decisions (-5.7 ps
+     at tt; the split leaves 3 of 335 decisions off it), which leaves ss and ff where they were (the model
+     re-run with and without it on the printed inputs and cycles of the CI run of e57bf30: the same lock
+     times) and does not close tt. Own runs of the DCO at tt found the fine bank's Sigma-Delta unit moving the
+     tank about a third of a unit's step (pending fd-weight; review T4's memory), but the model with that
+     weight locks sooner, not later (4.0 us). Not found yet; pending `baoret:spec:model_agreement`.
+104. **The amplitude calibration's first cuts (issue 13, T1-T2; own run folders, not yet in the product).**
+     The drawn DAC failed DRC on latch-up rule LU.3 (the switches' p-diffusion more than 15 um from an n-tap:
+     an n-tap strip under the ct bus) and LVS on its ports (a 0.2 um via3 on a 0.6 um pad that Magic does not
+     cut: pads of 0.8 um with a 0.4 um via3). The peak-minus-trough detector tripped at 0.70 V at ff and 0.50
+     at ss while its two comparator pairs sat at different levels (0.15 and 0.65 V: a pfet shifter on each
+     peak node), never tripped at ff while the shifted nodes took the StrongARM's kickback uncapped (100 fF
+     on them), and a threshold referred to the tank's mean through 250 kOhm resistors carried 10-60 mV of the
+     chain's mismatch and loaded the tank with 4-5.5 uS (fixed levels from a divider of a long nfet's VGS).
+     Opening the filter's bypass at AMP_CAL's start, 0.8 us after bias_en, repeats the study's 17.6 uA drift
+     at ss: the bypass opens at AMP_CAL's end, 145 cycles or more after bias_en.
+105. **loop_tran at tt ran past its 60-minute time-out again** (the clean clone's CI run of 2ac0842, 24 Dec,
+     8 cores with every bench of the sign-off started at once): the runs before the loop took 7 minutes and
+     the loop run had not finished 53 minutes later; alone on a lightly loaded machine the same bench took
+     52 minutes (own run of 793e4a5), and the CI run of 793e4a5 ran it through. tt locks at 5.28 us against
+     ss's and ff's 3.68, so its run is the longest and sits at the cap. Not fixed; pending `loop_tran-time`.
+106. **Switching fine lines move the tank, and about half of it is the integrator's** (the cause found for
+     tt's slow gear 2: `model_agreement`, `loop_locks`). Own runs of loop_tran's settle deck at tt, band 29,
+     fine 131 (24 Dec; frequency over 400-500 and 500-600 ns of 600 ns runs, vbf from an ideal source at
+     0.9 V): with the groups ft7 and ft8 switched together at 100 MHz between fine 147 and 115 (mean 131),
+     the DCO runs 105 and 106 kHz faster than at 131 held (about 0.75 of a code; 118 and 105 with the bias
+     cell's vbf). Edges moved by 78, 156 or 234 ps, or switched at 97 MHz: 100 to 140 kHz, so not where the
+     edges fall in the tank's cycle. At a 5 ps step in place of the bench's 10: 68 and 69 kHz; two sources
+     switching at the same times into 1 kOhm each, tied to nothing: 25 and 22 kHz. So about half of the
+     shift at 10 ps is the integrator's (its step cut at each edge, where the trap's period error is
+     smaller) and half the circuit's (the edge charge on the bank's inner nodes, review T4). In the loop,
+     gear 1 switches 16 codes either way at each decision, so its integral settles about 1.3 codes above the
+     code at which gear 2, switching one code, locks (tt's cycles.csv of the CI run of 793e4a5: gear 1's
+     mean fine 131.3 with the phase steady, gear 2's lock at 130.0); at gear 2's Ki the integral takes about
+     130 decisions to come back while the phase runs to +44 ps: the 13.9 windows against the model's 5,
+     which has no such shift. fd-weight's missing 47 kHz (one unit switched at 100 MHz, on half the time) is
+     the size of one line's share here (about 50 kHz a line), so likely the same two causes (not run at 5 ps).
+     Not fixed: the circuit's half is review T4 (the edge charge: a complementary unit), the integrator's
+     half is the bench's step (pending `T4`, `fd-weight`, `baoret:spec:model_agreement`).
+107. **A buffered vbf does not shorten the fine bank's memory** (review T4; own runs, 24 Dec, not taken). The
+     bias cell's vbf behind its divider (4 pF, 35 kOhm) was given a unity-gain five-transistor OTA (25 uA,
+     2 pF on vbf; the divider's 4 pF moved to its input): at tt the blocks bench read vbf 0.888 V, 0.138 mA
+     and a clean start. The DCO code-step bench at ss then read fine_late_frac 0.1103 against 0.1013 without
+     it (own signoff sim runs of c840534 with and without, side by side): the 16-unit step settles in 180 ns
+     in place of 340 with the same share after 50 ns (0.0888 against 0.088), the one-unit step's share is
+     worse, and only the Sigma-Delta's quarter improves (its late share 0.018 against 0.284). The share
+     after 50 ns is the inner nodes' own time (54 kOhm with about 1 pF, about 55 ns), which vbf does not
+     reach. With vbf from an ideal source at 0.5-0.6 V (strong inversion) the share halves at tt (0.040-0.045
+     against 0.061 at 0.9 V, own runs of loop_tran's settle deck), but the step grows 13-14 %, over
+     fine_step's 300 kHz at ff. Left for T4's complementary unit (pending `T4`).
+108. **The DCO's frequency still moves when the filter's bypass opens** (review T2; own decks at tt, ss and
+     ff in /work/runs/s24/drift, 24 Dec, not a bench: the DCO with its loads as the DCO bench joins them,
+     the bias on at 10 ns, the DCO at 650 ns, the bypass open at 810 ns, band 32, fine 128, current code 4,
+     a fixed 6 ps step; frequency in 40 ns windows). On the drawn block's extraction the frequency moves
+     -389, -489 and +333 kHz at tt, ss and ff from the window after the opening to the one 600 ns later (the
+     first band-search step), against a quarter fine step (about 33 kHz). With the bypass held closed the
+     same windows move -194, -407 and +1003 kHz: the DCO is still settling from its start 160 ns before (vbf
+     falls 10-16 mV over the step), so DCO_START's 16 cycles leave the oscillator unsettled whatever the
+     bypass does. The opening's own part (open less closed) is -195, -82 and -670 kHz: at the opening the
+     mirror gate still stands 0.24 mV (tt, ff) and 2.3 mV (ss) off the diode, because the bias cell is still
+     starting, and the open filter then holds that error on CF for its 1.6 us. With the bypass never closed
+     the DCO does not start within the step (the mirror gate 0.21-0.37 V above the diode at 810 ns): the
+     bypass is what lets it start. Cause: the bypass opens 0.8 us after bias_en, before the bias has settled
+     (failures 99 found 1.45 us needed at ss). Not fixed: the architecture opens it at AMP_CAL (review T1),
+     which the product does not have yet. The loop bench's model does not carry this drift; band search
+     lasts 6-8 us, about four of the filter's time constants, so most of the opening's error should be gone
+     when the loop starts (an estimate, not run). T2's drift bound is not met (pending `T2`).
+109. **The code-step bench reads the filter's settling as the fine bank's memory** (review T2; the clean
+     clone's CI run of 45960ef, 24 Dec). With the mirror-gate filter in, `fine_late_frac` read 0.0728, 0.1082
+     and 0.2594 at tt, ss and ff (0.0782, 0.1013 and 0.0779 in the CI run of e57bf30). At ff the one-unit
+     step's settled change (-96.01 kHz) is smaller than its change at 50 ns (-120.92): through fine1's
+     segment the DCO drifts up about 25 kHz (settle_drift_khz 6.70). The bench starts the DCO from its
+     operating point with the bypass open; the likely cause (not read apart: the tail current was not
+     saved) is the tail relaxing through the filter's 1.6 us pole while the steps are read, where df/dI
+     is largest (-84 kHz/uA at ff): the own decks of failures 108 saw the open filter's mirror gate move
+     0.4 mV in 640 ns after the DCO started, and no such drift was read without the filter. The 16-unit step (0.0608)
+     and the Sigma-Delta's quarter (0.055) are not hurt at ff. Not fixed in this run: the bench should start
+     the DCO as the product does, the bypass closed while it starts (DCO_START), and open it before the
+     steps, as it lets vbf go at T_HOLD (pending `baoret:spec:fine_late_frac`, `T2`).
+110. **The co-simulated logic's outputs came out in the wrong order with a 17-bit upper vector** (review T2,
+     the bypass pin `fast` added to benches/cosim/baoret_cosim.sv as output word bit 48; own builds in
+     /work/runs/s24/logic, 24 Dec). ngspice's Verilator shim takes the output vectors in the order of
+     Verilator's model header, which sorts by C type and then by declaration: a 16-bit dout_hi had come
+     first by its type alone, but at 17 bits it is a 32-bit word like dout, and the header put dout first,
+     so every line of the deck would read another bit. Fix: dout_hi is declared before dout (the build's
+     outputs.h then lists dout_hi first; a small d_cosim deck read fast, the state, the coarse code, ib and
+     the loop bit in place), and loop_tran's output list gained fast at the top; run with the old 48-line
+     list, loop_tran stopped on the sequencer's timing ("DCO_START ended at 6.6 ns"), which the unit
+     tests' strict expected failure hid (pending `behavioural-loop-xfail`).

@@ -20,7 +20,7 @@ ngspice vlnggen -- -sv -Wno-fatal --top-module baoret_cosim -GIB=4 -GWIN=32 -GLT
 Instance (each vector is listed from its top bit down):
 
 ```
-acos [d21 d20 ... d1 d0] [q47 q46 ... q1 q0] logic
+acos [d21 d20 ... d1 d0] [q48 q47 ... q1 q0] logic
 .model logic d_cosim simulation="./baoret_cosim.so" delay=50p
 ```
 
@@ -28,11 +28,13 @@ acos [d21 d20 ... d1 d0] [q47 q46 ... q1 q0] logic
   100 ps steps, d_cosim cut steps short and dropped input edges (lock never rose).
 - The outputs that change while the loop runs change on ck200 rising edges only (the wrapper copies the
   ref_clk-domain outputs on ck200), because d_cosim loses output changes when two input edges are handled
-  in one call and both change outputs. The sequencer's lines (div_rst, bias_en, dco_en, ib) leave at
+  in one call and both change outputs. The sequencer's lines (div_rst, bias_en, dco_en, fast, ib) leave at
   once: they change while ck200 stands still (div8 held), where a copy on ck200 would never come.
 - The outputs leave on two vectors (dout, dout_hi): the shim misreads output bits above 31. Verilator's
-  model header orders the ports by width (the 16-bit dout_hi before the 32-bit dout), which is the order
-  the shim takes them in.
+  model header orders the ports by width, then by declaration: a 16-bit dout_hi came before the 32-bit
+  dout by its width alone; the 17-bit dout_hi (bits 48..32 since the filter's bypass, fast, is bit 48) is
+  a 32-bit word there like dout, so the wrapper declares dout_hi first. The header's order is the order
+  the shim takes them in (check the build's `outputs.h`).
 - A reset line that started high and fell 0.1 ns later was not seen as a falling edge (in a behavioural
   run the flops that rst_n alone resets kept Verilator's zero values until a clock edge, and the
   wrapper's loop flag rose from them at the first one). The loop bench holds rst_n low from the start,

@@ -16,7 +16,8 @@ Made by `tools/plots.py` from the run folders that the sign-off's benches leave 
   6.86 ps over the three windows after it.
 - `layout_dco.png` — `$PYTHON_EXE tools/layout_png.py build/dco.gds docs/plots/layout_dco.png 400` (KLayout's
   Python, the kit's layer colours), from the GDS that `make layout` drew on issue 18's floor plan (the
-  layout work's own run, 23 Dec): the drawn DCO block, 225.7 x 228.6 um, the pair in the middle under the
-  coil's met5 landing pads, the coarse bank's 17 rows below it with the plate resistors at the sides, the
+  layout work's own run, 23 Dec; redrawn on 24 Dec with review T2's mirror-gate filter, CF's four rows in
+  the top right corner, by the same command after `make layout`): the drawn DCO block, 225.7 x 228.6 um,
+  the pair in the middle under the coil's met5 landing pads, the coarse bank's 17 rows below it with the plate resistors at the sides, the
   fine bank above, the DAC, its switches and drivers on the left; the empty areas are kept for issue 13's
-  parts; the tank trunks (met4 and met5) run down both sides of the axis.
+  other parts; the tank trunks (met4 and met5) run down both sides of the axis.
