@@ -19,7 +19,9 @@ state; the code lines at 0), from 0 V everywhere (the operating point with every
   C  bias_en rising with the supply over 100 us (its own transient, "bias_slow", with a longer largest step);
   D  the supply over 1 ns, bias_en stepped 1 us later, held low again from T_OFF_D for 0.5 us (a power-down)
      and returned.
-A fifth copy on a steady supply and en gives the reference, its operating point. In each case, from 1.5 us
+A fifth copy on a steady supply and en gives the reference, its operating point. Gear's rule: with trap a
+current through a source on a capacitive node rang from step to step after en's edges, never damped (29.70
+and 32.25 uA in turn at ss, -40 C, 1.89 V, against the node voltages' 30.98 uA; own run of this run's deck). In each case, from 1.5 us
 after en reaches its level (after each rise in D) for 0.5 us, the two output currents and vbf must lie
 within 5 % of the reference's.
 Run "osc" (one copy): the supply over 1 ns with bias_en and fast (1, the bypass closed, as the sequencer
@@ -216,6 +218,7 @@ print ref_idco ref_icml ref_vbf
 set num_threads=1
 set wr_singlescale
 option noinit
+option method=gear
 save {' '.join(cols)}{' i(v.xref.vs_ibd) i(v.xref.vs_ibc) v(xref.vbf)' if ref_copy else ''}
 {ref_ctl}tran {tmax / 10:g} {t_stop:.6g} 0 {tmax:g}
 wrdata start_{tag}.txt {' '.join(cols)}
