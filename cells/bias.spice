@@ -17,17 +17,27 @@ Xmp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 m=2 mult=2         $ di
 * outputs: x2 copies of the core branch
 Xmno ibias_dco vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=2 mult=2   $ 2 x MN1 (2 units): sinks 50 uA from ibias_dco
 Xmpo ibias_cml vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 m=4 mult=4   $ 2 x MP1 (4 units): sources 50 uA into ibias_cml
-* start-up: st high while vn is low, MS3 then pulls current from the PMOS diode into vn
+* start-up: st high while the core carries less than MS1's pull-up (MS2 copies MN1's current 1:1); MS3 then
+* pulls the PMOS diode's gate vp down and MP1 copies that current into MN1. The kick only adds current to the
+* loop, never shunts it. MS2 releases it once MN1 carries MS1's 1.0-2.0 uA, a thousand times the 1 nA above
+* which the core alone drives itself to its running state (the loop's gain above one from there up: dc runs
+* of the core with vn forced, 1.71-1.89 V, -40 to 125 C, tt, ss, ff); if the core falls, the kick returns.
 Xms1 st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 mult=1       $ long and weak: ~1.4 uA pull-up (tt), loses to MS2 once running
 Xms2 st vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1          $ strong against MS1: holds st low (MS3 off) when vn is up
-Xms3 vp st vn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1        $ kick device: small, off in normal operation (Vgs < 0)
+* MS3, the kick, from vp to vss: 0.42/4 sinks 6-18 uA with st at vdd over 1.71-1.89 V, -40 to 125 C and tt, ss,
+* ff, at least five times MS1's 1.0-2.0 uA: with the kick on, MN1 carries at least that much, so MS2 always
+* releases it; and less than a core branch, so the start's overshoot stays near the running currents. L = 4
+* so that it leaks nothing with st near 10 mV at 125 C (the running currents moved by 0.5 ppm at ss). A kick
+* from vp to vn shunts the loop instead: it ties the two PMOS and the two NMOS into a stack of diodes, which at
+* 1.71 V and -40 C settles near 1 uA with vn below MS2's threshold and never releases
+Xms3 vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 mult=1
 * disable switches
 Xof1 vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1   $ en = 0: NMOS gates to vss
 Xof2 vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1    $ en = 0: PMOS gates to vdd
 Xof3 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1   $ en = 0: start-up node low, MS3 off
 * vbf: two equal xhigh_po resistors from a switched top, bypassed
 Xvs vt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 mult=1       $ divider switch: ~0.8 kOhm on, 0.6 % of vbf against 2 x 70 kOhm
-Xr1 vt vbf vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.5                 $ ~70 kOhm: ~13 uA in the divider; tau with CB ~ 0.14 us, settled to 1 % within the BIAS state (64 cycles)
+Xr1 vt vbf vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.5                 $ ~70 kOhm: ~13 uA in the divider; with CB and the fine bank on vbf, within 1 % of its level 1.0 us after en at tt, 1.4 us at ss
 Xr2 vbf vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.5                $ equal to R1: vbf = vdd/2
 Xcb vbf vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45                       $ ~4 pF: noise corner ~1.1 MHz, ~27 nV/sqrt(Hz) at 1 MHz; holds vbf against bank kicks
 .ends bias
