@@ -19,17 +19,17 @@ state; the code lines at 0), from 0 V everywhere (the operating point with every
   C  bias_en rising with the supply over 100 us (its own transient, "bias_slow", with a longer largest step);
   D  the supply over 1 ns, bias_en stepped 1 us later, held low again from T_OFF_D for 0.5 us (a power-down)
      and returned.
-A fifth copy on a steady supply and en gives the reference, its operating point. Gear's rule: with trap a
-current through a source on a capacitive node rang from step to step after en's edges, never damped (29.70
-and 32.25 uA in turn at ss, -40 C, 1.89 V, against the node voltages' 30.98 uA; own run of this run's deck). In each case, from 1.5 us
-after en reaches its level (after each rise in D) for 0.5 us, the two output currents and vbf must lie
-within 5 % of the reference's.
-Run "osc" (one copy): the supply over 1 ns with bias_en and fast (1, the bypass closed, as the sequencer
-holds it through BIAS and DCO_START); dco_en rises when BIAS's 64 reference cycles end (640 ns) and the run
-ends with DCO_START's 16 (800 ns), where AMP_CAL would start; band 31, fine 128, current code 0 (the
-register default). The amplitude is read over the last 50 ns. Trap with a largest step of 50 ps (6.25
-points a 3.2 GHz cycle): at tt the tank reached 0.5 V 4.95 ns after dco_en against 4.29 ns with 10 ps, and
-its smallest bin read 0.7992 against 0.8135 V (own runs of this run's deck); with the step left to the
+A fifth copy on a steady supply and en gives the reference, its operating point. In each case, from 1.5 us
+after en reaches its level (after each rise in D) for 0.5 us, the two output currents and vbf must lie within
+5 % of the reference's. Both transients use Gear's rule: with trap a current through a source on a capacitive
+node rang from step to step after en's edges, never damped (29.70 and 32.25 uA in turn at ss, -40 C, 1.89 V,
+against the node voltages' 30.98 uA; own run of this run's deck).
+Run "osc" (one copy): the supply over 1 ns with bias_en and fast (1, the bypass closed, as the sequencer holds
+it through BIAS and DCO_START); dco_en rises when BIAS's 64 reference cycles end (640 ns) and the run ends
+with DCO_START's 16 (800 ns), where AMP_CAL would start; band 31, fine 128, current code 0 (the register
+default). The amplitude is read over the last 50 ns. Trap with a largest step of 50 ps (6.25 points a 3.2 GHz
+cycle): at tt, 27 C, 1.8 V the tank's difference reached 0.5 V 4.95 ns after dco_en against 4.29 ns with 10
+ps, and its smallest bin read 0.7992 against 0.8135 V (own runs of this run's deck); with the step left to the
 truncation error alone the start came 55 ns late (the small growing swing is below the error's tolerance).
 
 Prints:
