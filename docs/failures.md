@@ -623,3 +623,33 @@ seen. Runs named here were made in the designers' own run folders with the bench
      the loop bit in place), and loop_tran's output list gained fast at the top; run with the old 48-line
      list, loop_tran stopped on the sequencer's timing ("DCO_START ended at 6.6 ns"), which the unit
      tests' strict expected failure hid (pending `behavioural-loop-xfail`).
+111. **CI refused the work of issue 13's T2 for two pending rows that nothing failed under** (the project's
+     CI run of 1cdf8bd, 24-25 Dec, exit 1 after 4837 s). `loop_locks` and `loop_power` stayed on the
+     pending list for the case of a `loop_tran` corner passing its 60-minute time-out (the clean clone's CI
+     run of 45960ef, where ss did); in 1cdf8bd's run every corner locked within it, and the sign-off fails a
+     pending row with nothing failing under it, so the loop's sign-off ended in SIGNOFF FAIL, `make test`
+     stopped before the drawn block's sign-off, and `tools/bench_minutes.py` found no bench folders of it.
+     Fix: both rows removed (a corner that passes its cap now fails them, as it should); an own `signoff sim`
+     run of `loop_tran` at tt on the same tree (25 Dec, /work/runs/base, 50 minutes on a machine loaded by
+     two helpers' runs) locked at 3.681 us, the model 0.0 % off, 11.786 mW. The bench's time stays pending
+     (`loop_tran-time`: its loop run's length waits on the gear times, which wait on the start, review W5).
+112. **The bias did not start at −40 °C on 1.71 V, so the DCO never started** (issue 27; the `start` bench,
+     own `signoff sim` runs at that crossing with tt, ss and ff devices and passives, /work/runs/h27/own,
+     25 Dec). The bias cell, run with its real loads (pll_top less the dividers, detector and receiver)
+     from supply ramps of 1 ns, 1 µs and 100 µs with en, en stepped 1 µs after the supply, and a power-down
+     and return, settled with ibias_dco at 0.48–1.72 µA in every case, against the operating point's 36.05,
+     29.30 and 47.14 µA at tt, ss and ff; at the end of DCO_START the tank read 2.4e-10, 5e-12 and 9e-11 V.
+     The other 24 crossings of tt/ss/ff × 1.71/1.8/1.89 V × −40/27/125 °C started (own sweep). Cause: the
+     kick MS3 ran from vp to vn; while on it tied the core's two PMOS and two NMOS into a stack of diodes,
+     which cannot regenerate, and the stack settled near 1 µA with vn about 0.6 V, where MS2 (a 1:1 copy of
+     MN1) sank 0.12–0.32 µA against MS1's 1.0–1.3 µA pull-up, so the kick never let go. The three sign-off
+     corners never pair cold with a low supply. Fix: the kick pulls vp to vss (0.42/4, 6–18 µA over the
+     crossings, five or more times MS1's pull-up): it adds current to the loop and never shunts it, and with
+     the kick removed the core alone climbs to its running state from about 1 nA. The cell starts at all 27
+     crossings and down to 1.5 V at −40 °C; its running currents are the same to six digits (own op decks).
+     The issue's trial (MS3 0.42/4 from vp to vn) started at all 27 but its operating point was the stuck one
+     at −40 °C and 1.6 V (tt, ff) and 1.5 V (tt, ss), 0.1 V below the range: not taken. Two lessons of the
+     bench: a read at 350–400 ns with both enables together saw no swing even at tt, 27 °C (the 1 ns ramp
+     lifts the mirror-gate filter's 18 pF to vdd, and 50 µA takes about 400 ns to pull it down), so the row
+     reads the product's sequence at the end of DCO_START; and with trap a current through a sense source
+     rang ±4 % after en's edges and never damped, so the bias runs use Gear's rule.
