@@ -128,6 +128,9 @@ Xt vdda vddd 0 ref_in out_p out_n ck800 en en fast div_rst bb ref_clk ck200 s0 s
 + {' '.join(names)} fd ib0 ib1 ib2 pll_top
 .control
 set num_threads=1
+* 1 TOhm from every node to ground (nothing at 800 MHz and above): without it the operating point failed at
+* ff, 1.89 V, -40 C (gmin and source stepping; the dividers' dynamic and held nodes), as the spine bench found
+option rshunt=1e12
 save v(xt.tp) v(xt.tn) v(xt.ck3g2) v(xt.ck1g6) v(ck800) v(xt.div_p)
 op
 tran {STEP:.4e} {tstop:.6e} 0 {STEP:.4e}
