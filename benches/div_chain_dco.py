@@ -10,9 +10,8 @@ met4 values of the corner, as the spine bench passes them). The reference is the
 0.8 V peak to peak from 50 Ohm with 2 pF at the pin. bias_en and dco_en are on, and the mirror-gate filter's
 bypass open (fast 0), the product's state from band search on.
 
-Start: from the circuit's operating point with the enables on (the bias's on state: at ss, 1.71 V and -40 C
-the bias does not start from a supply ramp, a fault of its own), and a 0.5 mA, 50 ps kick across the tank.
-No supply ramp. div8 is held in reset (div_rst high) until T_REL, then released, as the logic releases it.
+Start: from the circuit's operating point with the enables on (the bias's on state; the start from the
+supply is the start bench's), and a 0.5 mA, 50 ps kick across the tank. No supply ramp. div8 is held in reset (div_rst high) until T_REL, then released, as the logic releases it.
 
 The code lines step through SEGMENTS (band, fine): the band search's first trial (band 32) near 3.2 GHz,
 the top of the range (band 0 at fine 255), bands 16 and 48, and the bottom (band 63 at fine 0); fine 128 is
