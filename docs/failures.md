@@ -653,3 +653,20 @@ seen. Runs named here were made in the designers' own run folders with the bench
      lifts the mirror-gate filter's 18 pF to vdd, and 50 µA takes about 400 ns to pull it down), so the row
      reads the product's sequence at the end of DCO_START; and with trap a current through a sense source
      rang ±4 % after en's edges and never damped, so the bias runs use Gear's rule.
+113. **The divider chain divided the tank by 6, and stopped, at ss, 1.71 V, −40 °C** (issue 28). At that
+     crossing the standard devices' thresholds add up to 1.74 V (nfet 0.82 V, pfet 0.92 V, an own .op),
+     more than the supply, so dco_buf's self-biased first stage rested below threshold with almost no
+     gain. From the tank's own swing at current code 0 (0.259 V a side) ck read 0.15–1.07 V at 35 % duty
+     at 3.2 GHz (an own sine run), and the bench driven by the DCO itself (`divchain_dco`, own signoff sim
+     run, /work/runs/h28/runs/s1_ss, 25 Dec) read 16.10 tank cycles per 800 MHz period. The first TSPC was
+     near its own limit there too: on an ideal rail-to-rail clock it divided only up to 3.2 GHz (own runs).
+     The `divchain` bench drives dco_buf from 0.4 V a side at the nominal corners only, more than the tank
+     gives at the slow corners at code 0, and never cold at low supply. Fix: both dco_buf stages on
+     low-threshold devices (1.26 V of thresholds), sized to the same tank-side load (within 0.32 fF a side;
+     its loss fell: 26.5 against 18.4 kOhm at tt); div2_tspc's evaluate and pull-down NMOS low-threshold,
+     XP1, XP3 and XP4 wider, XNA narrower to put the 800 MHz duty back. The chain now divides by 4 at all
+     27 crossings of tt/ss/ff × 1.71/1.8/1.89 V × −40/27/125 °C from the DCO itself (3.917–4.039 tank
+     cycles per 800 MHz period) and from each crossing's smallest tank swing at 2.8–3.8 GHz (108 of 108
+     own sine runs); at 3.2 GHz and 0.30 V a side 20 of 20 mismatch runs divide (the old cells: 1 of 10).
+     Traded: ck no longer nears the rails at 3.8 GHz at ss, 125 °C (pending `dco_buf-swing`). Found and not
+     mended: div8 itself fails at that crossing (pending `baoret:spec:divider_cold_div8`).
