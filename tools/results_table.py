@@ -8,7 +8,8 @@
 Reads the run's spec/values.csv (every figure at every corner and sample) and report.json (each row's
 verdict), and signoff/baoret.limits.toml and signoff/baoret.toml (limits), and signoff/pending (which
 rows are pending). Prints one markdown row a specification row: its limit, its figure at each corner
-(the worst sample where there are samples), its state, and the run that made it."""
+(the worst sample where there are samples), its state, and the run that made it; a row judged at
+conditions of its own (`at`) names them beside its figure."""
 import csv
 import json
 import os
@@ -113,6 +114,10 @@ def main():
         elif s["name"] in pending:
             st = "pending"
         unit = f" ({s['unit']})" if s.get("unit") else ""
+        # a row judged at other conditions than the corners' own (the sign-off's `at`) says which
+        at = s.get("at", {})
+        if at:
+            unit += " at " + ", ".join(f"{k} {v}" for k, v in at.items())
         print(f"| {s['name']} | {s['figure']}{unit} | {lim} | {' | '.join(cells)} | {st} | {name} |")
 
 
