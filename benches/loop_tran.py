@@ -96,18 +96,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spicelib import ROOT, TRUNK, die, edges, read_raw, run_ngspice, signoff_env, subckts, trunk_include  # noqa: E402
 
 BENCH = "loop_tran"
-STEP = 10e-12              # trap, 32 steps a 3.2 GHz cycle; every run of the bench at this one step, so
-                           # that trap's period error (about 0.9 % at this step, 0.3 % more than at
-                           # 6.25 ps) is common to the presets and the loop. Against 6.25 ps (50 steps,
-                           # the kit notes' step for frequency; two runs of this bench at tt in run
-                           # folders, one at each step, both ended at 300 cycles before their third
-                           # held window was over, with the bench's own gears of then) it moved the lock
-                           # time by one lock window (2.39 to 2.07 us, the preset one band lower: 27/175
-                           # to 26/111) and the largest phase error after the flag by 0.4 ps (6.67 to
-                           # 6.26 ps), and cut the bench from about 40 to 21 minutes on the loaded
-                           # machine. A longer step buys nothing: the error control holds the steps near
-                           # 10 ps anyway (a 76 ns run of the whole deck at tt took 7870 steps at 10 ps,
-                           # 7149 at 12.5 and 7027 at 15 ps, and longer at both: 21.5, 25.6, 28.2 s)
+STEP = 15e-12              # trap, 21 steps a 3.2 GHz cycle; every run of the bench at this one step, so
+                           # that trap's period error (about (2 pi / 21)^2 / 12 = 0.8 %) is common to the
+                           # presets and the loop. Since xtrtol 7 (below) the step, not the error control,
+                           # sets the time points: 600 ns of the loop run's deck at tt (own runs, 25 Dec, one
+                           # core each) took 61,291 points and 239 s at 10 ps, 49,274 and 207 s at 12.5,
+                           # 41,198 and 175 s at 15, 31,401 and 149 s at 20. The bench at 15 ps (own signoff
+                           # sim runs, 25 Dec, six at once) locked at 3.681, 4.481 and 3.361 us at tt, ss and
+                           # ff (3.681 at tt and ff at 10 ps in the CI run of 45960ef) in 27-33 minutes a
+                           # corner; at 20 ps it ran 22-32 minutes but the model was 47.6 % off at tt (the
+                           # preset band 26 against 29 at 10 ps, by the trap's warping): not taken
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 # Settling (review C; each a whole number of reference periods, so that the reference's phase carries
@@ -282,7 +280,7 @@ def deck_head(env, cells_path, title, step, restart, logic=False):
 * has them: the stand-in detector, the logic's bridges); xtrtol keeps the analog default in every run of
 * the bench alike (review of the drawn DCO, V3: a 150 ns slice of the loop run at tt took 65.8 s in
 * place of 92.7 s, 1 rejected time point in place of 3459; the tank read 3.1977 against 3.1993 GHz, a
-* period error common to the preset runs and the loop, which all run at it; the step stays 10 ps)
+* period error common to the preset runs and the loop, which all run at it)
 .option xtrtol=7
 * KLU: the same waveforms as the default solver (within 40 nV over a 76 ns run of the whole deck at tt)
 * in 10 % less time
@@ -898,7 +896,8 @@ def main():
     print(f"fine_rms_diff_codes = {fine_rms:.2f}")
     print(f"fine_rms_cycles = {n}")
     print(f"lock_time_model_us = {t_model:.4f}")
-    print(f"lock_time_error_pct = {err_pct:.1f}")
+    # two decimals: a figure a hair over the row's 25 % must not print as 25.0 and read as met
+    print(f"lock_time_error_pct = {err_pct:.2f}")
 
 
 if __name__ == "__main__":

@@ -318,7 +318,7 @@ scaled by the square root of the window (24 → 8, 96 → 34), the shortest with
 one of 1215 starts over ALIGN's range, capture delays, fine gains, slow parts and presets (failures 85);
 the bias and DCO enables are held on by the deck, which starts from the stored oscillating state; the
 code lines are held at the presets until the loop starts; the logic's first 92 edges come from a 1 GHz
-bench clock (the register writes, BIAS and most of DCO_START). Every run is at a 10 ps step with KLU, and
+bench clock (the register writes, BIAS and most of DCO_START). Every run is at a 15 ps step with KLU, and
 with `xtrtol` 7: ngspice cuts trap's tolerance to 1 in any deck with XSPICE devices, which rejected 16 %
 of the time points (failures 86).
 

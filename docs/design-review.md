@@ -39,7 +39,7 @@ shows it fixed.
 | D | the start-up margin leaves out the pair's gds | `benches/dco.py`: (gm/2) ÷ (G_tank + gds/2) at the same operating point; `cells/dco_core.spice`: the DAC's base 124 units (3.1 mA), steps 2, 4, 8 units (code 7 at 3.45 mA) | `startup_margin` at every corner | shown |
 | E | the current DAC's filter passes its noise | `cells/dco_core.spice`: the mirror-gate filter near 100 kHz with its bypass (review T2) | `noise` bench: the tail current's share j_tail_fs, with df/dI measured in the same run, at tt, ss and ff; the loop bench's jitter sources j_dac_ps and j_bias_ps (own runs of 24 Dec on the drawn block with the filter: 0.022 and 0.071 ps at tt, 0.0037 and 0.011 at ss, 0.077 and 0.366 at ff; jitter 0.757, 0.776 and 0.867 ps) | the filter built (T2); df/dI itself is T1's (pending `E`, `T1`) |
 | F | the detector is slow at ss; its offset has no row; the receiver's coupling moves the reference edge | `cells/bbpd.spice`: LVT latch nfets, tail 4 µm, pair 2 µm, shorting device 4 µm, front inverters 3/6 µm at L 0.29, the latch's outputs buffered into a NOR SR latch (no hysteresis); `benches/offset.py`; `benches/loop_tran.py`: the receiver starts settled for the shifted reference | `bbpd_tau` at ss, `bbpd_decides` and the threshold (`bbpd_threshold_ps`, within 1.5 ps of the first cut's over corners) and `bbpd_hysteresis_ps` in the blocks bench; own row `bbpd_offset` (σ over 30 mismatch samples ≤ 5 mV); `loop_tran` figure `rx_drift_fs_per_cycle` | shown |
-| G | the whole-loop bench is too slow | `benches/loop_tran.py`: a restart from a stored state in place of the 1.5 µs settling runs, a 10 ps step (at tt against 6.25 ps: lock time one window apart, the largest phase error after the flag 0.4 ps apart), no reference ramp, hold or re-alignment | the bench's minutes in the CI run (`.ci/run` prints each bench's core-minutes, `tools/bench_minutes.py`); KLU (same waveforms within 40 nV on a 76 ns piece at tt), the preset run folded into the loop run, no align0 run | partly: 38–66 minutes a corner at the product's gear times T0 255, T1 160 (pending `loop_tran-time`, `bench-time`) |
+| G | the whole-loop bench is too slow | `benches/loop_tran.py`: a restart from a stored state in place of the 1.5 µs settling runs, a 15 ps step (failures 114; 10 ps before it, which at tt against 6.25 ps put the lock time one window apart and the largest phase error after the flag 0.4 ps apart), no reference ramp, hold or re-alignment | the bench's minutes in the CI run (`.ci/run` prints each bench's core-minutes, `tools/bench_minutes.py`); KLU (same waveforms within 40 nV on a 76 ns piece at tt), the preset run folded into the loop run, no align0 run | partly: 27, 31 and 33 minutes at tt, ss and ff at 15 ps with the bench's gear times T0 240, T1 64 (own `signoff sim` runs, 25 Dec); 38–66 minutes a corner at the product's T0 255, T1 160 at 10 ps (pending `loop_tran-time`, `bench-time`) |
 | H | a walk's recovery gear is chosen by Kp, its error is in I | `rtl/pi_filter.sv`: on a walk, gear 1 if Kp1 ≥ 8 codes, else gear 0, held max(gear time, (3·Kp + 8 codes)/Ki) decisions (128 at the loop bench's gears) | `logic` bench cases walk and ramp_* at the loop bench's gears: the integral's error after the recovery 0.03–0.42 codes (0.90–1.93 with the first loop's rule, in a run of the same cases before the change, run folder not kept) | shown |
 | I | lol fires on slow drift; no walk before lock | `rtl/lock_detect.sv`: walks judged out of lock too (a failed walk sets cal_fail, and lol only if locked); lol_thr is the bias the integral follows | `logic` bench cases lock (preset near a rail: one walk out of lock, then lock), ramp_loop_86k/225k, ramp_arch_86k/225k, ramp_beyond_86k | shown; ramp_r10_ki2_1_256 stays a listed miss (no drift path) |
 | J | the fine-word crossing tears after ck200 stops | `rtl/dsm.sv`: the ck200 synchroniser, accumulator and fd clear on rst_n & div_rst_n through a ck200 reset synchroniser, and a capture needs two samples taken since the restart (arming); the held word and fine_dec's lines keep their codes (clearing them would step the bank by up to 128 codes in ALIGN) | `logic` bench case div_stop (ck200 stopped at 4 points × 7 restart phases: no torn capture; the first loop's dsm gave 2 torn captures and the clear without arming 5, in runs of the same case before the change) | shown |

@@ -670,3 +670,20 @@ seen. Runs named here were made in the designers' own run folders with the bench
      own sine runs); at 3.2 GHz and 0.30 V a side 20 of 20 mismatch runs divide (the old cells: 1 of 10).
      Traded: ck no longer nears the rails at 3.8 GHz at ss, 125 °C (pending `dco_buf-swing`). Found and not
      mended: div8 itself fails at that crossing (pending `baoret:spec:divider_cold_div8`).
+114. **CI refused the work of issues 27-29 for `loop_tran` past its time-out** (the project's CI run of
+     4374eca, 25 Dec, exit 1 after 4748 s: the loop's sign-off failed its spec check, `make test` stopped
+     before the drawn block's sign-off, and `tools/bench_minutes.py` found no bench folders of it). The
+     part of the output CI kept names no row; the clean clone's CI run of 8b19440 (the same benches, the
+     changes after it only to the pending list and `tools/results_table.py`) shows the cause: `loop_tran`
+     at tt and ss ran past its 60-minute time-out on a host that ran the same 150 ns slice of the loop deck
+     in 112-122 s against 71 s that morning, so `loop_locks`, `model_agreement` and `loop_power` had no
+     figure there. That run was stopped by hand once both corners had passed the time-out. At 10 ps the
+     bench took 50 minutes at tt on a fast host: every CI run was a draw on the host's speed. Cause: since
+     `xtrtol` 7 (failures 86) the 10 ps step, not trap's error control, set the loop deck's time points.
+     Fix: every run of the bench at 15 ps (21 steps a 3.2 GHz cycle; the trap's period error common to all
+     of them): the same 600 ns of the loop deck took 175 s against 239 (own runs, /work/runs/me/spd), and
+     the bench ran 27, 31 and 33 minutes at tt, ss and ff, locking at 3.681, 4.481 and 3.361 us (own
+     `signoff sim` runs, /work/runs/a15tt, a15ss, a15ff). 20 ps ran 22-32 minutes but put the presets three
+     bands lower and the model 47.6 % off at tt: not taken. At ss the model is 25.02 % off, which the bench
+     printed at one decimal as 25.0 and the sign-off read as met; it now prints two decimals, and the row
+     stays pending.
