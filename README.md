@@ -285,7 +285,7 @@ CORNER=ss` (the loop bench), `make logic`, `make model`, `make behavioural`.
 | `rtl/` | the logic, one module a file: the top `baoret_logic` (the IP's logic ports), `regs`, `seq`, `band_search`, `div_count`, `ref_monitor`, `freq_check`, `loop_core` (filter, lock detector and ΣΔ, as the co-simulation runs them), `pi_filter`, `lock_detect`, `dsm`, `fine_dec` |
 | `tb/` | the logic's Verilator bench; `band_tables.py` and the file it generates, `band_tables.svh` (each corner's band table for the band-search cases) |
 | `model/` | the phase-domain model (see The model) |
-| `benches/` | `dco.py` (its plain decks `dco.sp`, `dco_tank.sp`, `dco_coil.sp`), `loop.py`, `loop_tran.py`, `spur.py` (its main deck `spur.sp`), `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `tank.py` and `merge_check.py` (the drawn DCO's range and the merge's exactness, its own sign-off's benches); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
+| `benches/` | `dco.py` (its plain decks `dco.sp`, `dco_tank.sp`, `dco_coil.sp`), `loop.py`, `loop_tran.py`, `spur.py` (its main deck `spur.sp`), `spine.py`, `div8_states.py`, `logic.sh`, `model.py` (the sign-off's benches); `tank.py` and `merge_check.py` (the drawn DCO's range and the merge's exactness, its own sign-off's benches); `dco_step.py` (the fine bank's memory), `noise.py` (the noise sources, run by `loop.py`), `offset.py` (the detector's offset); `cml.py`, `div_chain.py`, `blocks.py` (own checks of single blocks); `start.py` (the bias and the oscillator from a supply ramp, cold at low supply) and `div_chain_dco.py` (the divider chain driven by the DCO itself, cold at low supply); `behavioural/` (stand-ins for debugging); `cosim/` (the co-simulation wrapper) |
 | `signoff/` | `baoret.toml` (benches, cells, own rows), `baoret.limits.toml` (the locked rows, an exact copy), `dco.toml` (the drawn DCO: its layout, schematic, tank and merge benches) with `dco.limits.toml` (its locked row, an exact copy), `pending` |
 | `docs/` | `design-review.md` (R1–R10, the second review's cases, the first loop's review A–K, T6 and T10 of the review at every corner, V1–V3 of the review of the drawn DCO), `failures.md` (design failures, cause and fix), `plots/` |
 | `tools/` | `plots.py` and `results_table.py`, the generators of the plots and of the table above; `layout_png.py`, the layout's picture (KLayout); `merge_parallel.py` and `trunk_ladder.py`, the generators of the merged extraction and of the trunks' resistors; `bench_minutes.py`, each bench's time-out and core-minutes in a sign-off run (CI prints both); `gear_sketch.py`, the per-cycle sketch the loop bench's gears were chosen with (until the model) |

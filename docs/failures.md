@@ -686,4 +686,6 @@ seen. Runs named here were made in the designers' own run folders with the bench
      `signoff sim` runs, /work/runs/a15tt, a15ss, a15ff). 20 ps ran 22-32 minutes but put the presets three
      bands lower and the model 47.6 % off at tt: not taken. At ss the model is 25.02 % off, which the bench
      printed at one decimal as 25.0 and the sign-off read as met; it now prints two decimals, and the row
-     stays pending.
+     stays pending. The benches whose corners ran over half their time-out in the CI run of 45960ef
+     have it raised to about 1.5 times that run's time, within the cap of 60: `dco` 60, `loop` 45,
+     `dco_step` 40, the drawn block's `tank` 25.
