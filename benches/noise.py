@@ -168,9 +168,12 @@ def log(msg):
 BAD = re.compile(r"\berror\b|simulation interrupted|failed!|timestep too small|failed to load|cannot open|"
                  r"singular matrix|no such vector|not found|unknown|iteration limit|aborted|"
                  r"can't find|could not find", re.I)
-# the operating point's source stepping may meet a singular matrix on its way and still complete; that
-# warning, directly followed by "Source stepping completed", is the only one allowed
-STEPPING_OK = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\nNote: Source stepping completed", re.M)
+# the operating point may meet a singular matrix on its first Newton pass and still converge by ngspice's
+# own stepping: that warning, directly followed by "Source stepping completed" or by the start and end of
+# dynamic gmin stepping, is the only one allowed (the chain deck at ff, -40 C meets it at div8's reset
+# latch, xd8.r, whose devices all start off; failures 115)
+STEPPING_OK = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\n(Note: Source stepping completed"
+                         r"|Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed)", re.M)
 
 
 def run(env, name, deck):
@@ -184,7 +187,7 @@ def run(env, name, deck):
     t0 = time.time()
     logp = os.path.join(env["dir"], f"noise_{name}.log")
     text = spicelib.run_ngspice(BENCH, path, logp, bad=re.compile(r"(?!)"))
-    rest = STEPPING_OK.sub("Note: Source stepping completed", text)
+    rest = STEPPING_OK.sub("Note: stepping completed", text)
     found = [ln for ln in rest.splitlines() if BAD.search(ln)]
     if found:
         die(f"ngspice on {path}: " + " | ".join(found[:5]) + f" (log {logp})")

@@ -689,3 +689,12 @@ seen. Runs named here were made in the designers' own run folders with the bench
      stays pending. The benches whose corners ran over half their time-out in the CI run of 45960ef
      have it raised to about 1.5 times that run's time, within the cap of 60: `dco` 60, `loop` 45,
      `dco_step` 40, the drawn block's `tank` 25.
+115. **The loop bench stopped at ff on a warning its own run had survived** (the clean clone's CI run of
+     6290d17, 25 Dec; the same at ff, unseen, in the CI runs of 8b19440 and 4374eca, which stopped or
+     failed before their loop runs at ff were read). Since issue 28's low-threshold dco_buf and TSPC the
+     noise bench's divider-chain deck at ff (1.89 V, −40 °C) meets a singular matrix on the operating
+     point's first Newton pass, at div8's reset latch (xd8.r, whose devices all start off), and ngspice's
+     dynamic gmin stepping then converges. The bench allowed that warning only before "Source stepping
+     completed", so the loop bench exited and `jitter`, `lock_time` and `loop_bandwidth` had no figure at
+     ff. Fix: `benches/noise.py` allows the warning directly followed by a completed gmin stepping too; a
+     stepping that fails still fails the bench.
