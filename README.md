@@ -34,85 +34,102 @@ met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure in the table comes from the clean clone's CI run of 45960ef on 2026-12-24 (`bash .ci/run` on
-a clean clone, HOME set to an otherwise unused folder, 8 cores; 21:24-22:56 UTC, 5508 s, one own run
-sharing the machine for its first minutes). `.ci/run` exited 0: the drawn block's sign-off SIGNOFF PASS,
-the unit tests 61 passed and 2 listed misses. The loop's sign-off ended in SIGNOFF OPEN (41 of 52 items passed, every failure on the pending
-list): `loop_tran` at ss ran past its 60-minute time-out (its loop run at 50.8
-CPU-minutes two minutes before the time-out, unfinished at it), so `loop_locks` and `model_agreement` have no figure at ss; at tt and ff the transistor loop
-locked at 3.681 us, the model 0.0 and 13.0 % off, with the mirror-gate filter (review T2) in. The table
-is made by `tools/results_table.py` from that run's report (a stretch row gates nothing; a row with a
-corner that gave no value shows none). The benches' run time is in State.
+Every figure in the table comes from the clean clone's CI run of d23764d on 2026-12-25 (`bash .ci/run` on
+a clean clone, HOME set to an otherwise unused folder, 8 cores; 22:04-23:10 UTC, 3992 s, one own run (the
+loop bench at ff) sharing the machine for its first 22 minutes). `.ci/run` exited 0: the drawn block's
+sign-off SIGNOFF PASS, the unit tests 61 passed and 2 listed misses. The loop's sign-off ended in SIGNOFF
+OPEN (45 of 56 items passed, every failure on the pending list). Every corner of `loop_tran` locked within
+its time-out. The rows `bias_starts_cold`, `osc_starts_cold`, `divider_cold_tspc` and `divider_cold_div8`
+run at −40 °C and 1.71 V, as their figure column says. The table is made by `tools/results_table.py` from
+that run's report (a stretch row gates nothing; a row with a corner that gave no value shows none). The
+benches' run time is in State.
 
 | row | figure | limit | tt | ss | ff | state | run |
 |---|---|---|---|---|---|---|---|
-| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.938 | 2.786 | 3.016 | met | CI run of 45960ef |
-| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.494 | 3.394 | 3.506 | met | CI run of 45960ef |
-| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 60.4 | 46.23 | 70.67 | met | CI run of 45960ef |
-| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 219.5 | 189.5 | 278.6 | met | CI run of 45960ef |
-| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 94.85 | 79.59 | 99.64 | met | CI run of 45960ef |
-| startup_margin | dco.gm_margin | ≥ 2.0 | 3.351 | 2.056 | 4.723 | met | CI run of 45960ef |
-| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.812 | 1.723 | 1.907 | met | CI run of 45960ef |
-| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of 45960ef |
-| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -65.81 | -66.2 | -65.1 | met | CI run of 45960ef |
-| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.194 (30 samples) | — | met | CI run of 45960ef |
-| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.194 (30 samples) | — | stretch (gates nothing) | CI run of 45960ef |
-| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.45 (30 samples) | 49.72 (30 samples) | 49.2 (30 samples) | met | CI run of 45960ef |
-| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.47 (30 samples) | 52.69 (30 samples) | 50.61 (30 samples) | met | CI run of 45960ef |
-| spine_power | spine.power_mw (mW) | reported | 3.173 | 3.065 | 3.325 | stretch (gates nothing) | CI run of 45960ef |
-| lock_time | loop.lock_time_us (us) | ≤ 20 | 14.58 | 15.96 | 21.08 | pending | CI run of 45960ef |
-| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 0.7575 | 0.7764 | 0.867 | met | CI run of 45960ef |
-| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 0.7575 | 0.7764 | 0.867 | stretch (gates nothing) | CI run of 45960ef |
-| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 13.42 | 12.56 | 11.21 | pending | CI run of 45960ef |
-| loop_locks | loop_tran.locked | ≥ 1 | — | — | — | pending | CI run of 45960ef |
-| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | — | — | — | pending | CI run of 45960ef |
-| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.79 | — | — | met | CI run of 45960ef |
-| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of 45960ef |
-| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of 45960ef |
-| logic_failures | logic.failures | ≤ 0 | 0 | — | — | met | CI run of 45960ef |
-| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.54 | — | — | met | CI run of 45960ef |
-| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 45960ef |
-| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of 45960ef |
-| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of 45960ef |
-| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of 45960ef |
-| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of 45960ef |
-| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of 45960ef |
-| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of 45960ef |
-| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of 45960ef |
-| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of 45960ef |
-| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of 45960ef |
-| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of 45960ef |
-| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of 45960ef |
-| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of 45960ef |
-| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of 45960ef |
-| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.06 | — | met | CI run of 45960ef |
-| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of 45960ef |
-| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of 45960ef |
-| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of 45960ef |
-| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of 45960ef |
-| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of 45960ef |
-| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.2747 | — | — | met | CI run of 45960ef |
-| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2066 | — | — | met | CI run of 45960ef |
-| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of 45960ef |
-| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of 45960ef |
-| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of 45960ef |
-| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0728 | 0.1082 | 0.2594 | pending | CI run of 45960ef |
-| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.14 | — | — | met | CI run of 45960ef |
-| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of 45960ef |
-| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of 45960ef |
-| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of 45960ef |
+| coarse_inner_low | dco.inner_fmin_ghz (GHz) | ≤ 3.12 | 2.938 | 2.786 | 3.016 | met | CI run of d23764d |
+| coarse_inner_high | dco.inner_fmax_ghz (GHz) | ≥ 3.28 | 3.494 | 3.394 | 3.506 | met | CI run of d23764d |
+| coarse_overlap | dco.overlap_min_pct (%) | ≥ 25 | 60.39 | 46.05 | 70.65 | met | CI run of d23764d |
+| fine_step | dco.fine_step_max_khz (kHz) | ≤ 300 | 217.8 | 188.3 | 284.3 | met | CI run of d23764d |
+| fine_monotonic | dco.fine_step_min_khz (kHz) | ≥ 0 | 94.92 | 79.39 | 99 | met | CI run of d23764d |
+| startup_margin | dco.gm_margin | ≥ 2.0 | 3.356 | 2.059 | 4.733 | met | CI run of d23764d |
+| device_voltage | dco.device_v_max (V) | ≤ 1.98 | 1.812 | 1.723 | 1.907 | met | CI run of d23764d |
+| coil_budget | dco.coil_q | ≤ 10.0 | 9.995 | — | — | met | CI run of d23764d |
+| ref_spur | spur.ref_spur_dbc (dBc) | ≤ -40 | -66.08 | -65.98 | -65.41 | met | CI run of d23764d |
+| spine_skew | spine.skew_ps (ps) | ≤ 15 | — | 4.368 (30 samples) | — | met | CI run of d23764d |
+| spine_skew_stretch | spine.skew_ps (ps) | ≤ 8 | — | 4.368 (30 samples) | — | stretch (gates nothing) | CI run of d23764d |
+| spine_duty_low | spine.duty_min_pct (%) | ≥ 46 | 49.18 (30 samples) | 49.07 (30 samples) | 49.36 (30 samples) | met | CI run of d23764d |
+| spine_duty_high | spine.duty_max_pct (%) | ≤ 54 | 51.45 (30 samples) | 52.45 (30 samples) | 50.91 (30 samples) | met | CI run of d23764d |
+| spine_power | spine.power_mw (mW) | reported | 3.173 | 3.064 | 3.325 | stretch (gates nothing) | CI run of d23764d |
+| lock_time | loop.lock_time_us (us) | ≤ 20 | 14.58 | 15.96 | 21.08 | pending | CI run of d23764d |
+| jitter | loop.jitter_rms_ps (ps) | ≤ 2.0 | 0.756 | 0.775 | 0.8656 | met | CI run of d23764d |
+| jitter_stretch | loop.jitter_rms_ps (ps) | ≤ 1.5 | 0.756 | 0.775 | 0.8656 | stretch (gates nothing) | CI run of d23764d |
+| loop_bandwidth | loop.bandwidth_mhz (MHz) | ≤ 10 | 13.46 | 12.6 | 11.26 | pending | CI run of d23764d |
+| loop_locks | loop_tran.locked | ≥ 1 | 1 | 1 | 1 | met | CI run of d23764d |
+| model_agreement | loop_tran.lock_time_error_pct (%) | ≤ 25 | 4.32 | 25.02 | 9.49 | pending | CI run of d23764d |
+| loop_power | loop_tran.power_mw (mW) | ≤ 18.5 | 11.88 | — | — | met | CI run of d23764d |
+| model_worked_jitter | model.worked_jitter_ps (ps) | ≥ 1.482 and ≤ 1.663 | 1.573 | — | — | met | CI run of d23764d |
+| model_worked_fom | model.worked_fom_db (dB) | ≥ 176.9 and ≤ 177.9 | 177.3 | — | — | met | CI run of d23764d |
+| logic_failures | logic.failures | ≤ 0 | 0 | — | — | met | CI run of d23764d |
+| logic_coverage | logic.coverage_pct (%) | ≥ 90 | 99.54 | — | — | met | CI run of d23764d |
+| flow_setup | flow.setup_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of d23764d |
+| flow_hold | flow.hold_slack_ns (ns) | ≥ 0 | — | — | — | pending | CI run of d23764d |
+| flow_drc | flow.drc_violations | ≤ 0 | — | — | — | pending | CI run of d23764d |
+| flow_lvs | flow.lvs_errors | ≤ 0 | — | — | — | pending | CI run of d23764d |
+| flow_antenna | flow.antenna_violations | ≤ 0 | — | — | — | pending | CI run of d23764d |
+| logic_power | flow.power_mw (mW) | ≤ 1.5 | — | — | — | pending | CI run of d23764d |
+| bias_starts | blocks.bias_starts | ≥ 1 | 1 | 1 | 1 | met | CI run of d23764d |
+| bias_dco_current | blocks.bias_i_dco_ua (uA) | ≥ 40 and ≤ 60 | 49.08 | 51.62 | 49.21 | met | CI run of d23764d |
+| bias_cml_current | blocks.bias_i_cml_ua (uA) | ≥ 40 and ≤ 60 | 49.99 | 52.7 | 50.05 | met | CI run of d23764d |
+| bias_supply | blocks.bias_i_ma (mA) | ≤ 0.3 | 0.1158 | — | — | met | CI run of d23764d |
+| ref_rx_no_edges | blocks.rx_edges_no_ref | ≤ 0 | 0 | 0 | 0 | met | CI run of d23764d |
+| ref_rx_duty | blocks.rx_duty_pct (%) | ≥ 45 and ≤ 55 | 49.44 | 49.11 | 49.78 | met | CI run of d23764d |
+| ref_rx_supply | blocks.rx_i_ma (mA) | ≤ 0.3 | 0.2505 | — | — | met | CI run of d23764d |
+| bbpd_decides | blocks.bbpd_correct | ≥ 1 | 1 | 1 | 1 | met | CI run of d23764d |
+| bbpd_tau | blocks.bbpd_tau_ps (ps) | ≤ 30 | — | 28.06 | — | met | CI run of d23764d |
+| bbpd_offset | offset.offset_mv (mV) | ≤ 5 | — | — | — | met | CI run of d23764d |
+| bbpd_supply | blocks.bbpd_i_ma (mA) | ≤ 0.2 | 0.01238 | — | — | met | CI run of d23764d |
+| cml_swing | cml.cml_peak_mv (mV) | ≥ 300 | 327.4 | 315.8 | 327.8 | met | CI run of d23764d |
+| cml_supply | cml.cml_i_ma (mA) | ≤ 2.5 | 2.444 | 2.387 | 2.488 | met | CI run of d23764d |
+| divider_toggles | divchain.toggles | ≥ 1 | 1 | 1 | 1 | met | CI run of d23764d |
+| dco_buf_supply | divchain.i_dco_buf_ma (mA) | ≤ 1.0 | 0.3115 | — | — | met | CI run of d23764d |
+| div2_supply | divchain.i_div2a_ma (mA) | ≤ 0.6 | 0.2162 | — | — | met | CI run of d23764d |
+| div8_supply | divchain.i_div8_ma (mA) | ≤ 0.3 | 0.102 | — | — | met | CI run of d23764d |
+| div8_duty | divchain.duty_div_p_pct (%) | ≥ 48 and ≤ 52 | 50.95 | 51.39 | 50.54 | met | CI run of d23764d |
+| ck200_duty | divchain.duty_ck200_pct (%) | ≥ 48 and ≤ 52 | 49.59 | 49.72 | 49.56 | met | CI run of d23764d |
+| fine_late_frac | dco_step.fine_late_frac | ≤ 0.1 | 0.0781 | 0.1173 | 0.2799 | pending | CI run of d23764d |
+| logic_coverage_expr | logic.coverage_expr_pct (%) | ≥ 90 | 99.14 | — | — | met | CI run of d23764d |
+| logic_mirror | logic.mirror_mismatches | ≤ 0 | 0 | — | — | met | CI run of d23764d |
+| div8_self_correcting | div8.max_edges_to_ring | ≤ 4 | 3 | 3 | 3 | met | CI run of d23764d |
+| div8_states_failed | div8.states_failed | ≤ 0 | 0 | 0 | 0 | met | CI run of d23764d |
+| bias_starts_cold | start.bias_starts at temp -40, vdd 1.71 | ≥ 1 | 1 | 1 | 1 | met | CI run of d23764d |
+| osc_starts_cold | start.osc_amp_v (V) at temp -40, vdd 1.71 | ≥ 0.4 | 0.7801 | 0.5441 | 0.9355 | met | CI run of d23764d |
+| divider_cold_tspc | divchain_dco.ck800_ratio_worst at temp -40, vdd 1.71 | ≥ 3.5 and ≤ 4.5 | 4.011 | 3.917 | 4.005 | met | CI run of d23764d |
+| divider_cold_div8 | divchain_dco.div8_ratio_worst at temp -40, vdd 1.71 | ≥ 7.5 and ≤ 8.5 | 7.951 | 10.92 | 7.971 | pending | CI run of d23764d |
 
 State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
 way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
 
+- The crossings of the supply and temperature ranges (issues 27 and 28; design review, The crossings of the
+  supply and temperature ranges, I27 and I28). Two benches run at −40 °C and 1.71 V with tt, ss and ff
+  devices and passives, from the sign-off's `at` conditions:
+  - `start` (rows `bias_starts_cold`, `osc_starts_cold`): the bias and the oscillator from a supply ramp.
+    The bias's start-up kick now pulls vp to vss (`cells/bias.spice`), so the bias starts there and the tank
+    swings 0.780, 0.544 and 0.936 V at tt, ss and ff (the bias stuck near 1 µA there before: failures 112).
+  - `divchain_dco` (rows `divider_cold_tspc`, `divider_cold_div8`): the divider chain driven by the DCO
+    itself. dco_buf and div2_tspc are on low-threshold devices now, and tank cycles per ck800 period read
+    4.01, 3.92 and 4.00 (6.00 at ss before: failures 113). div8 itself does not divide at ss there (10.92
+    ck800 periods per div_p period, against 7.5-8.5): a find, pending `divider_cold_div8`, not worked on.
+  - The logic's reset test in Icarus is not built (pending `logic-reset-icarus`, issue 29).
+- `loop_tran` runs every simulation at 15 ps (failures 114). At 10 ps its corners ran near the 60-minute
+  time-out, and past it on a slow host. The loop bench's noise deck at ff no longer stops on an operating
+  point that ngspice's gmin stepping solves (failures 115). These two caused CI to refuse 4374eca.
 - Issue 18 (design review, Review of the drawn DCO, V1-V3) redrew the DCO round the coil's landing, made
   the merged extraction exact and checked (`merge_admittance`), counted the trunks' resistance in every DCO
   deck and printed the coarse bank's on-state Q as the tank sees it (own row `coarse_q_on`: 88.06, 50.73,
-  157.69 at tt, ss, ff, against 40). Its CI time is not met: the benches summed 458.4 core-minutes in
-  the CI run of 45960ef (loop_tran 164.9, dco 104.4, loop 65.0, dco_step 58.1, the drawn block's tank
-  27.3) against the 150 a two-core machine allows, and `loop_tran` runs near its 60-minute cap at every
-  corner on a loaded machine (tt 52 and ff 55 minutes in that run, ss past it; tt past it in the CI runs
-  of e57bf30 and 2ac0842): pending `bench-time`, `loop_tran-time`.
+  157.69 at tt, ss, ff, against 40). Its CI time is not met: the benches summed 372.6 core-minutes in
+  the CI run of d23764d (loop_tran 99.4, dco 98.7, loop 65.3, dco_step 46.7, the drawn block's tank
+  23.2; `loop_tran` 32, 35 and 31 minutes at tt, ss and ff) against the 150 that a two-core machine
+  allows (pending `bench-time`, `loop_tran-time`).
 - Issue 13 (design review, Review of the loop at every corner): built T5 (the coil's halves coupled at
   k = 0.6), T7 (the lock runs' DCO noise from the measured spectrum), T9 (the band search's early trials at
   64 cycles, the last two and the final pair at 128; the model counts the product's edges), T11-T13 (new
@@ -136,19 +153,20 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   0.8 us after bias_en, before the bias has settled; the architecture opens it at T1's AMP_CAL; pending
   `T2`).
 - `loop_tran`'s model is fed the detector's threshold as the run's decisions show it (architecture,
-  Model). With the filter in, the transistor loop locks at tt at 3.681 us, the model 0.0 % off, 11.786 mW
-  (the CI run of 45960ef; 5.281 us and 27.3 % before, where gear 1 handed gear 2 an integral about 1.3
-  codes off: failures 106, whose circuit half, the fine bank's edge charge, is still review T4's). At ff
-  3.681 us, 13.0 % off. At ss the run passed its 60-minute time-out, so `loop_locks`, `model_agreement`
-  and `loop_power` stay on the pending list: a CI run in which any corner passes its time-out has no
-  figure there, and the sign-off asks for a pending row's removal only when nothing under it fails.
-- Met in this run at every corner: the DCO's rows, the reference spur, `jitter` (0.758, 0.776 and
-  0.867 ps), the blocks' own rows, the spine, div8, the divider chain, the CML buffer, the logic (failures
-  0, coverage 99.54 %) and the model's worked answers.
-- Not met: `fine_late_frac` (0.1082 at ss and 0.2594 at ff with the filter, failures 109: the code-step
+  Model). At 15 ps the transistor loop locks at 3.681, 4.481 and 3.361 us at tt, ss and ff, the model
+  4.32, 25.02 and 9.49 % off, 11.88 mW at tt (the CI run of d23764d). At ss the model misses the row's 25 %
+  (pending `model_agreement`; its cause is not read apart yet). At 10 ps: 3.681 us at tt, the model 0.0 %
+  off (the CI run of 45960ef; 5.281 us and 27.3 % before the mirror-gate filter, where gear 1 handed gear 2
+  an integral about 1.3 codes off: failures 106, whose circuit half, the fine bank's edge charge, is still
+  review T4's).
+- Met in this run at every corner: the DCO's rows, the reference spur, `jitter` (0.756, 0.775 and
+  0.866 ps), the blocks' own rows, the rows at −40 °C and 1.71 V but `divider_cold_div8`, the spine, div8,
+  the divider chain, the CML buffer, the logic (failures 0, coverage 99.54 %), the model's worked answers,
+  `loop_locks` (and `loop_power`, judged at tt).
+- Not met: `fine_late_frac` (0.1173 at ss and 0.2799 at ff with the filter, failures 109: the code-step
   bench starts the DCO with the bypass open and reads the filter's settling; T4 for the bank's own
-  share), `loop_bandwidth` (the last gear, T8), `lock_time` at ff (21.08 us, T8), T2's drift (failures
-  108), the CI time.
+  share), `loop_bandwidth` (the last gear, T8), `lock_time` at ff (21.08 us, T8), `model_agreement` at
+  ss, `divider_cold_div8` at ss, T2's drift (failures 108), the CI time.
 - Not built yet: the logic's OpenROAD flow and the planted faults (issue 8).
 - The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
   into the ck200 domain before it reaches the bank (second review of the plan, case 1); the model
@@ -158,18 +176,18 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
 
 Each block's supply over the last 32 reference cycles of `loop_tran` at tt, in lock (made by
 `tools/results_table.py --power`), against the architecture's budgets (Budgets), from the CI run of
-45960ef (the mirror-gate filter in; the coupled coil).
+d23764d (every run of the bench at 15 ps).
 
 | block | power at tt (mW) | budget (mW) | run |
 |---|---|---|---|
-| DCO core (dco block's vdd) | 5.58 | 6.3 | CI run of 45960ef |
-| dco_buf | 0.50 | 1.8 | CI run of 45960ef |
-| TSPC /2 x 2 (div2_tspc) | 0.61 | 1.6 | CI run of 45960ef |
-| div8 | 0.18 | 0.5 | CI run of 45960ef |
-| bbpd + ref_rx | 0.47 | 0.9 | CI run of 45960ef |
-| bias | 0.21 | 0.5 | CI run of 45960ef |
-| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of 45960ef |
-| all blocks (loop_tran power_mw: 11.79) | 11.79 | 16.1 (row: 18.5) | CI run of 45960ef |
+| DCO core (dco block's vdd) | 5.58 | 6.3 | CI run of d23764d |
+| dco_buf | 0.56 | 1.8 | CI run of d23764d |
+| TSPC /2 x 2 (div2_tspc) | 0.64 | 1.6 | CI run of d23764d |
+| div8 | 0.18 | 0.5 | CI run of d23764d |
+| bbpd + ref_rx | 0.47 | 0.9 | CI run of d23764d |
+| bias | 0.21 | 0.5 | CI run of d23764d |
+| CML buffer (cml_buf) | 4.24 | 4.5 | CI run of d23764d |
+| all blocks (loop_tran power_mw: 11.88) | 11.88 | 16.1 (row: 18.5) | CI run of d23764d |
 
 ## The drawn DCO
 

@@ -80,6 +80,6 @@ fast devices, beyond the three sign-off corners; each fault keeps its row at −
 
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
-| I27 | bias stuck near 1 µA at −40 °C, 1.71 V: its kick shunted the core; no DCO | `cells/bias.spice`: the kick pulls vp to vss | `start` bench: bias_starts_cold, osc_starts_cold at tt, ss, ff | shown in the CI run named in the README |
-| I28 | dco_buf and the first TSPC lose the tank at ss, 1.71 V, −40 °C (÷6) | `cells/dco_buf.spice`, `cells/div2_tspc.spice`: low-threshold devices | `divchain_dco` bench: divider_cold_tspc at tt, ss, ff | shown; div8 there pending (divider_cold_div8) |
+| I27 | bias stuck near 1 µA at −40 °C, 1.71 V: its kick shunted the core; no DCO | `cells/bias.spice`: the kick pulls vp to vss | `start` bench: bias_starts_cold, osc_starts_cold at tt, ss, ff | shown in the CI run of d23764d (tank 0.780, 0.544, 0.936 V) |
+| I28 | dco_buf and the first TSPC lose the tank at ss, 1.71 V, −40 °C (÷6) | `cells/dco_buf.spice`, `cells/div2_tspc.spice`: low-threshold devices | `divchain_dco` bench: divider_cold_tspc at tt, ss, ff | shown in the CI run of d23764d (4.01, 3.92, 4.00); div8 there pending (divider_cold_div8) |
 

@@ -1,19 +1,20 @@
 # Plots
 
 Made by `tools/plots.py` from the run folders that the sign-off's benches leave under
-`build/signoff/baoret/spec/` (not committed). Both come from the CI run of commit 7cb80a1 (2026-12-23,
-`bash .ci/run` on a clean clone).
+`build/signoff/baoret/spec/` (not committed). Both come from the clean clone's CI run of commit d23764d
+(2026-12-25, `bash .ci/run` on a clean clone).
 
 - `tuning.png` — `tools/plots.py tuning <run>/dco/tt <run>/dco/ss <run>/dco/ff docs/plots/tuning.png`:
   every coarse band at fine 0 and 255, and the step from each fine code to the next in the highest,
   middle and lowest band, at tt, ss and ff (the `dco` bench's bands.csv and fine_*.csv).
 - `lock_tt.png` — `tools/plots.py lock <run>/loop_tran/tt docs/plots/lock_tt.png "..."`: the whole
-  transistor loop at tt on the product's logic and register-default gears, from the phase error the
-  product's ALIGN left (the divider 1.99 ns late): the divider's edge less the reference's at each
-  reference edge (whole, and zoomed to ±40 ps with the bench's 15 ps rule shaded), the integer fine code
-  and the lock flag (`loop_tran`'s trace.csv). Gear 0 (255 decisions) pulls the error in with a swing
-  that settles before gear 1; the flag rises 5.11 µs after the load edge and the error stays within
-  6.86 ps over the three windows after it.
+  transistor loop at tt on the product's logic, with the bench's gear times (T0 240, T1 64) and lock
+  window (16 decisions), every run at a 15 ps step, from the phase error the product's ALIGN left (the
+  divider 2.04 ns late): the divider's edge less the reference's at each reference edge (whole, and
+  zoomed to ±40 ps with the bench's 15 ps lock rule shaded), the integer fine code and the lock flag
+  (`loop_tran`'s trace.csv). Gear 0 winds the fine code down to 0 and back while it pulls the error in;
+  the flag rises 3.681 µs after the load edge and the error stays within 6.70 ps over the three windows
+  after it.
 - `layout_dco.png` — `$PYTHON_EXE tools/layout_png.py build/dco.gds docs/plots/layout_dco.png 400` (KLayout's
   Python, the kit's layer colours), from the GDS that `make layout` drew on issue 18's floor plan (the
   layout work's own run, 23 Dec; redrawn on 24 Dec with review T2's mirror-gate filter, CF's four rows in
