@@ -3,7 +3,9 @@
 jitter and loop_bandwidth; architecture, Model).
 
 Everything at the corner of $SIGNOFF_HEADER with the cells of $SIGNOFF_NETLIST, every deck, raw file and
-log in $SIGNOFF_DIR, one ngspice at a time, one thread each. In order:
+log in $SIGNOFF_DIR, one thread an ngspice run. Steps 2 and 3 run as three chains (the DCO's tables, the
+noise bench, the detector's threshold), as many at once as the machine has idle cores
+(spicelib.idle_workers), each one ngspice run at a time; none reads another's results. In order:
 
  1. The product's settings: rtl/regs.sv's register defaults (the localparams D_CTRL .. D_MFINE; the
     register map is in that file's header). The DCO's current code is CTRL's ib field, the band search's
@@ -69,8 +71,9 @@ drift_lock_held, drift_walks, drift_lol (R10), walk24_lock_held, walk24_walks, w
 and lol figures only when a seed locked), sigma_loop_ps (the solved sigma), k_bb_per_ps,
 phase_margin_deg, sigma_det_ps, detector_offset_ps, detector_hysteresis_ps, dco_dx_rms_fs, k_fine_khz
 (the band nearest 3.2 GHz), band_3g2, f_band_3g2_ghz, band_step_codes, slow_frac, slow_tau_ns,
-step_late_frac. The log gives the run time of the noise part and of the rest.
+step_late_frac. The log gives the run time, and the noise part's wall time.
 """
+import concurrent.futures
 import contextlib
 import importlib.util
 import io
@@ -434,6 +437,30 @@ def fig_name(src):
     return "j_" + re.sub(r"_+", "_", re.sub(r"[^a-z0-9]+", "_", re.sub(r"\(.*?\)", "", src.lower()))).strip("_") + "_ps"
 
 
+def timed(fn, *args):
+    """fn(*args) and its wall time in s."""
+    t1 = time.time()
+    out = fn(*args)
+    return out, time.time() - t1
+
+
+def measure_dco(dcob, env, fine_lines, ib):
+    """The runs "loop_bands" and then "loop_kfine" on the bands found.
+    -> (f128, k_near, fk, slow_frac, slow_tau, late_frac)"""
+    t1 = time.time()
+    f128 = measure_bands(dcob, env, fine_lines, ib)
+    log(f"bands at fine 128: {f128[0] / 1e9:.4f} (band 0) .. {f128[63] / 1e9:.4f} GHz (band 63), "
+        f"{time.time() - t1:.0f} s")
+    if np.any(np.diff(f128) >= 0):
+        bad = [c for c in range(63) if f128[c + 1] >= f128[c]]
+        log(f"note: bands not falling with the code at {bad} (the model takes the table as measured)")
+    t1 = time.time()
+    k_near, fk, slow_frac, slow_tau, late_frac = measure_kfine(dcob, env, fine_lines, ib, f128)
+    log(f"K_fine near 3.2 GHz: " + ", ".join(f"band {c} {k_near[c] / 1e3:.1f} kHz" for c in sorted(k_near))
+        + f"; {time.time() - t1:.0f} s")
+    return f128, k_near, fk, slow_frac, slow_tau, late_frac
+
+
 def main():
     t_all = time.time()
     regs = read_regs()
@@ -448,17 +475,20 @@ def main():
             die(f"the netlist has no subckt {c}")
     fine_lines = dcob.fine_table(env["SIGNOFF_DIR"])
 
-    t1 = time.time()
-    f128 = measure_bands(dcob, env, fine_lines, ib)
-    log(f"bands at fine 128: {f128[0] / 1e9:.4f} (band 0) .. {f128[63] / 1e9:.4f} GHz (band 63), "
-        f"{time.time() - t1:.0f} s")
-    if np.any(np.diff(f128) >= 0):
-        bad = [c for c in range(63) if f128[c + 1] >= f128[c]]
-        log(f"note: bands not falling with the code at {bad} (the model takes the table as measured)")
-    t1 = time.time()
-    k_near, fk, slow_frac, slow_tau, late_frac = measure_kfine(dcob, env, fine_lines, ib, f128)
-    log(f"K_fine near 3.2 GHz: " + ", ".join(f"band {c} {k_near[c] / 1e3:.1f} kHz" for c in sorted(k_near))
-        + f"; {time.time() - t1:.0f} s")
+    # three independent chains of runs, as many at once as the machine has idle cores, each one ngspice
+    # at a time with one thread: the DCO's tables (bands, then K_fine on the bands found), the noise
+    # bench, and the detector's threshold (in that order when they run one after another)
+    blocksb = load_bench("blocks_bench", "blocks.py")
+    noiseb = load_bench("noise_bench", "noise.py")
+    workers = spicelib.idle_workers(3)
+    log(f"chains of runs: 3, {workers} at once (idle cores)")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        f_dco = pool.submit(measure_dco, dcob, env, fine_lines, ib)
+        f_noise = pool.submit(timed, measure_noise, noiseb, env)
+        f_det = pool.submit(timed, measure_detector, blocksb)
+        f128, k_near, fk, slow_frac, slow_tau, late_frac = f_dco.result()
+        (offset_s, hyst_s), t_det = f_det.result()
+        (sources, nfigs, njson), t_noise = f_noise.result()
     dco, k_all = model_dco(f128, k_near, slow_frac, slow_tau)
     with open(os.path.join(env["SIGNOFF_DIR"], "loop_dco.json"), "w") as fh:
         json.dump({"what": "the model's DCO written by benches/loop.py: the line through each band's "
@@ -469,15 +499,7 @@ def main():
     band = int(np.argmin(abs(f128 - F_TARGET)))
     step_codes = float(np.mean([(f128[c] - f128[c + 1]) / k_all[c] for c in (band - 1, band) if 0 <= c < 63]))
 
-    t1 = time.time()
-    blocksb = load_bench("blocks_bench", "blocks.py")
-    offset_s, hyst_s = measure_detector(blocksb)
-    log(f"detector: threshold {offset_s * 1e12:+.2f} ps, hysteresis {hyst_s * 1e12:.2f} ps; {time.time() - t1:.0f} s")
-
-    t1 = time.time()
-    noiseb = load_bench("noise_bench", "noise.py")
-    sources, nfigs, njson = measure_noise(noiseb, env)
-    t_noise = time.time() - t1
+    log(f"detector: threshold {offset_s * 1e12:+.2f} ps, hysteresis {hyst_s * 1e12:.2f} ps; {t_det:.0f} s")
     log(f"noise bench: {t_noise:.0f} s; " + ", ".join(f"{k} {v:.4g}" for k, v in nfigs.items()))
     in_loop = {k: float(v["rms_s"]) for k, v in njson["in_loop_sources"].items()}
     sigma_det = math.sqrt(sum(v ** 2 for v in in_loop.values()))
@@ -591,7 +613,7 @@ def main():
         if not np.isfinite(v):
             die(f"figure {k} is {v}")
         print(f"{k} = {v:.5g}" if not isinstance(v, int) else f"{k} = {v}")
-    log(f"run time: noise part {t_noise:.0f} s, the rest {time.time() - t_all - t_noise:.0f} s")
+    log(f"noise part: {t_noise:.0f} s")
     log(f"done in {time.time() - t_all:.0f} s (corner {env['corner'] or 'unnamed'})")
 
 

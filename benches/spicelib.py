@@ -185,6 +185,16 @@ DEFAULT_BAD = re.compile(r"\berror\b|simulation interrupted|failed!|timestep too
                          re.I)
 
 
+def idle_workers(most):
+    """How many of a bench's independent runs to start at once, at most `most`: the cores the machine has
+    that its load average over the last minute leaves idle, and at least one. The sign-off already runs
+    one bench a core, so a bench that started more runs than there are idle cores would only take time
+    from the others (loop_tran's one long run among them); its runs are separate decks, so how many run
+    at once changes no figure, only the wall time."""
+    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
+    return max(1, min(most, int(idle)))
+
+
 def run_ngspice(bench, deck_path, log_path, stops=0, bad=None):
     """Run one ngspice batch job, its output to log_path; a non-zero exit or any line that the
     regular expression `bad` finds fails the bench (by default DEFAULT_BAD, less lines saying "no

@@ -9,65 +9,81 @@
 * Clock: cn = NOR(ck, r) and cp = ~cn, shared by the four Johnson flops and the ck200 flop. While r = 1 the local
 * clock stands in its high phase (cp = 1): every master is closed and every slave open.
 * Reset: rst (active high, from the reference-clock domain) sets the synchroniser at once (r = 1); r clears
-* the five masters (one NMOS each, against a weak keeper only, since the masters are closed), and the open
+* the five masters (one NMOS each; the masters are closed and their keepers' pull-ups off), and the open
 * slaves pass the masters' 0 to s0..s3 at once, with or without a clock (asynchronous assertion). r falls
 * just after the first rising ck edge after rst falls (release on the clock, one synchroniser flop: the logic
 * launches rst and this flop has a whole cycle to settle). r falls while ck is high, so the local clock makes
 * no edge of its own; its first rising edge is the next ck edge, which gives 0001. From the release edge,
 * div_p (= ~s3) falls on the 4th edge and first rises on the 8th edge: one reference period.
-* Flops: transmission-gate master-slave with weak (long) keepers; every storage node is held by a keeper
-* (static), the gates write through the keepers. A flop's output q is its slave's inverter, which drives the
-* next flop, the gates and the s port; outside loads sit only on q, and as gates on sn0 and sn1.
+* Flops: transmission-gate master-slave, static, with clocked keepers: each storage node is held by a clocked
+* inverter that is off while its gate writes, so no write fights a keeper and none is ratioed: each write
+* completes in its clock phase with the standard PMOS threshold near 0.92 V (ss, -40 C). A flop's output q is its slave's inverter, which drives the next flop, the gates and the s port;
+* outside loads sit only on q, and as gates on sn0 and sn1.
 * ck200 = s0 XOR s2 from its own flop (see below): a flop output, so its edges all follow the clock edge by
 * the same delay (a gate on s0 and s2 alternated its periods, since ck200 rose once through s0 rising and once
 * through s0 falling).
 * div_p/div_n: from flop 3's output s3 through a phase splitter (two inverters against a gate and an inverter).
 * Wire loads: every net between gates carries cw_* = 2 fF (architecture, Blocks, ports and budgets); the
 * master and slave nodes inside each flop carry 1 fF. Diffusion: ad = as = 0.29 um x w, pd = ps = 2 w + 0.58 um.
-* Keepers: NMOS W/L 0.42/1.5, PMOS 0.42/0.5, so the transmission gates (PMOS halves 3x) overwrite them at ss
-* (with 0.42/0.35 keepers a gate could not write m = 1: the keeper held m at 0.53 V). Clock to div_p is about
-* 0.39/0.45 ns (div_p rising/falling) at tt, 0.50/0.60 ss, 0.33/0.35 ff; div_p and div_n cross within 9 ps of
-* each other at every corner (own runs of a single div8 on an ideal 800 MHz clock, not a bench of the project).
+* Keepers: minimum devices in stacks; they hold against leakage only (the fast, hot crossing is in the div8
+* bench's grid of own runs, docs/failures.md).
 
 * Positive-edge master-slave flop. m follows d while cp = 0; at cp rising the slave node sn takes mb = ~d,
-* and q = ~sn = d. r = 1 pulls m to 0 (the master is closed then: cp = 1), so mb = 1, sn = 1, q = 0.
+* and q = ~sn = d. r = 1 pulls m to 0 (the master is closed then: cp = 1, and its keeper's pull-up is off with
+* r), so mb = 1, sn = 1 through the open slave, q = 0.
 .subckt div8_dff d cp cn r q sn m mb vdd vss
-XT1n d  cn m   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input gate, minimum: 800 MHz leaves ample time
-XT1p d  cp m   vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master input gate, PMOS half, 3x: writes m = 1 against the keeper NMOS at ss
-XI1p mb m  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ master inverter: drives the slave gate and the keeper, 1.5x NMOS
-XI1n mb m  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master inverter NMOS, as wide as the PMOS: a low trip point, so mb falls early while m is being written up against the keeper
-XK1p m  mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, weak (long): the input gate and the reset overwrite it
-XK1n m  mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper NMOS, weak (long)
-XR1  m  r  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset: m = 0 against the weak keeper only (master closed while r = 1), minimum
+XT1n d  cn m   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input gate, minimum: no keeper fights it
+XT1p d  cp m   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master input gate, PMOS half, 2x: passes a 1 as fast as the NMOS half passes a 0
+XI1p mb m  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master inverter: the slave gate and two keeper gates (~4 fF), 2x NMOS
+XI1n mb m  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master inverter NMOS, minimum
+XK1r k1a r  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper pull-up, off while r = 1: the reset NMOS writes m = 0 unopposed
+XK1p k1b mb k1a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, clocked inverter mb -> m: holds against leakage only, minimum
+XK1c m  cn k1b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper clock gate: on while cn = 0 (master closed)
+XK1d m  cp k1e vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper clock gate: on while cp = 1 (master closed)
+XK1n k1e mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper NMOS, minimum
+XR1  m  r  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset: m = 0 (master closed while r = 1), minimum
 XT2n mb cp sn  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input gate, minimum
-XT2p mb cn sn  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slave input gate, PMOS half, 3x: writes sn = 1 against the keeper NMOS about as fast as the NMOS half writes 0
+XT2p mb cn sn  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave input gate, PMOS half, 2x
 XQp  q  sn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ output q = ~sn: the next flop's gate, the s0 gate, the s port, the splitter or XNOR (~10 fF), 1.5x NMOS
 XQn  q  sn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output q NMOS, 2x minimum
-XK2p sn q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, weak (long)
-XK2n sn q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper NMOS, weak (long)
+XK2p k2a q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, clocked inverter q -> sn, minimum
+XK2c sn cp k2a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper clock gate: on while cp = 0 (slave closed)
+XK2d sn cn k2e vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper clock gate: on while cn = 1 (slave closed)
+XK2n k2e q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper NMOS, minimum
 Cw_m  m  vss 1f
 Cw_sn sn vss 1f
 .ends div8_dff
 
 .subckt div8 ck rst div_p div_n s0 s1 s2 s3 ck200 vdd vss
-* reset synchroniser on ck itself (not the gated clock). Master: ab = 0 at once while rst = 1; ab = 1 while
-* ck = 0 and rst = 0; held by a keeper loop (a = ~ab) while ck = 1. Slave: x = 0, r = 1 at once while rst = 1;
-* r = 0 while ck = 1 and ab = 1 (the master saw rst low during the last low phase); held by a keeper loop
-* (x = ~r) while ck = 0. So r falls on the first rising ck edge after rst falls.
-XS1 ab ck sk1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master write (ck low and rst low: ab = 1), 2x for the two-high stack
+* reset synchroniser on ck itself (not the gated clock), a master-slave flop with clocked keepers, set by rst.
+* Master: ab = 0 at once while rst = 1; ab = 1 while ck = 0 and rst = 0; held by a clocked keeper (from
+* a = ~ab) while ck = 1. Slave: x = 0, r = 1 at once while rst = 1; x = ab (a clocked inverter of a) while
+* ck = 1; held by a clocked keeper (from r = ~x) while ck = 0. So r falls on the first rising ck edge after
+* rst falls. Every keeper's pull-up is off while rst = 1, so rst writes ab = 0 and x = 0 unopposed.
+XS0p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ckb = ~ck for the synchroniser's clocked gates (four gates), 2x NMOS
+XS0n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ckb inverter NMOS, minimum
+XS1 ab ck sk1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master write (ck low and rst low: ab = 1), 2x for the two-high stack; no keeper fights it
 XS2 sk1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master write stack, rst
-XS3 ab rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst sets the master at once (ab = 0) against the weak keeper, minimum
-XS4 a  ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master loop inverter a = ~ab (drives only the keeper), minimum
-XS5 a  ab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master loop inverter NMOS, minimum
-XS6 ab a  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, weak (long)
-XS7 ab a  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper NMOS, weak (long)
-XS8 r  ck sk2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slave write (ck high and ab = 1: r = 0), 3x for the stack: overpowers XS11
-XS9 sk2 ab vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ slave write stack, ab
-XS10 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst sets the slave at once (x = 0, r = 1) against the weak keeper, minimum
-XS11 r x  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ r = ~x pull-up: raises r (5 gates, ~8 fF) at once on rst; the write stack (3x) still wins against it
-XS12 r x  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ r = ~x pull-down, holds r = 0 while the clock runs
-XS13 x r  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, minimum: only rst (XS10) writes x against it; it also lifts x once the stack pulls r down
-XS14 x r  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper NMOS, minimum: nothing writes x = 1 against it
+XS3 ab rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst sets the master at once (ab = 0), minimum
+XS4 a  ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ master inverter a = ~ab: the keeper and the slave's clocked inverter (four gates), 2x NMOS
+XS5 a  ab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master inverter NMOS, minimum
+XS6r sa rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper pull-up, off while rst = 1
+XS6 sb a  sa  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, clocked inverter a -> ab, minimum
+XS6c ab ckb sb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper clock gate: on while ck = 1
+XS7c ab ck sc  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper clock gate: on while ck = 1
+XS7 sc  a  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper NMOS, minimum
+XS8p sd a  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave write, clocked inverter a -> x while ck = 1 (x = ab): 2x for the two-high stack
+XS8c x  ckb sd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave write clock gate: on while ck = 1
+XS9c x  ck se  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave write clock gate, NMOS: on while ck = 1
+XS9 se  a  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave write NMOS (x = 0 while ab = 0), minimum
+XS10 x rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst sets the slave at once (x = 0, r = 1), minimum
+XS11 r x  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ r = ~x: five reset NMOS, five keeper pull-ups, the NOR and the slave keeper (~12 gates), 1.5x NMOS
+XS12 r x  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ r = ~x NMOS: r falls within ck's high phase after the release edge
+XS13r sf rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper pull-up, off while rst = 1
+XS13 sg r  sf  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, clocked inverter r -> x, minimum
+XS13c x ck sg  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper clock gate: on while ck = 0
+XS14c x ckb sh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper clock gate: on while ck = 0
+XS14 sh r  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper NMOS, minimum
 * local clock: cn = NOR(ck, r), cp = ~cn, shared by the five flops (about 10 gates each)
 XC1 cn ck cc1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR PMOS (ck), 2x for the two-high stack: cn carries 10 gates + XC5 (~15 fF)
 XC2 cc1 r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR PMOS (r), static while the clock runs
@@ -85,7 +101,7 @@ XG1 d0 s3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 a
 XG2 d0 sn0 g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ correction branch: ~s0 in series with (s1 | s2), minimum
 XG3 g1 s1  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ correction branch
 XG4 g1 s2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ correction branch
-XG5 g2 s3  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up stack s3, (sn0 | s1 & s2): up to three high, 5x wide: it writes flop 0's master against its keeper through the gate within half a cycle at sss
+XG5 g2 s3  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up stack s3, (sn0 | s1 & s2): up to three high, 5x wide, so d0 rises within half a cycle at ss, -40 C
 XG6 d0 sn0 g2 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up stack, sn0 branch
 XG7 g3 s1  g2 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up stack, s1 & s2 branch
 XG8 d0 s2  g3 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up stack, s1 & s2 branch
@@ -106,7 +122,7 @@ XDcn div_p ta vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.243
 * others (r = 1: m4 = 0, ck200 = 0); the slave has a clocked keeper, so cs = 0 and cs = 1 are written alike.
 XX0p n3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ n3 = ~s3 for the XNOR alone (on the splitter's node it slowed div_n by 70-90 ps), as a flop output
 XX0n n3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ n3 inverter NMOS
-XX1n x4 s1  s3  vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ XNOR: passes s3 while s1 = 1, 1.5x: two gates in series write m4 against its keeper
+XX1n x4 s1  s3  vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ XNOR: passes s3 while s1 = 1, 1.5x: two gates in series write m4
 XX1p x4 sn1 s3  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ XNOR, PMOS half (sn1 = ~s1 only sees gates), 3x
 XX2n x4 sn1 n3  vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ XNOR: passes n3 = ~s3 while s1 = 0, 1.5x
 XX2p x4 s1  n3  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ XNOR, PMOS half, 3x
@@ -114,8 +130,11 @@ XA1n x4 cn m4  vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 mult=1 ad=0.1827 a
 XA1p x4 cp m4  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ck200 master input gate, PMOS half, 3x
 XA2p mb4 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ck200 master inverter, as the flops'
 XA2n mb4 m4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ck200 master inverter NMOS, as the flops'
-XA3p m4 mb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck200 master keeper, weak (long)
-XA3n m4 mb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck200 master keeper NMOS, weaker than the flops' (two gates in series write m4)
+XA3r k4a r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck200 master keeper pull-up, off while r = 1, as the flops'
+XA3p k4b mb4 k4a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck200 master keeper, clocked inverter mb4 -> m4, minimum
+XA3c m4 cn k4b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck200 master keeper clock gate: on while cn = 0 (master closed)
+XA3d m4 cp k4e vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck200 master keeper clock gate: on while cp = 1 (master closed)
+XA3n k4e mb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ck200 master keeper NMOS, minimum
 XA4 m4 r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset: m4 = 0 against the weak keeper (master closed while r = 1), minimum
 XL1n mb4 cp cs  vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ ck200 slave gate, 1.5x: balances the 3x PMOS half (cs = 0 and cs = 1 written alike)
 XL1p mb4 cn cs  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ ck200 slave gate, PMOS half, 3x
@@ -130,6 +149,8 @@ Cw_ck ck vss 2f
 Cw_rst rst vss 2f
 Cw_ab ab vss 2f
 Cw_x x vss 2f
+Cw_ckb ckb vss 2f
+Cw_a a vss 2f
 Cw_r r vss 2f
 Cw_cn cn vss 2f
 Cw_cp cp vss 2f

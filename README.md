@@ -42,7 +42,9 @@ OPEN (45 of 56 items passed, every failure on the pending list). Every corner of
 its time-out. The rows `bias_starts_cold`, `osc_starts_cold`, `divider_cold_tspc` and `divider_cold_div8`
 run at −40 °C and 1.71 V, as their figure column says. The table is made by `tools/results_table.py` from
 that run's report (a stretch row gates nothing; a row with a corner that gave no value shows none). The
-benches' run time is in State.
+benches' run time is in State. Issue 32 changed div8 after that run: the table's div8, divider-chain and
+loop rows are that run's, from the div8 before it; the mend's own runs and its new rows (`div8_release`,
+`div8_reset_async` and the `div8_*_cold` rows) are in State.
 
 | row | figure | limit | tt | ss | ff | state | run |
 |---|---|---|---|---|---|---|---|
@@ -109,20 +111,41 @@ benches' run time is in State.
 State, in short (the reasons and best figures are in `signoff/pending`; the design failures met on the
 way, with cause and fix, in `docs/failures.md`; the design review's findings in `docs/design-review.md`):
 
-- The crossings of the supply and temperature ranges (issues 27 and 28; design review, The crossings of the
-  supply and temperature ranges, I27 and I28). Two benches run at −40 °C and 1.71 V with tt, ss and ff
-  devices and passives, from the sign-off's `at` conditions:
+- The crossings of the supply and temperature ranges (issues 27, 28 and 32; design review, The crossings of
+  the supply and temperature ranges, I27, I28 and I32). Three benches run at −40 °C and 1.71 V with tt, ss
+  and ff devices and passives, from the sign-off's `at` conditions:
   - `start` (rows `bias_starts_cold`, `osc_starts_cold`): the bias and the oscillator from a supply ramp.
     The bias's start-up kick now pulls vp to vss (`cells/bias.spice`), so the bias starts there and the tank
     swings 0.780, 0.544 and 0.936 V at tt, ss and ff (the bias stuck near 1 µA there before: failures 112).
   - `divchain_dco` (rows `divider_cold_tspc`, `divider_cold_div8`): the divider chain driven by the DCO
     itself. dco_buf and div2_tspc are on low-threshold devices now, and tank cycles per ck800 period read
-    4.01, 3.92 and 4.00 (6.00 at ss before: failures 113). div8 itself does not divide at ss there (10.92
-    ck800 periods per div_p period, against 7.5-8.5): a find, pending `divider_cold_div8`, not worked on.
+    4.01, 3.92 and 4.00 (6.00 at ss before: failures 113).
+  - div8 (issue 32; I32): its keepers are clocked, so no write fights one. The `div8` bench now clocks it
+    with 180 ps edges, no sharper than div2_tspc's ck800, at 800 and 900 MHz (over the band search's
+    fastest trial, 880.9 MHz at ff), at the corners and at −40 °C from 1.71 and 1.75 V (rows
+    `div8_release`, `div8_reset_async` and the `div8_*_cold` rows). In own `signoff sim` runs (26 Dec)
+    every div8 row is met at tt, ss and ff and at both cold supplies, and `divchain_dco` reads 7.966,
+    7.945 and 7.975 ck800 periods per div_p period at tt, ss and ff (10.92 at ss before: failures 116).
+    Own runs of the bench over the 27 crossings and −40 °C at 1.75 V: every state in the ring within 3
+    edges and the release in 8 at both frequencies. The loop bench on it (own runs): jitter 0.748, 0.769
+    and 0.802 ps, lock_time 14.58, 15.96 and 21.08 us, bandwidth 13.905, 12.883 and 12.967 MHz.
   - The logic's reset test in Icarus is not built (pending `logic-reset-icarus`, issue 29).
 - `loop_tran` runs every simulation at 15 ps (failures 114). At 10 ps its corners ran near the 60-minute
-  time-out, and past it on a slow host. The loop bench's noise deck at ff no longer stops on an operating
-  point that ngspice's gmin stepping solves (failures 115). These two caused CI to refuse 4374eca.
+  time-out, and past it on a slow host. With issue 32's div8 it passed the time-out at tt, ss and ff in the
+  clean clone's CI run of 0513539 (26 Dec), on a host that ran the same decks 2.5-3 times as slowly;
+  the new div8 costs the loop deck 3.4 % (failures 118; pending `loop_tran-time`). That run did not end
+  green, and the project's CI refused it after 6905 s (failures 119). Since then the loop bench runs its
+  three chains of runs as many at once as the machine has idle cores, so that in the tail of a sign-off
+  a corner waits on its longest chain, not their sum; `loop_tran`'s loop run is one transient and is not
+  cut. The clean clone's CI run of that change (0387243) met a host as slow again, where `dco`, `loop`
+  and `loop_tran` passed their time-outs, so no CI run of this tree ended green here, and the project's
+  CI refused it after 6722 s (failures 120). The benches with room under the cap now have the time-outs
+  such a host needs (`loop`, `dco_step`, `spur`, `div8`, `spine` and the drawn block's `tank`); `dco` and
+  `loop_tran`, about 33 minutes a corner on a fast host, stay at the 60-minute cap, and a slow host
+  passes it: the clean clone's CI run of 0885174 (26 Dec) had `loop` and `spur` within their new
+  time-outs and `dco` past its cap at every corner, so it did not end green either. The loop bench's
+  noise deck at ff no longer stops on an operating point that ngspice's gmin stepping solves (failures
+  115). These two caused CI to refuse 4374eca.
 - Issue 18 (design review, Review of the drawn DCO, V1-V3) redrew the DCO round the coil's landing, made
   the merged extraction exact and checked (`merge_admittance`), counted the trunks' resistance in every DCO
   deck and printed the coarse bank's on-state Q as the tank sees it (own row `coarse_q_on`: 88.06, 50.73,
@@ -160,13 +183,13 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   an integral about 1.3 codes off: failures 106, whose circuit half, the fine bank's edge charge, is still
   review T4's).
 - Met in this run at every corner: the DCO's rows, the reference spur, `jitter` (0.756, 0.775 and
-  0.866 ps), the blocks' own rows, the rows at −40 °C and 1.71 V but `divider_cold_div8`, the spine, div8,
-  the divider chain, the CML buffer, the logic (failures 0, coverage 99.54 %), the model's worked answers,
-  `loop_locks` (and `loop_power`, judged at tt).
+  0.866 ps), the blocks' own rows, the rows at −40 °C and 1.71 V but `divider_cold_div8` (met since issue
+  32 in own runs), the spine, div8, the divider chain, the CML buffer, the logic (failures 0, coverage
+  99.54 %), the model's worked answers, `loop_locks` (and `loop_power`, judged at tt).
 - Not met: `fine_late_frac` (0.1173 at ss and 0.2799 at ff with the filter, failures 109: the code-step
   bench starts the DCO with the bypass open and reads the filter's settling; T4 for the bank's own
   share), `loop_bandwidth` (the last gear, T8), `lock_time` at ff (21.08 us, T8), `model_agreement` at
-  ss, `divider_cold_div8` at ss, T2's drift (failures 108), the CI time.
+  ss, T2's drift (failures 108), the CI time.
 - Not built yet: the logic's OpenROAD flow and the planted faults (issue 8).
 - The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
   into the ck200 domain before it reaches the bank (second review of the plan, case 1); the model

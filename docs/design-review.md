@@ -73,7 +73,7 @@ where it is open.
 | V2 | the trunks carry the tank's current 78-394 um on 6 um of met4 | `layout/dco*.tcl`: the coil lands on the pair, the coarse bank folded below it, the fine bank above, met4 and met5 strapped 12-32 um wide, the longest run 106.3 um (108 mOhm typical, against 3.1 Ohm); `tools/trunk_ladder.py` and every DCO deck: each net's worst path in series between the coil and the block, the kit's metal at the corner's sheet value and temperature | own `signoff run signoff/dco.toml` of the final tree: SIGNOFF PASS (drc, lvs, drawn_range 182.07/114.13/103.51 MHz, merge_admittance); `startup_margin` with the trunks counted: 3.351, 2.056 and 4.724 at tt, ss and ff (the DCO bench's own code on the band tables of the clean clone's CI run of c9c3a6b, after failures 88) ; the coarse bank's on-state Q as the tank sees it, the trunks' worst path included (`benches/tank.py`'s coarse_q run, `benches/dco_coarse_q.sp`: the bank cut from the extraction, each bit and the whole bank on, 3.2 GHz; own row `coarse_q_on` >= 40 in the block's sign-off): lowest 88.06, 50.73 and 157.69 at tt, ss and ff (the whole bank; bit 5 alone 104.9, 60.9, 185.8), an own `signoff run signoff/dco.toml` of issue 18's last tree, SIGNOFF PASS | partly: the trunks lumped as the worst path (pending `dco-rc`) |
 | V3 | CI runs past what two cores allow; a time-out longer than CI | `tools/bench_minutes.py` and `.ci/run`: every bench's time-out printed and any over 60 minutes fails CI; the budget printed is 150 core-minutes; loop_tran's gear times and window through the register port (T0 240, T1 64, WIN 16) and xtrtol 7; offset, spine, blocks and the loop bench cut with their figures within a tenth of their margins | own runs of each bench before and after (pending `*-time` rows); the clean clone's CI run of c9c3a6b: 392.2 core-minutes, loop_tran locked at tt, ss and ff within its 60 minutes ; the clean clone's CI run of e57bf30 (24 Dec): 410.0 core-minutes, and loop_tran at tt past its 60-minute time-out (failures 101) | open: the benches' sum is over 150, and loop_tran at tt sits at its cap, past it whenever CI loads the machine (pending `bench-time`, `loop_tran-time`, and `baoret:spec:loop_locks`, `baoret:spec:loop_power` for tt's missing figures) |
 
-## The crossings of the supply and temperature ranges (issues 27 and 28)
+## The crossings of the supply and temperature ranges (issues 27, 28 and 32)
 
 The specification's ranges (The requirement: 1.8 V ±5 %, −40 to 125 °C) crossed with typical, slow and
 fast devices, beyond the three sign-off corners; each fault keeps its row at −40 °C and 1.71 V.
@@ -81,5 +81,6 @@ fast devices, beyond the three sign-off corners; each fault keeps its row at −
 | id | finding (short) | fixed in | shown by | state |
 |---|---|---|---|---|
 | I27 | bias stuck near 1 µA at −40 °C, 1.71 V: its kick shunted the core; no DCO | `cells/bias.spice`: the kick pulls vp to vss | `start` bench: bias_starts_cold, osc_starts_cold at tt, ss, ff | shown in the CI run of d23764d (tank 0.780, 0.544, 0.936 V) |
-| I28 | dco_buf and the first TSPC lose the tank at ss, 1.71 V, −40 °C (÷6) | `cells/dco_buf.spice`, `cells/div2_tspc.spice`: low-threshold devices | `divchain_dco` bench: divider_cold_tspc at tt, ss, ff | shown in the CI run of d23764d (4.01, 3.92, 4.00); div8 there pending (divider_cold_div8) |
+| I28 | dco_buf and the first TSPC lose the tank at ss, 1.71 V, −40 °C (÷6) | `cells/dco_buf.spice`, `cells/div2_tspc.spice`: low-threshold devices | `divchain_dco` bench: divider_cold_tspc at tt, ss, ff | shown in the CI run of d23764d (4.01, 3.92, 4.00); div8 there: I32 |
+| I32 | div8 stuck in reset, ÷9-10, at ss, −40 °C, 1.71-1.75 V: ratioed writes against keepers | `cells/div8.spice`: clocked keepers | `div8` bench at −40 °C, 1.71 and 1.75 V, 800/900 MHz; divider_cold_div8 | shown in own signoff sim runs of 26 Dec (/work/runs/dcd_tt, dcd_ss, dcd_ff: 7.966, 7.945, 7.975) |
 

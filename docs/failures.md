@@ -698,3 +698,91 @@ seen. Runs named here were made in the designers' own run folders with the bench
      completed", so the loop bench exited and `jitter`, `lock_time` and `loop_bandwidth` had no figure at
      ff. Fix: `benches/noise.py` allows the warning directly followed by a completed gmin stepping too; a
      stepping that fails still fails the bench.
+116. **div8 did not divide, and did not leave its reset, at ss, −40 °C, 1.71-1.75 V** (issue 32; found by
+     issue 28, `divider_cold_div8` 10.92 at ss). Every storage node was held by a weak keeper that each
+     write overpowered. At ss, −40 °C and 1.71 V the standard PMOS threshold is about 0.92 V, and the writes
+     through PMOS stacks and the transmission gates' PMOS halves lost: the reset synchroniser's master ab
+     stalled below its loop inverter's trip point, so r never fell, and flop 0's master could not take
+     s0 = 1, so every start state stayed at 0000 (the div8 bench at that crossing: 16 states failed, no
+     release at 800 and 900 MHz; own runs, /work/runs/g0). The div8 bench ran at the three corners only,
+     none cold at low supply, on a 60 ps clock at 800 MHz. Fix: every keeper is a clocked inverter, off
+     while its gate writes (the four Johnson flops', the ck200 master's, the synchroniser's two, which take
+     ck and a new ckb), and each keeper's pull-up is off while r or rst sets its node, so no write is
+     ratioed; 142 devices against 109. The div8 bench now runs on 180 ps edges, no sharper than
+     div2_tspc's ck800 (142.6 ps rise at ss, −40 °C, 1.71 V), at 800 and at 900 MHz (the band search's
+     fastest trial, band 0 at fine 128, is 3.5235 GHz at ff: 880.9 MHz), with rows at −40 °C from 1.71 and
+     1.75 V and a row for the release. Over the 27 crossings of tt/ss/ff × 1.71/1.8/1.89 V × −40/27/125 °C
+     and −40 °C at 1.75 V every start state is in the ring within 3 edges and the release takes 8 edges at
+     both frequencies (own runs, /work/runs/g2b); at ss, −40 °C, 1.71 V it still divides at 1.1 GHz
+     (/work/runs/g3b). div8's current in the divider-chain bench fell to 0.0976, 0.0949 and 0.1015 mA at tt,
+     ss and ff (0.102, 0.0985 and 0.1078: the fights drew current), and its div_p duty reads 51.15, 51.5
+     and 50.91 % (own signoff sim runs).
+118. **`loop_tran` ran past its 60-minute time-out at tt, ss and ff with issue 32's div8** (the clean
+     clone's CI run of 0513539, 26 Dec, 8 cores, nothing else on the machine; and, at tt and ss, an earlier
+     own CI run of the same commit that shared the machine with own model runs). The loop runs were
+     unfinished after 43 (tt, ss) and 44 (ff) minutes of CPU. The runs before them, whose decks hold div8's behavioural stand-in and not the
+     cell, took 16 minutes (5-6 in the CI run of d23764d), so that host ran the same decks 2.5-3 times as
+     slowly as the hosts of 25 Dec. div8's clocked keepers add 33 MOS lines to the loop deck: the first
+     120 ns of that run's loop deck at tt took 96.3 s with them against 93.1 s with the div8 before issue
+     32 (own runs side by side on the same host, /work/runs/prof), 3.4 % more. Not mended: the lasting cure
+     is a shorter loop run (review W5's start within a nanosecond) or a cheaper deck (pending
+     `loop_tran-time`).
+119. **CI refused issue 32's work: the loop's sign-off failed its spec check after 6905 s** (the project's
+     CI run of 73ad846, 26 Dec; the output it kept names no row, and `tools/bench_minutes.py` found no
+     folders of the drawn block's sign-off, which `make test` never reached). The clean clone's CI run of
+     0513539 (the same benches) shows the cause: on a slow host the benches that run longest a corner
+     passed their time-outs, `dco` (60 minutes) at tt, ss and ff, `loop` (45) at tt, ss and ff, `loop_tran`
+     (60) at tt, ss and ff, and one `spine` sample its 2; `dco_step` took 37-40 minutes of its 40 there.
+     The CI run of d23764d ran the same decks 2.4-2.5 times as fast (`dco_step` about 934 s a corner
+     against 2224-2379). With eight benches at once, `loop_tran` at ff started there only when a slot
+     freed, 56 minutes in, and its time-out ended the sign-off about two hours in; the project's run
+     ended after 6905 s, as a run of that shape would. Cause: on a fast host `dco` and `loop_tran` run
+     31-35 minutes a corner against their 60 and `loop` 22 against 45, so a host twice as slow passes
+     them; underneath, the benches sum 372.6 core-minutes against 150 (pending `bench-time`). Mended in
+     part: the loop bench runs its three chains of runs (the DCO's tables, the noise bench, the detector's
+     threshold) as many at once as the machine has idle cores, and one after another with every core busy,
+     where more at once would only take time from the other benches. With all three at once it took 2190 s
+     of wall time at tt, where its chains' own times in that run sum to 3564 s (own runs /work/r_tt), and its 43 figures at tt
+     are the same as the serial bench's (/work/w_tt). Not mended: `dco` and `loop_tran` (pending
+     `dco-time`, `loop_tran-time`): `loop_tran`'s loop run is one transient of about 4.4 us. The clean
+     clone's CI run of this change (0387243, 26 Dec from 15:43, nothing else on the machine) met a host as
+     slow again: the loop bench ran its chains one after another (the machine busy), `dco` passed its 60
+     minutes at tt, ss and ff (its band run 1368-1507 s), `loop` its 45 at tt, ss and ff, `spur` took
+     804-831 s of its 15 minutes, and `loop_tran`'s loop runs at tt and ss were unfinished after 40
+     minutes of CPU; so no CI run of this tree ended green here. Tried and not
+     taken: the DCO bench's three fine sweeps as three runs, the later two each after a replay of the sweep
+     before them (fine_step_max the same at each corner, fine_step_min 2.4-5.5 kHz higher, within a tenth
+     of its margin; /work/runs/dcofine): the replays are 23 % more deck, which a loaded machine pays in
+     full; and in a first clean-clone CI run with every split run at once whatever the load (up to 20 runs
+     on 8 cores, three own low-priority runs beside them), the DCO bench's band run took 25-27 minutes a
+     corner and `loop_tran`'s preset sweeps 15 minutes; that run was stopped. The CI run of 0387243, with
+     the DCO bench as before, ran the same band run in 1368-1507 s, so the host was slow then too, and
+     that run does not tell the split's share from the host's. The spur bench's settling aids in `loop_tran`'s settle run (250 ns in place of 800): the tank
+     still drifted 128-281 kHz over its last 90 ns at tt, ss and ff, against 53 kHz at tt after 800 ns,
+     and that drift would bias the gain run's settled fine gain, so the aids' levels are not the settled
+     ones at the precision that run needs.
+120. **CI refused the answer to 119 too: the loop's sign-off failed its spec check after 6722 s** (the
+     project's CI run of e9175ac, 26 Dec; the output it kept names no row, and `tools/bench_minutes.py`
+     again found no folders of the drawn block's sign-off). Same cause as 119: the benches that run
+     longest a corner pass their time-outs on a host 2.4-2.5 times as slow as the CI run of d23764d's,
+     and the benches' sum (372.6 core-minutes in that run) is far over the 150 a two-core machine needs.
+     The host's speed moves by the hour: the same 120 ns slice of `loop_tran`'s loop deck took 66.5 s
+     (26 Dec, about 12:45), 96.3 s (25 Dec) and 84.0 s (26 Dec, 19:00, nothing else on the machine;
+     /work/runs/speed), and 105-125 s with six copies at once (looser reltol, vntol, abstol or chgtol
+     left the Newton iterations at 4.1-4.2 a point; the times' spread, 105 s with abstol 1e-10 and 120 s
+     with none changed, was not read apart from the host's, so the solver's tolerances are not shown to
+     be a lever; /work/runs/speed). Mended in part: the benches with room under the cap took the
+     time-outs a slow host needs, each from its own run there (the drawn block's `tank`, which no slow
+     run reached, from its fast-host time scaled by 2.5): `loop` 45 -> 60 minutes,
+     `dco_step` 40 -> 60, `spur` 15 -> 30, `div8` 5 -> 10, `spine` 2 -> 5 and the drawn block's `tank`
+     25 -> 40. Not mended: `dco` and `loop_tran` run about 31-35 minutes a corner on a fast host against
+     the cap of 60, so a host more than about 1.7 times as slow still fails CI (pending `dco-time`,
+     `loop_tran-time`, `bench-time`); what would cut them is the design review's W4 and W5. The clean
+     clone's CI run of this change (0885174, 26 Dec from 19:45; one own run at the lowest priority beside
+     it for its first 27 minutes) met a slow host again: the DCO bench's band run took 1230 s a corner and
+     `loop_tran`'s runs before the loop 13 minutes (5-6 in the CI run of d23764d). There `loop` ended in
+     2825-2924 s a corner (past the old 45 minutes, within the new 60) and `spur` in 12.3-13.9 minutes
+     (within the new 30), but `dco` passed its 60 minutes at tt, ss and ff in its fine run, and
+     `loop_tran`'s loop runs at tt and ss were unfinished after 34 minutes of CPU. With the sign-off past
+     saving, that run was stopped at 20:46, before `dco_step` and the rest had run. So no CI run of this
+     tree ended green here either.
