@@ -11,13 +11,15 @@ lines (dco_codes.inc) and the control block (dco_ctl.inc), all written here; a d
 copy by hand with the sign-off's start-up file (benches/dco.sp says how). Every figure comes from an
 ngspice run made here:
 
-  run "bands" (dco.sp, transient, trap, one fixed step of 1/50 of the fastest cycle): every coarse band at
-      fine code 0 and at fine code 255, the code lines stepping every few ns (PWL) in one long run; the
-      frequency of each segment is fitted over a fixed window after its switch. The same run gives
+  runs "bands_f0" and "bands_f255" (dco.sp, transient, trap, one fixed step of 1/50 of the fastest cycle),
+      at once: every coarse band at fine code 0, and at fine code 255, the code lines stepping every few ns
+      (PWL) in one long run each, from the DCO's start at band 0; the frequency of each segment is fitted
+      over a fixed window after its switch. The same runs give
       device_v_max: every terminal pair, bulk included, of every MOS device of the drawn block (its parts
       dco_core, dco_coarse and dco_fine), over each window, at the highest current code.
-  run "fine" (dco.sp, transient, the same method): all 256 fine codes in the highest, middle and lowest
-      band (bands sorted by frequency), the fine lines driven through the logic's fine_dec: a testbench
+  runs "fine_high", "fine_mid" and "fine_low" (dco.sp, transient, the same method), at once: all 256 fine
+      codes in the highest, middle and lowest band (bands sorted by frequency), each from the DCO's start
+      at its band and first code, the fine lines driven through the logic's fine_dec: a testbench
       (benches/dco/fine_dec_table.sv) clocks every code through rtl/fine_dec.sv in Icarus Verilog and
       the table it prints is what drives ft/fb here.
   runs "gm_op" (dco.sp, .op) and "gm_ac" (dco_tank.sp, .ac): gm and gds of one side of the pair at the
@@ -37,13 +39,15 @@ Prints (one `name = number` line each): inner_fmin_ghz inner_fmax_ghz overlap_mi
 fine_step_max_khz fine_step_min_khz gm_margin device_v_max coil_q fine_step_mid_khz
 kdco_khz_per_code band_3g2. Writes bands.csv and fine_{high,mid,low}.csv to $SIGNOFF_DIR.
 
-Run time (design review, Review of the drawn DCO, V3): nearly all of it is the two transients, "bands"
-(1.31 us at 5 ps) and "fine" (3.86 us at 1/50 of the fastest cycle); an ngspice start costs under a second.
-Three quarters of each time point is the devices' evaluation (a 60 ns slice of the fine run at ss on the
-extraction with its resistors unmerged: 9.4 s of 12.1 s in the load, 3.2 Newton iterations a point; KLU
-and bypass gave nothing). 22.9 CPU-minutes at tt in a signoff sim run on a loaded machine (bands 460 s,
-fine 1231 s wall). The segments are not settled inside their windows, so their lengths are part of the
-figures, and none is cut:
+Run time (design review, Review of the drawn DCO, V3): nearly all of it is five transients in two groups,
+the runs of each group at once (run_at_once): the two band runs (0.65 us each at 5 ps), then the three fine
+sweeps (1.33 us each at 1/50 of the fastest cycle); an ngspice start costs under a second. With free cores
+the bench's wall time is one band run and one sweep: in own signoff sim runs at tt, ss and ff side by side
+with six more benches' runs (27 Dec, 15-21 ngspice runs on 8 cores; failures 122) the band runs took
+778-887 s and the sweeps 1487-1552 s. Three quarters of each time point is the devices' evaluation (a 60 ns
+slice of the fine run at ss on the extraction with its resistors unmerged: 9.4 s of 12.1 s in the load,
+3.2 Newton iterations a point; KLU and bypass gave nothing). The segments are not settled inside their
+windows, so their lengths are part of the figures, and none is cut:
   - fine codes: 2.8 ns segments (2.2 ns window) in place of 4.2 ns (3.4 ns) saved 18 % of the bench's CPU
     but moved fine_step_max by +6.47 kHz at tt, -1.07 at ss and +11.87 at ff, fine_step_min by -3.46,
     +0.27 and -8.80 (a tenth of their margins: 11.7 and 7.7 kHz), single steps at the thermometer groups'
@@ -51,10 +55,13 @@ figures, and none is cut:
   - bands: in the 8 ns segments at ss a band's frequency still moves 2.5 MHz between 4-6 and 6-8 ns after
     its switch (band 32, every coarse bit switching; read from the run's own data), so a 2 ns window after
     2 ns would move coarse_overlap from 60.8 to 45.5 % (a tenth of its margin: 3.6).
-  - starts: at ss the frequency still drifts 1.6-1.8 kHz/ns at the end of the 200 ns before the mid and
-    high sweeps' first code (the mid sweep's first step is the smallest at ss), and 10 kHz/ns 140 ns after
-    the bands run's fine 0 -> 255 switch.
+  - starts: each run starts the DCO at its own first codes, from the operating point there. When fine 0 and
+    fine 255 were one band run, the fine-255 half was read while the fine bank still settled after the
+    switch between them: against the band tables of the CI run of c9c3a6b, the fine-255 frequencies read
+    now are 4.1-5.0 MHz lower at band 0, the first after the switch, and 0.5-0.7 MHz lower at band 63, where
+    the fine-0 frequencies are 0.2-1.1 MHz lower at every band (failures 122).
 """
+import concurrent.futures
 import os
 import re
 import shutil
@@ -74,14 +81,12 @@ FINE_TABLE_SV = os.path.join(HERE, "dco", "fine_dec_table.sv")
 
 IB_SWEEP = 7          # current code of the frequency sweeps and of device_voltage (the highest)
 IB_START = 0          # current code of startup_margin (the lowest)
-T_START = 250e-9      # first segment of the fine run: start-up and the fine bank's inner-node settling
-T_START_BANDS = 150e-9  # first segment of each half of the band run (start-up; fine 0 -> 255)
+T_START = 250e-9      # first segment of each fine sweep: start-up and the fine bank's inner-node settling
+T_START_BANDS = 150e-9  # first segment of each of the two band runs (start-up)
 T_BAND = 8e-9         # a coarse segment: 4 ns settling, 4 ns window
 W_BAND = 4e-9
 T_FINE = 4.2e-9       # a fine-code segment: 0.75 ns settling, 3.4 ns window
 W_FINE = 3.4e-9
-T_REBAND = 200e-9     # settling after a coarse change inside the fine run (the fine bank's inner
-                      # nodes move with the amplitude and settle with ~60 ns)
 T_EDGE = 50e-12       # code-line edge
 T_GUARD = 50e-12      # a window ends this long before the next switch
 STEPS_PER_CYCLE = 50
@@ -429,35 +434,59 @@ def vec(raw, node, what):
     return raw[key]
 
 
+def run_at_once(jobs):
+    """jobs: [(fn, args)], each an independent ngspice run (each in its own folder, each one thread). All are
+    started at once and the first failure, in list order, stops the bench. The DCO bench is the longest of
+    the sign-off with loop_tran: at once, its runs take a larger share of a busy machine, so its wall time
+    falls while its core time stays the same (each run starts the DCO itself: a few per cent more deck)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futs = [pool.submit(fn, *args) for fn, args in jobs]
+        concurrent.futures.wait(futs)
+    return [f.result() for f in futs]
+
+
 def run_bands(env, fine_lines, devs):
+    """Every coarse band at fine code 0 and at fine code 255: two transients at once, one for each fine
+    code ("bands_f0", "bands_f255"), each starting the DCO at band 0 and stepping the bands."""
     dt = 5e-12  # 1/50 of a 4 GHz cycle: covers the fastest band at every corner
-    sched, windows = [], []
-    t = 0.0
+    nodes = sorted({n for _, h in devs for n in h if n != "0"} | {"tp", "tn"})
+    jobs = []
     for fine in (0, 255):
-        first = True
+        sched, windows = [], []
+        t = 0.0
         for band in range(64):
-            seg = T_START_BANDS if first else T_BAND
+            seg = T_START_BANDS if band == 0 else T_BAND
             sched.append((t, (band, fine)))
             windows.append((band, fine, t + seg - W_BAND - T_GUARD, t + seg - T_GUARD))
             t += seg
-            first = False
-    nodes = sorted({n for _, h in devs for n in h if n != "0"} | {"tp", "tn"})
-    codes, ctl = tran_files(env, "bands", sched, t, dt, [f"v({n})" for n in nodes], fine_lines)
-    _, folder = run_deck(env, "bands", DECK, codes, ctl)
-    raw = read_raw(os.path.join(folder, "dco_bands.raw"))
+        jobs.append((bands_half, (env, fine_lines, devs, nodes, f"bands_f{fine}", sched, windows, t, dt)))
+    freq, vmax, vwhere = {}, 0.0, ""
+    for f, (v, where) in run_at_once(jobs):
+        freq.update(f)
+        if v > vmax:
+            vmax, vwhere = v, where
+    if devs:
+        log(f"device_v_max at {vwhere}")
+    return freq, vmax
+
+
+def bands_half(env, fine_lines, devs, nodes, title, sched, windows, tstop, dt):
+    codes, ctl = tran_files(env, title, sched, tstop, dt, [f"v({n})" for n in nodes], fine_lines)
+    _, folder = run_deck(env, title, DECK, codes, ctl)
+    raw = read_raw(os.path.join(folder, f"dco_{title}.raw"))
     tt = raw.get("time")
     if tt is None:
-        die("bands: no time vector")
-    vd = vec(raw, "tp", "bands") - vec(raw, "tn", "bands")
+        die(f"{title}: no time vector")
+    vd = vec(raw, "tp", title) - vec(raw, "tn", title)
     tc = crossings(tt, vd)
     freq = {}
     vmax, vwhere = 0.0, ""
     for band, fine, t0, t1 in windows:
-        check_step(tt, t0, t1, dt, f"bands: band {band} fine {fine}")
-        freq[(band, fine)] = window_freq(tc, t0, t1, f"bands: band {band} fine {fine}")
+        check_step(tt, t0, t1, dt, f"{title}: band {band} fine {fine}")
+        freq[(band, fine)] = window_freq(tc, t0, t1, f"{title}: band {band} fine {fine}")
         m = (tt >= t0) & (tt < t1)
         for label, hier in devs:
-            v = [vec(raw, n, "bands") for n in hier]
+            v = [vec(raw, n, title) for n in hier]
             v = [x[m] if isinstance(x, np.ndarray) else np.zeros(m.sum()) for x in v]
             for i in range(4):
                 for j in range(i + 1, 4):
@@ -465,41 +494,45 @@ def run_bands(env, fine_lines, devs):
                     if d > vmax:
                         vmax = d
                         vwhere = f"{label} terminals {'dgsb'[i]}{'dgsb'[j]}, band {band} fine {fine}"
-    if devs:
-        log(f"device_v_max at {vwhere}")
-    return freq, vmax
+    return freq, (vmax, vwhere)
 
 
-def run_fine(env, fine_lines, bands_order):
-    """bands_order: [(label, band, ascending)] in run order; one transient for the three sweeps."""
+def run_fine(label, band, up):
+    """One sweep: the DCO started at the band and its first code for T_START, then every code for T_FINE."""
     sched, windows = [], []
     t = 0.0
-    for i, (label, band, up) in enumerate(bands_order):
-        codes = list(range(256)) if up else list(range(255, -1, -1))
-        for j, n in enumerate(codes):
-            seg = (T_START if i == 0 else T_REBAND) if j == 0 else T_FINE
-            sched.append((t, (band, n)))
-            windows.append((label, n, t + seg - W_FINE - T_GUARD, t + seg - T_GUARD))
-            t += seg
+    codes = list(range(256)) if up else list(range(255, -1, -1))
+    for j, n in enumerate(codes):
+        seg = T_START if j == 0 else T_FINE
+        sched.append((t, (band, n)))
+        windows.append((label, n, t + seg - W_FINE - T_GUARD, t + seg - T_GUARD))
+        t += seg
     return sched, windows, t
 
 
 def measure_fine(env, fine_lines, plan, fmax):
+    """plan: [(label, band, ascending)]: one transient a sweep ("fine_<label>"), all at once."""
     dt = np.floor(1.0 / (STEPS_PER_CYCLE * fmax * 1.02) / 1e-14) * 1e-14
     dt = min(dt, 6.25e-12)
-    sched, windows, tstop = run_fine(env, fine_lines, plan)
-    codes, ctl = tran_files(env, "fine", sched, tstop, dt, ["v(tp)", "v(tn)"], fine_lines)
-    _, folder = run_deck(env, "fine", DECK, codes, ctl)
-    raw = read_raw(os.path.join(folder, "dco_fine.raw"))
+    got = run_at_once([(fine_sweep, (env, fine_lines, label, band, up, dt)) for label, band, up in plan])
+    return {label: f for (label, _, _), f in zip(plan, got)}, dt
+
+
+def fine_sweep(env, fine_lines, label, band, up, dt):
+    title = f"fine_{label}"
+    sched, windows, tstop = run_fine(label, band, up)
+    codes, ctl = tran_files(env, title, sched, tstop, dt, ["v(tp)", "v(tn)"], fine_lines)
+    _, folder = run_deck(env, title, DECK, codes, ctl)
+    raw = read_raw(os.path.join(folder, f"dco_{title}.raw"))
     tt = raw.get("time")
     if tt is None:
-        die("fine: no time vector")
-    tc = crossings(tt, vec(raw, "tp", "fine") - vec(raw, "tn", "fine"))
+        die(f"{title}: no time vector")
+    tc = crossings(tt, vec(raw, "tp", title) - vec(raw, "tn", title))
     res = {}
-    for label, n, t0, t1 in windows:
-        check_step(tt, t0, t1, dt, f"fine: {label} band code {n}")
-        res.setdefault(label, {})[n] = window_freq(tc, t0, t1, f"fine: {label} band code {n}")
-    return res, dt
+    for lab, n, t0, t1 in windows:
+        check_step(tt, t0, t1, dt, f"{title}: code {n}")
+        res[n] = window_freq(tc, t0, t1, f"{title}: code {n}")
+    return res
 
 
 def run_gm(env, cells, freq):

@@ -5,9 +5,10 @@ band spared at each end.
 
 $SIGNOFF_NETLIST holds the block `dco` (the extraction of its layout, or its schematic while designing);
 the coil's pi model and the loads (bias, dco_buf with its dummy, cml_buf into 200 fF a side) are the
-project's cells, included here from cells/ as the DCO bench's deck joins them (benches/dco.sp). One run,
-the DCO bench's "bands" run (benches/dco.py: every coarse band at fine code 0 and at fine code 255, trap,
-one fixed step of 1/50 of the fastest cycle, the highest current code), made in $SIGNOFF_DIR/bands.
+project's cells, included here from cells/ as the DCO bench's deck joins them (benches/dco.sp). The DCO
+bench's two band runs, at once (benches/dco.py: every coarse band at fine code 0, and at fine code 255, trap,
+one fixed step of 1/50 of the fastest cycle, the highest current code), made in $SIGNOFF_DIR/bands_f0 and
+bands_f255.
 The inner bands are the 62 left when the highest and the lowest band by frequency are spared.
 
 A second run, "coarse_q" (benches/dco_coarse_q.sp, an .ac at 3.2 GHz, seconds): the coarse bank's on-state
