@@ -204,8 +204,8 @@ def field(v, hi_lo):
 def settings_from_regs(r, fields=None):
     """-> (model.logic.Settings, model.lock.Sequence, the DCO's current code), as regs.sv maps them;
     fields: SEARCH's (search_fields())."""
-    st = Settings(kp0=r["D_GEAR0"] & 7, ki0=r["D_GEAR0"] >> 4, kp1=r["D_GEAR1"] & 7, ki1=r["D_GEAR1"] >> 4,
-                  kp2=r["D_GEAR2"] & 7, ki2=r["D_GEAR2"] >> 4, gear0_cycles=r["D_T0"],
+    st = Settings(kp0=r["D_GEAR0"] & 15, ki0=r["D_GEAR0"] >> 4, kp1=r["D_GEAR1"] & 15, ki1=r["D_GEAR1"] >> 4,
+                  kp2=r["D_GEAR2"] & 15, ki2=r["D_GEAR2"] >> 4, gear0_cycles=r["D_T0"],
                   gear1_cycles=r["D_T1"], lock_window=r["D_WIN"] or 256, lock_thr=r["D_LTHR"] & 0x7F,
                   lol_thr=r["D_LOLTHR"], coarse_step=r["D_CSTEP"], preset_coarse=r["D_MCOARSE"] & 63,
                   preset_fine=r["D_MFINE"])

@@ -131,8 +131,9 @@ STOP_CYCLES = 545          # the run ends three lock windows after the flag rise
                            # cycles after T_SW if it has not risen by then: the loop starts about 17 cycles
                            # after T_SW, and the bench's gears' earliest flag is 240 + 64 + 2 x 16 = 336
                            # decisions after that; the model's latest over the runs of GEAR0_CYCLES' margin
-                           # grid was 464, and 17 + 464 + 3 x 16 + 16 = 545 leaves the three held windows
-                           # and one more
+                           # grid was 464 at the gears before issue 33, and 17 + 464 + 3 x 16 + 16 = 545
+                           # leaves the three held windows and one more (at issue 33's gears that grid's
+                           # runs flag by then in 1134 of 1215: see GEAR0_CYCLES)
 HELD_WINDOWS = 3           # the flag held with lol 0 and the phase inside LOCK_WINDOW_PS this many windows
 RX_EDGES = 16              # reference edges over which the receiver's drift is read, from the loop's start
 LOCK_WINDOW = 16           # decisions, written to WIN (the register's default is 128; see below)
@@ -148,7 +149,13 @@ GEAR1_CYCLES = 64          # T1 (default 160): the gear times of this bench, a s
                            # 1215 runs lock (latest flag at decision 464, median 368); 224/64 locks all too
                            # (latest 544), 208/64 misses 4 and 192/64 16 (gear 0 ends before ALIGN's late
                            # errors are pulled in). With a slow part of 0.1 and presets 2 codes off, 240/64
-                           # misses 1 of 1215 and 224/64 6 (the product's 255/160 at WIN 32: none, latest 639)
+                           # misses 1 of 1215 and 224/64 6 (the product's 255/160 at WIN 32: none, latest
+                           # 639). That grid was run at the gears before issue 33. At issue 33's (GEAR1 Kp 8,
+                           # Ki 1/4; GEAR2 Kp 3/8, Ki 1/32 LSB), the same grid of 1215 runs (26 Dec, an own
+                           # script, not kept) locks 1187 at 240/64 within 1000 decisions, 1134 of them
+                           # within STOP_CYCLES, and all 1215 at the product's 255/160 (latest flag 639).
+                           # The bench's own starts lock at 240/64 at tt, ss and ff (failures 121); at
+                           # 255/160 its runs took 76-91 minutes a corner (pending loop_tran-standins)
 LOCK_WINDOW_PS = 15.0      # |phase error| over the held windows must stay inside this (the first
                            # loop's review, finding A: 50 ps let a slow swing pass as lock)
 FINE_MIN_PRESET, FINE_MAX_PRESET = 16, 239   # a preset stays away from the rails

@@ -45,8 +45,9 @@ FRAC_LSB = 1.0 / 16.0   # the fine word's resolution (8.4)
 
 
 def kp_lsb(kp):
-    """The register's kp (0..7) in fine LSB: Kp = 2^kp / 4 (rtl/pi_filter.sv)."""
-    return 2.0 ** kp / 4.0
+    """The register's kp in fine LSB: Kp = 2^kp / 4 for kp = 0 .. 7, 3/2 of that with the half step (kp + 8,
+    register bit 3; rtl/pi_filter.sv)."""
+    return 2.0 ** (kp & 7) / 4.0 * (1.5 if kp & 8 else 1.0)
 
 
 def ki_lsb(ki):

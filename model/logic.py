@@ -4,7 +4,8 @@ on the ck200 side, rtl/dsm.sv (the first-order Sigma-Delta on the fine word's fr
 
 Each edge first forms every combinational signal from the registers as they stand and the decision bb,
 then updates every register at once, as the RTL does. Units as the RTL's: I (integ) is 8.8 (1/256 LSB),
-the fine word 8.4; Kp = 2^(kp+6), Ki = 2^ki in 1/256 LSB; e = +1 for bb = 1, else -1.
+the fine word 8.4; Kp = 2^(kp+6) in 1/256 LSB for kp = 0 .. 7, and 3/2 of that with the half step (kp + 8,
+register bit 3); Ki = 2^ki in 1/256 LSB; e = +1 for bb = 1, else -1.
 
     fine_next = sat16(I' + Kp e)[15:4]      I' = I - coarse_step*256 on walk_up, + on walk_dn, else I
     I        <- sat16(I' + Ki e)            sat16: 0 .. 65535, never wraps
@@ -48,6 +49,13 @@ class Settings:
         return {f.name: getattr(self, f.name) for f in fields(self)}
 
 
+def kp_units(kp):
+    """pi_filter's kp_units: a gear's Kp in 1/256 LSB, 2^(kp[2:0]+6), plus half of it with the half step
+    kp[3]."""
+    base = 64 << (kp & 7)
+    return base + (base >> 1) if kp & 8 else base
+
+
 def sat16(x):
     """pi_filter's sat16: below 0 gives 0, above 65535 gives 65535."""
     return 0 if x < 0 else (65535 if x > 65535 else x)
@@ -57,7 +65,7 @@ def sat16(x):
 # Two versions: "first-loop", the RTL of commit 6c2d1ca (walks only in lock, the walk's gear bump held for
 # the gear's own time, gear 1 when kp1 >= 6); "review-HI", the logic's rework for findings H and I (walks
 # at any window's end, lol on a failed walk only in lock, the recovery gear held for
-# max(gear time, (3 Kp + 8 codes) / Ki) decisions, gear 1 when kp1 >= 5).
+# max(gear time, (3 Kp + 8 codes) / Ki) decisions, gear 1 when Kp1 >= 8 codes).
 RULES = ("first-loop", "review-HI")
 DEFAULT_RULES = "review-HI"
 
@@ -67,9 +75,9 @@ def recovery(s, rules):
     -> (gear, n_rec or None for the gear's own time)"""
     if rules == "first-loop":
         return (1 if s.kp1 >= 6 else 0), None
-    gear = 1 if s.kp1 >= 5 else 0
+    gear = 1 if kp_units(s.kp1) >= 2048 else 0
     kp, ki = (s.kp1, s.ki1) if gear == 1 else (s.kp0, s.ki0)
-    kp_u = 64 << kp
+    kp_u = kp_units(kp)
     return gear, ((3 * kp_u + 2048) >> ki) & 0xFFFF
 
 
@@ -150,7 +158,7 @@ class Logic:
         # ---- pi_filter, combinational ----
         kp = (s.kp0, s.kp1, s.kp2)[self.gear] if self.gear < 3 else s.kp2
         ki = (s.ki0, s.ki1, s.ki2)[self.gear] if self.gear < 3 else s.ki2
-        kp_u, ki_u = 64 << kp, 1 << ki
+        kp_u, ki_u = kp_units(kp), 1 << ki
         step_u = s.coarse_step << 8
         adj = -step_u if walk_up else (step_u if walk_dn else 0)
         i_adj = self.integ + adj

@@ -50,7 +50,7 @@ module baoret_logic (
     wire [2:0]  ib_reg;
     wire [1:0]  w_sel;
     wire [3:0]  settle;
-    wire [2:0]  kp0, kp1, kp2;
+    wire [3:0]  kp0, kp1, kp2;
     wire [3:0]  ki0, ki1, ki2;
     wire [9:0]  gear0_cycles, gear1_cycles;
     wire [8:0]  lock_window;

@@ -20,7 +20,8 @@
 // (freq_check, from div8's steps a cycle, div_count); baoret_logic ties fcheck_en to 1. fine_int is
 // the integer fine word in the ref_clk domain.
 //
-// Gear settings: Kp = 2^kpN / 4 LSB (0 -> 1/4 ... 7 -> 32), Ki = 2^kiN / 256 LSB (0 -> 1/256 ...
+// Gear settings: Kp = 2^kpN[2:0] / 4 LSB (0 -> 1/4 ... 7 -> 32), 3/2 of that with the half step
+// kpN[3], Ki = 2^kiN / 256 LSB (0 -> 1/256 ...
 // 15 -> 128); gear0_cycles, gear1_cycles in reference cycles; lock_window in decisions; lock_thr,
 // lol_thr bound |sum e| over a window; coarse_step in fine codes.
 module loop_core (
@@ -38,7 +39,7 @@ module loop_core (
     input  wire        flag_clr,       // the sequencer's new start: lol and cal_fail clear
     input  wire [5:0]  preset_coarse,
     input  wire [7:0]  preset_fine,
-    input  wire [2:0]  kp0, kp1, kp2,
+    input  wire [3:0]  kp0, kp1, kp2,
     input  wire [3:0]  ki0, ki1, ki2,
     input  wire [9:0]  gear0_cycles, gear1_cycles,
     input  wire [8:0]  lock_window,

@@ -7,7 +7,9 @@
 //   I    <= sat(I + Ki*e)            anti-windup: I saturates within 0 .. 255 + 255/256, never wraps
 // I carries 8 integer and 8 fractional bits; the fine word carries 8 integer and 4 fractional bits
 // (the fraction is dithered by the Sigma-Delta in the ck200 domain). Units below are 1/256 LSB:
-//   Kp = 2^kp / 4   LSB  ->  2^(kp+6) units, kp = 0 .. 7  (1/4 .. 32 LSB)
+//   Kp = 2^kp / 4   LSB  ->  2^(kp+6) units, kp[2:0] = 0 .. 7  (1/4 .. 32 LSB); kp[3], the half step,
+//                             adds half of that: 3/2 x 2^kp / 4 LSB (3/8 .. 48 LSB), so that the last gear
+//                             can take a Kp between 1/4 and 1/2 LSB (issue 33: 3/8 LSB)
 //   Ki = 2^ki / 256 LSB  ->  2^ki     units, ki = 0 .. 15 (1/256 .. 128 LSB)
 // Step response with e held: fine moves by Kp on the first decision, then by Ki a decision.
 //
@@ -23,8 +25,8 @@
 // the decisions' mean is -dI/Kp (dI the integral's error in codes), so dI decays by the factor
 // (1 - Ki/Kp) a decision: time constant Kp/Ki decisions, and three of them leave 5 % of it. While
 // |dI| > Kp, the decisions saturate and I slews at Ki a decision, at most 8/Ki decisions for 8 codes.
-// So on the walk edge the loop goes to the recovery gear, gear 1 when Kp1 >= 8 codes (kp1 >= 5: the
-// proportional step holds the phase against the whole error), else gear 0, and holds it for
+// So on the walk edge the loop goes to the recovery gear, gear 1 when Kp1 >= 8 codes (the proportional
+// step holds the phase against the whole error), else gear 0, and holds it for
 //   n_rec = max(that gear's time, (3*Kp + 8 codes) / Ki) decisions,
 // then gears down through the usual sequence to gear 2. At the loop bench's gears (Kp1 8, Ki1 1/4
 // LSB) that is 128 decisions, which leaves under 0.4 codes of an 8-code error (the logic bench's
@@ -35,7 +37,7 @@ module pi_filter (
     input  wire        load,         // one cycle after reset: I = preset_fine, gear 0
     input  wire [7:0]  preset_fine,
     input  wire        bb,
-    input  wire [2:0]  kp0, kp1, kp2,
+    input  wire [3:0]  kp0, kp1, kp2,   // [2:0] the power of two, [3] the half step
     input  wire [3:0]  ki0, ki1, ki2,
     input  wire [9:0]  gear0_cycles, gear1_cycles,
     input  wire        walk_up,      // coarse + 1 this cycle: I - coarse_step
@@ -46,8 +48,16 @@ module pi_filter (
     output reg  [11:0] fine,         // 8.4 fine word, registered
     output reg  [15:0] integ         // I, 8.8
 );
-    // Smallest kp whose Kp (2^kp / 4 LSB) covers the worst error a walk leaves (about 8 codes).
-    localparam [2:0] KP_WALK = 3'd5;
+    // The smallest Kp, in 1/256 LSB, that covers the worst error a walk leaves (about 8 codes).
+    localparam [15:0] KP_WALK_U = 16'd2048;
+
+    // A gear's Kp in 1/256 LSB: 2^(kp+6), and half of that again with the half step kp[3].
+    function automatic [15:0] kp_units(input [3:0] k);
+        logic [15:0] base;
+        base = 16'd64 << k[2:0];
+        if (k[3]) kp_units = base + (base >> 1);   // at most 12288
+        else      kp_units = base;
+    endfunction
 
     function automatic [15:0] sat16(input signed [18:0] x);
         if (x < 0)                 sat16 = 16'd0;
@@ -58,7 +68,7 @@ module pi_filter (
     // The gear's Kp and Ki, the walk's step on I, the decision and the load: assignments in one
     // procedural block (if and case), so that line, branch and expression coverage count each rule
     // (review of the first loop, K; review of the loop at every corner, T13).
-    logic [2:0]         kp;
+    logic [3:0]         kp;
     logic [3:0]         ki;
     logic signed [18:0] kp_u, ki_u, step_u, adj, i_adj, f_sum, i_sum;
     /* verilator lint_off UNUSEDSIGNAL */
@@ -72,7 +82,7 @@ module pi_filter (
             2'd1:    begin kp = kp1; ki = ki1; end
             default: begin kp = kp2; ki = ki2; end
         endcase
-        kp_u   = $signed({3'b000, 16'd64 << kp});   // 64 .. 8192
+        kp_u   = $signed({3'b000, kp_units(kp)});   // 64 .. 12288
         ki_u   = $signed({3'b000, 16'd1 << ki});    // 1 .. 32768
         step_u = $signed({3'b000, coarse_step, 8'd0});
         if (walk_up)      adj = -step_u;
@@ -112,19 +122,21 @@ module pi_filter (
     reg  [15:0] gcnt;
     reg         rec;
     logic [1:0]  rec_gear;
-    logic [15:0] kp_rec_u, n_rec, gtime, glen;
+    logic [15:0] kp0_u, kp1_u, kp_rec_u, n_rec, gtime, glen;
     logic [3:0]  ki_rec;
     logic [16:0] rec_sum;
     logic        glast, bump;
     always_comb begin
         // the recovery gear and its Kp and Ki
-        if (kp1 >= KP_WALK) begin
-            rec_gear = 2'd1; kp_rec_u = 16'd64 << kp1; ki_rec = ki1;
+        kp0_u = kp_units(kp0);
+        kp1_u = kp_units(kp1);
+        if (kp1_u >= KP_WALK_U) begin
+            rec_gear = 2'd1; kp_rec_u = kp1_u; ki_rec = ki1;
         end else begin
-            rec_gear = 2'd0; kp_rec_u = 16'd64 << kp0; ki_rec = ki0;
+            rec_gear = 2'd0; kp_rec_u = kp0_u; ki_rec = ki0;
         end
-        // n_rec = (3*Kp + 8 codes) / Ki decisions, in units of 1/256 LSB: (3 * 2^(kp+6) + 2048) >> ki
-        rec_sum  = {1'b0, kp_rec_u} + {kp_rec_u, 1'b0} + 17'd2048;   // at most 26624
+        // n_rec = (3*Kp + 8 codes) / Ki decisions, in units of 1/256 LSB: (3 * Kp_u + 2048) >> ki
+        rec_sum  = {1'b0, kp_rec_u} + {kp_rec_u, 1'b0} + 17'd2048;   // at most 38912
         n_rec    = 16'(rec_sum >> ki_rec);
         if (gear == 2'd0) gtime = {6'd0, gear0_cycles};
         else              gtime = {6'd0, gear1_cycles};

@@ -14,14 +14,18 @@
 //               (band_search's header gives why: the count's error is +-2 counts whatever the
 //               window, so the early steps take the short window and the last steps and the final
 //               pair keep 128)
-//   0x2 GEAR0   [2:0] kp0 (7: Kp 32 LSB)   [7:4] ki0 (10: Ki 4 LSB)
-//   0x3 GEAR1   [2:0] kp1 (6: 16 LSB)      [7:4] ki1 (7: 1/2 LSB)
-//   0x4 GEAR2   [2:0] kp2 (2: 1 LSB)       [7:4] ki2 (3: 1/32 LSB)
-//               (Kp = 2^kp / 4 LSB, Ki = 2^ki / 256 LSB; the gears and T0, T1 are the model's pick
-//               (python3 -m model.gears, model/lock.py) on the band tables, noise and detector measured
-//               by the loop bench at tt, ss and ff in the CI run of 4ed07fc, with ALIGN's error over
-//               -1.0 to +2.5 ns and the margin runs; the loop bench's lock_time row is the product's
-//               figure, and signoff/pending gives what the latest runs showed)
+//   0x2 GEAR0   [2:0] kp0 (7: Kp 32 LSB)   [3] half step (0)   [7:4] ki0 (10: Ki 4 LSB)
+//   0x3 GEAR1   [2:0] kp1 (5: 8 LSB)       [3] half step (0)   [7:4] ki1 (6: 1/4 LSB)
+//   0x4 GEAR2   [2:0] kp2 (0: 1/4 LSB)     [3] half step (1)   [7:4] ki2 (3: 1/32 LSB)
+//               (Kp = 2^kp / 4 LSB, times 3/2 with the half step: GEAR2's default is Kp 3/8 LSB;
+//               Ki = 2^ki / 256 LSB. GEAR0, T0 and T1 are the model's pick (python3 -m model.gears,
+//               model/lock.py) on the band tables, noise and detector measured by the loop bench at
+//               tt, ss and ff in the CI run of 4ed07fc, with ALIGN's error over -1.0 to +2.5 ns and the
+//               margin runs. GEAR1 and GEAR2 are issue 33's: the last gear's bandwidth under the
+//               specification's 10 MHz at every corner with the lock time held, chosen on the loop
+//               bench's model from the corners' measured blocks (the project's failure notes, 121).
+//               The loop bench's lock_time and loop_bandwidth rows are the product's figures, and
+//               signoff/pending gives what the latest runs showed)
 //   0x5 T0      gear 0 time, reference cycles (255)
 //   0x6 T1      gear 1 time (160)
 //   0x7 WIN     lock window, decisions; 0 is 256 (128)
@@ -62,7 +66,7 @@ module regs (
     output wire [1:0]  w_sel,          // the window of the last two trials and the extra measurement
     output wire [1:0]  w_early_sel,    // the window of the first four trials
     output wire [3:0]  settle,
-    output wire [2:0]  kp0, kp1, kp2,
+    output wire [3:0]  kp0, kp1, kp2,
     output wire [3:0]  ki0, ki1, ki2,
     output wire [9:0]  gear0_cycles, gear1_cycles,
     output wire [8:0]  lock_window,
@@ -77,8 +81,8 @@ module regs (
     reg [7:0] r [0:12];
     reg [3:0] addr_q;
 
-    localparam [7:0] D_CTRL = 8'h03, D_SEARCH = 8'h41, D_GEAR0 = 8'hA7, D_GEAR1 = 8'h76,
-                     D_GEAR2 = 8'h32, D_T0 = 8'd255, D_T1 = 8'd160, D_WIN = 8'd128, D_LTHR = 8'd24,
+    localparam [7:0] D_CTRL = 8'h03, D_SEARCH = 8'h41, D_GEAR0 = 8'hA7, D_GEAR1 = 8'h65,
+                     D_GEAR2 = 8'h38, D_T0 = 8'd255, D_T1 = 8'd160, D_WIN = 8'd128, D_LTHR = 8'd24,
                      D_LOLTHR = 8'd96, D_CSTEP = 8'd72, D_MCOARSE = 8'd32, D_MFINE = 8'd128;
 
     logic       rd;
@@ -119,9 +123,9 @@ module regs (
     assign w_sel        = r[1][1:0];
     assign w_early_sel  = r[1][3:2];
     assign settle       = r[1][7:4];
-    assign kp0 = r[2][2:0];  assign ki0 = r[2][7:4];
-    assign kp1 = r[3][2:0];  assign ki1 = r[3][7:4];
-    assign kp2 = r[4][2:0];  assign ki2 = r[4][7:4];
+    assign kp0 = r[2][3:0];  assign ki0 = r[2][7:4];
+    assign kp1 = r[3][3:0];  assign ki1 = r[3][7:4];
+    assign kp2 = r[4][3:0];  assign ki2 = r[4][7:4];
     assign gear0_cycles = {2'd0, r[5]};
     assign gear1_cycles = {2'd0, r[6]};
     assign lock_window  = (r[7] == 8'd0) ? 9'd256 : {1'b0, r[7]};

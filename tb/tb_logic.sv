@@ -32,7 +32,7 @@
 //   lol          a biased bb (three 1s in four) in LOCKED: lol within two windows, lock falls, lol
 //                sticky through a re-lock until lol_clear, cal_fail stays low
 //   walk         at the register defaults (gears, times, window and thresholds; with GEAR1's Kp at
-//                2 LSB for the gear-0 recovery): fine driven to each rail in LOCKED: the coarse state moves one, I moves by
+//                6 LSB, through the half step, for the gear-0 recovery): fine driven to each rail in LOCKED: the coarse state moves one, I moves by
 //                coarse_step on the same edge, the coarse lines follow one reference cycle later,
 //                the recovery gear (gear 0 when Kp1 < 8 codes, gear 1 when Kp1 >= 8) is held for
 //                max(its gear time, (3 Kp + 8 codes) / Ki) decisions (review H) and the gears come
@@ -179,6 +179,11 @@ module tb_logic;
         repeat (n) @(negedge rclk);
     endtask
 
+    // a gear's Kp in 1/256 LSB, as pi_filter forms it: 2^(kp[2:0]+6), and half of that again with kp[3]
+    function automatic int kp_u(input int kp);
+        kp_u = (64 << (kp & 7)) * ((kp & 8) != 0 ? 3 : 2) / 2;
+    endfunction
+
     function automatic int units(input logic [14:0] t, input logic [3:0] b);
         return 16 * $countones(t) + int'(b);
     endfunction
@@ -240,14 +245,14 @@ module tb_logic;
     // ------------------------------------------------------------------ pi_filter alone
     logic        pi_rst_n = 1'b0, pi_load = 1'b0, pi_bb = 1'b0;
     logic [7:0]  pi_preset = 8'd0;
-    logic [2:0]  pi_kp = 3'd0;
+    logic [3:0]  pi_kp = 4'd0;
     logic [3:0]  pi_ki = 4'd0;
     wire  [1:0]  pi_gear;
     wire  [11:0] pi_fine_next, pi_fine;
     wire  [15:0] pi_integ;
     pi_filter u_pi (
         .clk(rclk), .rst_n(pi_rst_n), .load(pi_load), .preset_fine(pi_preset), .bb(pi_bb),
-        .kp0(pi_kp), .kp1(3'd3), .kp2(3'd0), .ki0(pi_ki), .ki1(4'd4), .ki2(4'd0),
+        .kp0(pi_kp), .kp1(4'd3), .kp2(4'd0), .ki0(pi_ki), .ki1(4'd4), .ki2(4'd0),
         .gear0_cycles(10'd1023), .gear1_cycles(10'd1023),
         .walk_up(1'b0), .walk_dn(1'b0), .coarse_step(8'd72),
         .gear(pi_gear), .fine_next(pi_fine_next), .fine(pi_fine), .integ(pi_integ));
@@ -256,7 +261,7 @@ module tb_logic;
     logic        rst_n = 1'b0, div_rst_n = 1'b1, bb = 1'b0, lol_clear = 1'b0;
     logic [5:0]  preset_coarse = 6'd32;
     logic [7:0]  preset_fine = 8'd128;
-    logic [2:0]  kp0 = 3'd6, kp1 = 3'd3, kp2 = 3'd0;
+    logic [3:0]  kp0 = 4'd6, kp1 = 4'd3, kp2 = 4'd0;
     logic [3:0]  ki0 = 4'd8, ki1 = 4'd4, ki2 = 4'd0;
     logic [9:0]  gear0_cycles = 10'd40, gear1_cycles = 10'd40;
     logic [8:0]  lock_window = 9'd32;
@@ -835,12 +840,13 @@ module tb_logic;
         // ============================================================ step
         begin_case("step");
         begin
-            automatic int kps[5] = '{0, 3, 6, 7, 2};
-            automatic int kis[5] = '{0, 7, 8, 15, 12};
-            for (int c = 0; c < 5; c++) begin
+            // kp 8 and 15: the half step (3/8 and 48 LSB)
+            automatic int kps[7] = '{0, 3, 6, 7, 2, 8, 15};
+            automatic int kis[7] = '{0, 7, 8, 15, 12, 3, 10};
+            for (int c = 0; c < 7; c++) begin
                 int im, kpu, kiu, fexp, iexp, ncyc, prev_f;
                 pi_rst_n = 1'b0;
-                pi_kp = 3'(kps[c]); pi_ki = 4'(kis[c]);
+                pi_kp = 4'(kps[c]); pi_ki = 4'(kis[c]);
                 pi_preset = 8'd100;
                 ref_cyc(1);
                 pi_rst_n = 1'b1;
@@ -849,7 +855,7 @@ module tb_logic;
                 pi_load = 1'b0;
                 check(pi_fine == 12'(100 * 16) && pi_integ == 16'(100 * 256),
                       $sformatf("kp %0d ki %0d: preset not loaded", kps[c], kis[c]));
-                kpu = 64 << kps[c]; kiu = 1 << kis[c];
+                kpu = kp_u(kps[c]); kiu = 1 << kis[c];
                 im = 100 * 256;
                 ncyc = (kiu >= 16) ? ((65535 - 100 * 256) / kiu + 20) : 300;
                 // bb held at 1
@@ -1018,23 +1024,24 @@ module tb_logic;
         end_case();
 
         // ============================================================ walk
-        // At the product's register defaults (rtl/regs.sv: Kp 32, 16, 1 LSB; Ki 4, 1/2, 1/32 LSB;
+        // At the product's register defaults (rtl/regs.sv: Kp 32, 8, 3/8 LSB; Ki 4, 1/4, 1/32 LSB;
         // T0 255, T1 160; window 128, LTHR 24, LOLTHR 96; CSTEP 72; review of the loop at every
         // corner, T13), with the frequency check on:
-        //   c = 0: up at the top rail, c = 1: down at the bottom rail (Kp1 16 LSB >= 8 codes: recovery
-        //   in gear 1); c = 2: up at the top rail with GEAR1's Kp written to 2 LSB (kp1 3, < 8 codes:
-        //   recovery in gear 0, the rule's other arm); c = 3: up at coarse 63, c = 4: down at coarse 0
+        //   c = 0: up at the top rail, c = 1: down at the bottom rail (Kp1 8 LSB >= 8 codes: recovery
+        //   in gear 1); c = 2: up at the top rail with GEAR1's Kp written to 6 LSB (kp1 4 with the half
+        //   step, < 8 codes: recovery in gear 0, the rule's other arm); c = 3: up at coarse 63, c = 4:
+        //   down at coarse 0
         //   (the walk can't be made)
         begin_case("walk");
         begin
-            kp0 = 3'd7; ki0 = 4'd10; kp1 = 3'd6; ki1 = 4'd7; kp2 = 3'd2; ki2 = 4'd3;
+            kp0 = 4'd7; ki0 = 4'd10; kp1 = 4'd5; ki1 = 4'd6; kp2 = 4'd8; ki2 = 4'd3;
             gear0_cycles = 10'd255; gear1_cycles = 10'd160; coarse_step = 8'd72;
             for (int c = 0; c < 5; c++) begin
                 int n, i_before, c_before, wc_before, expect_gear;
                 bit up, walked, lol_seen, lock_fell;
                 up = (c == 0 || c == 2 || c == 3);
                 lock_window = 9'd128; lock_thr = 7'd24; lol_thr = 8'd96;
-                kp1 = (c == 2) ? 3'd3 : 3'd6;
+                kp1 = (c == 2) ? 4'd12 : 4'd5;
                 ki2 = 4'd3;
                 preset_fine = 8'd128;
                 preset_coarse = (c == 3) ? 6'd63 : (c == 4) ? 6'd0 : 6'd32;
@@ -1082,11 +1089,11 @@ module tb_logic;
                         int ng0, ng1, nrec, exp0, exp1;
                         ng0 = 0; ng1 = 0; lol_seen = 1'b0; lock_fell = 1'b0;
                         if (expect_gear == 1) begin
-                            nrec = (3 * (64 << kp1) + 2048) >> ki1;
+                            nrec = (3 * kp_u(int'(kp1)) + 2048) >> ki1;
                             exp0 = 0;
                             exp1 = (nrec > int'(gear1_cycles)) ? nrec : int'(gear1_cycles);
                         end else begin
-                            nrec = (3 * (64 << kp0) + 2048) >> ki0;
+                            nrec = (3 * kp_u(int'(kp0)) + 2048) >> ki0;
                             exp0 = (nrec > int'(gear0_cycles)) ? nrec : int'(gear0_cycles);
                             exp1 = int'(gear1_cycles);
                         end
@@ -1125,7 +1132,7 @@ module tb_logic;
                     check(lol && cal_fail && !lock, $sformatf("walk %0d: impossible walk gave lol %0d cal_fail %0d lock %0d", c, lol, cal_fail, lock));
                 end
             end
-            kp0 = 3'd6; ki0 = 4'd8; kp1 = 3'd3; ki1 = 4'd4; kp2 = 3'd0; ki2 = 4'd0;
+            kp0 = 4'd6; ki0 = 4'd8; kp1 = 4'd3; ki1 = 4'd4; kp2 = 4'd0; ki2 = 4'd0;
             gear0_cycles = 10'd40; gear1_cycles = 10'd40;
             preset_coarse = 6'd32; lock_window = 9'd32; lock_thr = 7'd6; lol_thr = 8'd12;
         end
@@ -1173,8 +1180,8 @@ module tb_logic;
                 real ihist[16];
                 bit  lock_fell, lol_seen;
                 begin_case(names[c]);
-                kp0 = 3'(r_kp0[c]); ki0 = 4'(r_ki0[c]); kp1 = 3'(r_kp1[c]); ki1 = 4'(r_ki1[c]);
-                kp2 = 3'(r_kp2[c]); ki2 = 4'(r_ki2[c]);
+                kp0 = 4'(r_kp0[c]); ki0 = 4'(r_ki0[c]); kp1 = 4'(r_kp1[c]); ki1 = 4'(r_ki1[c]);
+                kp2 = 4'(r_kp2[c]); ki2 = 4'(r_ki2[c]);
                 gear0_cycles = 10'(r_g0[c]); gear1_cycles = 10'(r_g1[c]);
                 lock_window = 9'(r_win[c]); lock_thr = 7'(r_lk[c]); lol_thr = 8'(r_lol[c]);
                 coarse_step = 8'(r_cs[c]);
@@ -1236,7 +1243,7 @@ module tb_logic;
                 trace_close();
                 end_case();
             end
-            kp0 = 3'd6; ki0 = 4'd8; kp1 = 3'd3; ki1 = 4'd4; kp2 = 3'd0; ki2 = 4'd0;
+            kp0 = 4'd6; ki0 = 4'd8; kp1 = 4'd3; ki1 = 4'd4; kp2 = 4'd0; ki2 = 4'd0;
             gear0_cycles = 10'd40; gear1_cycles = 10'd40; coarse_step = 8'd72;
             lock_window = 9'd32; lock_thr = 7'd6; lol_thr = 8'd12;
         end
@@ -1299,7 +1306,7 @@ module tb_logic;
         // reference stopped for 1 us, a reset in mid-search, W written in mid-search, register
         // writes in lock, manual codes, auto-relock after lol
         load_band_tables();
-        kp0 = 3'd6; ki0 = 4'd8; kp1 = 3'd3; ki1 = 4'd4; kp2 = 3'd0; ki2 = 4'd0;
+        kp0 = 4'd6; ki0 = 4'd8; kp1 = 4'd3; ki1 = 4'd4; kp2 = 4'd0; ki2 = 4'd0;
         begin
             automatic string cn[3] = '{"tt", "ss", "ff"};
             int tt_band, tt_fine;
@@ -1515,9 +1522,9 @@ module tb_logic;
             // ------------------------------------------------ register writes in lock
             begin_case("ip_regs_lock");
             begin
-                automatic logic [7:0] defs[13] = '{8'h03, 8'h41, 8'hA7, 8'h76, 8'h32, 8'd255, 8'd160, 8'd128,
+                automatic logic [7:0] defs[13] = '{8'h03, 8'h41, 8'hA7, 8'h65, 8'h38, 8'd255, 8'd160, 8'd128,
                                                    8'd24, 8'd96, 8'd72, 8'd32, 8'd128};
-                automatic logic [7:0] news[13] = '{8'h03, 8'h12, 8'h37, 8'h65, 8'h32, 8'd90, 8'd40, 8'd128,
+                automatic logic [7:0] news[13] = '{8'h03, 8'h12, 8'h37, 8'h76, 8'h32, 8'd90, 8'd40, 8'd128,
                                                    8'd20, 8'd100, 8'd70, 8'd5, 8'd7};
                 int  got;
                 bit  held;

@@ -11,9 +11,9 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import cases, lock, logic  # noqa: E402
 
-# the register defaults of rtl/regs.sv (GEAR0 A7, GEAR1 76, GEAR2 32, T0 255, T1 160, WIN 128, LTHR 24,
+# the register defaults of rtl/regs.sv (GEAR0 A7, GEAR1 65, GEAR2 38, T0 255, T1 160, WIN 128, LTHR 24,
 # LOLTHR 96, CSTEP 72)
-DEFAULTS = logic.Settings(kp0=7, ki0=10, kp1=6, ki1=7, kp2=2, ki2=3, gear0_cycles=255, gear1_cycles=160,
+DEFAULTS = logic.Settings(kp0=7, ki0=10, kp1=5, ki1=6, kp2=8, ki2=3, gear0_cycles=255, gear1_cycles=160,
                           lock_window=128, lock_thr=24, lol_thr=96, coarse_step=72)
 DET = lock.Detector(sigma_s=0.5e-12)
 

@@ -127,8 +127,7 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
     every div8 row is met at tt, ss and ff and at both cold supplies, and `divchain_dco` reads 7.966,
     7.945 and 7.975 ck800 periods per div_p period at tt, ss and ff (10.92 at ss before: failures 116).
     Own runs of the bench over the 27 crossings and −40 °C at 1.75 V: every state in the ring within 3
-    edges and the release in 8 at both frequencies. The loop bench on it (own runs): jitter 0.748, 0.769
-    and 0.802 ps, lock_time 14.58, 15.96 and 21.08 us, bandwidth 13.905, 12.883 and 12.967 MHz.
+    edges and the release in 8 at both frequencies.
   - The logic's reset test in Icarus is not built (pending `logic-reset-icarus`, issue 29).
 - `loop_tran` runs every simulation at 15 ps (failures 114). At 10 ps its corners ran near the 60-minute
   time-out, and past it on a slow host. With issue 32's div8 it passed the time-out at tt, ss and ff in the
@@ -146,6 +145,24 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   time-outs and `dco` past its cap at every corner, so it did not end green either. The loop bench's
   noise deck at ff no longer stops on an operating point that ngspice's gmin stepping solves (failures
   115). These two caused CI to refuse 4374eca.
+- The last gear's bandwidth (issue 33; design review I33). The mirror-gate filter quieted the DCO, so the
+  detector's gain rose and GEAR2's Kp of 1 LSB set 13.46, 12.6 and 11.26 MHz at tt, ss and ff (the CI run
+  of d23764d). Each GEAR register now has a half step, bit 3, which adds half of the gear's Kp, and the
+  defaults are GEAR2 0x38 (Kp 3/8, Ki 1/32 LSB) and GEAR1 0x65 (Kp 8, Ki 1/4 LSB) (`rtl/regs.sv`; failures
+  121). In own `signoff sim` runs of 27 Dec:
+  - the loop bench: bandwidth 9.1153, 6.6618 and 6.3395 MHz, jitter 0.385, 0.441 and 0.564 ps, lock_time
+    14.58, 14.68 and 21.08 us (ff still misses its 20 us: pending `baoret:spec:lock_time`);
+  - `loop_tran`: lock at 3.6812, 4.3211 and 3.6812 us, the model 4.38, 22.24 and 4.31 % off (25.02 at ss
+    before), 11.872 mW at tt;
+  - the logic bench: failures 0, coverage 99.55 %, expression coverage 99.14 %, mirror mismatches 0.
+  The second review's 24 MHz ramp now loses lock at ss as well as at ff (pending `S2-model`). No CI run has
+  shown these yet.
+- The DCO bench runs its two band runs at once, then its three fine sweeps at once, each from the DCO's own
+  start (failures 122). In own runs beside six more benches' runs (27 Dec) the band runs took 778-887 s and
+  the sweeps 1487-1552 s. The fine-255 band frequencies no longer carry the fine bank's settling after a
+  switch from fine 0, so coarse_overlap at ss reads 48.28 % (46.05 in the CI run of d23764d). The cause of
+  CI's refusals is not mended: `loop_tran` and the benches' sum (pending `loop_tran-time`, `bench-time`);
+  the project's CI run of 8af10d0 was refused after 6668 s for it.
 - Issue 18 (design review, Review of the drawn DCO, V1-V3) redrew the DCO round the coil's landing, made
   the merged extraction exact and checked (`merge_admittance`), counted the trunks' resistance in every DCO
   deck and printed the coarse bank's on-state Q as the tank sees it (own row `coarse_q_on`: 88.06, 50.73,
@@ -188,8 +205,8 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   99.54 %), the model's worked answers, `loop_locks` (and `loop_power`, judged at tt).
 - Not met: `fine_late_frac` (0.1173 at ss and 0.2799 at ff with the filter, failures 109: the code-step
   bench starts the DCO with the bypass open and reads the filter's settling; T4 for the bank's own
-  share), `loop_bandwidth` (the last gear, T8), `lock_time` at ff (21.08 us, T8), `model_agreement` at
-  ss, T2's drift (failures 108), the CI time.
+  share), `loop_bandwidth` (the last gear: met since issue 33 in own runs), `lock_time` at ff (21.08 us,
+  T8), `model_agreement` at ss (met since issue 33 in own runs), T2's drift (failures 108), the CI time.
 - Not built yet: the logic's OpenROAD flow and the planted faults (issue 8).
 - The loop's latency is two reference cycles, not the architecture's one: the whole fine word crosses
   into the ck200 domain before it reaches the bank (second review of the plan, case 1); the model
@@ -345,7 +362,8 @@ not the product) writes through the register port the presets (MCOARSE, MFINE), 
 CTRL with preset_start, and the gear times and lock window below; the gears' Kp and Ki are the register
 defaults. The sequencer runs BIAS, DCO_START and
 ALIGN (div8 held by the logic's div_rst and released on a reference edge), so the phase error the loop
-starts from is the one the product's ALIGN leaves (1.24–1.99 ns, the divider late), then GEAR0 to
+starts from is the one the product's ALIGN leaves (0.76–1.31 ns, the divider late, in own runs of 27 Dec
+at tt, ss and ff), then GEAR0 to
 GEAR2. It prints `locked` (the flag up, then held with lol 0 for three lock windows, the phase error
 within ±15 ps over them; review A), `lock_time_us`, `power_mw`, `k_dco_khz`, and
 `lock_time_error_pct`: the model's lock time (`model/lock.py`, the logic mirrored by `model/logic.py`)
@@ -355,8 +373,10 @@ of both and the rms difference of their fine-code traces beside it (review T10).
 Stand-ins, each in `signoff/pending` (`loop_tran-standins`), to keep the run within CI's time (design
 review, Review of the drawn DCO, V3), all fed to the model alike: the gear times are written as T0 240
 and T1 64 (defaults 255, 160) and the lock window as 16 decisions (default 128) with its thresholds
-scaled by the square root of the window (24 → 8, 96 → 34), the shortest with which the model locks every
-one of 1215 starts over ALIGN's range, capture delays, fine gains, slow parts and presets (failures 85);
+scaled by the square root of the window (24 → 8, 96 → 34). With the gears before issue 33 these were the
+shortest with which the model locked every one of 1215 starts over ALIGN's range, capture delays, fine
+gains, slow parts and presets (failures 85); with issue 33's it locks 1187 of them, and the bench's own
+starts lock at tt, ss and ff (failures 121);
 the bias and DCO enables are held on by the deck, which starts from the stored oscillating state; the
 code lines are held at the presets until the loop starts; the logic's first 92 edges come from a 1 GHz
 bench clock (the register writes, BIAS and most of DCO_START). Every run is at a 15 ps step with KLU, and

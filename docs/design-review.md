@@ -83,4 +83,5 @@ fast devices, beyond the three sign-off corners; each fault keeps its row at −
 | I27 | bias stuck near 1 µA at −40 °C, 1.71 V: its kick shunted the core; no DCO | `cells/bias.spice`: the kick pulls vp to vss | `start` bench: bias_starts_cold, osc_starts_cold at tt, ss, ff | shown in the CI run of d23764d (tank 0.780, 0.544, 0.936 V) |
 | I28 | dco_buf and the first TSPC lose the tank at ss, 1.71 V, −40 °C (÷6) | `cells/dco_buf.spice`, `cells/div2_tspc.spice`: low-threshold devices | `divchain_dco` bench: divider_cold_tspc at tt, ss, ff | shown in the CI run of d23764d (4.01, 3.92, 4.00); div8 there: I32 |
 | I32 | div8 stuck in reset, ÷9-10, at ss, −40 °C, 1.71-1.75 V: ratioed writes against keepers | `cells/div8.spice`: clocked keepers | `div8` bench at −40 °C, 1.71 and 1.75 V, 800/900 MHz; divider_cold_div8 | shown in own signoff sim runs of 26 Dec (/work/runs/dcd_tt, dcd_ss, dcd_ff: 7.966, 7.945, 7.975) |
+| I33 | last gear over 10 MHz once the filter quieted the DCO | `rtl/pi_filter.sv`: half-step Kp; GEAR2 Kp 3/8, GEAR1 Kp 8 LSB | `loop` bench: loop_bandwidth, tt, ss, ff | shown in own signoff sim runs, 27 Dec (9.12, 6.66, 6.34 MHz) |
 

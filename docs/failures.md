@@ -786,3 +786,58 @@ seen. Runs named here were made in the designers' own run folders with the bench
      `loop_tran`'s loop runs at tt and ss were unfinished after 34 minutes of CPU. With the sign-off past
      saving, that run was stopped at 20:46, before `dco_step` and the rest had run. So no CI run of this
      tree ended green here either.
+121. **The last gear's bandwidth passed 10 MHz at every corner once the mirror-gate filter quieted the
+     DCO** (issue 33; the loop bench's last gear at GEAR2's default, Kp 1 and Ki 1/32 LSB: 13.46, 12.6 and
+     11.26 MHz at tt, ss and ff in the CI run of d23764d, and 13.905, 12.883 and 12.967 MHz in own runs with
+     issue 32's div8). Cause: the filter took the bias cell's noise out of the DCO's tail, so less jitter
+     reached the detector and its gain rose; the last gear's Kp, sized while that noise held the gain
+     down, then set a bandwidth over the limit. Below 1 LSB the register had only 1/2 and 1/4 LSB. A replay
+     of the loop bench's model on the corners' measured blocks (26 Dec, an own script, not kept) found
+     that Kp2 1/2 LSB gives 11.04 MHz at tt whatever Ki2, and that Kp2 1/4 LSB locks only 16 to 20 of 20
+     seeds at ff with each gear 1 tried, the worst at 24.92 us or later. Fix: a half step, bit 3 of each
+     GEAR register, adds half of that gear's Kp (`rtl/pi_filter.sv`, kp_units; the model's logic and its
+     linear loop follow it). The defaults are now GEAR2 0x38 (Kp 3/8 LSB, Ki 1/32 LSB) and GEAR1 0x65 (Kp 8
+     LSB, Ki 1/4 LSB; 16 and 1/2 before).
+     - The loop bench (own signoff sim runs, 27 Dec, /work/r33_lp_tt, ss, ff):
+       - bandwidth 9.1153, 6.6618 and 6.3395 MHz;
+       - jitter 0.385, 0.441 and 0.564 ps (0.748, 0.769 and 0.802 before);
+       - lock_time 14.58, 14.68 and 21.08 us (14.58, 15.96 and 21.08 before): ff still misses the 20 us.
+     - The logic bench (own run, /work/runs/logic/d2): failures 0, coverage 99.55 %, expression coverage
+       99.14 %, mirror mismatches 0 over 11 traces. Its cases now include the half step, both in the step
+       case and in the walk's recovery rule.
+     - `loop_tran` at its gear times T0 240 and T1 64 with the new Kp and Ki (own signoff sim runs, 27 Dec,
+       /work/r33_lt_tt, ss, ff; 15-21 ngspice runs on 8 cores at first):
+       - lock at 3.6812, 4.3211 and 3.6812 us (3.681, 4.481 and 3.361 in the CI run of d23764d);
+       - the model 4.38, 22.24 and 4.31 % off (4.32, 25.02 and 9.49): model_agreement is met at ss now;
+       - 11.872 mW at tt;
+       - 76 minutes a corner at tt and ss and 85 at ff, from start to figures, beside the other runs.
+     - Lost: the second review's 24 MHz ramp (walk24) at ss now ends in lol and lock lost after its walk,
+       as at ff (pending `S2-model`).
+     - The earlier attempt wrote the product's gear times 255/160 in `loop_tran`, on a model grid of the
+       bench's 1215 starts where 240/64 locked only 1187 with the new gears (26 Dec, an own script, not
+       kept). That version locked at every corner (5.4311, 5.7511 and 5.2712 us) but took 76-91 minutes a
+       corner, and was not landed.
+122. **CI refused this tree a third time, after 6668 s** (the project's CI run of 8af10d0, 26-27 Dec; the
+     output it kept names no row, and `tools/bench_minutes.py` again found no folders of the drawn block's
+     sign-off). The cause is the same as in 119 and 120: `dco` and `loop_tran`, about 33 minutes a corner
+     on a fast host, pass the 60-minute cap on a slow one.
+     - Mended in part: the DCO bench's five transients run in two groups, the runs of each group at once.
+       The band run is now two runs (fine 0, fine 255) and the fine run three (one a sweep), each starting
+       the DCO at its own first codes. In own signoff sim runs at tt, ss and ff (27 Dec, /work/r_dco_tt,
+       ss, ff), beside the loop and `loop_tran` benches at the three corners (15-21 ngspice runs on 8
+       cores), the band runs took 778-887 s and the sweeps 1487-1552 s.
+     - The figures against the CI run of d23764d. Each moved by less than a tenth of its margin, except
+       coarse_overlap at ss:
+       - coarse_overlap at ss: 46.05 -> 48.28 % (a tenth of its margin: 2.1);
+       - fine_step_min: +2.33, +5.23 and +3.51 kHz at tt, ss and ff (a tenth: 7.9);
+       - fine_step_max: at most 0.04 kHz.
+     - Why coarse_overlap moved: the one band run read its fine-255 half while the fine bank still settled
+       after the switch from fine 0. Against the band tables of the CI run of c9c3a6b (tb/band_tables.svh):
+       - the fine-255 frequencies now read 4.1-5.0 MHz lower at band 0, the first band after that switch,
+         falling to 0.5-0.7 MHz lower at band 63;
+       - the fine-0 frequencies read 0.2-1.1 MHz lower at every band.
+     - A fault in the first version read the sweeps' results back wrongly, so the bench stopped after its
+       runs. Those runs' figures above were re-read from their own raw files by the mended code, with its
+       two short gm runs run then (an own script). They are not from a second run of the bench.
+     - Not mended: `loop_tran`'s loop run is one transient (pending `loop_tran-time`), and the benches'
+       sum (pending `bench-time`).
