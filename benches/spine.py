@@ -119,9 +119,12 @@ Cl3 ep3 0 100f
 .control
 set num_threads=1
 option method=trap
-* 1 TOhm from every node to ground (a 1 fF node decays in 1 ms, nothing at 800 MHz): without it the
-* operating point of div8's held latches failed (gmin and source stepping) at ff with mismatch seed 1
-option rshunt=1e12
+* 1 GOhm from every node to ground (a 1 fF node decays in 1 us, nothing at 800 MHz; 3.6 nW a node at
+* 1.89 V): without a shunt the operating point of div8's held latches failed (gmin and source stepping)
+* at ff with mismatch seed 1; with 1 TOhm it failed at ff (-40 C, 1.89 V) with seed 17 and ngspice's
+* transient operating point then ran past the bench's time-out (failures 123); at 1 GOhm source stepping
+* completes there
+option rshunt=1e9
 save v(vdd) v(in) v(ep0) v(ep1) v(ep2) v(ep3) i(vdd)
 tran {STEP:.6g} {tstop:.6g} 0 {STEP:.6g}
 set wr_singlescale

@@ -162,7 +162,10 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   the sweeps 1487-1552 s. The fine-255 band frequencies no longer carry the fine bank's settling after a
   switch from fine 0, so coarse_overlap at ss reads 48.28 % (46.05 in the CI run of d23764d). The cause of
   CI's refusals is not mended: `loop_tran` and the benches' sum (pending `loop_tran-time`, `bench-time`);
-  the project's CI run of 8af10d0 was refused after 6668 s for it.
+  the project's CI run of 8af10d0 was refused after 6668 s for it. The clean clone's CI run of d9f60a3
+  failed on the spine bench alone: one mismatch sample at ff hung in ngspice's operating point, mended by
+  a 1 GOhm shunt (failures 123). In that run `loop_tran` took 57.6 and 58.6 minutes at tt and ss, against
+  its 60.
 - Issue 18 (design review, Review of the drawn DCO, V1-V3) redrew the DCO round the coil's landing, made
   the merged extraction exact and checked (`merge_admittance`), counted the trunks' resistance in every DCO
   deck and printed the coarse bank's on-state Q as the tank sees it (own row `coarse_q_on`: 88.06, 50.73,

@@ -841,3 +841,19 @@ seen. Runs named here were made in the designers' own run folders with the bench
        two short gm runs run then (an own script). They are not from a second run of the bench.
      - Not mended: `loop_tran`'s loop run is one transient (pending `loop_tran-time`), and the benches'
        sum (pending `bench-time`).
+123. **The spine bench hung at ff on one mismatch sample** (the clean clone's CI run of d9f60a3, 27 Dec from
+     06:35, whose loop sign-off failed on it alone). At ff (-40 C, 1.89 V) with mismatch seed 17 the
+     operating point of div8's held latches failed in gmin and source stepping with the deck's 1 TOhm shunt,
+     and ngspice's transient operating point then ran past the bench's 5 minutes (an own run of that deck
+     was still in it when stopped after about 3 minutes). The deck converges without div8. The clean
+     clone's CI run of 0513539 had one spine sample past the 2 minutes of then (failures 119); that may have
+     been the same sample, read then as the slow host. Fix: a 1 GOhm shunt (option rshunt), at which source
+     stepping completes there (an own run of that deck: 6 s). A nodeset of div8's reset state, and the
+     sine's phase moved a quarter cycle, did not help.
+     - Own signoff sim runs of the spine bench at tt, ss and ff (27 Dec, /work/r_sp_tt, ss, ff): every
+       sample ran. Against that CI run's other 92 runs, skew_ps moved by at most 0.005 ps, the duties by
+       0.017 % and power_mw by 0.001 mW.
+     - The rest of that CI run: every other row had its figure. `loop_tran` took 57.6 and 58.6 minutes at
+       tt and ss from its folder's first file to its figures, against the 60-minute cap, and 55.2 at
+       ff; `dco` took 1781-1858 s a corner with its runs at once (failures 122); the loop's sign-off took
+       5096 s. So `loop_tran` still sits at its cap on such a host (pending `loop_tran-time`).
