@@ -155,8 +155,9 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   - `loop_tran`: lock at 3.6812, 4.3211 and 3.6812 us, the model 4.38, 22.24 and 4.31 % off (25.02 at ss
     before), 11.872 mW at tt;
   - the logic bench: failures 0, coverage 99.55 %, expression coverage 99.14 %, mirror mismatches 0.
-  The second review's 24 MHz ramp now loses lock at ss as well as at ff (pending `S2-model`). No CI run has
-  shown these yet.
+  The second review's 24 MHz ramp now loses lock at ss as well as at ff (pending `S2-model`). The clean
+  clone's CI run of cdf7960 (27 Dec, green in 80 minutes on 8 cores) printed the same loop and `loop_tran`
+  figures.
 - The DCO bench runs its two band runs at once, then its three fine sweeps at once, each from the DCO's own
   start (failures 122). In own runs beside six more benches' runs (27 Dec) the band runs took 778-887 s and
   the sweeps 1487-1552 s. The fine-255 band frequencies no longer carry the fine bank's settling after a
@@ -165,7 +166,10 @@ way, with cause and fix, in `docs/failures.md`; the design review's findings in 
   the project's CI run of 8af10d0 was refused after 6668 s for it. The clean clone's CI run of d9f60a3
   failed on the spine bench alone: one mismatch sample at ff hung in ngspice's operating point, mended by
   a 1 GOhm shunt (failures 123). In that run `loop_tran` took 57.6 and 58.6 minutes at tt and ss, against
-  its 60.
+  its 60. The clean clone's CI run of cdf7960 (27 Dec from 08:09) was green: SIGNOFF OPEN for the loop,
+  SIGNOFF PASS for the drawn block, the unit tests passed, 80 minutes in all; `loop_tran` took 45.7, 44.4
+  and 48.1 minutes at tt, ss and ff, `dco` 1462-1577 s a corner, and the benches summed 444.9
+  core-minutes against 150 (pending `bench-time`).
 - Issue 18 (design review, Review of the drawn DCO, V1-V3) redrew the DCO round the coil's landing, made
   the merged extraction exact and checked (`merge_admittance`), counted the trunks' resistance in every DCO
   deck and printed the coarse bank's on-state Q as the tank sees it (own row `coarse_q_on`: 88.06, 50.73,
