@@ -497,7 +497,7 @@ def bands_half(env, fine_lines, devs, nodes, title, sched, windows, tstop, dt):
     return freq, (vmax, vwhere)
 
 
-def run_fine(label, band, up):
+def run_fine(band, up):
     """One sweep: the DCO started at the band and its first code for T_START, then every code for T_FINE."""
     sched, windows = [], []
     t = 0.0
@@ -505,7 +505,7 @@ def run_fine(label, band, up):
     for j, n in enumerate(codes):
         seg = T_START if j == 0 else T_FINE
         sched.append((t, (band, n)))
-        windows.append((label, n, t + seg - W_FINE - T_GUARD, t + seg - T_GUARD))
+        windows.append((n, t + seg - W_FINE - T_GUARD, t + seg - T_GUARD))
         t += seg
     return sched, windows, t
 
@@ -520,7 +520,7 @@ def measure_fine(env, fine_lines, plan, fmax):
 
 def fine_sweep(env, fine_lines, label, band, up, dt):
     title = f"fine_{label}"
-    sched, windows, tstop = run_fine(label, band, up)
+    sched, windows, tstop = run_fine(band, up)
     codes, ctl = tran_files(env, title, sched, tstop, dt, ["v(tp)", "v(tn)"], fine_lines)
     _, folder = run_deck(env, title, DECK, codes, ctl)
     raw = read_raw(os.path.join(folder, f"dco_{title}.raw"))
@@ -529,7 +529,7 @@ def fine_sweep(env, fine_lines, label, band, up, dt):
         die(f"{title}: no time vector")
     tc = crossings(tt, vec(raw, "tp", title) - vec(raw, "tn", title))
     res = {}
-    for lab, n, t0, t1 in windows:
+    for n, t0, t1 in windows:
         check_step(tt, t0, t1, dt, f"{title}: code {n}")
         res[n] = window_freq(tc, t0, t1, f"{title}: code {n}")
     return res

@@ -33,7 +33,7 @@ end segments (a 1/f^2 DCO stays 1/f^2, a flat floor stays flat), since the detec
 import numpy as np
 from scipy import optimize
 
-from model import noise
+from model import logic, noise
 
 F_REF = 100e6           # reference (specification, 1. The requirement: a 100 MHz reference)
 T_REF = 1.0 / F_REF
@@ -46,8 +46,8 @@ FRAC_LSB = 1.0 / 16.0   # the fine word's resolution (8.4)
 
 def kp_lsb(kp):
     """The register's kp in fine LSB: Kp = 2^kp / 4 for kp = 0 .. 7, 3/2 of that with the half step (kp + 8,
-    register bit 3; rtl/pi_filter.sv)."""
-    return 2.0 ** (kp & 7) / 4.0 * (1.5 if kp & 8 else 1.0)
+    register bit 3; rtl/pi_filter.sv, mirrored by model.logic.kp_units in 1/256 LSB)."""
+    return logic.kp_units(kp) / 256.0
 
 
 def ki_lsb(ki):
